@@ -1,0 +1,181 @@
+# drc_magic.tcl -- Magic full DRC of our cells in rows with kit cells.
+#
+#   ANVIL_CELLS="fa_1 maj3_2" ANVIL_OUT=build/drc \
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/drc_magic.tcl
+#
+# For every cell two test layouts are built from build/mag and the kit's
+# mag views:
+#   taps__<cell>   the cell between two sky130_fd_sc_hd__tapvpwrvgnd_1, in a
+#                  normal row and in a row-flipped (MX) row above it
+#   abut__<cell>   the cell abutted left and right to itself, to every other
+#                  cell under test and to kit cells, plain and mirrored (MY),
+#                  in three rows (normal, row-flipped MX, normal) with the
+#                  kit tap in fixed columns as a placer puts them and the
+#                  neighbour groups shifted from row to row
+# Each is checked with drc(full); the error count and the first errors go to
+# $ANVIL_OUT/<layout>.drc, and its GDS to $ANVIL_OUT/<layout>.gds for the
+# KLayout deck.  The last line printed is "DRC <layout> <count>" per layout.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set out $::env(ANVIL_OUT)
+file mkdir $out
+set cells $::env(ANVIL_CELLS)
+set kit {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1}
+set tap sky130_fd_sc_hd__tapvpwrvgnd_1
+set lib anvil_sc_hd
+
+addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+addpath [file join $root build mag]
+drc style drc(full)
+drc off
+snap internal
+
+proc full {c} {
+    global lib
+    if {[string match sky130_* $c] || [string match ${lib}__* $c]} { return $c }
+    return ${lib}__$c
+}
+
+proc place_at {cell orient x y} {
+    # place cell with its abutment box's lower left at (x, y) (du)
+    global inst
+    incr inst
+    set name i$inst
+    # drop it somewhere empty first (Magic refuses a copy on top of a copy)
+    set far [expr {-100000 - 4000 * $inst}]
+    box values ${far}i ${far}i ${far}i ${far}i
+    if {$orient eq ""} { getcell $cell } else { getcell $cell $orient }
+    identify $name
+    lassign [instance list abutment $name] x0 y0 x1 y1
+    select cell $name
+    set dx [expr {$x - $x0}]; set dy [expr {$y - $y0}]
+    if {$dx > 0} { move e ${dx}i } elseif {$dx < 0} { move w [expr {-$dx}]i }
+    if {$dy > 0} { move n ${dy}i } elseif {$dy < 0} { move s [expr {-$dy}]i }
+    select clear
+    return [expr {$x1 - $x0}]
+}
+
+proc row {seq y flip} {
+    # place a sequence of {cell orient} side by side from x = 0; a flipped
+    # row mirrors every cell vertically (MX) into the row above y
+    global placed
+    set x 0
+    foreach e $seq {
+        lassign $e c o
+        if {$flip} { set o [dict get {"" v h 180} $o] }
+        set w [place_at $c $o $x $y]
+        lappend placed [format "%8.3f %8.3f %-4s %s" [expr {$x / 200.0}] [expr {$y / 200.0}] $o $c]
+        incr x $w
+    }
+    return $x
+}
+
+proc check {layout} {
+    global out placed
+    select top cell
+    drc check
+    drc catchup
+    set n 0
+    set lines {}
+    foreach {why boxes} [drc listall why] {
+        incr n [llength $boxes]
+        lappend lines "[llength $boxes] $why"
+        foreach b [lrange $boxes 0 2] { lappend lines "    at [lmap v $b {format %.3f [expr {$v / 200.0}]}]" }
+    }
+    set fh [open [file join $out $layout.drc] w]
+    puts $fh "$layout $n"
+    puts $fh [join $lines \n]
+    close $fh
+    set fh [open [file join $out $layout.cells] w]
+    puts $fh [join $placed \n]
+    close $fh
+    set placed {}
+    gds write [file join $out $layout.gds]
+    puts "DRC $layout $n"
+}
+
+proc width_of {c} {
+    # the abutment width (du) of a cell (measured before any layout is built)
+    global widths
+    if {![info exists widths($c)]} { error "drc_magic: no width measured for $c" }
+    return $widths($c)
+}
+
+proc measure_widths {cells} {
+    global widths
+    load wtmp -silent
+    foreach c $cells { set widths($c) [place_at $c "" 0 0] }
+}
+
+proc fill_to {w} {
+    # kit fill cells making up w du (whole sites)
+    set out {}
+    set site 92
+    foreach f {8 4 2 1} {
+        while {$w >= $f * $site} {
+            lappend out [list sky130_fd_sc_hd__fill_$f ""]
+            incr w [expr {-$f * $site}]
+        }
+    }
+    return $out
+}
+
+proc tap_rows {seq nrows} {
+    # rows as a placer builds them: taps in fixed columns in every row, the
+    # cells in groups of four between them, each group padded with fill to
+    # one column width; row r starts r groups further on, so that cells
+    # meet different cells above and below
+    global tap
+    set groups {}
+    for {set k 0} {$k < [llength $seq]} {incr k 4} { lappend groups [lrange $seq $k [expr {$k + 3}]] }
+    set S 0
+    foreach g $groups {
+        set w 0
+        foreach e $g { incr w [width_of [lindex $e 0]] }
+        set S [expr {max($S, $w)}]
+    }
+    set rows {}
+    set ng [llength $groups]
+    for {set r 0} {$r < $nrows} {incr r} {
+        set row [list [list $tap ""]]
+        for {set k 0} {$k < $ng} {incr k} {
+            set g [lindex $groups [expr {($k + $r) % $ng}]]
+            set w 0
+            foreach e $g { incr w [width_of [lindex $e 0]] }
+            lappend row {*}$g {*}[fill_to [expr {$S - $w}]] [list $tap ""]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+set H 544
+set inst 0
+set placed {}
+measure_widths [concat [lmap c $cells {full $c}] $kit [list $tap] \
+    sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_8]
+foreach c $cells {
+    set c [full $c]
+    # between taps, normal row and row-flipped row
+    set layout taps__[string map [list ${lib}__ {}] $c]
+    load $layout -silent
+    set seq [list [list $tap ""] [list $c ""] [list $tap ""]]
+    row $seq 0 0
+    row $seq $H 1
+    check $layout
+    # abutment with itself, the other cells and kit cells
+    set layout abut__[string map [list ${lib}__ {}] $c]
+    load $layout -silent
+    set seq {}
+    foreach y [concat [lmap x $cells {full $x}] $kit] {
+        # every side of ours against every side of the neighbour
+        lappend seq [list $c ""] [list $y ""] [list $c h] [list $y h] [list $c ""] [list $y h] [list $c h] [list $y ""]
+    }
+    set r 0
+    foreach rw [tap_rows $seq 3] {
+        row $rw [expr {$r * $H}] [expr {$r % 2}]
+        incr r
+    }
+    check $layout
+}
+quit -noprompt

@@ -1,0 +1,1058 @@
+# route.tcl -- the cell router: li1, met1 and the poly contacts of the gates.
+#
+# The grid is non-uniform: x lines at every contact column, gate column and
+# li track, y lines every 0.085 um.  A node is a square of li (0.17) or met1
+# (0.14 wire, 0.29 pad at an mcon) centred on a grid point; shapes of
+# different nets keep the layer spacing (Euclidean at corners, as Magic and
+# the KLayout deck check).  A gate terminal is its whole poly column: the
+# router chooses the height of its poly contact (licon, 0.27 x 0.33 poly pad,
+# 0.17 x 0.33 li pad), so the pads end up where the wiring leaves room.
+#
+# Nets are routed by negotiation (PathFinder): nets may overlap while a
+# shared or crowded node costs more each pass and more again for every pass
+# it stays contested, until every net has a legal place.  Fixed shapes and
+# the cell edges are hard limits.
+
+namespace eval anvil {
+    variable G
+    array set G {}
+    # negotiation: growth of the present-congestion cost per pass (and its
+    # cap), history cost added per contested pass, and the cost factor of a
+    # step against a layer's preferred direction
+    variable RT
+    array set RT {pgrow 1.5 hinc 20 pmax 100 wrong 3 all 0 iters 80}
+    if {[info exists ::env(ANVIL_RT)]} { array set RT $::env(ANVIL_RT) }
+}
+
+# --- grid -----------------------------------------------------------------
+
+proc anvil::grid_init {xs ys width} {
+    variable G
+    array unset G
+    set G(xs) $xs
+    set G(ys) $ys
+    set G(nx) [llength $xs]
+    set G(ny) [llength $ys]
+    set G(nxy) [expr {$G(nx) * $G(ny)}]
+    for {set l 0} {$l < 3} {incr l} {
+        for {set i 0} {$i < $G(nx)} {incr i} {
+            for {set j 0} {$j < $G(ny)} {incr j} {
+                set n [expr {$l * $G(nxy) + $i * $G(ny) + $j}]
+                set G(x,$n) [lindex $xs $i]
+                set G(y,$n) [lindex $ys $j]
+            }
+        }
+    }
+    set G(width) $width
+    set G(fixed) {}
+    set G(nets) {}
+    set G(li_s) [anvil::r li_s]
+    set G(m1_s) [anvil::r m1_s]
+    set G(mcon_s) [anvil::r mcon_s]
+    set G(poly_s) [anvil::r poly_s]
+    set G(h,li) [anvil::half li]
+    set G(h,m1) [anvil::half m1]
+    set G(h,m1via) [anvil::half m1via]
+    set G(h,mcon) [anvil::half mcon]
+    lassign [anvil::pad_size] G(pad,phx) G(pad,phy) - -
+    set G(pad,lihy) [expr {[anvil::r licon] / 2 + [anvil::r li_encl_dir]}]
+    # li pad rows above and below a licon centre: the li pad then reaches
+    # licon/2 + li_encl_dir beyond the licon centre
+    set G(padstep) [expr {[anvil::r track_dy] / 4}]
+    # extra cost (du) of a pin landing off the block's track grid
+    set G(offgrid) 400
+    if {$G(padstep) < $G(pad,lihy) - $G(h,li)} { error "anvil: routing y step too small for the li pad of a poly contact" }
+    # neighbour windows cover the largest interaction of any layer
+    set r [expr {max(2 * $G(h,m1via) + $G(m1_s), 2 * ($G(pad,phy) + 20) + $G(poly_s), 2 * $G(h,mcon) + $G(mcon_s))}]
+    for {set i 0} {$i < $G(nx)} {incr i} {
+        set xi [lindex $xs $i]
+        set G(ncol,$i) {}
+        for {set k 0} {$k < $G(nx)} {incr k} {
+            if {abs([lindex $xs $k] - $xi) < $r} { lappend G(ncol,$i) $k }
+        }
+    }
+    for {set j 0} {$j < $G(ny)} {incr j} {
+        set yj [lindex $ys $j]
+        set G(nrow,$j) {}
+        for {set k 0} {$k < $G(ny)} {incr k} {
+            if {abs([lindex $ys $k] - $yj) < $r} { lappend G(nrow,$j) $k }
+        }
+    }
+}
+
+# layers: 0 li, 1 met1, 2 poly contacts
+proc anvil::_node {l i j} { variable G; return [expr {$l * $G(nxy) + $i * $G(ny) + $j}] }
+proc anvil::_nij {n} {
+    variable G
+    set l [expr {$n / $G(nxy)}]
+    set r [expr {$n % $G(nxy)}]
+    return [list $l [expr {$r / $G(ny)}] [expr {$r % $G(ny)}]]
+}
+
+proc anvil::_gap_ok {dx dy hxu hxv s {hyu {}} {hyv {}}} {
+    # two rectangles (half sizes hx, hy; square when hy is omitted) at centre
+    # offset dx, dy keep spacing s?
+    if {$hyu eq {}} { set hyu $hxu }
+    if {$hyv eq {}} { set hyv $hxv }
+    set gx [expr {abs($dx) - $hxu - $hxv}]
+    set gy [expr {abs($dy) - $hyu - $hyv}]
+    if {$gx >= $s || $gy >= $s} { return 1 }
+    if {$gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $s * $s} { return 1 }
+    return 0
+}
+
+proc anvil::_rect_gap_ok {x y h rect s} {
+    lassign $rect x0 y0 x1 y1
+    set gx [expr {max($x0 - ($x + $h), ($x - $h) - $x1)}]
+    set gy [expr {max($y0 - ($y + $h), ($y - $h) - $y1)}]
+    if {$gx >= $s || $gy >= $s} { return 1 }
+    if {$gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $s * $s} { return 1 }
+    return 0
+}
+
+proc anvil::_rect_overlap {x y h rect} {
+    lassign $rect x0 y0 x1 y1
+    return [expr {$x + $h > $x0 && $x - $h < $x1 && $y + $h > $y0 && $y - $h < $y1}]
+}
+
+proc anvil::_rect_inside {x y h rect} {
+    lassign $rect x0 y0 x1 y1
+    return [expr {$x - $h >= $x0 && $x + $h <= $x1 && $y - $h >= $y0 && $y + $h <= $y1}]
+}
+
+# --- what the router must connect -----------------------------------------
+
+proc anvil::fixed {layer net rect {kind shape}} {
+    # a shape drawn outside the router (contact li, rails, straps)
+    variable G
+    lappend G(fixed) [list $layer $net $rect $kind]
+}
+
+proc anvil::_use_net {net} {
+    variable G
+    if {$net ni $G(nets)} {
+        lappend G(nets) $net
+        set G(tshape,$net) {}
+        set G(tgate,$net) {}
+    }
+}
+
+proc anvil::terminal {net rect} {
+    # a fixed li shape (a source/drain contact) the router must connect
+    variable G
+    anvil::fixed li $net $rect terminal
+    anvil::_use_net $net
+    lappend G(tshape,$net) $rect
+}
+
+proc anvil::gate_terminal {net xs ylo yhi hx} {
+    # neighbouring gate columns (at xs) of one net whose poly contact (licon
+    # centre) may sit anywhere in ylo..yhi; one contact serves them all
+    # through a poly bar.  hx is the half width of the poly pads.
+    variable G
+    anvil::_use_net $net
+    lappend G(tgate,$net) [list $xs $ylo $yhi $hx]
+}
+
+proc anvil::pin_net {net} {
+    variable G
+    anvil::_use_net $net
+    set G(pin,$net) 1
+}
+
+proc anvil::grid_prepare {} {
+    # availability of every node from the fixed shapes and the cell edges,
+    # and the node sets of all terminals
+    variable G
+    set W $G(width)
+    set edge_li [expr {$G(li_s) / 2}]
+    set edge_m1 [expr {$G(m1_s) / 2}]
+    # cell edges
+    for {set i 0} {$i < $G(nx)} {incr i} {
+        set x [lindex $G(xs) $i]
+        set eli [expr {($x - $G(h,li) < $edge_li || $x + $G(h,li) > $W - $edge_li) ? "#" : ""}]
+        set em1 [expr {($x - $G(h,m1) < $edge_m1 || $x + $G(h,m1) > $W - $edge_m1) ? "#" : ""}]
+        set ev [expr {($x - $G(h,m1via) < $edge_m1 || $x + $G(h,m1via) > $W - $edge_m1) ? "#" : ""}]
+        for {set j 0} {$j < $G(ny)} {incr j} {
+            set G(allow,[anvil::_node 0 $i $j]) $eli
+            set G(allow,[anvil::_node 1 $i $j]) $em1
+            set G(allowv,[anvil::_node 1 $i $j]) $ev
+        }
+    }
+    # fixed shapes: only their own net may use a node that overlaps or
+    # crowds them (a notch left between a node and its own net's shape is
+    # filled when drawing); a node crowded by two nets is blocked
+    foreach f $G(fixed) {
+        lassign $f layer net rect
+        lassign $rect x0 y0 x1 y1
+        if {$layer eq "li"} {
+            set sets [list [list 0 allow $G(h,li) $G(li_s)]]
+        } elseif {$layer eq "m1"} {
+            set sets [list [list 1 allow $G(h,m1) $G(m1_s)] [list 1 allowv $G(h,m1via) $G(m1_s)]]
+        } else continue
+        foreach st $sets {
+            lassign $st l key h sp
+            set r [expr {$h + $sp}]
+            for {set i 0} {$i < $G(nx)} {incr i} {
+                set x [lindex $G(xs) $i]
+                if {$x + $r <= $x0 || $x - $r >= $x1} continue
+                for {set j 0} {$j < $G(ny)} {incr j} {
+                    set y [lindex $G(ys) $j]
+                    if {$y + $r <= $y0 || $y - $r >= $y1} continue
+                    if {![anvil::_rect_overlap $x $y $h $rect] && [anvil::_rect_gap_ok $x $y $h $rect $sp]} continue
+                    set n [anvil::_node $l $i $j]
+                    set a $G($key,$n)
+                    if {$a eq ""} { set G($key,$n) $net } elseif {$a ne $net} { set G($key,$n) "#" }
+                }
+            }
+        }
+    }
+    foreach net $G(nets) {
+        set G(tn,$net) {}
+        foreach rect $G(tshape,$net) {
+            set nodes {}
+            for {set i 0} {$i < $G(nx)} {incr i} {
+                set x [lindex $G(xs) $i]
+                for {set j 0} {$j < $G(ny)} {incr j} {
+                    set y [lindex $G(ys) $j]
+                    if {[anvil::_rect_inside $x $y $G(h,li) $rect]} {
+                        set n [anvil::_node 0 $i $j]
+                        if {$G(allow,$n) eq $net} { lappend nodes $n }
+                    }
+                }
+            }
+            if {![llength $nodes]} {
+                error "anvil: net $net: terminal at [lmap v $rect {anvil::um $v}] um holds no routing grid point"
+            }
+            lappend G(tn,$net) [list shape $nodes]
+        }
+        foreach g $G(tgate,$net) {
+            lassign $g gxs ylo yhi hx
+            set group [lmap x $gxs {lsearch -exact -integer $G(xs) $x}]
+            set nodes {}
+            foreach i $group {
+            set G(group,$i) $group
+            set G(padhx,$i) $hx
+            for {set j 1} {$j < $G(ny) - 1} {incr j} {
+                set y [lindex $G(ys) $j]
+                if {$y < $ylo || $y > $yhi} continue
+                # the li pad covers the licon and 0.08 above and below it
+                set jm [lsearch -exact -integer $G(ys) [expr {$y - $G(padstep)}]]
+                set jp [lsearch -exact -integer $G(ys) [expr {$y + $G(padstep)}]]
+                if {$jm < 0 || $jp < 0} continue
+                set G(padj,$i,$j) [list $jm $jp]
+                set ok 1
+                foreach jj [list $jm $j $jp] {
+                    set a $G(allow,[anvil::_node 0 $i $jj])
+                    if {$a ne "" && $a ne $net} { set ok 0 }
+                }
+                if {$ok} { lappend nodes [anvil::_node 0 $i $j] }
+            }
+            }
+            if {![llength $nodes]} {
+                error "anvil: net $net: the gate at x=[anvil::um [lindex $gxs 0]] um has no room for a poly contact ([anvil::um $ylo]..[anvil::um $yhi] um)"
+            }
+            lappend G(tn,$net) [list gate $nodes]
+        }
+    }
+}
+
+# --- occupancy and negotiation --------------------------------------------
+
+proc anvil::_occ_reset {} {
+    variable G
+    foreach k {own cw cv cm hist} { array unset G $k,* }
+    foreach net $G(nets) { anvil::_net_clear $net }
+}
+
+proc anvil::_net_clear {net} {
+    variable G
+    set G(nodes,$net) {}; set G(vias,$net) {}; set G(edges,$net) {}
+    set G(access,$net) {}; set G(marks,$net) {}; set G(pads,$net) {}; set G(ppads,$net) {}
+    array unset G sz,$net,*
+    array unset G reserve,$net
+}
+
+proc anvil::_hard_ok {net n asvia} {
+    variable G
+    if {$n >= $G(nxy) && $asvia} { set a $G(allowv,$n) } else { set a $G(allow,$n) }
+    return [expr {$a eq "" || $a eq $net}]
+}
+
+proc anvil::_others {net n asvia} {
+    # how many other nets use or crowd node n; as an mcon landing every
+    # other mcon too close counts, whatever its net
+    variable G
+    set d {}
+    if {[info exists G(own,$n)]} { set d $G(own,$n) }
+    set key [expr {$asvia ? "cv" : "cw"}]
+    if {[info exists G($key,$n)]} { set d [dict merge $d $G($key,$n)] }
+    set k [dict size $d]
+    if {[dict exists $d $net]} { incr k -1 }
+    if {$asvia && [info exists G(cm,$n)]} { incr k [dict size $G(cm,$n)] }
+    return $k
+}
+
+proc anvil::_mark {key m tok net} {
+    # count one crowding of node m by tok, remembered for rip-up
+    variable G
+    dict incr G($key,$m) $tok
+    lappend G(marks,$net) [list $key $m $tok]
+}
+
+proc anvil::_near {n h} {
+    # nodes of the same layer that a shape of half size h at node n crowds:
+    # {wire-list via-list} (memoised; the geometry never changes)
+    variable G
+    if {[info exists G(near,$n,$h)]} { return $G(near,$n,$h) }
+    lassign [anvil::_nij $n] l i j
+    set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
+    if {$l == 0} {
+        set hw $G(h,li); set hv $G(h,li); set s $G(li_s)
+    } else {
+        set hw $G(h,m1); set hv $G(h,m1via); set s $G(m1_s)
+    }
+    set base [expr {$l * $G(nxy)}]
+    set lw {}; set lv {}
+    foreach ii $G(ncol,$i) {
+        set dx [expr {[lindex $G(xs) $ii] - $x}]
+        foreach jj $G(nrow,$j) {
+            set m [expr {$base + $ii * $G(ny) + $jj}]
+            if {$m == $n} continue
+            set dy [expr {[lindex $G(ys) $jj] - $y}]
+            if {![anvil::_gap_ok $dx $dy $hw $h $s]} { lappend lw $m }
+            if {![anvil::_gap_ok $dx $dy $hv $h $s]} { lappend lv $m }
+        }
+    }
+    set G(near,$n,$h) [list $lw $lv]
+    return $G(near,$n,$h)
+}
+
+proc anvil::_claim {n net h} {
+    # net holds node n with half size h: crowd the nodes around it
+    variable G
+    anvil::_mark own $n $net $net
+    lassign [anvil::_near $n $h] lw lv
+    foreach m $lw { anvil::_mark cw $m $net $net }
+    foreach m $lv { anvil::_mark cv $m $net $net }
+}
+
+proc anvil::_claim_via {net i j} {
+    # an mcon at (i, j): no other mcon, of any net, within mcon spacing
+    variable G
+    if {![info exists G(nearm,$i,$j)]} {
+        set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
+        set hm $G(h,mcon)
+        set lst {}
+        foreach ii $G(ncol,$i) {
+            set dx [expr {[lindex $G(xs) $ii] - $x}]
+            foreach jj $G(nrow,$j) {
+                if {$ii == $i && $jj == $j} continue
+                if {![anvil::_gap_ok $dx [expr {[lindex $G(ys) $jj] - $y}] $hm $hm $G(mcon_s)]} {
+                    lappend lst [anvil::_node 0 $ii $jj] [anvil::_node 1 $ii $jj]
+                }
+            }
+        }
+        set G(nearm,$i,$j) $lst
+    }
+    foreach m $G(nearm,$i,$j) { anvil::_mark cm $m "$net:$i:$j" $net }
+}
+
+proc anvil::_claim_pad {net i j} {
+    # a poly contact at (i, j): poly pads of other gates keep poly spacing;
+    # pads of one net at one height merge, so they are exempt
+    variable G
+    set n [anvil::_node 2 $i $j]
+    anvil::_mark own $n "$net@$j" $net
+    set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
+    set hx $G(padhx,$i)
+    foreach ii $G(ncol,$i) {
+        if {$ii == $i || ![info exists G(padhx,$ii)]} continue
+        set dx [expr {[lindex $G(xs) $ii] - $x}]
+        foreach jj $G(nrow,$j) {
+            if {![anvil::_gap_ok $dx [expr {[lindex $G(ys) $jj] - $y}] $hx $G(padhx,$ii) $G(poly_s) $G(pad,phy) $G(pad,phy)]} {
+                anvil::_mark cw [anvil::_node 2 $ii $jj] "$net@$j" $net
+            }
+        }
+    }
+}
+
+proc anvil::_pad_others {net i j} {
+    variable G
+    set n [anvil::_node 2 $i $j]
+    set d {}
+    if {[info exists G(own,$n)]} { set d $G(own,$n) }
+    if {[info exists G(cw,$n)]} { set d [dict merge $d $G(cw,$n)] }
+    set k [dict size $d]
+    if {[dict exists $d "$net@$j"]} { incr k -1 }
+    return $k
+}
+
+proc anvil::_ripup {net} {
+    variable G
+    foreach mk $G(marks,$net) {
+        lassign $mk key m tok
+        set c [dict get $G($key,$m) $tok]
+        if {$c <= 1} { dict unset G($key,$m) $tok } else { dict set G($key,$m) $tok [expr {$c - 1}] }
+    }
+    anvil::_net_clear $net
+}
+
+proc anvil::_take {n net} {
+    variable G
+    if {[info exists G(sz,$net,$n)]} return
+    lappend G(nodes,$net) $n
+    set h [expr {$n >= $G(nxy) ? $G(h,m1) : $G(h,li)}]
+    set G(sz,$net,$n) $h
+    anvil::_claim $n $net $h
+}
+
+proc anvil::_node_cost {net n asvia base} {
+    # PathFinder cost of using node n: (base + history) scaled by the number
+    # of other nets there; -1 when a hard limit forbids it
+    variable G
+    if {![anvil::_hard_ok $net $n $asvia]} { return -1 }
+    set k [anvil::_others $net $n $asvia]
+    set h [expr {[info exists G(hist,$n)] ? $G(hist,$n) : 0}]
+    return [expr {($base + $h) * (1.0 + $k * $G(pres))}]
+}
+
+proc anvil::_pad_cost {net n} {
+    # extra cost of a poly contact at li node n (its li pad above and below
+    # and its poly pads); -1 when a hard limit forbids it
+    variable G
+    lassign [anvil::_nij $n] l i j
+    set c 0
+    foreach jj $G(padj,$i,$j) {
+        set cc [anvil::_node_cost $net [anvil::_node 0 $i $jj] 0 17]
+        if {$cc < 0} { return -1 }
+        set c [expr {$c + $cc}]
+    }
+    foreach ii $G(group,$i) {
+        set p [anvil::_node 2 $ii $j]
+        set h [expr {[info exists G(hist,$p)] ? $G(hist,$p) : 0}]
+        set c [expr {$c + (20 + $h) * (1.0 + [anvil::_pad_others $net $ii $j] * $G(pres))}]
+    }
+    return $c
+}
+
+proc anvil::_access_cost {net n} {
+    # extra cost of an mcon landing for the block router at li node n
+    variable G
+    lassign [anvil::_nij $n] l i j
+    set a [anvil::_node_cost $net $n 1 10]
+    set b [anvil::_node_cost $net [anvil::_node 1 $i $j] 1 [expr {10 + $G(acost,$n)}]]
+    if {$a < 0 || $b < 0} { return -1 }
+    return [expr {$a + $b}]
+}
+
+# --- Dijkstra with a binary heap ------------------------------------------
+
+proc anvil::_hpush {hvar cost n} {
+    upvar 1 $hvar h
+    lappend h [list $cost $n]
+    set k [expr {[llength $h] - 1}]
+    while {$k > 0} {
+        set p [expr {($k - 1) / 2}]
+        if {[lindex $h $p 0] <= $cost} break
+        set t [lindex $h $p]
+        lset h $p [lindex $h $k]
+        lset h $k $t
+        set k $p
+    }
+}
+
+proc anvil::_hpop {hvar} {
+    upvar 1 $hvar h
+    set top [lindex $h 0]
+    set last [lindex $h end]
+    set h [lreplace $h end end]
+    set n [llength $h]
+    if {$n == 0} { return $top }
+    lset h 0 $last
+    set k 0
+    set c [lindex $last 0]
+    while {1} {
+        set l [expr {2 * $k + 1}]
+        if {$l >= $n} break
+        set r [expr {$l + 1}]
+        set m $l
+        if {$r < $n && [lindex $h $r 0] < [lindex $h $l 0]} { set m $r }
+        if {[lindex $h $m 0] >= $c} break
+        set t [lindex $h $m]
+        lset h $m [lindex $h $k]
+        lset h $k $t
+        set k $m
+    }
+    return $top
+}
+
+proc anvil::_moves {u} {
+    # the steps from node u: {v length isvia ...}; a step against the
+    # layer's preferred direction (li vertical, met1 horizontal) costs more
+    variable G
+    lassign [anvil::_nij $u] l i j
+    set out {}
+    set w $::anvil::RT(wrong)
+    foreach {i2 j2} [list [expr {$i - 1}] $j [expr {$i + 1}] $j $i [expr {$j - 1}] $i [expr {$j + 1}]] {
+        if {$i2 < 0 || $i2 >= $G(nx) || $j2 < 0 || $j2 >= $G(ny)} continue
+        set v [anvil::_node $l $i2 $j2]
+        set dx [expr {abs([lindex $G(xs) $i2] - [lindex $G(xs) $i])}]
+        set dy [expr {abs([lindex $G(ys) $j2] - [lindex $G(ys) $j])}]
+        set len [expr {$l == 0 ? $dy + $dx * $w : $dx + $dy * $w}]
+        lappend out $v $len 0
+    }
+    if {$l < 2} { lappend out [anvil::_node [expr {1 - $l}] $i $j] 0 1 }
+    set G(mv,$u) $out
+}
+
+proc anvil::_search {net sources targets {lionly 0}} {
+    # cheapest path from sources (dict node -> start cost) to a target
+    # (dict node -> kind: s shape, p poly contact, a pin access); the
+    # target's own cost is added when it is reached.  Returns the node list.
+    variable G
+    array set dist {}
+    array set prev {}
+    set heap {}
+    set pres $G(pres)
+    set nxy $G(nxy)
+    # A*: the Manhattan distance to the targets' bounding box never exceeds
+    # the remaining cost (every step costs at least its length)
+    set tx0 1e9; set tx1 -1e9; set ty0 1e9; set ty1 -1e9
+    foreach t [dict keys $targets] {
+        lassign [anvil::_nij $t] tl ti tj
+        set x [lindex $G(xs) $ti]; set y [lindex $G(ys) $tj]
+        if {$x < $tx0} { set tx0 $x }; if {$x > $tx1} { set tx1 $x }
+        if {$y < $ty0} { set ty0 $y }; if {$y > $ty1} { set ty1 $y }
+    }
+    dict for {s c} $sources {
+        set dist($s) $c
+        set prev($s) -1
+        lassign [anvil::_nij $s] sl si sj
+        set x [lindex $G(xs) $si]; set y [lindex $G(ys) $sj]
+        set h [expr {max(0, $tx0 - $x, $x - $tx1) + max(0, $ty0 - $y, $y - $ty1)}]
+        anvil::_hpush heap [expr {$c + $h}] $s
+    }
+    array set done {}
+    set found -1
+    while {[llength $heap]} {
+        lassign [anvil::_hpop heap] f u
+        if {[string index $u 0] eq "T"} { set found [string range $u 1 end]; break }
+        if {[info exists done($u)]} continue
+        set done($u) 1
+        incr ::anvil::G(pops)
+        set d $dist($u)
+        if {[dict exists $targets $u]} {
+            switch -- [dict get $targets $u] {
+                s { set extra 0 }
+                p { set extra [anvil::_pad_cost $net $u] }
+                a { set extra [anvil::_access_cost $net $u] }
+            }
+            if {$extra >= 0} { anvil::_hpush heap [expr {$d + $extra}] "T$u" }
+        }
+        if {![info exists G(mv,$u)]} { anvil::_moves $u }
+        foreach {v len via} $G(mv,$u) {
+            if {[info exists done($v)]} continue
+            if {$via} {
+                if {$lionly} continue
+                # a via: both landings must take an mcon
+                set c 0
+                foreach w [list $u $v] {
+                    if {$w >= $nxy} { set a $G(allowv,$w) } else { set a $G(allow,$w) }
+                    if {$a ne "" && $a ne $net} { set c -1; break }
+                    set k [anvil::_others $net $w 1]
+                    set h [expr {[info exists G(hist,$w)] ? $G(hist,$w) : 0}]
+                    set c [expr {$c + (40 + $h) * (1.0 + $k * $pres)}]
+                }
+                if {$c < 0} continue
+            } else {
+                set a $G(allow,$v)
+                if {$a ne "" && $a ne $net} continue
+                set k 0
+                if {([info exists G(own,$v)] && [dict size $G(own,$v)]) || ([info exists G(cw,$v)] && [dict size $G(cw,$v)])} {
+                    set k [anvil::_others $net $v 0]
+                }
+                set h [expr {[info exists G(hist,$v)] ? $G(hist,$v) : 0}]
+                set c [expr {($len + $h) * (1.0 + $k * $pres)}]
+            }
+            set nd [expr {$d + $c}]
+            if {![info exists dist($v)] || $nd < $dist($v)} {
+                set dist($v) $nd
+                set prev($v) $u
+                set x $G(x,$v); set y $G(y,$v)
+                anvil::_hpush heap [expr {$nd + max(0, $tx0 - $x, $x - $tx1) + max(0, $ty0 - $y, $y - $ty1)}] $v
+            }
+        }
+    }
+    if {$found < 0} { return {} }
+    set path {}
+    for {set u $found} {$u >= 0} {set u $prev($u)} { set path [linsert $path 0 $u] }
+    return $path
+}
+
+proc anvil::_commit {net path} {
+    # occupy the nodes of a found path; vias where the layer changes
+    variable G
+    set prevn -1
+    foreach n $path {
+        anvil::_take $n $net
+        if {$prevn >= 0} {
+            lassign [anvil::_nij $prevn] l0 i0 j0
+            lassign [anvil::_nij $n] l1 i1 j1
+            if {$l0 != $l1} {
+                anvil::_add_via $net $i1 $j1
+            } else {
+                lappend G(edges,$net) [list $prevn $n]
+            }
+        }
+        set prevn $n
+    }
+}
+
+proc anvil::_add_via {net i j} {
+    variable G
+    if {[lsearch -exact $G(vias,$net) [list $i $j]] >= 0} return
+    lappend G(vias,$net) [list $i $j]
+    set m [anvil::_node 1 $i $j]
+    anvil::_take $m $net
+    anvil::_take [anvil::_node 0 $i $j] $net
+    set G(sz,$net,$m) $G(h,m1via)
+    anvil::_claim $m $net $G(h,m1via)
+    anvil::_claim_via $net $i $j
+}
+
+proc anvil::_place_pad {net n} {
+    # a poly contact centred on li node n: li pad over three rows, poly pad
+    variable G
+    lassign [anvil::_nij $n] l i j
+    lassign $G(padj,$i,$j) jm jp
+    set a [anvil::_node 0 $i $jm]
+    set b [anvil::_node 0 $i $jp]
+    foreach m [list $a $n $b] { anvil::_take $m $net }
+    lappend G(edges,$net) [list $a $n] [list $n $b]
+    lappend G(pads,$net) [list $i $j]
+    foreach ii $G(group,$i) {
+        anvil::_claim_pad $net $ii $j
+        if {$ii != $i} { lappend G(ppads,$net) [list $ii $j] }
+    }
+}
+
+proc anvil::_reserve_access {net n} {
+    # the block router's mcon landing on this pin: its met1 pad is claimed
+    # (not drawn) so that no net of the cell crowds it
+    variable G
+    lassign [anvil::_nij $n] l i j
+    set m [anvil::_node 1 $i $j]
+    set G(reserve,$net) $m
+    anvil::_claim $m $net $G(h,m1via)
+    anvil::_claim_via $net $i $j
+    lappend G(access,$net) $n
+}
+
+proc anvil::_m1_access {net} {
+    # a met1 node of the net where a via1 landing pad (as big as an mcon's
+    # met1 pad) crowds no other net; on the track grid when possible
+    variable G
+    set best -1; set bc 1e9
+    set ongrid {}
+    foreach i $G(trackx) { foreach j $G(tracky) { dict set ongrid [anvil::_node 1 $i $j] 1 } }
+    foreach n $G(nodes,$net) {
+        if {$n < $G(nxy) || $n >= 2 * $G(nxy)} continue
+        if {![anvil::_hard_ok $net $n 1] || [anvil::_others $net $n 1] > 0} continue
+        set c [expr {[dict exists $ongrid $n] ? 0 : 1}]
+        if {$c < $bc} { set best $n; set bc $c }
+    }
+    return $best
+}
+
+proc anvil::_reserve_m1 {net m} {
+    variable G
+    set G(reserve,$net) $m
+    anvil::_claim $m $net $G(h,m1via)
+    lappend G(access,$net) $m
+}
+
+proc anvil::_route_net {net} {
+    # grow the tree of one net over its terminals, then its pin access point
+    variable G
+    set terms $G(tn,$net)
+    # start from a contact shape when there is one
+    set k [lsearch -index 0 $terms shape]
+    set sources [dict create]
+    set virtual {}
+    if {$k >= 0} {
+        set first [lindex $terms $k 1]
+        set terms [lreplace $terms $k $k]
+        foreach n $first { anvil::_take $n $net; dict set sources $n 0 }
+    } elseif {[llength $terms]} {
+        # only gates: start from every poly contact place of the first gate
+        set virtual [lindex $terms 0 1]
+        set terms [lrange $terms 1 end]
+        foreach n $virtual {
+            set c [anvil::_pad_cost $net $n]
+            if {$c >= 0} { dict set sources $n $c }
+        }
+    }
+    set wantpin [info exists G(pin,$net)]
+    while {[llength $terms] || $wantpin} {
+        set targets [dict create]
+        if {[llength $terms]} {
+            foreach t $terms {
+                lassign $t kind nodes
+                set kk [expr {$kind eq "shape" ? "s" : "p"}]
+                foreach n $nodes { dict set targets $n $kk }
+            }
+        } else {
+            set wantpin 0
+            # a pin that already has met1 takes the block router's via1 there
+            set m [anvil::_m1_access $net]
+            if {$m >= 0} { anvil::_reserve_m1 $net $m; break }
+            foreach {n c} [anvil::_access_candidates $net] { dict set targets $n a; set G(acost,$n) $c }
+        }
+        if {![dict size $targets] || ![dict size $sources]} { return 0 }
+        if {[llength $terms]} {
+            set path [anvil::_search $net $sources $targets]
+        } else {
+            # the pin access point extends the li of the net (no new mcon
+            # that could crowd the landing)
+            set lis [dict create]
+            dict for {n c} $sources { if {$n < $G(nxy)} { dict set lis $n $c } }
+            set path [anvil::_search $net $lis $targets 1]
+        }
+        if {![llength $path]} { return 0 }
+        if {[llength $virtual]} {
+            anvil::_place_pad $net [lindex $path 0]
+            set sources [dict create]
+            foreach n $G(nodes,$net) { if {$n < $G(nxy)} { dict set sources $n 0 } }
+            set virtual {}
+        }
+        anvil::_commit $net $path
+        set hit [lindex $path end]
+        set kind [dict get $targets $hit]
+        if {$kind eq "a"} {
+            anvil::_reserve_access $net $hit
+        } else {
+            set rest {}
+            set done 0
+            foreach t $terms {
+                lassign $t tk nodes
+                if {!$done && [lsearch -exact -integer $nodes $hit] >= 0} {
+                    set done 1
+                    if {$tk eq "shape"} {
+                        foreach n $nodes { anvil::_take $n $net; dict set sources $n 0 }
+                    } else {
+                        anvil::_place_pad $net $hit
+                    }
+                } else {
+                    lappend rest $t
+                }
+            }
+            set terms $rest
+        }
+        foreach n $path { dict set sources $n 0 }
+        foreach n $G(nodes,$net) { if {$n < $G(nxy)} { dict set sources $n 0 } }
+    }
+    if {[llength $virtual]} {
+        # a lone gate: its cheapest contact place
+        set best {}
+        dict for {n c} $sources { if {$best eq {} || $c < [lindex $best 1]} { set best [list $n $c] } }
+        anvil::_place_pad $net [lindex $best 0]
+    }
+    return 1
+}
+
+proc anvil::_li_nodes {net} {
+    variable G
+    set out {}
+    foreach n $G(nodes,$net) { if {$n < $G(nxy)} { lappend out $n } }
+    return $out
+}
+
+proc anvil::_access_candidates {net} {
+    # li points where the block router can land an mcon with its met1 pad
+    # for this net (hard limits only): {node cost}.  Points on the block's
+    # li track grid come first; others cost more (the block router reaches
+    # them off-grid, as it does on kit cells such as inv_1's A)
+    variable G
+    set out {}
+    set ongrid {}
+    foreach i $G(trackx) { foreach j $G(tracky) { dict set ongrid [anvil::_node 0 $i $j] 1 } }
+    for {set i 0} {$i < $G(nx)} {incr i} {
+        for {set j 0} {$j < $G(ny)} {incr j} {
+            set n [anvil::_node 0 $i $j]
+            if {![anvil::_hard_ok $net $n 1]} continue
+            if {![anvil::_hard_ok $net [anvil::_node 1 $i $j] 1]} continue
+            lappend out $n [expr {[dict exists $ongrid $n] ? 0 : $G(offgrid)}]
+        }
+    }
+    return $out
+}
+
+proc anvil::_net_conflicts {net} {
+    # places of a net that another net also uses or crowds
+    variable G
+    set bad {}
+    set vianodes {}
+    foreach v $G(vias,$net) {
+        lassign $v i j
+        lappend vianodes [anvil::_node 0 $i $j] [anvil::_node 1 $i $j]
+    }
+    set nodes $G(nodes,$net)
+    if {[info exists G(reserve,$net)]} {
+        set m $G(reserve,$net)
+        lappend nodes $m
+        lappend vianodes $m
+        set a [lindex $G(access,$net) end]
+        if {$a < $G(nxy)} { lappend vianodes $a }
+    }
+    foreach n $nodes {
+        if {[anvil::_others $net $n 0] > 0} { lappend bad $n; continue }
+        if {[lsearch -exact -integer $vianodes $n] >= 0 && [anvil::_others $net $n 1] > 0} { lappend bad $n }
+    }
+    foreach p [concat $G(pads,$net) $G(ppads,$net)] {
+        lassign $p i j
+        if {[anvil::_pad_others $net $i $j] > 0} { lappend bad [anvil::_node 2 $i $j] }
+    }
+    return $bad
+}
+
+proc anvil::route_all {cell {iters {}}} {
+    if {$iters eq {}} { set iters $::anvil::RT(iters) }
+    # negotiated routing of every net; pins first
+    variable G
+    set order {}
+    foreach net $G(nets) { if {[info exists G(pin,$net)]} { lappend order $net } }
+    foreach net $G(nets) { if {![info exists G(pin,$net)]} { lappend order $net } }
+    anvil::_occ_reset
+    set G(pres) 0.5
+    set redo $order
+    for {set it 0} {$it < $iters} {incr it} {
+        foreach net $redo {
+            anvil::_ripup $net
+            if {![anvil::_route_net $net]} {
+                error "anvil: $cell: net $net has no path at all (blocked by fixed shapes)"
+            }
+        }
+        set redo {}
+        set nbad 0
+        set conflicted {}
+        foreach net $order {
+            set bad [anvil::_net_conflicts $net]
+            if {[llength $bad]} {
+                lappend redo $net
+                incr nbad [llength $bad]
+                foreach n $bad { set G(hist,$n) [expr {([info exists G(hist,$n)] ? $G(hist,$n) : 0) + $::anvil::RT(hinc)}] }
+            }
+        }
+        if {[info exists ::env(ANVIL_TRACE_ROUTE)]} {
+            puts "route pass $it: $nbad contested, pres $G(pres), [expr {[info exists G(pops)] ? $G(pops) : 0}] expansions: $redo"; set G(pops) 0
+        }
+        if {![llength $redo]} {
+            set G(passes) [expr {$it + 1}]
+            return 1
+        }
+        # PathFinder reroutes every net on each pass when asked to
+        if {$::anvil::RT(all)} { set redo $order }
+        set G(pres) [expr {min($G(pres) * $::anvil::RT(pgrow), $::anvil::RT(pmax))}]
+    }
+    error "anvil: $cell: routing did not converge after $iters passes ($nbad contested places; nets: [join $redo {, }])"
+}
+
+# --- drawing --------------------------------------------------------------
+
+proc anvil::route_shapes {} {
+    # every routed shape: {layer net x0 y0 x1 y1}; layers li m1 mcon pc poly
+    variable G
+    set out {}
+    foreach net $G(nets) {
+        foreach n $G(nodes,$net) {
+            lassign [anvil::_nij $n] l i j
+            set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
+            set h $G(sz,$net,$n)
+            set layer [expr {$l == 0 ? "li" : "m1"}]
+            lappend out [list $layer $net [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+        }
+        foreach e $G(edges,$net) {
+            lassign $e a b
+            lassign [anvil::_nij $a] l i0 j0
+            lassign [anvil::_nij $b] l i1 j1
+            set h [expr {$l == 0 ? $G(h,li) : $G(h,m1)}]
+            set x0 [expr {min([lindex $G(xs) $i0], [lindex $G(xs) $i1]) - $h}]
+            set x1 [expr {max([lindex $G(xs) $i0], [lindex $G(xs) $i1]) + $h}]
+            set y0 [expr {min([lindex $G(ys) $j0], [lindex $G(ys) $j1]) - $h}]
+            set y1 [expr {max([lindex $G(ys) $j0], [lindex $G(ys) $j1]) + $h}]
+            lappend out [list [expr {$l == 0 ? "li" : "m1"}] $net $x0 $y0 $x1 $y1]
+        }
+        foreach v $G(vias,$net) {
+            lassign $v i j
+            set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
+            set h $G(h,mcon)
+            lappend out [list mcon $net [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+        }
+        foreach p $G(pads,$net) {
+            lassign $p i j
+            set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
+            set c [expr {[anvil::r licon] / 2}]
+            set hx $G(padhx,$i)
+            lappend out [list pc $net [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]]
+            lappend out [list poly $net [expr {$x - $hx}] [expr {$y - $G(pad,phy)}] [expr {$x + $hx}] [expr {$y + $G(pad,phy)}]]
+        }
+        foreach p $G(ppads,$net) {
+            # the other gates of a group: poly only, joined by the poly fill
+            lassign $p i j
+            set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
+            set hx $G(padhx,$i)
+            lappend out [list poly $net [expr {$x - $hx}] [expr {$y - $G(pad,phy)}] [expr {$x + $hx}] [expr {$y + $G(pad,phy)}]]
+        }
+    }
+    lappend out {*}[anvil::_same_net_fill $out]
+    return $out
+}
+
+proc anvil::_rect_minus {r cut} {
+    # r minus cut as a list of rects
+    lassign $r x0 y0 x1 y1
+    lassign $cut cx0 cy0 cx1 cy1
+    if {$cx0 >= $x1 || $cx1 <= $x0 || $cy0 >= $y1 || $cy1 <= $y0} { return [list $r] }
+    set out {}
+    if {$cy0 > $y0} { lappend out [list $x0 $y0 $x1 $cy0] }
+    if {$cy1 < $y1} { lappend out [list $x0 $cy1 $x1 $y1] }
+    set my0 [expr {max($y0, $cy0)}]; set my1 [expr {min($y1, $cy1)}]
+    if {$cx0 > $x0} { lappend out [list $x0 $my0 $cx0 $my1] }
+    if {$cx1 < $x1} { lappend out [list $cx1 $my0 $x1 $my1] }
+    return $out
+}
+
+proc anvil::_covered {r rects} {
+    # is rect r (possibly degenerate) covered by the union of rects?
+    lassign $r x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        set mx [expr {($x0 + $x1) / 2.0}]; set my [expr {($y0 + $y1) / 2.0}]
+        foreach q $rects {
+            lassign $q a0 b0 a1 b1
+            if {$mx >= $a0 && $mx <= $a1 && $my >= $b0 && $my <= $b1} { return 1 }
+        }
+        return 0
+    }
+    set left [list $r]
+    foreach q $rects {
+        set next {}
+        foreach p $left { lappend next {*}[anvil::_rect_minus $p $q] }
+        set left $next
+        if {![llength $left]} { return 1 }
+    }
+    return [expr {[llength $left] == 0}]
+}
+
+proc anvil::_same_net_fill {shapes} {
+    # two parts of one net closer than spacing with nothing of the net
+    # between them would be a notch: fill the gap.  Poly pads of one net at
+    # one height on neighbouring gates become one bar this way.
+    variable G
+    set fill {}
+    set byl {}
+    foreach s $shapes {
+        lassign $s layer net
+        if {$layer ni {li m1 poly}} continue
+        dict lappend byl "$layer $net" [lrange $s 2 5]
+    }
+    foreach f $G(fixed) {
+        lassign $f layer net rect
+        if {[dict exists $byl "$layer $net"]} { dict lappend byl "$layer $net" $rect }
+    }
+    dict for {key rects} $byl {
+        lassign $key layer net
+        switch -- $layer { li { set s $G(li_s) } m1 { set s $G(m1_s) } poly { set s $G(poly_s) } }
+        set n [llength $rects]
+        for {set a 0} {$a < $n} {incr a} {
+            lassign [lindex $rects $a] ax0 ay0 ax1 ay1
+            for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
+                lassign [lindex $rects $b] bx0 by0 bx1 by1
+                set gx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+                set gy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+                if {$gx <= 0 && $gy <= 0} continue
+                if {$gx >= $s || $gy >= $s} continue
+                if {$gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $s * $s} continue
+                set rx0 [expr {min($ax1, $bx1)}]; set rx1 [expr {max($ax0, $bx0)}]
+                set ry0 [expr {min($ay1, $by1)}]; set ry1 [expr {max($ay0, $by0)}]
+                if {$gx <= 0} { set rx0 [expr {max($ax0, $bx0)}]; set rx1 [expr {min($ax1, $bx1)}] }
+                if {$gy <= 0} { set ry0 [expr {max($ay0, $by0)}]; set ry1 [expr {min($ay1, $by1)}] }
+                set r [list $rx0 $ry0 $rx1 $ry1]
+                if {[anvil::_covered $r $rects]} continue
+                if {$gx > 0 && $gy > 0} {
+                    # corner to corner: fine where the net already bounds the
+                    # region on two adjacent sides (a concave corner)
+                    set eb [anvil::_covered [list $rx0 $ry0 $rx1 $ry0] $rects]
+                    set et [anvil::_covered [list $rx0 $ry1 $rx1 $ry1] $rects]
+                    set el [anvil::_covered [list $rx0 $ry0 $rx0 $ry1] $rects]
+                    set er [anvil::_covered [list $rx1 $ry0 $rx1 $ry1] $rects]
+                    if {($eb || $et) && ($el || $er)} continue
+                }
+                if {$rx1 <= $rx0 || $ry1 <= $ry0} continue
+                set f [list $rx0 $ry0 $rx1 $ry1]
+                lappend fill [list $layer $net {*}$f]
+                lappend rects $f
+                incr n
+            }
+        }
+    }
+    return $fill
+}
+
+proc anvil::route_selfcheck {cell shapes} {
+    # spacing between different nets on li, met1 and poly pads, drawn and
+    # fixed shapes; and mcon to mcon
+    variable G
+    set all $shapes
+    foreach f $G(fixed) {
+        lassign $f layer net rect
+        lappend all [list $layer $net {*}$rect]
+    }
+    set bad {}
+    foreach layer {li m1 poly mcon} s [list $G(li_s) $G(m1_s) $G(poly_s) $G(mcon_s)] {
+        set rs {}
+        foreach r $all { if {[lindex $r 0] eq $layer} { lappend rs $r } }
+        set n [llength $rs]
+        for {set a 0} {$a < $n} {incr a} {
+            lassign [lindex $rs $a] - na ax0 ay0 ax1 ay1
+            for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
+                lassign [lindex $rs $b] - nb bx0 by0 bx1 by1
+                if {$na eq $nb && $layer ne "mcon"} continue
+                set gx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+                set gy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+                if {$layer eq "mcon" && $gx < 0 && $gy < 0} continue
+                set ok [expr {$gx >= $s || $gy >= $s || ($gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $s * $s)}]
+                if {!$ok} {
+                    lappend bad "$layer $na {[lmap v [lrange [lindex $rs $a] 2 5] {anvil::um $v}]} / $nb {[lmap v [lrange [lindex $rs $b] 2 5] {anvil::um $v}]}"
+                }
+            }
+        }
+    }
+    if {[llength $bad]} {
+        error "anvil: $cell: router self-check found [llength $bad] spacing faults: [join [lrange $bad 0 5] {; }]"
+    }
+}
+
+proc anvil::route_map {net {layer 0}} {
+    # ASCII map of the grid for one net (debugging): . free, O own,
+    # letter: another net's node, # blocked or crowded for this net
+    variable G
+    set out {}
+    for {set j [expr {$G(ny) - 1}]} {$j >= 0} {incr j -1} {
+        set line [format "%6s " [anvil::um [lindex $G(ys) $j]]]
+        for {set i 0} {$i < $G(nx)} {incr i} {
+            set n [anvil::_node $layer $i $j]
+            if {[info exists G(own,$n)] && [dict size $G(own,$n)]} {
+                set o [lindex [dict keys $G(own,$n)] 0]
+                set ch [expr {$o eq $net ? "O" : [string index $o 0]}]
+            } elseif {$layer < 2 && [anvil::_hard_ok $net $n 0] && [anvil::_others $net $n 0] == 0} {
+                set ch "."
+            } else {
+                set ch "#"
+            }
+            append line $ch
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}

@@ -1,0 +1,101 @@
+# rules.tcl -- the anvil_sc_hd template and the sky130A rule values it is built from.
+#
+# Every length is given in microns and read through anvil::rule.  Geometry is
+# computed in Magic internal units (du, 5 nm; sky130A magscale 1 2) so that all
+# arithmetic is exact on the manufacturing grid.  Values the device generator
+# itself uses are read from the generator's own ruleset ($sky130::ruleset).
+
+namespace eval anvil {
+    variable R
+    array set R {}
+}
+
+# microns -> internal units (5 nm), and back
+proc anvil::du {um} { return [expr {int(round($um * 200.0))}] }
+proc anvil::um {du} { return [format %.3f [expr {$du / 200.0}]] }
+
+proc anvil::rule {name} {
+    variable R
+    if {![info exists R($name)]} { error "anvil: no rule constant named '$name'" }
+    return $R($name)
+}
+# the same in internal units
+proc anvil::r {name} { return [anvil::du [anvil::rule $name]] }
+
+proc anvil::gen_rule {name} {
+    # a value of the sky130A device generator's ruleset (sky130A.tcl)
+    if {[info exists ::sky130::ruleset] && [dict exists $::sky130::ruleset $name]} {
+        return [dict get $::sky130::ruleset $name]
+    }
+    error "anvil: the sky130 device generator ruleset has no '$name' (is sky130A.magicrc loaded?)"
+}
+
+proc anvil::load_rules {} {
+    variable R
+    array set R [list \
+        site            0.46 \
+        row             2.72 \
+        rail_w          0.48 \
+        track_x0        0.23 \
+        track_dx        0.46 \
+        track_y0        0.17 \
+        track_dy        0.34 \
+        nwell_ext       0.19 \
+        nwell_y0        1.305 \
+        nwell_y1        2.91 \
+        nsdm_y0        -0.19 \
+        nsdm_y1         1.015 \
+        psdm_y0         1.355 \
+        psdm_y1         2.91 \
+        pwell_y1        1.015 \
+        ndiff_y0        0.235 \
+        ncontact_li_top 0.71 \
+        pcontact_li_bot 1.70 \
+        pdiff_y1        2.485 \
+        diff_to_edge    0.135 \
+        poly_to_edge    0.105 \
+        li_w            0.17 \
+        li_s            0.17 \
+        li_area         0.0561 \
+        li_rail_h       0.17 \
+        mcon            0.17 \
+        mcon_s          0.19 \
+        m1_w            0.14 \
+        m1_s            0.14 \
+        m1_via_pad      0.29 \
+        licon           0.17 \
+        poly_w          0.15 \
+        poly_s          0.21 \
+        poly_to_diff    0.075 \
+        pc_to_ndiff     0.19 \
+        pc_to_pdiff     0.235 \
+        poly_encl_pc    0.05 \
+        poly_encl_pc_dir 0.08 \
+        li_encl_dir     0.08 \
+        diff_encl_c     0.06 \
+        diff_s          0.27 \
+        lvt_space       0.36 \
+        lvt_sd_space    0.415 \
+        lvt_pfet_l      0.35 \
+        min_nfet_w      0.42 \
+        min_pfet_w      0.42 \
+    ]
+    # values the generator draws with
+    set R(gate_to_diffcont) [anvil::gen_rule gate_to_diffcont]
+    set R(diff_extension)   [anvil::gen_rule diff_extension]
+    set R(gate_extension)   [anvil::gen_rule gate_extension]
+    set R(contact_size)     [anvil::gen_rule contact_size]
+    set R(diff_surround)    [anvil::gen_rule diff_surround]
+    set R(metal_surround)   [anvil::gen_rule metal_surround]
+}
+
+# half sizes of the router's drawn shapes (du)
+proc anvil::half {what} {
+    switch -- $what {
+        li     { return [expr {[anvil::r li_w] / 2}] }
+        m1     { return [expr {[anvil::r m1_w] / 2}] }
+        m1via  { return [expr {[anvil::r m1_via_pad] / 2}] }
+        mcon   { return [expr {[anvil::r mcon] / 2}] }
+        default { error "anvil: unknown shape '$what'" }
+    }
+}

@@ -1,0 +1,109 @@
+# template.tcl -- the 2.72 um hd row: rails, wells, implants, cell boundary,
+# standard-cell FET types (for areaid.standardc) and ports.
+
+proc anvil::rail_rects {W} {
+    # {layer net rect} of both supply rails (du), kit hd style: met1 0.48
+    # centred on the row edge, li1 0.17 under it
+    set H [anvil::r row]
+    set hm [expr {[anvil::r rail_w] / 2}]
+    set hl [expr {[anvil::r li_rail_h] / 2}]
+    return [list \
+        [list m1 VGND [list 0 [expr {-$hm}] $W $hm]] \
+        [list m1 VPWR [list 0 [expr {$H - $hm}] $W [expr {$H + $hm}]]] \
+        [list li VGND [list 0 [expr {-$hl}] $W $hl]] \
+        [list li VPWR [list 0 [expr {$H - $hl}] $W [expr {$H + $hl}]]]]
+}
+
+proc anvil::rails {W} {
+    # draw both rails with mcons on every li track, as the kit's rails are
+    foreach r [anvil::rail_rects $W] {
+        lassign $r layer net rect
+        anvil::paint_rect [expr {$layer eq "m1" ? "metal1" : "locali"}] {*}$rect
+    }
+    set c [expr {[anvil::r mcon] / 2}]
+    for {set x [anvil::r track_x0]} {$x < $W} {incr x [anvil::r track_dx]} {
+        foreach y [list 0 [anvil::r row]] {
+            anvil::paint_rect viali [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+        }
+    }
+}
+
+proc anvil::supply_strap {net rect} {
+    # li from a supply contact's li straight to its rail; returns the strap
+    lassign $rect x0 y0 x1 y1
+    set hl [expr {[anvil::r li_rail_h] / 2}]
+    if {$net eq "VGND"} {
+        set r [list $x0 0 $x1 $y1]
+    } else {
+        set r [list $x0 $y0 $x1 [anvil::r row]]
+    }
+    anvil::paint_rect locali {*}$r
+    return $r
+}
+
+proc anvil::wells {W} {
+    # nwell over the pFET half, flush with kit cells, and nowhere else (the
+    # generator wraps each pFET in nwell past its gate extension, which
+    # would reach below the kit's nwell edge)
+    set e [anvil::r nwell_ext]
+    set y0 [anvil::r nwell_y0]
+    box values [expr {-$e - 200}]i [expr {-$e - 200}]i [expr {$W + $e + 200}]i ${y0}i
+    erase nwell
+    set y1 [anvil::r nwell_y1]
+    box values [expr {-$e - 200}]i ${y1}i [expr {$W + $e + 200}]i [expr {$y1 + 400}]i
+    erase nwell
+    anvil::paint_rect nwell [expr {-$e}] $y0 [expr {$W + $e}] $y1
+}
+
+proc anvil::implants {W} {
+    # nsdm and psdm across the full width as kit cells draw them (mask hints,
+    # written to GDS in this session; Magic 8.3.629 saves them without values)
+    variable maskhints
+    set maskhints(MASKHINTS_NSDM) "0 [anvil::r nsdm_y0] $W [anvil::r nsdm_y1]"
+    set maskhints(MASKHINTS_PSDM) "0 [anvil::r psdm_y0] $W [anvil::r psdm_y1]"
+    foreach k [array names maskhints] { property $k $maskhints($k) }
+}
+
+proc anvil::boundary {W} {
+    property FIXED_BBOX "0 0 $W [anvil::r row]"
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y R90"
+}
+
+proc anvil::stdcell_fets {gates} {
+    # repaint the generator's nfet/pfet gate areas as the standard-cell types
+    # scnfet/scpfet, from which GDS output derives areaid.standardc (81/4)
+    tech unlock scnfet
+    tech unlock scpfet
+    foreach g $gates {
+        lassign $g type rect
+        switch -- $type {
+            nfet { anvil::paint_rect scnfet {*}$rect }
+            pfet { anvil::paint_rect scpfet {*}$rect }
+        }
+    }
+    tech revert
+}
+
+proc anvil::make_port {name rect layer idx class use {dir ""}} {
+    # a labelled port; idx is the position in the subckt pin list
+    box values {*}[lmap v $rect {string cat $v i}]
+    label $name c $layer
+    port make $idx
+    port class $class
+    port use $use
+    if {$dir ne ""} { port $dir }
+}
+
+proc anvil::body_ports {W idx_vnb idx_vpb} {
+    # VNB on a pwell patch and VPB on the nwell, at the first rail mcon
+    set x [anvil::r track_x0]
+    set c [expr {[anvil::r mcon] / 2}]
+    set H [anvil::r row]
+    set r [list [expr {$x - $c}] [expr {-$c}] [expr {$x + $c}] $c]
+    anvil::paint_rect pwell {*}$r
+    anvil::make_port VNB $r pwell $idx_vnb bidirectional ground
+    set r [list [expr {$x - $c}] [expr {$H - $c}] [expr {$x + $c}] [expr {$H + $c}]]
+    anvil::make_port VPB $r nwell $idx_vpb bidirectional power
+}

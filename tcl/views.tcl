@@ -1,0 +1,1 @@
+# views.tcl -- LEF and extracted netlists of a built cell.
