@@ -245,6 +245,15 @@ proc anvil::route_cell {W} {
     }
     set vlim [expr {[anvil::r rail_w] / 2 + [anvil::r m1_s] + [anvil::half m1via]}]
     lappend yl $vlim [expr {[anvil::r row] - $vlim}]
+    # met1 lanes packed as tight as mcon pads allow across the band where
+    # poly contacts can take an mcon (each with li pad rows beside it)
+    set lanep [expr {[anvil::r mcon] / 2 + [anvil::r m1_encl] + [anvil::r m1_s] + [anvil::r m1_w] / 2}]
+    set vlo 1e9; set vhi -1e9
+    foreach w $P(win) {
+        lassign $w lo hi
+        set vlo [expr {min($vlo, $lo - $step)}]; set vhi [expr {max($vhi, $hi + $step)}]
+    }
+    for {set y $vlo} {$y <= $vhi} {incr y $lanep} { lappend yl $y [expr {$y - $step}] [expr {$y + $step}] }
     # a narrow poly contact window gets its own heights (and the li pad's)
     foreach w $P(win) {
         lassign $w lo hi

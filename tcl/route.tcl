@@ -52,7 +52,10 @@ proc anvil::grid_init {xs ys width} {
     set G(poly_s) [anvil::r poly_s]
     set G(h,li) [anvil::half li]
     set G(h,m1) [anvil::half m1]
+    # an mcon's met1 pad: 0.06 beyond the mcon along met1's preferred (x)
+    # direction, 0.03 across it
     set G(h,m1via) [anvil::half m1via]
+    set G(hy,m1via) [expr {[anvil::half mcon] + [anvil::r m1_encl]}]
     set G(h,mcon) [anvil::half mcon]
     lassign [anvil::pad_size] G(pad,phx) G(pad,phy) - -
     set G(pad,lihy) [expr {[anvil::r licon] / 2 + [anvil::r li_encl_dir]}]
@@ -101,18 +104,20 @@ proc anvil::_gap_ok {dx dy hxu hxv s {hyu {}} {hyv {}}} {
     return 0
 }
 
-proc anvil::_rect_gap_ok {x y h rect s} {
+proc anvil::_rect_gap_ok {x y h rect s {hy {}}} {
+    if {$hy eq {}} { set hy $h }
     lassign $rect x0 y0 x1 y1
     set gx [expr {max($x0 - ($x + $h), ($x - $h) - $x1)}]
-    set gy [expr {max($y0 - ($y + $h), ($y - $h) - $y1)}]
+    set gy [expr {max($y0 - ($y + $hy), ($y - $hy) - $y1)}]
     if {$gx >= $s || $gy >= $s} { return 1 }
     if {$gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $s * $s} { return 1 }
     return 0
 }
 
-proc anvil::_rect_overlap {x y h rect} {
+proc anvil::_rect_overlap {x y h rect {hy {}}} {
+    if {$hy eq {}} { set hy $h }
     lassign $rect x0 y0 x1 y1
-    return [expr {$x + $h > $x0 && $x - $h < $x1 && $y + $h > $y0 && $y - $h < $y1}]
+    return [expr {$x + $h > $x0 && $x - $h < $x1 && $y + $hy > $y0 && $y - $hy < $y1}]
 }
 
 proc anvil::_rect_inside {x y h rect} {
@@ -186,20 +191,21 @@ proc anvil::grid_prepare {} {
         lassign $f layer net rect
         lassign $rect x0 y0 x1 y1
         if {$layer eq "li"} {
-            set sets [list [list 0 allow $G(h,li) $G(li_s)]]
+            set sets [list [list 0 allow $G(h,li) $G(h,li) $G(li_s)]]
         } elseif {$layer eq "m1"} {
-            set sets [list [list 1 allow $G(h,m1) $G(m1_s)] [list 1 allowv $G(h,m1via) $G(m1_s)]]
+            set sets [list [list 1 allow $G(h,m1) $G(h,m1) $G(m1_s)] [list 1 allowv $G(h,m1via) $G(hy,m1via) $G(m1_s)]]
         } else continue
         foreach st $sets {
-            lassign $st l key h sp
+            lassign $st l key h hy sp
             set r [expr {$h + $sp}]
+            set ry [expr {$hy + $sp}]
             for {set i 0} {$i < $G(nx)} {incr i} {
                 set x [lindex $G(xs) $i]
                 if {$x + $r <= $x0 || $x - $r >= $x1} continue
                 for {set j 0} {$j < $G(ny)} {incr j} {
                     set y [lindex $G(ys) $j]
-                    if {$y + $r <= $y0 || $y - $r >= $y1} continue
-                    if {![anvil::_rect_overlap $x $y $h $rect] && [anvil::_rect_gap_ok $x $y $h $rect $sp]} continue
+                    if {$y + $ry <= $y0 || $y - $ry >= $y1} continue
+                    if {![anvil::_rect_overlap $x $y $h $rect $hy] && [anvil::_rect_gap_ok $x $y $h $rect $sp $hy]} continue
                     set n [anvil::_node $l $i $j]
                     set a $G($key,$n)
                     if {$a eq ""} { set G($key,$n) $net } elseif {$a ne $net} { set G($key,$n) "#" }
@@ -301,16 +307,17 @@ proc anvil::_mark {key m tok net} {
 }
 
 proc anvil::_near {n h} {
-    # nodes of the same layer that a shape of half size h at node n crowds:
-    # {wire-list via-list} (memoised; the geometry never changes)
+    # nodes of the same layer that a shape of half size h ({hx hy}) at node
+    # n crowds: {wire-list via-list} (memoised; the geometry never changes)
     variable G
     if {[info exists G(near,$n,$h)]} { return $G(near,$n,$h) }
     lassign [anvil::_nij $n] l i j
+    lassign $h hx hy
     set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
     if {$l == 0} {
-        set hw $G(h,li); set hv $G(h,li); set s $G(li_s)
+        set wx $G(h,li); set wy $G(h,li); set vx $G(h,li); set vy $G(h,li); set s $G(li_s)
     } else {
-        set hw $G(h,m1); set hv $G(h,m1via); set s $G(m1_s)
+        set wx $G(h,m1); set wy $G(h,m1); set vx $G(h,m1via); set vy $G(hy,m1via); set s $G(m1_s)
     }
     set base [expr {$l * $G(nxy)}]
     set lw {}; set lv {}
@@ -320,8 +327,8 @@ proc anvil::_near {n h} {
             set m [expr {$base + $ii * $G(ny) + $jj}]
             if {$m == $n} continue
             set dy [expr {[lindex $G(ys) $jj] - $y}]
-            if {![anvil::_gap_ok $dx $dy $hw $h $s]} { lappend lw $m }
-            if {![anvil::_gap_ok $dx $dy $hv $h $s]} { lappend lv $m }
+            if {![anvil::_gap_ok $dx $dy $wx $hx $s $wy $hy]} { lappend lw $m }
+            if {![anvil::_gap_ok $dx $dy $vx $hx $s $vy $hy]} { lappend lv $m }
         }
     }
     set G(near,$n,$h) [list $lw $lv]
@@ -403,8 +410,8 @@ proc anvil::_take {n net} {
     if {[info exists G(sz,$net,$n)]} return
     lappend G(nodes,$net) $n
     set h [expr {$n >= $G(nxy) ? $G(h,m1) : $G(h,li)}]
-    set G(sz,$net,$n) $h
-    anvil::_claim $n $net $h
+    set G(sz,$net,$n) [list $h $h]
+    anvil::_claim $n $net [list $h $h]
 }
 
 proc anvil::_node_cost {net n asvia base} {
@@ -616,8 +623,8 @@ proc anvil::_add_via {net i j} {
     set m [anvil::_node 1 $i $j]
     anvil::_take $m $net
     anvil::_take [anvil::_node 0 $i $j] $net
-    set G(sz,$net,$m) $G(h,m1via)
-    anvil::_claim $m $net $G(h,m1via)
+    set G(sz,$net,$m) [list $G(h,m1via) $G(hy,m1via)]
+    anvil::_claim $m $net [list $G(h,m1via) $G(hy,m1via)]
     anvil::_claim_via $net $i $j
 }
 
@@ -644,7 +651,7 @@ proc anvil::_reserve_access {net n} {
     lassign [anvil::_nij $n] l i j
     set m [anvil::_node 1 $i $j]
     set G(reserve,$net) $m
-    anvil::_claim $m $net $G(h,m1via)
+    anvil::_claim $m $net [list $G(h,m1via) $G(hy,m1via)]
     anvil::_claim_via $net $i $j
     lappend G(access,$net) $n
 }
@@ -668,7 +675,7 @@ proc anvil::_m1_access {net} {
 proc anvil::_reserve_m1 {net m} {
     variable G
     set G(reserve,$net) $m
-    anvil::_claim $m $net $G(h,m1via)
+    anvil::_claim $m $net [list $G(h,m1via) $G(hy,m1via)]
     lappend G(access,$net) $m
 }
 
@@ -868,9 +875,9 @@ proc anvil::route_shapes {} {
         foreach n $G(nodes,$net) {
             lassign [anvil::_nij $n] l i j
             set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
-            set h $G(sz,$net,$n)
+            lassign $G(sz,$net,$n) h hy
             set layer [expr {$l == 0 ? "li" : "m1"}]
-            lappend out [list $layer $net [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+            lappend out [list $layer $net [expr {$x - $h}] [expr {$y - $hy}] [expr {$x + $h}] [expr {$y + $hy}]]
         }
         foreach e $G(edges,$net) {
             lassign $e a b
@@ -897,12 +904,15 @@ proc anvil::route_shapes {} {
             lappend out [list pc $net [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]]
             lappend out [list poly $net [expr {$x - $hx}] [expr {$y - $G(pad,phy)}] [expr {$x + $hx}] [expr {$y + $G(pad,phy)}]]
         }
-        foreach p $G(ppads,$net) {
-            # the other gates of a group: poly only, joined by the poly fill
+        foreach p $G(pads,$net) {
+            # the other gates of a group join the contact through a poly bar
+            # as tall as the pad, across the whole group
             lassign $p i j
-            set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
-            set hx $G(padhx,$i)
-            lappend out [list poly $net [expr {$x - $hx}] [expr {$y - $G(pad,phy)}] [expr {$x + $hx}] [expr {$y + $G(pad,phy)}]]
+            set g $G(group,$i)
+            if {[llength $g] < 2} continue
+            set xa [lindex $G(xs) [lindex $g 0]]; set xb [lindex $G(xs) [lindex $g end]]
+            set y [lindex $G(ys) $j]
+            lappend out [list poly $net [expr {$xa - $G(padhx,$i)}] [expr {$y - $G(pad,phy)}] [expr {$xb + $G(padhx,$i)}] [expr {$y + $G(pad,phy)}]]
         }
     }
     lappend out {*}[anvil::_same_net_fill $out]

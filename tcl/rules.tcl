@@ -63,6 +63,7 @@ proc anvil::load_rules {} {
         m1_w            0.14 \
         m1_s            0.14 \
         m1_via_pad      0.29 \
+        m1_encl         0.03 \
         licon           0.17 \
         poly_w          0.15 \
         poly_s          0.21 \
