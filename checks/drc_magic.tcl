@@ -122,12 +122,12 @@ proc fill_to {w} {
 
 proc tap_rows {seq nrows} {
     # rows as a placer builds them: taps in fixed columns in every row, the
-    # cells in groups of four between them, each group padded with fill to
-    # one column width; row r starts r groups further on, so that cells
-    # meet different cells above and below
+    # cells in pairs between them (no cell is further than 15 um from a
+    # tap), each pair padded with fill to one column width; row r starts r
+    # pairs further on, so that cells meet different cells above and below
     global tap
     set groups {}
-    for {set k 0} {$k < [llength $seq]} {incr k 4} { lappend groups [lrange $seq $k [expr {$k + 3}]] }
+    for {set k 0} {$k < [llength $seq]} {incr k 2} { lappend groups [lrange $seq $k [expr {$k + 1}]] }
     set S 0
     foreach g $groups {
         set w 0
@@ -168,7 +168,8 @@ foreach c $cells {
     load $layout -silent
     set seq {}
     foreach y [concat [lmap x $cells {full $x}] $kit] {
-        # every side of ours against every side of the neighbour
+        # every side of ours against every side of the neighbour, a pair
+        # between two taps (right|left, left|right, right|right, left|left)
         lappend seq [list $c ""] [list $y ""] [list $c h] [list $y h] [list $c ""] [list $y h] [list $c h] [list $y ""]
     }
     set r 0

@@ -71,9 +71,11 @@ proc chk::verilog_ports {cell} {
     set v [file join $root cells $fam $fam.v]
     if {![file exists $v]} { error "no Verilog model $v for $cell" }
     set text [chk::readfile $v]
-    if {![regexp "module\\s+$cell\\s*\\((\[^)\]*)\\);(.*?)endmodule" $text -> ports body]} {
-        error "no module $cell in $v"
-    }
+    # (Tcl regexps take their greediness from the first quantifier, so the
+    # module body is cut out with string searches)
+    if {![regexp -indices "module\\s+$cell\\s*\\(" $text m]} { error "no module $cell in $v" }
+    set e [string first endmodule $text [lindex $m 1]]
+    set body [string range $text [lindex $m 1] $e]
     set ins {}; set outs {}
     foreach {- dir names} [regexp -all -inline {(input|output)\s+([^;]+);} $body] {
         foreach n [split $names ,] {

@@ -12,7 +12,7 @@ proc anvil::family {name args} {
     # registered by each cells/<family>/<family>.tcl
     variable families
     set o [anvil::_opts "family $name" {drives {1} vts {svt} nodes {} ccp {} circuit {} kit {} \
-        doc {} plain {}} $args]
+        doc {} plain {} spread 0} $args]
     if {[dict get $o circuit] eq {}} { error "anvil: family $name gives no -circuit procedure" }
     set families($name) $o
 }
@@ -117,8 +117,16 @@ proc anvil::build {family args} {
     anvil::circuit_reset $cell
     [dict get $f circuit] $drive $vt $ccp
     anvil::circuit_check
-    anvil::place [expr {[info exists ::env(ANVIL_SPREAD)] ? [anvil::du $::env(ANVIL_SPREAD)] : 0}]
-    anvil::assemble $cell
+    # the family's pitch hint first; when the router cannot finish, the
+    # columns are spread a little more (whole cell a site wider at most)
+    set spread [anvil::du [dict get $f spread]]
+    set tries {}
+    for {set k 0} {$k < 3} {incr k} {
+        anvil::place [expr {$spread + $k * [anvil::r spread_step]}]
+        if {![catch {anvil::assemble $cell} err opts]} break
+        if {![string match "*routing did not converge*" $err] || $k == 2} { return -options $opts $err }
+        lappend tries $err
+    }
     set gds [anvil::write_gds $cell]
     set mag [anvil::save_mag $cell]
     return $cell
@@ -142,7 +150,7 @@ proc anvil::save_mag {cell} {
     save $tmp
     # Magic 8.3.629 writes MASKHINTS without values: put them back
     set fh [open $tmp.mag]; set text [read $fh]; close $fh
-    foreach k {MASKHINTS_NSDM MASKHINTS_PSDM} {
+    foreach k [array names ::anvil::maskhints] {
         set v $::anvil::maskhints($k)
         regsub "string $k\[^\n\]*\n" $text "string $k $v\n" text
     }
@@ -207,6 +215,16 @@ proc anvil::assemble {cell} {
     box values 0 0 0 0
     anvil::paint_rect pwell 0 0 $W [anvil::r pwell_y1]
     anvil::implants $W
+    set keep {}
+    set g [expr {[anvil::r npc_to_diffc] + 1}]
+    set ms [anvil::r metal_surround]
+    foreach sl [anvil::slot_contacts] {
+        foreach r [concat [lindex $sl 2] [list [lindex $sl 3]]] {
+            lassign $r x0 y0 x1 y1
+            lappend keep [list [expr {$x0 - $g}] [expr {$y0 + $ms - $g}] [expr {$x1 + $g}] [expr {$y1 - $ms + $g}]]
+        }
+    }
+    anvil::npc_hints [lmap s $::anvil::G(shapes) {expr {[lindex $s 0] eq "pc" ? [lrange $s 2 5] : [continue]}}] $keep
     anvil::boundary $W
     anvil::ports $W
 }
@@ -299,6 +317,7 @@ proc anvil::route_cell {W} {
         error $err $::errorInfo
     }
     set shapes [anvil::route_shapes]
+    set ::anvil::G(shapes) $shapes
     if {![info exists ::env(ANVIL_DEBUG_ROUTE)]} { anvil::route_selfcheck $C(cell) $shapes }
     set types {li locali m1 metal1 poly poly}
     foreach s $shapes {

@@ -20,7 +20,7 @@ namespace eval anvil {
     # cap), history cost added per contested pass, and the cost factor of a
     # step against a layer's preferred direction
     variable RT
-    array set RT {pgrow 1.5 hinc 20 pmax 100 wrong 3 all 0 iters 80}
+    array set RT {pgrow 1.5 hinc 40 pmax 100 wrong 3 all 1 iters 120}
     if {[info exists ::env(ANVIL_RT)]} { array set RT $::env(ANVIL_RT) }
 }
 

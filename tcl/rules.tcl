@@ -51,6 +51,7 @@ proc anvil::load_rules {} {
         ndiff_y0        0.235 \
         ncontact_li_top 0.71 \
         pcontact_li_bot 1.70 \
+        spread_step     0.04 \
         pdiff_y1        2.485 \
         diff_to_edge    0.135 \
         poly_to_edge    0.105 \
@@ -64,6 +65,9 @@ proc anvil::load_rules {} {
         m1_s            0.14 \
         m1_via_pad      0.29 \
         m1_encl         0.03 \
+        npc_encl        0.10 \
+        npc_s           0.27 \
+        npc_to_diffc    0.09 \
         licon           0.17 \
         poly_w          0.15 \
         poly_s          0.21 \

@@ -64,6 +64,62 @@ proc anvil::implants {W} {
     foreach k [array names maskhints] { property $k $maskhints($k) }
 }
 
+proc anvil::npc_hints {licons {keepout {}}} {
+    # nitride poly cut over the poly contacts, closed the way the kit draws
+    # it: Magic grows each licon by npc_encl and bridges neighbours, but can
+    # leave a notch narrower than npc spacing between staggered contacts;
+    # every pair of npc boxes closer than npc_s becomes their bounding box
+    # (kept clear of the diffusion contacts in keepout), until none is left
+    set e [anvil::r npc_encl]
+    set s [anvil::r npc_s]
+    set rects [lmap r $licons {lassign $r x0 y0 x1 y1; list [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x1 + $e}] [expr {$y1 + $e}]}]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set n [llength $rects]
+        for {set a 0} {$a < $n && !$changed} {incr a} {
+            lassign [lindex $rects $a] ax0 ay0 ax1 ay1
+            for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
+                lassign [lindex $rects $b] bx0 by0 bx1 by1
+                set gx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+                set gy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+                if {$gx >= $s || $gy >= $s} continue
+                # overlapping in both axes: nothing to close
+                if {$gx < 0 && $gy < 0 && [anvil::_rect_in [lindex $rects $a] [lindex $rects $b]]} continue
+                set bb [list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+                # npc keeps npc_to_diffc from diffusion contacts: clip the
+                # box above or below one, and give up if the pads need it
+                lassign $bb cx0 cy0 cx1 cy1
+                foreach k $keepout {
+                    lassign $k kx0 ky0 kx1 ky1
+                    if {$kx0 >= $cx1 || $kx1 <= $cx0 || $ky0 >= $cy1 || $ky1 <= $cy0} continue
+                    if {($ky0 + $ky1) > ($cy0 + $cy1)} { set cy1 [expr {min($cy1, $ky0)}] } else { set cy0 [expr {max($cy0, $ky1)}] }
+                }
+                if {$cy0 > min($ay0, $by0) || $cy1 < max($ay1, $by1)} continue
+                set bb [list $cx0 $cy0 $cx1 $cy1]
+                if {$bb eq [lindex $rects $a] || $bb eq [lindex $rects $b]} continue
+                set rects [lreplace $rects $b $b]
+                set rects [lreplace $rects $a $a $bb]
+                set changed 1
+                break
+            }
+        }
+    }
+    variable maskhints
+    set v {}
+    foreach r $rects { lappend v {*}$r }
+    set maskhints(MASKHINTS_NPC) [join $v]
+    property MASKHINTS_NPC $maskhints(MASKHINTS_NPC)
+}
+
+proc anvil::_rect_in {a b} {
+    # is either rect inside the other?
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [expr {($ax0 >= $bx0 && $ay0 >= $by0 && $ax1 <= $bx1 && $ay1 <= $by1) ||
+                  ($bx0 >= $ax0 && $by0 >= $ay0 && $bx1 <= $ax1 && $by1 <= $ay1)}]
+}
+
 proc anvil::boundary {W} {
     property FIXED_BBOX "0 0 $W [anvil::r row]"
     property LEFclass CORE

@@ -4,7 +4,7 @@
 # inverters drive the outputs.  Pins as sky130_fd_sc_hd__fa: A B CIN -> COUT SUM.
 
 anvil::family fa -drives {1 2 4} -vts {svt lvt} -circuit anvil::cells::fa -kit fa \
-    -doc "mirror full adder"
+    -doc "mirror full adder" -spread 0.04
 
 namespace eval anvil::cells {}
 proc anvil::cells::fa {drive vt ccp} {

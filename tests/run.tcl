@@ -1,0 +1,239 @@
+#!/usr/bin/env tclsh
+# run.tcl -- the test suite (make test).
+#
+#   tclsh tests/run.tcl ?-j JOBS? ?-only PATTERN?
+#
+# Expects the cells built (make cells).  Runs every check on every cell of
+# cells/release.txt, JOBS at a time, prints one line per test and ends with
+# "N passed, N failed".  Exit code 0 only when nothing failed.  Logs go to
+# build/test/.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root checks lib.tcl]
+
+set jobs 2
+set only *
+foreach {k v} $argv {
+    switch -- $k {
+        -j { set jobs $v }
+        -only { set only $v }
+        default { puts stderr "usage: tclsh tests/run.tcl ?-j JOBS? ?-only PATTERN?"; exit 2 }
+    }
+}
+set pdk $::env(PDK_ROOT)
+set magic [list magic -dnull -noconsole -rcfile $pdk/sky130A/libs.tech/magic/sky130A.magicrc]
+set logdir [file join $root build test]
+file mkdir $logdir
+
+proc release_cells {} {
+    global root
+    set out {}
+    foreach l [split [chk::readfile [file join $root cells release.txt]] \n] {
+        set l [string trim [regsub {#.*} $l {}]]
+        if {$l ne ""} { lappend out $l }
+    }
+    return $out
+}
+set cells [release_cells]
+
+# --- a tiny job runner --------------------------------------------------------
+
+set queue {}
+set running 0
+set results {}
+
+proc add {name cmd {check {}} {env {}}} {
+    # name: test name; cmd: command list; check: proc taking {rc output}
+    # returning {ok message} (default: exit code 0 passes); env: dict
+    global queue only
+    if {![string match $only $name]} return
+    lappend queue [list $name $cmd $check $env]
+}
+
+proc launch {} {
+    global queue running jobs logdir
+    while {$running < $jobs && [llength $queue]} {
+        set job [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        lassign $job name cmd check env
+        set saved {}
+        dict for {k v} $env {
+            if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
+            set ::env($k) $v
+        }
+        set log [file join $logdir [regsub -all {[^A-Za-z0-9_.-]} $name _].log]
+        set fh [open "|[join [lmap a $cmd {list $a}]] 2>@1" r]
+        dict for {k v} $env { unset ::env($k) }
+        dict for {k v} $saved { set ::env($k) $v }
+        fconfigure $fh -blocking 0
+        set ::out($fh) ""
+        fileevent $fh readable [list collect $fh $name $check $log]
+        incr running
+    }
+}
+
+proc collect {fh name check log} {
+    global running results
+    append ::out($fh) [read $fh]
+    if {![eof $fh]} return
+    fconfigure $fh -blocking 1
+    set rc [catch {close $fh} err opts]
+    set code 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 1}]
+    }
+    set text $::out($fh)
+    unset ::out($fh)
+    chk::writefile $log $text
+    if {$check eq {}} {
+        set ok [expr {$code == 0}]
+        set lines [lsearch -all -inline -regexp [split $text \n] {^(FUNC|LVS|CCP|XOR|DRC|ROUTE|PLANT|LEF|LIB)}]
+        set msg [expr {[llength $lines] ? [lindex $lines end] : ($ok ? "ok" : "exit code $code; see $log")}]
+    } else {
+        lassign [{*}$check $code $text] ok msg
+    }
+    lappend results [list $name $ok $msg]
+    puts [format "%-4s %-34s %s" [expr {$ok ? "PASS" : "FAIL"}] $name $msg]
+    flush stdout
+    incr running -1
+    launch
+    if {$running == 0} { set ::done 1 }
+}
+
+proc run_all {} {
+    global queue
+    if {![llength $queue]} return
+    set ::done 0
+    launch
+    vwait ::done
+}
+
+# --- checks on expected outputs ---------------------------------------------
+
+proc drc_count {layout rc text} {
+    # the "DRC <layout> <n>" line of checks/drc_magic.tcl
+    if {[regexp "DRC $layout (\\d+)" $text -> n]} {
+        set why [expr {$n == 0 ? "" : " (see build/drc/$layout.drc)"}]
+        return [list [expr {$n == 0}] "Magic drc(full): $n errors$why"]
+    }
+    return [list 0 "no result for $layout (rc $rc)"]
+}
+
+proc klayout_count {rdb want rc text} {
+    # items in a KLayout report: want "zero" or "li.3" (the planted fault)
+    if {![file exists $rdb]} { return [list 0 "KLayout wrote no report (rc $rc)"] }
+    set t [chk::readfile $rdb]
+    set n [regexp -all {<item>} $t]
+    set cats [lsort -unique [regexp -all -inline {<category>'[^<]*'</category>} $t]]
+    set cats [lmap c $cats {regsub -all {<[^>]*>|'} $c {}}]
+    if {$want eq "zero"} {
+        return [list [expr {$n == 0}] "KLayout sky130A_mr.drc (feol beol offgrid): $n errors [join $cats { }]"]
+    }
+    set hit [expr {[lsearch $cats $want] >= 0}]
+    return [list $hit "planted spacing fault: KLayout reports $n ([join $cats { }])"]
+}
+
+proc expect_fail {what rc text} {
+    # a check run on damaged data must fail
+    set line [lindex [lsearch -all -inline -regexp [split $text \n] {^(LVS|FUNC)}] end]
+    return [list [expr {$rc != 0}] "planted $what: [expr {$rc != 0 ? "caught" : "NOT caught"}] -- $line"]
+}
+
+# --- 1. Magic DRC of every cell between taps and in abutment arrays ----------
+
+set drcdir [file join $root build drc]
+file mkdir $drcdir
+add "drc-magic-run" [concat $magic [list [file join $root checks drc_magic.tcl]]] {} \
+    [dict create ANVIL_CELLS $cells ANVIL_OUT $drcdir]
+run_all
+set drclog [chk::readfile [file join $logdir drc-magic-run.log]]
+set results [lrange $results 0 end-1]
+foreach c $cells {
+    foreach kind {taps abut} {
+        set layout ${kind}__$c
+        set r [drc_count $layout 0 $drclog]
+        lappend results [list "drc-magic/$layout" {*}$r]
+        puts [format "%-4s %-34s %s" [expr {[lindex $r 0] ? "PASS" : "FAIL"}] "drc-magic/$layout" [lindex $r 1]]
+    }
+}
+
+# --- 2. KLayout deck on the same layouts ---------------------------------------
+
+set deck [file join $pdk sky130A libs.tech klayout drc sky130A_mr.drc]
+foreach c $cells {
+    foreach kind {taps abut} {
+        set layout ${kind}__$c
+        set rdb [file join $drcdir $layout.lyrdb]
+        file delete $rdb
+        add "drc-klayout/$layout" [list klayout -b -r $deck -rd input=[file join $drcdir $layout.gds] \
+            -rd top_cell=$layout -rd report=$rdb -rd feol=1 -rd beol=1 -rd offgrid=1] \
+            [list klayout_count $rdb zero]
+    }
+}
+
+# --- 3. LVS, 4. function after extraction -------------------------------------
+
+foreach c $cells {
+    add "lvs/$c" [list tclsh [file join $root checks lvs.tcl] $c]
+    foreach corner {tt ss} {
+        if {[chk::family $c] eq "ccp"} {
+            add "ccp/$c/$corner" [list tclsh [file join $root checks ccp.tcl] $corner]
+        } else {
+            add "func/$c/$corner" [list tclsh [file join $root checks func.tcl] $c $corner]
+        }
+    }
+}
+
+# --- 7. XOR against kit cells -------------------------------------------------
+
+set gdsl [lmap c $cells {file join $root build gds [chk::full $c].gds}]
+add "xor" [list klayout -zz -r [file join $root checks xor.py] -rd cells=[join $gdsl] \
+    -rd out=[file join $root build xor report.txt]] \
+    {apply {{rc text} {
+        set lines [lsearch -all -inline -regexp [split $text \n] {^XOR}]
+        set bad [lsearch -all -inline $lines "* FAIL*"]
+        if {$rc || ![llength $lines]} { return [list 0 "xor.py failed (rc $rc)"] }
+        return [list [expr {![llength $bad]}] "[llength $lines] cells XORed against kit cells of their width; [llength $bad] equal to one"]
+    }}}
+run_all
+
+# --- 6. planted damage ----------------------------------------------------------
+
+foreach c $cells {
+    add "plant-make/$c" [concat $magic [list [file join $root checks plant.tcl]]] {} [dict create ANVIL_CELL $c]
+}
+run_all
+foreach c $cells {
+    set d [file join $root build plant [chk::full $c]]
+    # Magic: the planted li1 box must add li.3 findings
+    set f [file join $d spacing.drc]
+    if {[file exists $f]} {
+        set t [chk::readfile $f]
+        set hit [regexp {\(li\.3\)} $t]
+        set line [lindex [split $t \n] 0]
+        lappend results [list "plant-drc-magic/$c" $hit "planted spacing fault ($line): Magic [expr {$hit ? "reports li.3" : "MISSED it"}]"]
+        puts [format "%-4s %-34s %s" [expr {$hit ? "PASS" : "FAIL"}] "plant-drc-magic/$c" [lindex $results end 2]]
+    }
+    set rdb [file join $d spacing.lyrdb]
+    file delete $rdb
+    add "plant-drc-klayout/$c" [list klayout -b -r $deck -rd input=[file join $d spacing.gds] \
+        -rd top_cell=[chk::full $c]_spacing -rd report=$rdb -rd feol=1 -rd beol=1 -rd offgrid=1] \
+        [list klayout_count $rdb li.3]
+    add "plant-lvs/$c" [list tclsh [file join $root checks lvs.tcl] $c [file join $d nocontact.spice]] \
+        [list expect_fail "missing poly contact"]
+}
+# the XOR check must notice a copy of a kit cell
+add "plant-xor" [list klayout -zz -r [file join $root checks xor_self.py]] \
+    {apply {{rc text} {
+        set ok [expr {$rc == 0 && [regexp {XOR \S+ FAIL: equal to} $text]}]
+        return [list $ok "a kit inv_1 copy fed to xor.py: [expr {$ok ? "reported equal" : "NOT caught"}]"]
+    }}}
+run_all
+
+# --- summary --------------------------------------------------------------------
+
+set np 0; set nf 0
+foreach r $results { if {[lindex $r 1]} { incr np } else { incr nf } }
+puts "$np passed, $nf failed"
+exit [expr {$nf ? 1 : 0}]
