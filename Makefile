@@ -20,7 +20,14 @@ CELLS := $(shell sed -e 's/\#.*//' cells/release.txt)
 SRC := anvil.tcl $(wildcard tcl/*.tcl) $(wildcard cells/*/*.tcl) scripts/cell.tcl
 GDS := $(CELLS:%=build/gds/$(LIB)__%.gds)
 
-.PHONY: all cells drc lvs func lefs test clean
+CORNER ?= tt
+CORNER_NAME_tt := tt_025C_1v80
+CORNER_NAME_ss := ss_100C_1v60
+CORNER_NAME_ff := ff_n40C_1v95
+CNAME = $(CORNER_NAME_$(CORNER))
+fam = $(shell echo $(1) | sed -E 's/(lvt)?_[0-9]+$$//')
+
+.PHONY: all cells drc lvs func lefs test clean lib route-tiny char-%
 .DELETE_ON_ERROR:
 
 all: cells
@@ -39,6 +46,27 @@ lefs: cells
 	  f=$$(echo $$c | sed -E 's/(lvt)?_[0-9]+$$//'); \
 	  cp build/lef/$(LIB)__$$c.lef cells/$$f/$(LIB)__$$c.lef; done
 
+# Liberty of every cell at one corner (make lib CORNER=tt|ss|ff): one
+# ngspice session per cell (cells in parallel with -j) writes
+# cells/<family>/anvil_sc_hd__<cell>__<corner>.lib (committed), then the
+# merged library for tools goes to build/lib/
+LIBFILES = $(foreach c,$(CELLS),cells/$(call fam,$(c))/$(LIB)__$(c)__$(CNAME).lib)
+
+lib: cells
+	@$(MAKE) --no-print-directory $(foreach c,$(CELLS),char-$(c))
+	@tclsh char/merge.tcl $(CORNER) $(CELLS)
+
+char-%:
+	@tclsh char/char.tcl $* $(CORNER)
+
+# the merged library from the committed per-cell files (no simulation)
+build/lib/$(LIB)__%.lib: $(wildcard cells/*/$(LIB)__*__*.lib) char/merge.tcl
+	@tclsh char/merge.tcl $(patsubst tt_%,tt,$(patsubst ss_%,ss,$(patsubst ff_%,ff,$*))) $(CELLS)
+
+# the small routed check: fa_1, maj3_2 and ccp_1 with kit flops through ORFS
+route-tiny: cells build/lib/$(LIB)__tt_025C_1v80.lib
+	@tclsh checks/route.tcl tiny
+
 drc: cells
 	tclsh tests/run.tcl -j $(JOBS) -only 'drc-*'
 
@@ -48,7 +76,7 @@ lvs: cells
 func: cells
 	tclsh tests/run.tcl -j $(JOBS) -only 'func/*'
 
-test: cells
+test: cells build/lib/$(LIB)__tt_025C_1v80.lib
 	tclsh tests/run.tcl -j $(JOBS)
 
 clean:

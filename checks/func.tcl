@@ -19,15 +19,18 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 set load 10e-15
 set ramp 40e-12
 
-proc func_main {cell corner} {
+proc func_main {cell corner {pex {}} {subckt {}}} {
+    # pex/subckt: another netlist and subcircuit with the same pins (the
+    # kit's own cell, extracted the same way, for comparisons)
     global load ramp
     set cell [chk::full $cell]
     set c [chk::corner $corner]
     set vdd [dict get $c vdd]
-    set pex [file join $chk::root build pex $cell.spice]
+    if {$pex eq {}} { set pex [file join $chk::root build pex $cell.spice] }
+    if {$subckt eq {}} { set subckt $cell }
     if {![file exists $pex]} { error "no extracted netlist $pex (run make cells)" }
     lassign [chk::verilog_ports $cell] ins outs
-    set pins [chk::subckt_pins $pex $cell]
+    set pins [chk::subckt_pins $pex $subckt]
     foreach p [concat $ins $outs] {
         if {$p ni $pins} { error "$cell: Verilog port $p is not a pin of the extracted netlist ($pins)" }
     }
@@ -35,7 +38,7 @@ proc func_main {cell corner} {
     set n [llength $ins]
     set tour [chk::cube_tour $n]
     set T [expr {$corner eq "ss" ? 2e-9 : 1e-9}]
-    set dir [chk::ngspice_dir [file join $chk::root build func ${cell}_$corner]]
+    set dir [chk::ngspice_dir [file join $chk::root build func ${subckt}_$corner]]
     # input waveforms: state k of the tour holds from k*T to (k+1)*T
     set deck "* function bench $cell $corner\n"
     append deck ".lib \"[file join $chk::pdk libs.tech combined sky130.lib.spice]\" [dict get $c lib]\n"
@@ -45,7 +48,7 @@ proc func_main {cell corner} {
     foreach p $pins {
         switch -- $p { VPB { lappend conn VPWR } VNB { lappend conn VGND } default { lappend conn $p } }
     }
-    append deck "Xdut [join $conn] $cell\n"
+    append deck "Xdut [join $conn] $subckt\n"
     foreach o $outs { append deck "Cl_$o $o 0 $load\n" }
     set k 0
     foreach i $ins {
@@ -111,7 +114,7 @@ proc func_main {cell corner} {
     set head [format "FUNC %s %s %s: %d steps, %d faults, worst delay %.1f ps (%s), load %g fF, input ramp %g ps" \
         [chk::short $cell] $corner [expr {[llength $bad] ? "FAIL" : "PASS"}] [llength $tour] [llength $bad] \
         [expr {$worst * 1e12}] $worstarc [expr {$load * 1e15}] [expr {$ramp * 1e12}]]
-    chk::writefile [file join $chk::root build func ${cell}_$corner.txt] \
+    chk::writefile [file join $chk::root build func ${subckt}_$corner.txt] \
         "$head\n[join [lrange $bad 0 19] \n]\n[join $report \n]\n"
     puts $head
     foreach b [lrange $bad 0 4] { puts "  $b" }
@@ -119,7 +122,7 @@ proc func_main {cell corner} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} { puts stderr "usage: tclsh checks/func.tcl CELL CORNER"; exit 2 }
+    if {[llength $argv] < 2 || [llength $argv] > 4} { puts stderr "usage: tclsh checks/func.tcl CELL CORNER ?NETLIST SUBCKT?"; exit 2 }
     if {[catch {func_main {*}$argv} ok]} { puts "FUNC [lindex $argv 0] [lindex $argv 1] FAIL: $ok"; exit 1 }
     exit [expr {$ok ? 0 : 1}]
 }

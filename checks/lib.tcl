@@ -92,6 +92,13 @@ proc chk::truth_table {cell} {
     variable root
     lassign [chk::verilog_ports $cell] ins outs
     set fam [chk::family $cell]
+    set n [llength $ins]
+    if {![llength $outs]} {
+        # no logic function (ccp): every input state maps to no outputs
+        set tt {}
+        for {set v 0} {$v < (1 << $n)} {incr v} { dict set tt [chk::bits $v $n] "" }
+        return $tt
+    }
     set dir [file join $root build func]
     file mkdir $dir
     set n [llength $ins]

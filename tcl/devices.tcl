@@ -107,8 +107,9 @@ proc anvil::diff_rect {dev row x} {
 
 proc anvil::slot_contacts {} {
     # every source/drain contact column of the placed cell:
-    # {row net {li rects of the devices} merged-li-rect}.  Two devices that
-    # share a contact but were pulled apart get one contact spanning both.
+    # {row net {li rects of the devices} merged-li-rect diffusion-y-range}.
+    # Two devices that share a contact but were pulled apart get one
+    # contact spanning both (the y range both diffusions cover is given).
     variable P
     set out {}
     set cols $P(cols)
@@ -126,6 +127,9 @@ proc anvil::slot_contacts {} {
             if {$left ne {} && $right ne {} && [lindex $left 0] eq [lindex $right 0]} {
                 lassign [lindex $left 1] ax0 ay0 ax1 ay1
                 lassign [lindex $right 1] bx0 by0 bx1 by1
+                lassign [anvil::_diff_y $row [dict get $prev w]] p0 p1
+                lassign [anvil::_diff_y $row [dict get $d w]] q0 q1
+                set dy [list [expr {max($p0, $q0)}] [expr {min($p1, $q1)}]]
                 if {$ax0 == $bx0 && $ay0 == $by0 && $ay1 == $by1} {
                     set m [lindex $left 1]
                 } else {
@@ -144,10 +148,10 @@ proc anvil::slot_contacts {} {
                     }
                     set m [list [expr {min($ax0, $bx0)}] [expr {$c0 - $ms}] [expr {max($ax1, $bx1)}] [expr {$c1 + $ms}]]
                 }
-                lappend out [list $row [lindex $left 0] [list [lindex $left 1] [lindex $right 1]] $m]
+                lappend out [list $row [lindex $left 0] [list [lindex $left 1] [lindex $right 1]] $m $dy]
             } else {
                 foreach e [list $left $right] {
-                    if {$e ne {}} { lappend out [list $row [lindex $e 0] [list [lindex $e 1]] [lindex $e 1]] }
+                    if {$e ne {}} { lappend out [list $row [lindex $e 0] [list [lindex $e 1]] [lindex $e 1] {}] }
                 }
             }
             set prev $d
@@ -162,7 +166,7 @@ proc anvil::merge_contacts {} {
     # two contacts by one rectangular contact spanning both, inside both
     # diffusions, with its li
     foreach sl [anvil::slot_contacts] {
-        lassign $sl row net rects m
+        lassign $sl row net rects m dy
         if {[llength $rects] < 2} continue
         lassign [lindex $rects 0] ax0 ay0 ax1 ay1
         lassign [lindex $rects 1] bx0 by0 bx1 by1
@@ -179,7 +183,9 @@ proc anvil::merge_contacts {} {
             erase $ctype
             paint $dtype
         }
-        anvil::paint_rect $dtype $x0 [expr {$y0 + $ms - $ds}] $x1 [expr {$y1 - $ms + $ds}]
+        # diffusion between the two devices over the height both share, so
+        # that no notch is left beside the contact
+        anvil::paint_rect $dtype $x0 [lindex $dy 0] $x1 [lindex $dy 1]
         foreach r [list [lindex $rects 0] [lindex $rects 1] $m] { anvil::paint_rect locali {*}$r }
         anvil::paint_rect $ctype $x0 [expr {$y0 + $ms}] $x1 [expr {$y1 - $ms}]
     }

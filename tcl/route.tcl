@@ -56,6 +56,10 @@ proc anvil::grid_init {xs ys width} {
     # direction, 0.03 across it
     set G(h,m1via) [anvil::half m1via]
     set G(hy,m1via) [expr {[anvil::half mcon] + [anvil::r m1_encl]}]
+    # the met1 the block router puts at a pin landing: its li1-met1 via pad
+    # in either orientation and a met1-met2 via pad on top (tech LEF
+    # L1M1_PR/_R 0.29 x 0.23, M1M2_PR/_R 0.32 x 0.26): a 0.32 square
+    set G(h,acc) [expr {[anvil::r m1m2_pad] / 2}]
     set G(h,mcon) [anvil::half mcon]
     lassign [anvil::pad_size] G(pad,phx) G(pad,phy) - -
     set G(pad,lihy) [expr {[anvil::r licon] / 2 + [anvil::r li_encl_dir]}]
@@ -444,13 +448,44 @@ proc anvil::_pad_cost {net n} {
 }
 
 proc anvil::_access_cost {net n} {
-    # extra cost of an mcon landing for the block router at li node n
+    # extra cost of a landing for the block router at li node n: its mcon
+    # and the met1 the router stacks there (G(h,acc) square)
     variable G
     lassign [anvil::_nij $n] l i j
     set a [anvil::_node_cost $net $n 1 10]
-    set b [anvil::_node_cost $net [anvil::_node 1 $i $j] 1 [expr {10 + $G(acost,$n)}]]
-    if {$a < 0 || $b < 0} { return -1 }
-    return [expr {$a + $b}]
+    set m [anvil::_node 1 $i $j]
+    if {$a < 0 || ![anvil::_hard_ok $net $m 1]} { return -1 }
+    set k [anvil::_acc_others $net $m]
+    set h [expr {[info exists G(hist,$m)] ? $G(hist,$m) : 0}]
+    return [expr {$a + (10 + $G(acost,$n) + $h) * (1.0 + $k * $G(pres))}]
+}
+
+proc anvil::_acc_others {net m} {
+    # other nets' met1 within spacing of an access pad at met1 node m
+    variable G
+    lassign [anvil::_nij $m] l i j
+    set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
+    set seen {}
+    foreach ii $G(ncol,$i) {
+        set dx [expr {[lindex $G(xs) $ii] - $x}]
+        foreach jj $G(nrow,$j) {
+            set q [anvil::_node 1 $ii $jj]
+            if {![info exists G(own,$q)]} continue
+            foreach o [dict keys $G(own,$q)] {
+                if {$o eq $net || $o in $seen || ![info exists G(sz,$o,$q)]} continue
+                lassign $G(sz,$o,$q) hx hy
+                if {![anvil::_gap_ok $dx [expr {[lindex $G(ys) $jj] - $y}] $G(h,acc) $hx $G(m1_s) $G(h,acc) $hy]} { lappend seen $o }
+            }
+        }
+    }
+    # reserved landings of other pins count too
+    foreach o $G(nets) {
+        if {$o eq $net || $o in $seen || ![info exists G(reserve,$o)]} continue
+        lassign [anvil::_nij $G(reserve,$o)] - ri rj
+        set dx [expr {[lindex $G(xs) $ri] - $x}]; set dy [expr {[lindex $G(ys) $rj] - $y}]
+        if {![anvil::_gap_ok $dx $dy $G(h,acc) $G(h,acc) $G(m1_s)]} { lappend seen $o }
+    }
+    return [llength $seen]
 }
 
 # --- Dijkstra with a binary heap ------------------------------------------
@@ -651,21 +686,22 @@ proc anvil::_reserve_access {net n} {
     lassign [anvil::_nij $n] l i j
     set m [anvil::_node 1 $i $j]
     set G(reserve,$net) $m
-    anvil::_claim $m $net [list $G(h,m1via) $G(hy,m1via)]
+    anvil::_claim $m $net [list $G(h,acc) $G(h,acc)]
+    set G(sz,$net,$m) [list $G(h,acc) $G(h,acc)]
     anvil::_claim_via $net $i $j
     lappend G(access,$net) $n
 }
 
 proc anvil::_m1_access {net} {
-    # a met1 node of the net where a via1 landing pad (as big as an mcon's
-    # met1 pad) crowds no other net; on the track grid when possible
+    # a met1 node of the net where the block router's via1 landing
+    # (G(h,acc) square) crowds no other net; on the track grid when possible
     variable G
     set best -1; set bc 1e9
     set ongrid {}
     foreach i $G(trackx) { foreach j $G(tracky) { dict set ongrid [anvil::_node 1 $i $j] 1 } }
     foreach n $G(nodes,$net) {
         if {$n < $G(nxy) || $n >= 2 * $G(nxy)} continue
-        if {![anvil::_hard_ok $net $n 1] || [anvil::_others $net $n 1] > 0} continue
+        if {![anvil::_hard_ok $net $n 1] || [anvil::_acc_others $net $n] > 0} continue
         set c [expr {[dict exists $ongrid $n] ? 0 : 1}]
         if {$c < $bc} { set best $n; set bc $c }
     }
@@ -675,7 +711,7 @@ proc anvil::_m1_access {net} {
 proc anvil::_reserve_m1 {net m} {
     variable G
     set G(reserve,$net) $m
-    anvil::_claim $m $net [list $G(h,m1via) $G(hy,m1via)]
+    anvil::_claim $m $net [list $G(h,acc) $G(h,acc)]
     lappend G(access,$net) $m
 }
 

@@ -3,8 +3,8 @@
 #   anvil::views CELL   writes, from build/mag/<cell>.mag,
 #     build/lef/<cell>.lef         abstract (pins on li1/met1, OBS)
 #     build/lvs/<cell>.spice       device netlist for LVS (no parasitics)
-#     build/pex/<cell>.spice       netlist with parasitic C (and R where
-#                                  Magic's extresist gives it) for simulation
+#     build/pex/<cell>.spice       netlist with parasitic C (node and
+#                                  coupling) for simulation
 # Every file is written under a temporary name and renamed when complete.
 
 proc anvil::full_name {cell} {
@@ -45,22 +45,18 @@ proc anvil::_views {cell mag} {
     set tmp [file join $lefdir .$cell.tmp.lef]
     lef write $tmp
     file rename -force $tmp [file join $lefdir $cell.lef]
-    # parasitics first, in a clean extraction: C and coupling C from the
-    # extraction, R from extresist (as measured on this machine, running
-    # extresist after a device-only extraction in the same folder inflates
-    # the capacitances, so that one comes second)
+    # parasitics: node and coupling capacitance from a clean extraction.
+    # Magic's extresist (R) was measured here to double count capacitance:
+    # with it, pin A of maj3_2 summed 2.41 fF of C against 1.31 fF without
+    # (input capacitance 4.74 fF simulated against 3.63 fF, the kit's
+    # comparable gate has 3.25 fF), so the netlist carries C only.
     foreach f [glob -nocomplain *.ext *.res.ext *.nodes *.sim] { file delete $f }
     extract path .
-    extract do resistance
     extract all
-    extresist tolerance 10
-    extresist all
     ext2spice default
     ext2spice format ngspice
     ext2spice subcircuit top on
     ext2spice cthresh 0
-    ext2spice rthresh 0
-    ext2spice extresist on
     set pexdir [anvil::build_dir pex]
     set tmp [file join $pexdir .$cell.tmp.spice]
     ext2spice -o $tmp

@@ -231,6 +231,31 @@ add "plant-xor" [list klayout -zz -r [file join $root checks xor_self.py]] \
     }}}
 run_all
 
+# --- committed views equal the ones built from source -------------------------
+
+foreach c $cells {
+    set full [chk::full $c]
+    set built [file join $root build lef $full.lef]
+    set kept [file join $root cells [chk::family $c] $full.lef]
+    set name "lef-committed/$c"
+    if {![file exists $kept]} {
+        set r [list 0 "no committed LEF $kept (make lefs)"]
+    } elseif {[chk::readfile $built] ne [chk::readfile $kept]} {
+        set r [list 0 "cells/[chk::family $c]/$full.lef differs from the LEF built from source (make lefs)"]
+    } else {
+        set r [list 1 "committed LEF equals the one built from source"]
+    }
+    if {[string match $only $name]} {
+        lappend results [list $name {*}$r]
+        puts [format "%-4s %-34s %s" [expr {[lindex $r 0] ? "PASS" : "FAIL"}] $name [lindex $r 1]]
+    }
+}
+
+# --- 5. a small block through OpenROAD ------------------------------------------
+
+add "route/tiny" [list tclsh [file join $root checks route.tcl] tiny]
+run_all
+
 # --- summary --------------------------------------------------------------------
 
 set np 0; set nf 0

@@ -1,0 +1,119 @@
+# anvil_sc_hd — add-on arithmetic cells for SKY130 `sky130_fd_sc_hd`
+
+Full adders, majority and parity gates, 4:2 compressors and their
+soft-error-hardened twins, drawn to the `sky130_fd_sc_hd` row template so they
+abut kit cells and route in an OpenROAD block. Every cell is generated in Magic
+from the sky130A device generators (`sky130::sky130_fd_pr__*_draw` through
+`magic::gencell_makecell`) and wired by the project's own Tcl placer and
+router; nothing of a kit cell is copied.
+
+## Two commands
+
+On a fresh machine of this image (tools below, kit in `$PDK_ROOT`):
+
+```
+make cells      # set up nothing else: build every cell (GDS, .mag, LEF, netlists) into build/
+make test       # everything CI runs; ends with "N passed, N failed"
+```
+
+`make test` builds what `make cells` builds first, so on a clean clone the
+second command alone is enough. `.ci/run` calls exactly `make test`.
+
+Other targets: `make drc`, `make lvs`, `make func` (parts of `make test`),
+`make lefs` (copy the built LEF into `cells/<family>/`), `make lib CORNER=tt`
+(Liberty, see below), `make route-tiny` (the small OpenROAD block).
+
+## Using the cells
+
+Interactive, inside Magic:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+% source anvil.tcl
+% anvil::build fa -drive 1            ;# -> build/gds/anvil_sc_hd__fa_1.gds, build/mag/...
+% anvil::build maj3 -drive 2
+% anvil::views fa_1                   ;# LEF + LVS netlist + netlist with parasitic C
+```
+
+Cells are named `anvil_sc_hd__<cell>`; every entry point also takes the short
+name (`fa_1`). Pins and their order follow the kit's cell of the same function
+(`fa`: A B CIN → COUT SUM; `maj3`: A B C → X; power VGND VNB VPB VPWR), so a
+netlist written for `sky130_fd_sc_hd__fa_1` takes `anvil_sc_hd__fa_1` unchanged.
+
+In an OpenROAD-flow-scripts or LibreLane design, add the views as extra
+libraries (paths after `make cells` and `make lib CORNER=tt`):
+
+```
+export ADDITIONAL_LEFS = $(wildcard $(ANVIL)/build/lef/anvil_sc_hd__*.lef)
+export ADDITIONAL_LIBS = $(ANVIL)/build/lib/anvil_sc_hd__tt_025C_1v80.lib
+export ADDITIONAL_GDS  = $(wildcard $(ANVIL)/build/gds/anvil_sc_hd__*.gds)
+```
+
+(LibreLane: the same files under `EXTRA_LEFS`, `EXTRA_LIBS`, `EXTRA_GDS_FILES`.)
+`block/tiny/config.mk` is a working ORFS example.
+
+## The template
+
+2.72 µm rows, 0.46 µm sites (cell widths in whole sites), 0.48 µm met1 rails
+with an li1 rail and mcons on every li1 track, nwell −0.19…W+0.19 × 1.305…2.91,
+nsdm and psdm across the full width as the kit draws them, areaid.standardc from
+the standard-cell FET types over the whole cell, no taps inside cells (rows use
+`sky130_fd_sc_hd__tapvpwrvgnd_1`), poly ending ≥0.105 µm inside the row edges.
+Pull-ups are `pfet_01v8` (never hvt); a `pfet_01v8_lvt` is drawn at L = 0.35 µm.
+Geometry comes from named constants in `tcl/rules.tcl`, the generator's own
+values read from its ruleset.
+
+## How a cell is made
+
+A family file (`cells/<family>/<family>.tcl`) lists the circuit as columns (an
+nFET and a pFET on one gate), then the named nets, then the pins. From it:
+
+1. `tcl/place.tcl` orders the columns like an Euler path through both diffusion
+   rows (fewest breaks, then fewest nets crossing a column where another net
+   changes rows), and spaces them;
+2. `tcl/devices.tcl` places one generator cell per FET and joins shared contacts;
+3. `tcl/route.tcl` routes li1 and met1 by negotiated congestion (PathFinder) on a
+   non-uniform grid, choosing where each gate takes its poly contact, and gives
+   every pin a landing for the block router;
+4. `tcl/template.tcl` adds rails, wells, implants, npc, boundary and ports.
+
+The hand-written CDL next to each family file is the reference for LVS; it is
+written from the intended circuit, never from the layout.
+
+## Checks (`make test`)
+
+| check | what it does |
+|---|---|
+| Magic DRC | `drc(full)` on each cell between two kit taps (normal and row-flipped row) and in an abutment array with itself, the other cells and kit `inv_1`, `nand2_1`, `dfxtp_1` (every side pairing, three rows with taps in columns) |
+| KLayout DRC | the kit deck `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1` on the same layouts |
+| LVS | netgen with the kit's `sky130A_setup.tcl`; a pass needs "Circuits match uniquely" and no property errors |
+| function | ngspice on the extracted netlist at tt (1.80 V, 25 °C) and ss (1.60 V, 100 °C): every input combination and every single-input transition against the Verilog model, outputs within 10 % of a rail; `ccp_1` has its own hold, flip and pulse bench |
+| XOR | diff, poly, li1, met1 of each cell against every kit cell of its width, as drawn and mirrored: none equal |
+| planted faults | a li1 spacing fault (both DRC decks must flag li.3), an erased poly contact (LVS must fail), a copy of a kit cell (XOR must flag it) |
+
+## Tools (measured on this image)
+
+Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, OpenROAD 26Q2 with
+OpenROAD-flow-scripts in `$FLOW_HOME`, OpenSTA 3.1.0, Yosys 0.69, Icarus Verilog
+13.0, tclsh 8.6. Kit: sky130A in `$PDK_ROOT` (default `/opt/pdk`). Nothing else is
+installed.
+
+Notes measured here: Magic's `extresist` output double counts node capacitance
+(maj3_2 pin A: 2.41 fF with R against 1.31 fF without), so the parasitic netlist
+carries node and coupling capacitance only. netgen's exit code is always 0;
+the check reads its report.
+
+## Tree
+
+```
+anvil.tcl            Magic entry: sources tcl/, defines the anvil namespace
+tcl/                 rules, circuit, place, devices, route, template, build, views
+cells/<family>/      family Tcl, hand-written CDL, Verilog model, LEF, Liberty
+char/                characterization (ngspice benches driven from tclsh)
+checks/              DRC, LVS, function, XOR, planted faults, renders
+block/               routed blocks (ORFS)
+scripts/             batch drivers used by make
+tests/               the test runner; tests/cases (own inputs), tests/fixtures
+docs/references/     the method papers (copied unchanged)
+reports/             short regenerated reports
+```
