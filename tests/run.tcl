@@ -256,6 +256,15 @@ foreach c $cells {
 add "route/tiny" [list tclsh [file join $root checks route.tcl] tiny]
 run_all
 
+# --- the other areas: one file each in tests/parts/ (char, qcrit, block, ...)
+# Each part queues its tests with `add` (and may run them with run_all) and
+# sees $root, $cells, $magic, $only, $jobs and the chk:: helpers.
+
+foreach part [lsort [glob -nocomplain [file join $root tests parts *.tcl]]] {
+    source $part
+}
+run_all
+
 # --- summary --------------------------------------------------------------------
 
 set np 0; set nf 0

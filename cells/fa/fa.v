@@ -25,3 +25,11 @@ module anvil_sc_hd__fa_4 (COUT, SUM, A, B, CIN);
     assign SUM = A ^ B ^ CIN;
 endmodule
 `endcelldefine
+`celldefine
+module anvil_sc_hd__falvt_2 (COUT, SUM, A, B, CIN);
+    output COUT, SUM;
+    input A, B, CIN;
+    assign COUT = (A & B) | (A & CIN) | (B & CIN);
+    assign SUM = A ^ B ^ CIN;
+endmodule
+`endcelldefine

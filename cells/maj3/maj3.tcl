@@ -7,7 +7,7 @@ anvil::family maj3 -drives {2} -vts {svt lvt} -circuit anvil::cells::maj3 -kit m
 
 namespace eval anvil::cells {}
 proc anvil::cells::maj3 {drive vt ccp} {
-    set wn 0.42; set wp 0.42
+    set wn 0.42; set wp 0.65
     set won 0.65; set wop 1.0
     # devices: mirror majority (xb = !MAJ)
     anvil::cmos ma1 A -n {VGND n1} -p {VPWR p1} -wn $wn -wp $wp
