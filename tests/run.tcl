@@ -147,6 +147,7 @@ file mkdir $drcdir
 add "drc-magic-run" [concat $magic [list [file join $root checks drc_magic.tcl]]] {} \
     [dict create ANVIL_CELLS $cells ANVIL_OUT $drcdir]
 run_all
+if {[string match $only drc-magic-run]} {
 set drclog [chk::readfile [file join $logdir drc-magic-run.log]]
 set results [lrange $results 0 end-1]
 foreach c $cells {
@@ -156,6 +157,7 @@ foreach c $cells {
         lappend results [list "drc-magic/$layout" {*}$r]
         puts [format "%-4s %-34s %s" [expr {[lindex $r 0] ? "PASS" : "FAIL"}] "drc-magic/$layout" [lindex $r 1]]
     }
+}
 }
 
 # --- 2. KLayout deck on the same layouts ---------------------------------------
