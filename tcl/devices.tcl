@@ -74,18 +74,25 @@ proc anvil::gate_poly {col x pady} {
     lassign [anvil::pad_size] phx phy
     set ybot [expr {$pady - $phy}]
     set ytop [expr {$pady + $phy}]
-    set hl 1e9
+    # each half runs from the pad to its own gate at its own length, so a
+    # column of unequal lengths (pfet_01v8_lvt at L 0.35 over a 0.15 nFET)
+    # leaves no notch between the pad and the wider gate
     if {$n ne {}} {
         lassign [anvil::_diff_y n [dict get $n w]] y0 y1
-        set ybot [expr {min($ybot, $y1 + $ge)}]
-        set hl [expr {min($hl, [anvil::_hl $n])}]
+        set hl [anvil::_hl $n]
+        anvil::paint_rect poly [expr {$x - $hl}] [expr {min($ybot, $y1 + $ge)}] [expr {$x + $hl}] [expr {max($pady, $y1 + $ge)}]
     }
     if {$p ne {}} {
         lassign [anvil::_diff_y p [dict get $p w]] y0 y1
-        set ytop [expr {max($ytop, $y0 - $ge)}]
-        set hl [expr {min($hl, [anvil::_hl $p])}]
+        set hl [anvil::_hl $p]
+        anvil::paint_rect poly [expr {$x - $hl}] [expr {min($pady, $y0 - $ge)}] [expr {$x + $hl}] [expr {max($ytop, $y0 - $ge)}]
     }
-    anvil::paint_rect poly [expr {$x - $hl}] $ybot [expr {$x + $hl}] $ytop
+    if {$n eq {} || $p eq {}} {
+        # a lone device: the pad's far half too
+        set d [expr {$n ne {} ? $n : $p}]
+        set hl [anvil::_hl $d]
+        anvil::paint_rect poly [expr {$x - $hl}] $ybot [expr {$x + $hl}] $ytop
+    }
 }
 
 proc anvil::contact_li {dev row side x} {

@@ -1002,13 +1002,25 @@ proc anvil::_same_net_fill {shapes} {
         if {$layer ni {li m1 poly}} continue
         dict lappend byl "$layer $net" [lrange $s 2 5]
     }
+    # fixed shapes count too, also of nets with nothing routed (a supply's
+    # contact li beside its strap)
     foreach f $G(fixed) {
         lassign $f layer net rect
-        if {[dict exists $byl "$layer $net"]} { dict lappend byl "$layer $net" $rect }
+        if {$layer in {li m1 poly}} { dict lappend byl "$layer $net" $rect }
     }
     dict for {key rects} $byl {
         lassign $key layer net
-        switch -- $layer { li { set s $G(li_s) } m1 { set s $G(m1_s) } poly { set s $G(poly_s) } }
+        switch -- $layer {
+            li   { set s $G(li_s);   set wmin [anvil::r li_w] }
+            m1   { set s $G(m1_s);   set wmin [anvil::r m1_w] }
+            poly { set s $G(poly_s); set wmin [anvil::r poly_w] }
+        }
+        # the other nets' shapes on this layer: a fill widened to the
+        # layer's width must keep its spacing to them
+        set others {}
+        dict for {k2 r2} $byl {
+            if {[lindex $k2 0] eq $layer && [lindex $k2 1] ne $net} { lappend others {*}$r2 }
+        }
         set n [llength $rects]
         for {set a 0} {$a < $n} {incr a} {
             lassign [lindex $rects $a] ax0 ay0 ax1 ay1
@@ -1035,7 +1047,7 @@ proc anvil::_same_net_fill {shapes} {
                     if {($eb || $et) && ($el || $er)} continue
                 }
                 if {$rx1 <= $rx0 || $ry1 <= $ry0} continue
-                set f [list $rx0 $ry0 $rx1 $ry1]
+                set f [anvil::_fill_width [list $rx0 $ry0 $rx1 $ry1] $wmin $s $others]
                 lappend fill [list $layer $net {*}$f]
                 lappend rects $f
                 incr n
@@ -1043,6 +1055,46 @@ proc anvil::_same_net_fill {shapes} {
         }
     }
     return $fill
+}
+
+proc anvil::_fill_width {r wmin s others} {
+    # a notch fill narrower than the layer's width (two parts of a net that
+    # overlap by a sliver) grows to the width, on whichever side keeps the
+    # spacing to every other net; as it is when no side does (DRC shows it)
+    lassign $r x0 y0 x1 y1
+    set xs [list [list $x0 $x1]]
+    set ys [list [list $y0 $y1]]
+    if {$x1 - $x0 < $wmin} {
+        set c [expr {($x0 + $x1) / 2}]
+        # first choice: wide enough to overlap each part by the width
+        set xs [list [list [expr {$x1 - $wmin}] [expr {$x0 + $wmin}]] \
+            [list $x0 [expr {$x0 + $wmin}]] [list [expr {$x1 - $wmin}] $x1] \
+            [list [expr {$c - $wmin / 2}] [expr {$c - $wmin / 2 + $wmin}]]]
+    }
+    if {$y1 - $y0 < $wmin} {
+        set c [expr {($y0 + $y1) / 2}]
+        set ys [list [list [expr {$y1 - $wmin}] [expr {$y0 + $wmin}]] \
+            [list $y0 [expr {$y0 + $wmin}]] [list [expr {$y1 - $wmin}] $y1] \
+            [list [expr {$c - $wmin / 2}] [expr {$c - $wmin / 2 + $wmin}]]]
+    }
+    if {[llength $xs] == 1 && [llength $ys] == 1} { return $r }
+    foreach xr $xs {
+        foreach yr $ys {
+            lassign $xr a0 a1
+            lassign $yr b0 b1
+            set ok 1
+            foreach q $others {
+                lassign $q q0 q1 q2 q3
+                set gx [expr {max($q0 - $a1, $a0 - $q2)}]
+                set gy [expr {max($q1 - $b1, $b0 - $q3)}]
+                if {!($gx >= $s || $gy >= $s || ($gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $s * $s))} {
+                    set ok 0; break
+                }
+            }
+            if {$ok} { return [list $a0 $b0 $a1 $b1] }
+        }
+    }
+    return $r
 }
 
 proc anvil::route_selfcheck {cell shapes} {
