@@ -59,6 +59,15 @@ lib: cells
 char-%:
 	@tclsh char/char.tcl $* $(CORNER)
 
+# Qcrit (SEU injection, issue 5) of one built cell at one corner:
+# make qcrit CELL=fah_1 CORNER=tt -> reports/qcrit_<cell>_<corner>.md and
+# build/qcrit/<cell>_<corner>/ (CSV, sweep plot); QCRIT_JOBS ngspice sessions
+.PHONY: qcrit
+QCRIT_JOBS ?= 3
+qcrit:
+	@test -n "$(CELL)" || { echo "usage: make qcrit CELL=<cell> [CORNER=tt|ss|ff]"; exit 2; }
+	@tclsh qcrit/qcrit.tcl run $(CELL) $(CORNER) -jobs $(QCRIT_JOBS)
+
 # the merged library from the committed per-cell files (no simulation)
 build/lib/$(LIB)__%.lib: $(wildcard cells/*/$(LIB)__*__*.lib) char/merge.tcl
 	@tclsh char/merge.tcl $(patsubst tt_%,tt,$(patsubst ss_%,ss,$(patsubst ff_%,ff,$*))) $(CELLS)

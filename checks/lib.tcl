@@ -114,9 +114,12 @@ proc chk::truth_table {cell} {
     append tb "    end\n  end\nendmodule\n"
     set tbf [file join $dir tb_$cell.v]
     chk::writefile $tbf $tb
-    set vvp [file join $dir tb_$cell.vvp]
+    # per process: concurrent checks of the same cell (tt and ss) must not
+    # run a .vvp that another one is still writing
+    set vvp [file join $dir tb_$cell.[pid].vvp]
     exec iverilog -o $vvp $tbf [file join $root cells $fam $fam.v]
     set out [exec vvp -n $vvp]
+    file delete $vvp
     set tt {}
     foreach line [split $out \n] {
         if {[regexp {^([01]+) ([01xz]+)$} [string trim $line] -> i o]} { dict set tt $i $o }
