@@ -1,7 +1,11 @@
 #!/usr/bin/env tclsh
 # char.tcl -- NLDM characterization of one cell at one corner.
 #
-#   tclsh char/char.tcl CELL CORNER ?-out FILE? ?-netlist SPICE? ?-kitref KITCELL?
+#   tclsh char/char.tcl CELL CORNER ?-out FILE? ?-netlist SPICE? ?-subckt NAME?
+#                       ?-kitref KITCELL? ?-dir RUNDIR? ?-area UM2?
+#
+# (-netlist/-subckt: characterize another netlist with CELL's function and
+# pins, e.g. the kit's extracted sky130_fd_sc_hd__fa_1 with CELL fa_1.)
 #
 # Simulates the cell's parasitic netlist (build/pex/<cell>.spice) in ONE
 # ngspice session (models loaded once; every point is an alter + tran in a
@@ -11,58 +15,91 @@
 #    its `when' condition (so no side-input state is left out);
 #  - cell_rise/cell_fall (50%-50%), rise/fall_transition (20%-80%, slew
 #    derate 1 as the kit), on the slew and load indices of the kit's
-#    comparable cell in the kit Liberty of the same corner;
-#  - rise/fall_power: internal energy per output transition, the energy
-#    drawn from VPWR minus half of C_load x VDD^2 (the kit's split);
+#    comparable cell in the kit Liberty of the same corner (loads per
+#    output pin as the kit's pin of the same name);
+#  - rise/fall_power: internal energy per output transition: the energy
+#    drawn from VPWR, less C V^2 of the rising outputs, shared by the
+#    switching outputs, plus C V^2/2 for a rising, minus for a falling one
+#    (the kit's split);
 #  - input pin capacitance (rise/fall) from the input source charge;
 #  - leakage power for every input state (DC operating points);
-#  - function strings from the cell's Verilog model (via its truth table).
+#  - function strings (prime implicants) from the cell's Verilog model.
 # The run log and the raw points go to build/char/<cell>_<corner>/.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] checks lib.tcl]
 
 namespace eval char {
     variable kitlib $chk::pdk/libs.ref/sky130_fd_sc_hd/lib
-    # time step and window, scaled to the expected speed of the edge: the
-    # largest step is 1/div of the shorter of the input ramp and an output
-    # edge estimate (est0 + est_per_pf x load + est_k x ramp), never below
-    # tmax_min; each edge gets its ramp plus settle_min + settle_k ramps +
-    # settle_per_pf x load (twice at ss) before the next one.  Measured on
-    # maj3_2 against steps of 0.5 ps and 3 ns windows: delays within 1%,
-    # transitions within 1.1%, internal energy within 3.3%.
+    # time step: the largest step of a run is 1/div of an output edge
+    # estimate (f x (est0 + est_per_pf x load) + est_k x ramp, f = 2 at ss,
+    # else 1; with tmax_ramp 1 also never above 1/div of the input ramp),
+    # kept between tmax_min and tmax_max.  Window: each edge gets settle_k
+    # times the settle time predicted from the points measured before
+    # (settle_min for the first point of an arc, settle_per_pf x load for
+    # the first load step) plus settle_pad, at least the ramp; a point that
+    # has not settled is run again with twice the window, up to retries
+    # times.  Measured on maj3_2 at tt against div 100 / tmax_min 0.2 ps
+    # with fixed windows: see reports/char_bench.md.
     variable tmax_min 1e-12
+    variable tmax_max 1.0
+    variable tmax_ramp 0
     variable div 20
     variable est0 20e-12
     variable est_per_pf 8e-9
     variable est_k 0.03
     variable settle_min 1e-9
-    variable settle_k 0.5
+    variable settle_k 1.3
+    variable settle_pad 20e-12
     variable settle_per_pf 25e-9
+    variable retries 4
     variable options ""
+    variable leakage 1
     if {[info exists ::env(ANVIL_CHAR)]} { foreach {k v} $::env(ANVIL_CHAR) { set $k $v } }
 }
 
 # --- the kit's index grid ------------------------------------------------------
 
 proc char::kit_indices {kitcell corner} {
-    # {slews loads} of the first delay table of a kit cell (ns, pF)
+    # {slews {outpin loads ...}} of a kit cell in the kit Liberty of the
+    # corner: the slew index of its first delay table and, per output pin,
+    # the load index of that pin's first delay table (ns, pF)
     variable kitlib
     set c [chk::corner $corner]
     set f [file join $kitlib sky130_fd_sc_hd__[dict get $c name].lib]
     set fh [open $f]
     set inside 0
+    set slews {}
+    set loads {}
+    set pin {}
     while {[gets $fh line] >= 0} {
-        if {[string match "*cell (\"$kitcell\")*" $line]} { set inside 1; continue }
-        if {$inside && [string match "*cell_rise*" $line]} {
+        if {!$inside} {
+            if {[string match "*cell (\"$kitcell\")*" $line]} { set inside 1 }
+            continue
+        }
+        if {[regexp {^\s{4}cell \(} $line]} break
+        if {[regexp {^\s+pin \("([^"]+)"\)} $line -> pin]} continue
+        if {[string match "*cell_rise*" $line] && ![dict exists $loads $pin]} {
             gets $fh l1; gets $fh l2
-            close $fh
             regexp {index_1\("([^"]*)"\)} $l1 -> i1
             regexp {index_2\("([^"]*)"\)} $l2 -> i2
-            return [list [lmap v [split $i1 ,] {string trim $v}] [lmap v [split $i2 ,] {string trim $v}]]
+            if {$slews eq {}} { set slews [lmap v [split $i1 ,] {string trim $v}] }
+            dict set loads $pin [lmap v [split $i2 ,] {string trim $v}]
         }
     }
     close $fh
-    error "no delay table for $kitcell in $f"
+    if {$slews eq {}} { error "no delay table for $kitcell in $f" }
+    return [list $slews $loads]
+}
+
+proc char::out_loads {outs kitloads} {
+    # each output takes the load index of the kit output of the same name,
+    # else of the kit cell's first output
+    set out {}
+    set first [lindex [dict values $kitloads] 0]
+    foreach o $outs {
+        dict set out $o [expr {[dict exists $kitloads $o] ? [dict get $kitloads $o] : $first}]
+    }
+    return $out
 }
 
 proc char::kit_ref {cell} {
@@ -131,111 +168,369 @@ proc char::when {ins skip v} {
 }
 
 proc char::function {ins table o} {
-    # sum of products from the truth table (minterms)
+    # a sum of prime implicants covering the output's ones (essential primes
+    # first, then the largest), from the truth table; "0" or "1" if constant
     set n [llength $ins]
-    set terms {}
+    set on {}
     for {set v 0} {$v < (1 << $n)} {incr v} {
-        if {[string index [dict get $table [chk::bits $v $n]] $o] ne "1"} continue
+        if {[string index [dict get $table [chk::bits $v $n]] $o] eq "1"} { lappend on $v }
+    }
+    if {![llength $on]} { return "0" }
+    if {[llength $on] == (1 << $n)} { return "1" }
+    # every cube {mask value} (mask bits: inputs that are fixed) inside the ones
+    set imps {}
+    for {set m 0} {$m < (1 << $n)} {incr m} {
+        for {set v 0} {$v < (1 << $n)} {incr v} {
+            if {$v & ~$m} continue
+            set ok 1
+            set cov {}
+            for {set x 0} {$x < (1 << $n)} {incr x} {
+                if {($x & $m) != $v} continue
+                if {$x ni $on} { set ok 0; break }
+                lappend cov $x
+            }
+            if {$ok} { lappend imps [list $m $v $cov] }
+        }
+    }
+    # primes: not inside another implicant with fewer fixed inputs
+    set primes {}
+    foreach a $imps {
+        lassign $a m v
+        set prime 1
+        foreach b $imps {
+            lassign $b m2 v2
+            if {$m2 != $m && ($m2 & $m) == $m2 && ($v & $m2) == $v2} { set prime 0; break }
+        }
+        if {$prime} { lappend primes $a }
+    }
+    # cover
+    set left $on
+    set chosen {}
+    foreach x $on {
+        set cands {}
+        foreach p $primes { if {$x in [lindex $p 2]} { lappend cands $p } }
+        if {[llength $cands] == 1 && [lindex $cands 0] ni $chosen} { lappend chosen [lindex $cands 0] }
+    }
+    foreach p $chosen { foreach x [lindex $p 2] { set left [lsearch -all -inline -not $left $x] } }
+    while {[llength $left]} {
+        set best {}; set bc -1
+        foreach p $primes {
+            set c 0
+            foreach x [lindex $p 2] { if {$x in $left} { incr c } }
+            if {$c > $bc} { set bc $c; set best $p }
+        }
+        lappend chosen $best
+        foreach x [lindex $best 2] { set left [lsearch -all -inline -not $left $x] }
+    }
+    # terms in truth-table order of their cubes, literals in pin order
+    set terms {}
+    foreach p [lsort -integer -decreasing -index 1 [lsort -integer -index 0 $chosen]] {
+        lassign $p m v
         set lits {}
         for {set i 0} {$i < $n} {incr i} {
-            set p [lindex $ins $i]
-            lappend lits [expr {(($v >> ($n - 1 - $i)) & 1) ? $p : "!$p"}]
+            set bit [expr {1 << ($n - 1 - $i)}]
+            if {!($m & $bit)} continue
+            lappend lits [expr {($v & $bit) ? [lindex $ins $i] : "![lindex $ins $i]"}]
         }
         lappend terms "([join $lits &])"
     }
-    if {![llength $terms]} { return "0" }
     return [join $terms " | "]
 }
 
 # --- the ngspice session -------------------------------------------------------------
+#
+# One ngspice process per cell and corner, in pipe mode (ngspice -p), driven
+# from here: the netlist and models are loaded once, then every point is a
+# few alter commands, a tran and its measurements, whose results come back
+# over the pipe.  Each edge gets a window predicted from the points already
+# measured in the same arc (the settle time grows about linearly with the
+# load and with the input ramp); a point whose outputs or supply current
+# have not settled by the end of a window is run again with twice the
+# window, so the prediction costs time only, never accuracy.
 
-proc char::deck {cell corner pex pins ins outs arcs slews loads dir} {
-    # one deck: DUT, PWL inputs (altered per point), output loads, and a
-    # control block that runs every arc x slew x load and every leakage state
+proc char::ng_open {dir netlist} {
+    variable ng
+    set here [pwd]
+    cd $dir
+    set ng(f) [open "|ngspice -p 2>@1" r+]
+    cd $here
+    fconfigure $ng(f) -buffering line
+    set ng(k) 0
+    set ng(log) [open [file join $dir session.log] w]
+    set ng(dir) $dir
+    set out [char::ng [list "source $netlist"]]
+    if {![regexp {Circuit:} [join $out \n]]} { error "ngspice did not load $netlist: [join [lrange $out end-20 end] \n]" }
+}
+
+proc char::ng {cmds} {
+    # send commands, return the output lines up to the end marker
+    variable ng
+    incr ng(k)
+    foreach c $cmds { puts $ng(f) $c; puts $ng(log) $c }
+    puts $ng(f) "echo @@DONE $ng(k)"
+    flush $ng(f)
+    set out {}
+    while {1} {
+        if {[gets $ng(f) line] < 0} {
+            catch {close $ng(f)}
+            error "ngspice ended unexpectedly (see $ng(dir)/session.log): [join [lrange $out end-15 end] \n]"
+        }
+        if {[regexp "^@@DONE $ng(k)\$" [string trim $line]]} break
+        lappend out $line
+    }
+    return $out
+}
+
+proc char::ng_close {} {
+    variable ng
+    catch {puts $ng(f) quit; flush $ng(f)}
+    catch {close $ng(f)}
+    close $ng(log)
+}
+
+proc char::tstep {corner ramp l} {
+    # largest time step of a run: ramp of the input (s), largest load (pF)
+    set f [expr {$corner eq "ss" ? 2.0 : 1.0}]
+    set est [expr {$f * ($::char::est0 + $::char::est_per_pf * $l) + $::char::est_k * $ramp}]
+    set edge [expr {$::char::tmax_ramp ? min($ramp, $est) : $est}]
+    return [expr {min($::char::tmax_max, max($::char::tmax_min, $edge / $::char::div))}]
+}
+
+proc char::run_point {in state outl ins outs ramp lmap settle corner vdd} {
+    # one transient: the input rises at t0 and falls at t1 = t0 + settle;
+    # returns {ok vals T}: vals as the measurement list (per measured
+    # output d1 d2 s1 s2 f1 f2, then q1 q2 c1 c2), T the settle time of
+    # the slower edge from its input start (ramp/2 + delay + 3 transitions)
+    set n [llength $ins]
+    set t0 0.1e-9
+    set t1 [expr {$t0 + $settle}]
+    set tend [expr {$t1 + $settle}]
+    set lmax 0
+    dict for {o l} $lmap { set lmax [expr {max($lmax, $l)}] }
+    set tmax [char::tstep $corner $ramp $lmax]
+    set c {}
+    foreach i $ins {
+        if {$i eq $in} {
+            set w "0 0 $t0 0 [expr {$t0 + $ramp}] $vdd $t1 $vdd [expr {$t1 + $ramp}] 0 [expr {$tend + 1e-9}] 0"
+        } else {
+            set lv [expr {(($state >> ($n - 1 - [lsearch $ins $i])) & 1) * $vdd}]
+            set w "0 $lv [expr {$tend + 1e-9}] $lv"
+        }
+        lappend c "alter @V$i\[pwl\] = \[ $w \]"
+    }
+    foreach o $outs { lappend c "alter Cl$o [dict get $lmap $o]p" }
+    lappend c "tran 1p $tend 0 $tmax"
+    set h [expr {$vdd / 2.0}]
+    set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+    set vars {}
+    set k 0
+    foreach os $outl {
+        lassign $os out sense
+        set e1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
+        set e2 [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
+        lappend c "meas tran d1_$k trig v($in) val=$h rise=1 targ v($out) val=$h $e1=1"
+        lappend c "meas tran d2_$k trig v($in) val=$h fall=1 targ v($out) val=$h $e2=1"
+        foreach {sv e} [list s1_$k $e1 s2_$k $e2] {
+            if {$e eq "rise"} {
+                lappend c "meas tran $sv trig v($out) val=$lo rise=1 targ v($out) val=$hi rise=1"
+            } else {
+                lappend c "meas tran $sv trig v($out) val=$hi fall=1 targ v($out) val=$lo fall=1"
+            }
+        }
+        lappend c "meas tran f1_$k find v($out) at=[expr {$t1 - 1e-12}]"
+        lappend c "meas tran f2_$k find v($out) at=[expr {$tend - 1e-12}]"
+        lappend vars d1_$k d2_$k s1_$k s2_$k f1_$k f2_$k
+        incr k
+    }
+    lappend c "meas tran q1 integ i(Vpwr) from=$t0 to=$t1"
+    lappend c "meas tran q2 integ i(Vpwr) from=$t1 to=$tend"
+    lappend c "meas tran c1 integ i(V$in) from=$t0 to=$t1"
+    lappend c "meas tran c2 integ i(V$in) from=$t1 to=$tend"
+    lappend c "meas tran p1 pp i(Vpwr) from=$t0 to=$t1"
+    lappend c "meas tran p2 pp i(Vpwr) from=$t1 to=$tend"
+    lappend c "meas tran i1 find i(Vpwr) at=[expr {$t1 - 1e-12}]"
+    lappend c "meas tran i2 find i(Vpwr) at=[expr {$tend - 1e-12}]"
+    # when the supply current last fell below 2 % of its swing: the time
+    # the edge needed (for the next predictions)
+    lappend c "let ia = abs(vpwr#branch)" "let th1 = 0.02 * p1" "let th2 = 0.02 * p2"
+    lappend c "meas tran e1 when ia=\$&th1 fall=last from=$t0 to=$t1"
+    lappend c "meas tran e2 when ia=\$&th2 fall=last from=$t1 to=$tend"
+    lappend vars q1 q2 c1 c2 p1 p2 i1 i2 e1 e2
+    set c [lmap x $c {expr {[string match meas* $x] ? [string tolower $x] : $x}}]
+    lappend c "echo @@R [join [lmap v $vars {string cat {$&} $v}]]"
+    lappend c "destroy all"
+    set vals {}
+    foreach line [char::ng $c] {
+        if {[regexp {^@@R (.*)$} [string trim $line] -> r]} { set vals [regexp -all -inline {\S+} $r] }
+    }
+    if {[llength $vals] != [llength $vars]} { return [list 0 {} 0] }
+    foreach v $vals { if {![string is double -strict $v]} { return [list 0 {} 0] } }
+    # settled: every measured output within 2 % of its rail and the supply
+    # current within 2 % of its swing at the end of both edges
+    lassign [lrange $vals end-5 end] p1 p2 i1 i2 e1 e2
+    if {abs($i1) > 0.02 * $p1 || abs($i2) > 0.02 * $p2} {
+        if {[info exists ::env(ANVIL_CHAR_DEBUG)]} { puts stderr "current $i1 $p1 $i2 $p2" }
+        return [list 0 {} 0]
+    }
+    set T 0
+    set k 0
+    foreach os $outl {
+        lassign [lrange $vals [expr {6 * $k}] [expr {6 * $k + 5}]] d1 d2 s1 s2 f1 f2
+        set pos [expr {[lindex $os 1] eq "positive_unate"}]
+        if {abs($f1 - ($pos ? $vdd : 0)) > 0.02 * $vdd || abs($f2 - ($pos ? 0 : $vdd)) > 0.02 * $vdd} {
+            if {[info exists ::env(ANVIL_CHAR_DEBUG)]} { puts stderr "output $f1 $f2" }
+            return [list 0 {} 0]
+        }
+        set T [expr {max($T, $ramp / 2 + max($d1 + 3 * $s1, $d2 + 3 * $s2))}]
+        incr k
+    }
+    set T [expr {max($T, $e1 - $t0, $e2 - $t1)}]
+    return [list 1 [lrange $vals 0 end-6] $T]
+}
+
+proc char::simulate {cell corner pex subckt pins ins outs groups slews loads nl dir} {
+    # every point of every group, then the leakage of every input state;
+    # returns {P leak npts wall runs}: P a dict "g s l" -> measurement list
     set c [chk::corner $corner]
     set vdd [dict get $c vdd]
-    set d "* characterization $cell $corner\n"
+    set f [expr {$corner eq "ss" ? 2.0 : 1.0}]
+    chk::ngspice_dir $dir
+    # one thread per session: cells and corners run in parallel instead
+    set fh [open [file join $dir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
+    # the circuit: DUT, PWL inputs (altered per point), output loads
+    set d "* characterization $subckt $corner\n"
     append d ".lib \"[file join $chk::pdk libs.tech combined sky130.lib.spice]\" [dict get $c lib]\n"
     append d ".include \"$pex\"\n.temp [dict get $c temp]\n.option noinit $::char::options\n"
     append d "Vpwr VPWR 0 $vdd\nVgnd VGND 0 0\n"
     set conn [lmap p $pins {expr {$p eq "VPB" ? "VPWR" : ($p eq "VNB" ? "VGND" : $p)}}]
-    append d "Xdut [join $conn] $cell\n"
+    append d "Xdut [join $conn] $subckt\n"
     foreach i $ins { append d "V$i $i 0 PWL(0 0 1 0)\n" }
-    foreach o $outs { append d "Cl$o $o 0 [lindex $loads 0]p\n" }
-    append d ".control\nset noaskquit\n"
-    set npts 0
-    set n [llength $ins]
-    # timing points: one run per input, side-input state, slew and load;
-    # every output that follows the input in that state is measured, all
-    # outputs carry the load
-    foreach g [char::groups $arcs] {
+    foreach o $outs { append d "Cl$o $o 0 [lindex [dict get $loads $o] 0]p\n" }
+    append d ".end\n"
+    chk::writefile [file join $dir circuit.spice] $d
+    set t0 [clock milliseconds]
+    char::ng_open $dir circuit.spice
+    # keep only the vectors the measurements read
+    # (in pipe mode vector names are lower case: "a", "vpwr#branch")
+    char::ng [list [string tolower "save [join [concat $ins $outs vpwr#branch [lmap i $ins {string cat v $i #branch}]]]"]]
+    set P {}
+    set runs 0
+    set gi 0
+    foreach g $groups {
         lassign $g in state outl
-        foreach s $slews {
-          set ramp [expr {$s / 0.6 * 1e-9}]
-          foreach l $loads {
-            set f [expr {$corner eq "ss" ? 2.0 : 1.0}]
-            set settle [expr {$f * ($::char::settle_min + $::char::settle_k * $ramp + $::char::settle_per_pf * $l)}]
-            set est [expr {$f * ($::char::est0 + $::char::est_per_pf * $l) + $::char::est_k * $ramp}]
-            set tmax [expr {max($::char::tmax_min, min($ramp, $est) / $::char::div)}]
-            set t0 0.1e-9
-            set t1 [expr {$t0 + $ramp + $settle}]
-            set tend [expr {$t1 + $ramp + $settle}]
-            foreach i $ins {
-                set bit [expr {$n - 1 - [lsearch $ins $i]}]
-                if {$i eq $in} {
-                    set w "0 0 $t0 0 [expr {$t0 + $ramp}] $vdd $t1 $vdd [expr {$t1 + $ramp}] 0 [expr {$tend + 1e-9}] 0"
+        array unset T
+        for {set si 0} {$si < [llength $slews]} {incr si} {
+            # the kit's slews are 20-80 % times of a ramp (slew derate 1)
+            set ramp [expr {[lindex $slews $si] / 0.6 * 1e-9}]
+            for {set li 0} {$li < $nl} {incr li} {
+                set lmap {}
+                set lmax 0
+                foreach o $outs {
+                    dict set lmap $o [lindex [dict get $loads $o] $li]
+                    set lmax [expr {max($lmax, [lindex [dict get $loads $o] $li])}]
+                }
+                # predicted settle time: from the neighbours already measured
+                if {$li > 0 && $si > 0} {
+                    set Tp [expr {$T($si,[expr {$li - 1}]) + max(0, $T([expr {$si - 1}],$li) - $T([expr {$si - 1}],[expr {$li - 1}]))}]
+                } elseif {$li > 1} {
+                    set l1 [lindex [dict get $loads [lindex $outs 0]] [expr {$li - 1}]]
+                    set l2 [lindex [dict get $loads [lindex $outs 0]] [expr {$li - 2}]]
+                    set a $T($si,[expr {$li - 1}]); set b $T($si,[expr {$li - 2}])
+                    set Tp [expr {$a + max(0, ($a - $b) / ($l1 - $l2)) * ([dict get $lmap [lindex $outs 0]] - $l1)}]
+                } elseif {$li == 1} {
+                    set l1 [lindex [dict get $loads [lindex $outs 0]] 0]
+                    set Tp [expr {$T($si,0) + $f * $::char::settle_per_pf * ([dict get $lmap [lindex $outs 0]] - $l1)}]
+                } elseif {$si > 0} {
+                    set pr [expr {[lindex $slews [expr {$si - 1}]] / 0.6 * 1e-9}]
+                    set Tp [expr {$T([expr {$si - 1}],0) + ($ramp - $pr)}]
                 } else {
-                    set lv [expr {(($state >> $bit) & 1) * $vdd}]
-                    set w "0 $lv [expr {$tend + 1e-9}] $lv"
+                    set Tp [expr {$f * $::char::settle_min}]
                 }
-                append d "alter @V$i\[pwl\] = \[ $w \]\n"
-            }
-            foreach o $outs { append d "alter Cl$o ${l}p\n" }
-            append d "tran 1p $tend 0 $tmax\n"
-            set h [expr {$vdd / 2.0}]
-            set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
-            set vars {}
-            set k 0
-            foreach os $outl {
-                lassign $os out sense
-                if {$out eq {}} continue
-                # first edge: the input rises at t0, falls at t1
-                set e1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
-                set e2 [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
-                append d "meas tran d1_$k trig v($in) val=$h rise=1 targ v($out) val=$h $e1=1\n"
-                append d "meas tran d2_$k trig v($in) val=$h fall=1 targ v($out) val=$h $e2=1\n"
-                foreach {sv e} [list s1_$k $e1 s2_$k $e2] {
-                    if {$e eq "rise"} {
-                        append d "meas tran $sv trig v($out) val=$lo rise=1 targ v($out) val=$hi rise=1\n"
-                    } else {
-                        append d "meas tran $sv trig v($out) val=$hi fall=1 targ v($out) val=$lo fall=1\n"
+                set settle [expr {max($ramp + $f * $::char::settle_pad, $::char::settle_k * $Tp + $f * $::char::settle_pad)}]
+                for {set try 0} {1} {incr try} {
+                    incr runs
+                    lassign [char::run_point $in $state $outl $ins $outs $ramp $lmap $settle $corner $vdd] ok vals Tm
+                    if {$ok} break
+                    if {$try >= $::char::retries} {
+                        char::ng_close
+                        error "$cell $corner: no settled measurement for input $in (state $state, slew [lindex $slews $si], load $lmax) with a window up to [format %.3g $settle] s; see $dir/session.log"
                     }
+                    if {[info exists ::env(ANVIL_CHAR_DEBUG)]} { puts stderr "repeat g$gi s$si l$li settle $settle Tp $Tp" }
+                    set settle [expr {2 * $settle}]
                 }
-                lappend vars d1_$k d2_$k s1_$k s2_$k
-                incr k
+                # a point that needed a longer window: the next predictions
+                # start from what it needed
+                if {$try > 0} { set Tm [expr {max($Tm, 0.75 * ($settle - $f * $::char::settle_pad) / $::char::settle_k)}] }
+                set T($si,$li) $Tm
+                dict set P [list $gi $si $li] $vals
             }
-            append d "meas tran q1 integ i(Vpwr) from=$t0 to=$t1\n"
-            append d "meas tran q2 integ i(Vpwr) from=$t1 to=$tend\n"
-            append d "meas tran c1 integ i(V$in) from=$t0 to=$t1\n"
-            append d "meas tran c2 integ i(V$in) from=$t1 to=$tend\n"
-            lappend vars q1 q2 c1 c2
-            append d "echo \"P $npts [join [lmap v $vars {string cat {$&} $v}]]\" >> points.txt\n"
-            append d "destroy all\n"
-            incr npts
-          }
         }
+        incr gi
     }
     # leakage: every input state, DC operating point
-    for {set v 0} {$v < (1 << $n)} {incr v} {
-        foreach i $ins {
-            set lv [expr {(($v >> ($n - 1 - [lsearch $ins $i])) & 1) * $vdd}]
-            append d "alter @V$i\[pwl\] = \[ 0 $lv 1 $lv \]\n"
+    set leak {}
+    set n [llength $ins]
+    if {$::char::leakage} {
+        for {set v 0} {$v < (1 << $n)} {incr v} {
+            set cmds {}
+            foreach i $ins {
+                set lv [expr {(($v >> ($n - 1 - [lsearch $ins $i])) & 1) * $vdd}]
+                lappend cmds "alter @V$i\[pwl\] = \[ 0 $lv 1 $lv \]"
+            }
+            lappend cmds op "echo @@L \$&i(Vpwr)" "destroy all"
+            set r {}
+            foreach line [char::ng $cmds] { regexp {^@@L (\S+)} [string trim $line] -> r }
+            if {![string is double -strict $r] || $r eq {}} { char::ng_close; error "$cell $corner: leakage operating point for input state [chk::bits $v $n] failed; see $dir/session.log" }
+            dict set leak $v [expr {-$r * $vdd * 1e9}]
         }
-        append d "op\necho \"L $v \$&i(Vpwr)\" >> points.txt\ndestroy all\n"
     }
-    append d "quit\n.endc\n.end\n"
-    chk::writefile [file join $dir char.spice] $d
-    return $npts
+    char::ng_close
+    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return [list $P $leak [dict size $P] $wall $runs]
+}
+
+proc char::point {cell corner vals outl in state sl lmap vdd} {
+    # one run's values -> per measured output {d1 d2 s1 s2 e1 e2} (s, pJ):
+    # d/s of the first (input rise) and second (input fall) edge, internal
+    # energy of both edges.  The supply energy of an edge, less C V^2 of
+    # every rising output, is shared by the switching outputs; a rising
+    # output adds and a falling one subtracts C V^2 / 2 (the kit's split:
+    # its rise_power holds the load's stored energy, its fall_power gives it
+    # back, their sum is the internal energy of a cycle).
+    set nt [llength $outl]
+    lassign [lrange $vals end-3 end] q1 q2 c1 c2
+    foreach v [list $q1 $q2] {
+        if {![string is double -strict $v]} { error "$cell $corner: energy measurement failed for input $in (state $state, slew $sl): $vals" }
+    }
+    set rise1 0; set rise2 0
+    foreach os $outl {
+        lassign $os o sense
+        set cv [expr {[dict get $lmap $o] * 1e-12 * $vdd * $vdd}]
+        if {$sense eq "positive_unate"} { set rise1 [expr {$rise1 + $cv}] } else { set rise2 [expr {$rise2 + $cv}] }
+    }
+    set x1 [expr {(-$q1 * $vdd - $rise1) / $nt}]
+    set x2 [expr {(-$q2 * $vdd - $rise2) / $nt}]
+    set out {}
+    set k 0
+    foreach os $outl {
+        lassign $os o sense
+        lassign [lrange $vals [expr {6 * $k}] [expr {6 * $k + 5}]] d1 d2 s1 s2 f1 f2
+        foreach v [list $d1 $d2 $s1 $s2 $f1 $f2] {
+            if {![string is double -strict $v]} { error "$cell $corner: a measurement failed for $in -> $o (state $state, slew $sl, load [dict get $lmap $o]): $vals" }
+        }
+        # settled: within 2 % of the rail before the next edge and at the end
+        set pos [expr {$sense eq "positive_unate"}]
+        set want1 [expr {$pos ? $vdd : 0}]; set want2 [expr {$pos ? 0 : $vdd}]
+        if {abs($f1 - $want1) > 0.02 * $vdd || abs($f2 - $want2) > 0.02 * $vdd} {
+            error "$cell $corner: $o did not settle in the window for $in (state $state, slew $sl, load [dict get $lmap $o]): $f1 $f2 V"
+        }
+        set half [expr {0.5 * [dict get $lmap $o] * 1e-12 * $vdd * $vdd}]
+        set e1 [expr {$x1 + ($pos ? $half : -$half)}]
+        set e2 [expr {$x2 + ($pos ? -$half : $half)}]
+        lappend out $o [list $d1 $d2 $s1 $s2 [expr {$e1 * 1e12}] [expr {$e2 * 1e12}]]
+        incr k
+    }
+    return $out
 }
 
 # --- Liberty writer -----------------------------------------------------------------
@@ -252,118 +547,108 @@ proc char::table {name tmpl slews loads rows} {
     return $s
 }
 
-proc char::main {cell corner args} {
-    set o [dict create out {} netlist {} kitref {}]
-    foreach {k v} $args { dict set o [string trimleft $k -] $v }
+proc char::setup {cell corner o} {
+    # everything a run needs, from the options dict o: a dict
     set cell [chk::full $cell]
     set c [chk::corner $corner]
-    set vdd [dict get $c vdd]
-    set fam [chk::family $cell]
+    set subckt [dict get $o subckt]
+    if {$subckt eq {}} { set subckt $cell }
     set pex [dict get $o netlist]
     if {$pex eq {}} { set pex [file join $chk::root build pex $cell.spice] }
-    if {![file exists $pex]} { error "no extracted netlist $pex for $cell (make cells)" }
-    set out [dict get $o out]
-    if {$out eq {}} { set out [file join $chk::root cells $fam ${cell}__[dict get $c name].lib] }
+    set pex [file normalize $pex]
+    if {![file exists $pex]} { error "no extracted netlist $pex for $subckt (make cells)" }
     set kref [dict get $o kitref]
     if {$kref eq {}} { set kref [char::kit_ref $cell] }
-    lassign [char::kit_indices $kref $corner] slews loads
+    lassign [char::kit_indices $kref $corner] slews kitloads
     lassign [chk::verilog_ports $cell] ins outs
-    set pins [chk::subckt_pins $pex $cell]
+    set pins [chk::subckt_pins $pex $subckt]
+    foreach p [concat $ins $outs VPWR VGND] {
+        if {$p ni $pins} { error "$subckt: pin $p of the Verilog model of $cell is not a pin of .subckt $subckt in $pex" }
+    }
     set table [chk::truth_table $cell]
     set arcs [char::arcs $ins $outs $table]
+    set loads [char::out_loads $outs $kitloads]
+    set nl [expr {[llength $outs] ? [llength [lindex [dict values $loads] 0]] : 1}]
     if {![llength $arcs]} {
         # no logic (ccp): one "arc" per input with no output, for the pin
         # capacitance (charge drawn from the input source) only
-        set arcs [lmap i $ins {list $i {} 0 none}]
+        set groups [lmap i $ins {list $i 0 {}}]
+    } else {
+        set groups [char::groups $arcs]
     }
-    set dir [chk::ngspice_dir [file join $chk::root build char ${cell}_$corner]]
-    file delete [file join $dir points.txt]
-    set npts [char::deck $cell $corner $pex $pins $ins $outs $arcs $slews $loads $dir]
-    set t0 [clock milliseconds]
-    set log [chk::run_ngspice $dir char.spice]
-    set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
-    chk::writefile [file join $dir ngspice.log] $log
-    if {![file exists [file join $dir points.txt]]} { error "$cell $corner: ngspice produced no points; see $dir/ngspice.log" }
-    # read points
-    array set P {}
-    set leak {}
-    foreach line [split [chk::readfile [file join $dir points.txt]] \n] {
-        set f [regexp -all -inline {\S+} $line]
-        if {[lindex $f 0] eq "P"} { set P([lindex $f 1]) [lrange $f 2 end] }
-        if {[lindex $f 0] eq "L"} { dict set leak [lindex $f 1] [expr {-[lindex $f 2] * $vdd * 1e9}] }
-    }
-    if {[array size P] != $npts} {
-        error "$cell $corner: [array size P] of $npts points came back; see $dir/ngspice.log"
-    }
-    # assemble per arc tables from the group runs
-    set gidx {}
-    set k 0
-    foreach g [char::groups $arcs] {
-        lassign $g in state outl
-        foreach sl $slews { foreach l $loads { dict set gidx "$in $state $sl $l" $k; incr k } }
-    }
-    set data {}
-    set capr {}; set capf {}
-    foreach a $arcs {
-        lassign $a in outp state sense
-        set g [lindex [char::groups $arcs] [lsearch -index 0 -all [char::groups $arcs] $in]]
-        set outl {}
-        foreach gg [char::groups $arcs] { if {[lindex $gg 0] eq $in && [lindex $gg 1] == $state} { set outl [lindex $gg 2] } }
-        if {$outp eq {}} {
-            # pin capacitance only
-            foreach sl $slews { foreach l $loads {
-                lassign [lrange $P([dict get $gidx "$in $state $sl $l"]) end-3 end] q1 q2 c1 c2
-                dict lappend capr $in [expr {abs($c1) / $vdd * 1e12}]
-                dict lappend capf $in [expr {abs($c2) / $vdd * 1e12}]
-            } }
-            continue
-        }
-        set oi [lsearch -index 0 $outl $outp]
-        set nt [llength $outl]
-        set T {}
-        foreach sl $slews {
-            set row {}
-            foreach l $loads {
-                set pk [dict get $gidx "$in $state $sl $l"]
-                set vals $P($pk)
-                lassign [lrange $vals [expr {4 * $oi}] [expr {4 * $oi + 3}]] d1 d2 s1 s2
-                lassign [lrange $vals end-3 end] q1 q2 c1 c2
-                foreach v [list $d1 $d2 $s1 $s2 $q1 $q2] {
-                    if {![string is double -strict $v]} { error "$cell $corner: a measurement failed for $in -> $outp (state $state, slew $sl, load $l): $vals" }
-                }
-                set lc [expr {$l * 1e-12}]
-                # internal energy: supply energy minus half C V^2 per
-                # switching output, shared by the outputs that switched
-                set e1 [expr {(-$q1 * $vdd - $nt * 0.5 * $lc * $vdd * $vdd) / $nt}]
-                set e2 [expr {(-$q2 * $vdd - $nt * 0.5 * $lc * $vdd * $vdd) / $nt}]
-                lappend row [list $d1 $d2 $s1 $s2 [expr {$e1 * 1e12}] [expr {$e2 * 1e12}]]
-                dict lappend capr $in [expr {abs($c1) / $vdd * 1e12}]
-                dict lappend capf $in [expr {abs($c2) / $vdd * 1e12}]
-            }
-            lappend T $row
-        }
-        lappend data [list $a $T]
-    }
-    # the input rise is the first edge: for a positive arc it makes the
-    # output rise; cell_rise = d1 (pos) or d2 (neg)
-    set lib [char::liberty $cell $corner $c $ins $outs $table $arcs $data $slews $loads $capr $capf $leak $kref]
-    chk::writefile $out $lib
-    set rate [expr {$npts / max($wall, 0.001)}]
-    puts [format "LIB %s %s: %d arcs, %d transient runs in %.1f s (%.1f runs/s), grid of %s -> %s" \
-        [chk::short $cell] $corner [llength $arcs] $npts $wall $rate $kref [file tail $out]]
-    chk::writefile [file join $dir stats.txt] "$npts $wall\n"
+    set dir [dict get $o dir]
+    if {$dir eq {}} { set dir [file join $chk::root build char ${subckt}_$corner] }
+    return [dict create cell $cell subckt $subckt corner $corner c $c pex $pex kref $kref slews $slews \
+        loads $loads nl $nl ins $ins outs $outs pins $pins table $table arcs $arcs groups $groups dir $dir]
 }
 
-proc char::liberty {cell corner c ins outs table arcs data slews loads capr capf leak kref} {
+proc char::main {cell corner args} {
+    set o [dict create out {} netlist {} kitref {} subckt {} dir {} area {}]
+    foreach {k v} $args {
+        set k [string trimleft $k -]
+        if {![dict exists $o $k]} { error "unknown option -$k (known: [join [dict keys $o] {, }])" }
+        dict set o $k $v
+    }
+    set S [char::setup $cell $corner $o]
+    dict with S {}
+    set vdd [dict get $c vdd]
+    set out [dict get $o out]
+    if {$out eq {}} { set out [file join $chk::root cells [chk::family $cell] ${cell}__[dict get $c name].lib] }
+    set area [dict get $o area]
+    if {$area eq {}} { set area [char::area $subckt] }
+    lassign [char::simulate $cell $corner $pex $subckt $pins $ins $outs $groups $slews $loads $nl $dir] P leak npts wall runs
+    # assemble per arc tables, and the pin capacitance over every run
+    set capr {}; set capf {}
+    set data {}
+    set gi 0
+    foreach g $groups {
+        lassign $g in state outl
+        set T {}
+        for {set si 0} {$si < [llength $slews]} {incr si} {
+            for {set li 0} {$li < $nl} {incr li} {
+                set vals [dict get $P [list $gi $si $li]]
+                lassign [lrange $vals end-3 end] q1 q2 c1 c2
+                dict lappend capr $in [expr {abs($c1) / $vdd * 1e12}]
+                dict lappend capf $in [expr {abs($c2) / $vdd * 1e12}]
+                if {![llength $outl]} continue
+                set lmap {}
+                foreach op $outs { dict set lmap $op [lindex [dict get $loads $op] $li] }
+                foreach {op p} [char::point $cell $corner $vals $outl $in $state [lindex $slews $si] $lmap $vdd] {
+                    dict set T $op $si $li $p
+                }
+            }
+        }
+        foreach os $outl {
+            lassign $os op sense
+            set rows {}
+            for {set si 0} {$si < [llength $slews]} {incr si} {
+                set r {}
+                for {set li 0} {$li < $nl} {incr li} { lappend r [dict get $T $op $si $li] }
+                lappend rows $r
+            }
+            dict set data [list $in $op $state] [list $sense $rows]
+        }
+        incr gi
+    }
+    set lib [char::liberty $S $area $data $capr $capf $leak]
+    chk::writefile $out $lib
+    set rate [expr {$runs / max($wall, 0.001)}]
+    puts [format "LIB %s %s: %d arcs, %d points, %d transient runs (%d repeated with a longer window) in %.1f s (%.1f runs/s), grid of %s -> %s" \
+        [chk::short $subckt] $corner [llength $arcs] $npts $runs [expr {$runs - $npts}] $wall $rate $kref [file tail $out]]
+    chk::writefile [file join $dir stats.txt] "points $npts runs $runs wall $wall\n"
+}
+
+proc char::liberty {S area data capr capf leak} {
+    dict with S {}
     set vdd [dict get $c vdd]
     set name [dict get $c name]
-    set area [char::area $cell]
     set n [llength $ins]
-    set L "/* anvil_sc_hd $cell, corner $name: characterized by char/char.tcl with ngspice\n"
-    append L "   from the Magic-extracted netlist with parasitics; index grid of $kref. */\n"
+    set L "/* anvil_sc_hd $subckt, corner $name: characterized by char/char.tcl with ngspice\n"
+    append L "   from the Magic-extracted netlist with parasitics; index grid of $kref.\n"
+    append L "   netlist sha256 [char::digest $pex] */\n"
     append L "library (\"anvil_sc_hd__$name\") {\n"
-    append L [char::header $c $slews $loads]
-    append L "    cell (\"$cell\") {\n"
+    append L [char::header $c $slews]
+    append L "    cell (\"$subckt\") {\n"
     append L "        area : [format %.4f $area];\n"
     # leakage per state
     set tot 0
@@ -373,10 +658,11 @@ proc char::liberty {cell corner c ins outs table arcs data slews loads capr capf
         append L "        leakage_power () {\n            value : [char::fmt $p];\n            when : \"[char::when $ins {} $v]\";\n        }\n"
     }
     append L "        cell_leakage_power : [char::fmt [expr {$tot / (1 << $n)}]];\n"
-    foreach pg {{VGND ground} {VNB ground} {VPB power} {VPWR power}} {
-        lassign $pg p t
-        set type [expr {$p in {VNB VPB} ? ($t eq "ground" ? "pwell" : "nwell") : "primary_$t"}]
-        append L "        pg_pin (\"$p\") {\n            pg_type : \"$type\";\n            voltage_name : \"$p\";\n        }\n"
+    foreach pg {{VGND primary_ground} {VNB pwell} {VPB nwell} {VPWR primary_power}} {
+        lassign $pg p type
+        append L "        pg_pin (\"$p\") {\n            pg_type : \"$type\";\n"
+        if {$p in {VNB VPB}} { append L "            physical_connection : \"device_layer\";\n" }
+        append L "            voltage_name : \"$p\";\n        }\n"
     }
     foreach i $ins {
         set cr [char::mean [dict get $capr $i]]
@@ -385,53 +671,49 @@ proc char::liberty {cell corner c ins outs table arcs data slews loads capr capf
         append L "            capacitance : [char::fmt [expr {($cr + $cf) / 2}]];\n"
         append L "            direction : \"input\";\n"
         append L "            fall_capacitance : [char::fmt $cf];\n"
+        append L "            max_transition : [char::fmt [lindex $slews end]];\n"
         append L "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
         append L "            rise_capacitance : [char::fmt $cr];\n        }\n"
     }
     for {set o 0} {$o < [llength $outs]} {incr o} {
         set op [lindex $outs $o]
+        set ld [dict get $loads $op]
         append L "        pin (\"$op\") {\n            direction : \"output\";\n"
         append L "            function : \"[char::function $ins $table $o]\";\n"
-        append L "            max_capacitance : [char::fmt [lindex $loads end]];\n"
+        append L "            max_capacitance : [char::fmt [lindex $ld end]];\n"
         append L "            max_transition : [char::fmt [lindex $slews end]];\n"
         append L "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
-        foreach d $data {
-            lassign $d a T
+        foreach a $arcs {
             lassign $a in outp state sense
             if {$outp ne $op} continue
+            lassign [dict get $data [list $in $op $state]] sense T
             set pos [expr {$sense eq "positive_unate"}]
-            # rise/fall of the output: first edge (input rise) is the
-            # output rise when positive
+            # the first edge (input rise) is the output rise when positive
             set dr {}; set df {}; set tr {}; set tf {}; set pr {}; set pf {}
             foreach row $T {
                 set a1 {}; set a2 {}; set a3 {}; set a4 {}; set a5 {}; set a6 {}
                 foreach p $row {
                     lassign $p d1 d2 s1 s2 e1 e2
-                    if {$pos} {
-                        lappend a1 [expr {$d1 * 1e9}]; lappend a2 [expr {$d2 * 1e9}]
-                        lappend a3 [expr {$s1 * 1e9}]; lappend a4 [expr {$s2 * 1e9}]
-                        lappend a5 $e1; lappend a6 $e2
-                    } else {
-                        lappend a1 [expr {$d2 * 1e9}]; lappend a2 [expr {$d1 * 1e9}]
-                        lappend a3 [expr {$s2 * 1e9}]; lappend a4 [expr {$s1 * 1e9}]
-                        lappend a5 $e2; lappend a6 $e1
-                    }
+                    if {!$pos} { lassign [list $d2 $d1 $s2 $s1 $e2 $e1] d1 d2 s1 s2 e1 e2 }
+                    lappend a1 [expr {$d1 * 1e9}]; lappend a2 [expr {$d2 * 1e9}]
+                    lappend a3 [expr {$s1 * 1e9}]; lappend a4 [expr {$s2 * 1e9}]
+                    lappend a5 $e1; lappend a6 $e2
                 }
                 lappend dr $a1; lappend df $a2; lappend tr $a3; lappend tf $a4; lappend pr $a5; lappend pf $a6
             }
             set w [char::when $ins $in $state]
             append L "            internal_power () {\n"
-            append L [char::table fall_power power_outputs_1 $slews $loads $pf]
+            append L [char::table fall_power power_outputs_1 $slews $ld $pf]
             append L "                related_pin : \"$in\";\n"
-            append L [char::table rise_power power_outputs_1 $slews $loads $pr]
+            append L [char::table rise_power power_outputs_1 $slews $ld $pr]
             if {$w ne ""} { append L "                when : \"$w\";\n" }
             append L "            }\n"
             append L "            timing () {\n"
-            append L [char::table cell_fall del_1_7_7 $slews $loads $df]
-            append L [char::table cell_rise del_1_7_7 $slews $loads $dr]
-            append L [char::table fall_transition del_1_7_7 $slews $loads $tf]
+            append L [char::table cell_fall del_1_7_7 $slews $ld $df]
+            append L [char::table cell_rise del_1_7_7 $slews $ld $dr]
+            append L [char::table fall_transition del_1_7_7 $slews $ld $tf]
             append L "                related_pin : \"$in\";\n"
-            append L [char::table rise_transition del_1_7_7 $slews $loads $tr]
+            append L [char::table rise_transition del_1_7_7 $slews $ld $tr]
             if {$w ne ""} {
                 append L "                sdf_cond : \"[string map {& " && " ! "!"} $w]\";\n"
                 append L "                when : \"$w\";\n"
@@ -445,6 +727,12 @@ proc char::liberty {cell corner c ins outs table arcs data slews loads capr capf
     return $L
 }
 
+proc char::digest {file} {
+    # the first 16 hex digits of the file's sha256 (which netlist a Liberty
+    # was made from; the test suite compares it with the built netlist)
+    return [string range [lindex [exec sha256sum $file] 0] 0 15]
+}
+
 proc char::mean {l} {
     set s 0
     foreach v $l { set s [expr {$s + $v}] }
@@ -452,13 +740,21 @@ proc char::mean {l} {
 }
 
 proc char::area {cell} {
-    # width x height from the built LEF
+    # width x height from the built LEF (a kit cell: from the kit LEF)
+    if {[string match sky130_fd_sc_hd__* $cell]} {
+        set lef $chk::pdk/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+        set t [chk::readfile $lef]
+        set i [string first "MACRO $cell\n" $t]
+        if {$i < 0 || ![regexp -start $i {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t -> w h]} { error "no SIZE of $cell in $lef" }
+        return [expr {$w * $h}]
+    }
     set lef [file join $chk::root build lef $cell.lef]
+    if {![file exists $lef]} { error "no LEF $lef for $cell (make cells)" }
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [chk::readfile $lef] -> w h]} { error "no SIZE in $lef" }
     return [expr {$w * $h}]
 }
 
-proc char::header {c slews loads} {
+proc char::header {c slews} {
     set name [dict get $c name]
     set h ""
     append h "    technology(\"cmos\");\n    delay_model : \"table_lookup\";\n"
@@ -484,6 +780,6 @@ proc char::header {c slews loads} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 2} { puts stderr "usage: tclsh char/char.tcl CELL CORNER ?-out FILE? ?-netlist SPICE? ?-kitref KITCELL?"; exit 2 }
+    if {[llength $argv] < 2} { puts stderr "usage: tclsh char/char.tcl CELL CORNER ?-out FILE? ?-netlist SPICE? ?-subckt NAME? ?-kitref KITCELL? ?-dir RUNDIR? ?-area UM2?"; exit 2 }
     if {[catch {char::main {*}$argv} err]} { puts stderr "char: $err"; exit 1 }
 }

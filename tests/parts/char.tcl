@@ -1,0 +1,105 @@
+# char.tcl -- characterization checks (issue 4), sourced by tests/run.tcl.
+#
+#   char/lef/<cell>      committed LEF byte-equal to the one built from source,
+#                        and every LEF pin rectangle on its net's layout shapes
+#                        (build/gds, KLayout: char/lefpins.py)
+#   char/plant-lef       a copy of fa_1's LEF with pin B moved one track up
+#                        must fail the pin check
+#   char/lib/<cell>      committed Liberty at tt, ss, ff: made from the built
+#                        netlist (sha256), every sensitizing arc of the model,
+#                        kit grid, functions, caps, leakage, datasheet present
+#   char/regen/<cell>    tt Liberty regenerated from source byte-equal to the
+#                        committed file, for the cells of at most
+#                        $char_regen_max timing groups (input x side state);
+#                        the larger ones (cmp42: 80 groups, ~5x the CPU of all
+#                        the others together) rely on the netlist digest of
+#                        char/lib and the re-simulated arc of char/spot
+#   char/spot/<cell>     one arc at a random point inside the grid re-simulated
+#                        (seed printed), within 10 % of the interpolated table
+#   char/plant-lib       a copy of fa_1's tt Liberty with one arc's cell_rise
+#                        halved must fail the spot check of that arc
+#   char/sta/<corner>    OpenSTA reads the merged library with the kit's,
+#                        no warning about ours, times through every cell
+#   char/verilog/<fam>   specify blocks in sync with the tt Liberty, function
+#                        and path delays in Icarus (char/vtest.tcl)
+
+set char_regen_max 16
+set chdir [file join $root char]
+
+proc char_groups {cell} {
+    # timing groups of a cell (input x sensitizing side state), from its model
+    lassign [chk::verilog_ports [chk::full $cell]] ins outs
+    if {![llength $outs]} { return 0 }
+    set n [llength $ins]
+    set t [chk::truth_table [chk::full $cell]]
+    set g 0
+    for {set i 0} {$i < $n} {incr i} {
+        set bit [expr {$n - 1 - $i}]
+        for {set v 0} {$v < (1 << $n)} {incr v} {
+            if {($v >> $bit) & 1} continue
+            if {[dict get $t [chk::bits $v $n]] ne [dict get $t [chk::bits [expr {$v | (1 << $bit)}] $n]]} { incr g }
+        }
+    }
+    return $g
+}
+
+proc char_lef {cell} {
+    # the committed LEF equals the built one, then the pin check
+    global root
+    set c [chk::full $cell]
+    set built [file join $root build lef $c.lef]
+    set comm [file join $root cells [chk::family $c] $c.lef]
+    if {![file exists $comm]} { return [list 0 "no committed LEF cells/[chk::family $c]/$c.lef (make lefs)"] }
+    if {[chk::readfile $built] ne [chk::readfile $comm]} {
+        return [list 0 "cells/[chk::family $c]/$c.lef differs from build/lef/$c.lef (make lefs)"]
+    }
+    return [list 1 ""]
+}
+
+proc char_lef_check {cell rc text} {
+    lassign [char_lef $cell] ok msg
+    if {!$ok} { return [list 0 $msg] }
+    set line [lindex [lsearch -all -inline -regexp [split $text \n] {^LEF }] end]
+    return [list [expr {$rc == 0 && [string match "* PASS:*" $line]}] "committed LEF = built; $line"]
+}
+
+proc char_expect_fail {what want rc text} {
+    # a check on damaged data must fail for the planted reason
+    set line [lindex [lsearch -all -inline -regexp [split $text \n] {^(LEF|LIB) }] end]
+    set ok [expr {$rc == 1 && [regexp $want $line]}]
+    return [list $ok "planted $what: [expr {$ok ? "caught" : "NOT caught"}] -- $line"]
+}
+
+foreach cell $cells {
+    set c [chk::full $cell]
+    add "char/lef/$cell" [list klayout -b -r [file join $chdir lefpins.py] -rd gds=[file join $root build gds $c.gds] \
+        -rd lef=[file join $root cells [chk::family $c] $c.lef] -rd cell=$c] [list char_lef_check $cell]
+    add "char/lib/$cell" [list tclsh [file join $chdir libcheck.tcl] $cell]
+}
+# planted: pin B of fa_1 one li1 track (0.34 um) up, in a copy
+set plantdir [file join $root build char plant]
+file mkdir $plantdir
+add "char/plant-lef" [list sh -c "tclsh [file join $chdir plantlef.tcl] [file join $root build lef anvil_sc_hd__fa_1.lef] B 0 0.34 [file join $plantdir anvil_sc_hd__fa_1.moved.lef] && \
+    klayout -b -r [file join $chdir lefpins.py] -rd gds=[file join $root build gds anvil_sc_hd__fa_1.gds] -rd lef=[file join $plantdir anvil_sc_hd__fa_1.moved.lef] -rd cell=anvil_sc_hd__fa_1"] \
+    [list char_expect_fail "LEF pin B of fa_1 moved 0.34 um" {FAIL: pin B RECT .* is not on the pin's}]
+
+foreach cell $cells {
+    if {[char_groups $cell] <= $char_regen_max} {
+        add "char/regen/$cell" [list tclsh [file join $chdir regen.tcl] $cell tt]
+    }
+    add "char/spot/$cell" [list tclsh [file join $chdir spot.tcl] $cell]
+}
+# planted: cell_rise of A -> COUT (!B&CIN) halved in a copy of fa_1's tt Liberty
+add "char/plant-lib" [list tclsh [file join $chdir spot.tcl] fa_1 -arc {A COUT !B&CIN} -halve cell_rise] \
+    [list char_expect_fail "fa_1 A->COUT cell_rise halved" {spot FAIL: .*cell_rise halved}]
+
+foreach corner {tt ss ff} {
+    add "char/sta/$corner" [list tclsh [file join $chdir sta.tcl] $corner {*}$cells]
+}
+set fams {}
+foreach cell $cells { if {[chk::family $cell] ni $fams} { lappend fams [chk::family $cell] } }
+foreach fam $fams {
+    set mods [lmap cell $cells {expr {[chk::family $cell] eq $fam ? $cell : [continue]}}]
+    add "char/verilog/$fam" [list sh -c "tclsh [file join $chdir specify.tcl] -check $fam && tclsh [file join $chdir vtest.tcl] $fam [join $mods]"]
+}
+run_all
