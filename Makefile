@@ -6,6 +6,8 @@
 #   make func         function after extraction at tt and ss
 #   make lefs         copy the built LEF into cells/<family>/ (committed views)
 #   make test         everything CI runs (needs make cells)
+#   make lib CORNER=tt|ss|ff   Liberty of every cell (ngspice), merged into build/lib/
+#   make validate / verilog / datasheets / char-report   (char/, issue 4)
 #
 # Generated files live in build/ (ignored).  PDK_ROOT must point at the kit.
 
@@ -26,6 +28,7 @@ CORNER_NAME_ss := ss_100C_1v60
 CORNER_NAME_ff := ff_n40C_1v95
 CNAME = $(CORNER_NAME_$(CORNER))
 fam = $(shell echo $(1) | sed -E 's/(lvt)?_[0-9]+$$//')
+reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 
 .PHONY: all cells drc lvs func lefs test clean lib route-tiny char-%
 .DELETE_ON_ERROR:
@@ -52,12 +55,37 @@ lefs: cells
 # merged library for tools goes to build/lib/
 LIBFILES = $(foreach c,$(CELLS),cells/$(call fam,$(c))/$(LIB)__$(c)__$(CNAME).lib)
 
+# (JOBS sessions at a time; the wall time goes to build/char/lib_<corner>.time
+# for reports/char_bench.md)
 lib: cells
-	@$(MAKE) --no-print-directory $(foreach c,$(CELLS),char-$(c))
-	@tclsh char/merge.tcl $(CORNER) $(CELLS)
+	@mkdir -p build/char
+	@s=$$(date +%s%N); \
+	  $(MAKE) --no-print-directory -j$(JOBS) $(foreach c,$(call reverse,$(CELLS)),char-$(c)) || exit 1; \
+	  tclsh char/merge.tcl $(CORNER) $(CELLS) || exit 1; \
+	  echo "corner $(CORNER) jobs $(JOBS) cores $$(nproc) wall_ms $$(( ($$(date +%s%N) - s) / 1000000 )) load $$(cut -d' ' -f1 /proc/loadavg) cells $(CELLS)" > build/char/lib_$(CORNER).time; \
+	  cat build/char/lib_$(CORNER).time
 
 char-%:
 	@tclsh char/char.tcl $* $(CORNER)
+
+# the characterizer on the kit's fa_1 (extracted by scripts/kit_extract.tcl)
+# against the kit's Liberty at tt (judged) and ss (reported); Verilog specify
+# blocks from the tt Liberty; one datasheet page per cell; the report
+.PHONY: validate verilog datasheets char-report
+validate:
+	@mkdir -p build/kit
+	@test -f build/kit/sky130_fd_sc_hd__fa_1.spice || \
+	  ANVIL_KIT=sky130_fd_sc_hd__fa_1 $(MAGIC) scripts/kit_extract.tcl > build/kit_extract_fa_1.log 2>&1
+	@tclsh char/validate.tcl -corners "tt ss"; rc=$$?; tclsh char/report.tcl $(CELLS); exit $$rc
+
+verilog:
+	@tclsh char/specify.tcl $(sort $(foreach c,$(CELLS),$(call fam,$(c))))
+
+datasheets:
+	@tclsh char/datasheet.tcl $(CELLS)
+
+char-report:
+	@tclsh char/report.tcl $(CELLS)
 
 # Qcrit (SEU injection, issue 5) of one built cell at one corner:
 # make qcrit CELL=fah_1 CORNER=tt -> reports/qcrit_<cell>_<corner>.md and
@@ -70,7 +98,7 @@ qcrit:
 
 # the merged library from the committed per-cell files (no simulation)
 build/lib/$(LIB)__%.lib: $(wildcard cells/*/$(LIB)__*__*.lib) char/merge.tcl
-	@tclsh char/merge.tcl $(patsubst tt_%,tt,$(patsubst ss_%,ss,$(patsubst ff_%,ff,$*))) $(CELLS)
+	@tclsh char/merge.tcl -partial $(patsubst tt_%,tt,$(patsubst ss_%,ss,$(patsubst ff_%,ff,$*))) $(CELLS)
 
 # the small routed check: fa_1, maj3_2 and ccp_1 with kit flops through ORFS
 route-tiny: cells build/lib/$(LIB)__tt_025C_1v80.lib

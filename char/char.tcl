@@ -281,8 +281,22 @@ proc char::ng {cmds} {
     return $out
 }
 
-proc char::ng_close {} {
+proc char::ng_cpu {} {
+    # CPU time (s) of the ngspice process so far, from /proc (0 if unknown)
     variable ng
+    set cpu 0
+    catch {
+        set st [chk::readfile /proc/[lindex [pid $ng(f)] 0]/stat]
+        set f [regexp -all -inline {\S+} [string range $st [expr {[string last ")" $st] + 2}] end]]
+        set cpu [expr {([lindex $f 11] + [lindex $f 12]) / double([exec getconf CLK_TCK])}]
+    }
+    return $cpu
+}
+
+proc char::ng_close {} {
+    # also records the session's CPU time (s) in ng(cpu)
+    variable ng
+    set ng(cpu) [char::ng_cpu]
     catch {puts $ng(f) quit; flush $ng(f)}
     catch {close $ng(f)}
     close $ng(log)
@@ -412,6 +426,8 @@ proc char::simulate {cell corner pex subckt pins ins outs groups slews loads nl 
     char::ng_open $dir circuit.spice
     # keep only the vectors the measurements read
     # (in pipe mode vector names are lower case: "a", "vpwr#branch")
+    set ::char::ng(load) [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set ::char::ng(loadcpu) [char::ng_cpu]
     char::ng [list [string tolower "save [join [concat $ins $outs vpwr#branch [lmap i $ins {string cat v $i #branch}]]]"]]
     set P {}
     set runs 0
@@ -486,7 +502,7 @@ proc char::simulate {cell corner pex subckt pins ins outs groups slews loads nl 
     }
     char::ng_close
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
-    return [list $P $leak [dict size $P] $wall $runs]
+    return [list $P $leak [dict size $P] $wall $runs $::char::ng(cpu)]
 }
 
 proc char::point {cell corner vals outl in state sl lmap vdd} {
@@ -596,7 +612,7 @@ proc char::main {cell corner args} {
     if {$out eq {}} { set out [file join $chk::root cells [chk::family $cell] ${cell}__[dict get $c name].lib] }
     set area [dict get $o area]
     if {$area eq {}} { set area [char::area $subckt] }
-    lassign [char::simulate $cell $corner $pex $subckt $pins $ins $outs $groups $slews $loads $nl $dir] P leak npts wall runs
+    lassign [char::simulate $cell $corner $pex $subckt $pins $ins $outs $groups $slews $loads $nl $dir] P leak npts wall runs cpu
     # assemble per arc tables, and the pin capacitance over every run
     set capr {}; set capf {}
     set data {}
@@ -635,7 +651,7 @@ proc char::main {cell corner args} {
     set rate [expr {$runs / max($wall, 0.001)}]
     puts [format "LIB %s %s: %d arcs, %d points, %d transient runs (%d repeated with a longer window) in %.1f s (%.1f runs/s), grid of %s -> %s" \
         [chk::short $subckt] $corner [llength $arcs] $npts $runs [expr {$runs - $npts}] $wall $rate $kref [file tail $out]]
-    chk::writefile [file join $dir stats.txt] "points $npts runs $runs wall $wall\n"
+    chk::writefile [file join $dir stats.txt] "points $npts runs $runs wall $wall cpu $cpu load $::char::ng(load) loadcpu $::char::ng(loadcpu)\n"
 }
 
 proc char::liberty {S area data capr capf leak} {
