@@ -1,0 +1,554 @@
+#!/usr/bin/env tclsh
+# block.tcl -- the routed block of issue 6 (make block): the six-operand
+# 8-bit adder tree of block/adder6/ through OpenROAD-flow-scripts, signed off.
+#
+#   tclsh checks/block.tcl ?-variant anvil|standin? ?-report FILE? ?-n N? ?-seed S?
+#
+#   1. netlists: build/block/<variant>/adder6.v (ours) and build/block/kit/
+#      adder6.v (the same tree from kit cells), see block/adder6/variant.tcl.
+#      Every view of every anvil cell the netlist uses must exist (LEF, GDS,
+#      CDL, Verilog model, Liberty tt and ss) or the run stops naming it.
+#   2. ORFS (platform sky130hd, WORK_HOME build/block/<variant>/orfs): both
+#      builds at once, each to the finished, filled layout.
+#   3. OpenROAD on each final database (block/adder6/metrics.tcl): core and
+#      cell area, the worst path at tt and ss (OpenRCX parasitics, our merged
+#      Liberty with the kit's), power at tt, netlist with power pins.
+#   4. sign-off of our build: Magic drc(full) and extraction of 6_final.gds,
+#      the kit KLayout deck (feol beol offgrid), netgen LVS of the extraction
+#      against the routed netlist + our CDL + the kit's spice, Icarus
+#      simulation of the routed netlist against the behavioral sum.
+#   5. reports/block.md (or -report FILE) and docs/block.png.
+#
+# -variant standin is for development only while the hardened cells do not
+# exist: the report and every result line then say STAND-IN.
+# Prints one "BLOCK <item> PASS|FAIL: ..." line per sign-off item and writes
+# them to build/block/results.txt; exit 0 only when all pass.
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join $chk::root block adder6 variant.tcl]
+
+namespace eval block {
+    variable root $chk::root
+    variable src [file join $root block adder6 adder6.v]
+    variable top anvil_adder6
+    variable kitv $chk::pdk/libs.ref/sky130_fd_sc_hd
+    # cells the design of record must contain: the release list and the
+    # hardened twins (issue 5)
+    variable hardened {fah_1 fah_2 hah_1 cmp42h_1}
+    variable activity 0.2
+    # merged Liberty of our cells (build/lib; -libdir only with -variant standin)
+    variable libdir [file join $root build lib]
+    variable results {}
+    variable t_start [clock milliseconds]
+}
+
+proc block::say {item ok msg} {
+    variable results
+    variable tag
+    lappend results [list $item $ok $msg]
+    puts "BLOCK $item [expr {$ok ? "PASS" : "FAIL"}]: $tag$msg"
+    flush stdout
+}
+
+proc block::release {} {
+    variable root
+    set out {}
+    foreach l [split [chk::readfile [file join $root cells release.txt]] \n] {
+        set l [string trim [regsub {#.*} $l {}]]
+        if {$l ne ""} { lappend out $l }
+    }
+    return $out
+}
+
+proc block::libfile {corner} {
+    variable libdir
+    return [file join $libdir anvil_sc_hd__[dict get [chk::corner $corner] name].lib]
+}
+
+proc block::check_views {cells} {
+    # every view of every anvil cell, or an error naming each missing one
+    variable root
+    set missing {}
+    set libtext {}
+    foreach corner {tt ss} {
+        set f [block::libfile $corner]
+        dict set libtext $corner [expr {[file exists $f] ? [chk::readfile $f] : ""}]
+        if {![file exists $f]} { lappend missing "merged Liberty $f (make lib CORNER=$corner, or the committed per-cell files)" }
+    }
+    foreach c $cells {
+        set full [chk::full $c]
+        set fam [chk::family $c]
+        foreach {what f} [list LEF build/lef/$full.lef GDS build/gds/$full.gds CDL cells/$fam/$full.cdl] {
+            if {![file exists [file join $root $f]]} { lappend missing "$full: no $what $f" }
+        }
+        set v [file join $root cells $fam $fam.v]
+        if {![file exists $v] || ![regexp "module\\s+$full\\M" [chk::readfile $v]]} {
+            lappend missing "$full: no Verilog model (module $full in cells/$fam/$fam.v)"
+        }
+        foreach corner {tt ss} {
+            set t [dict get $libtext $corner]
+            if {$t ne "" && [string first "cell (\"$full\")" $t] < 0} {
+                lappend missing "$full: no Liberty cell in [block::libfile $corner]"
+            }
+        }
+    }
+    if {[llength $missing]} {
+        error "missing views:\n  [join $missing "\n  "]"
+    }
+}
+
+proc block::census {text} {
+    # dict anvil cell -> number of instances in a Verilog netlist
+    set d {}
+    foreach {- c} [regexp -all -inline {\m(anvil_sc_hd__\w+)\s+\S+\s*\(} $text] { dict incr d $c }
+    return $d
+}
+
+proc block::netlists {variant} {
+    # write build/block/<variant>/adder6.v and build/block/kit/adder6.v
+    variable root; variable src; variable hardened
+    set text [chk::readfile $src]
+    set used [variant::cells $text]
+    set want [lsort -unique [concat [block::release] $hardened]]
+    set absent {}
+    foreach c $want { if {[lsearch $used $c] < 0} { lappend absent $c } }
+    if {[llength $absent]} { error "block/adder6/adder6.v does not use [join $absent {, }]" }
+    set net [variant::netlist $variant $text]
+    set cells [variant::cells $net]
+    block::check_views $cells
+    foreach v [list $variant kit] {
+        set f [file join $root build block $v adder6.v]
+        chk::writefile $f [expr {$v eq "kit" ? [variant::netlist kit $text] : $net}]
+    }
+    return $cells
+}
+
+# --- a small job runner: at most 3 processes at once ---------------------------
+
+proc block::run_jobs {jobs {max 3}} {
+    # jobs: list of {name cmd env logfile}; returns dict name -> {rc seconds}
+    set ::block::pending $jobs
+    set ::block::running 0
+    set ::block::done_jobs {}
+    set ::block::max $max
+    block::launch
+    if {$::block::running} { vwait ::block::all_done }
+    return $::block::done_jobs
+}
+
+proc block::launch {} {
+    while {$::block::running < $::block::max && [llength $::block::pending]} {
+        set job [lindex $::block::pending 0]
+        set ::block::pending [lrange $::block::pending 1 end]
+        lassign $job name cmd env log
+        set saved [array get ::env]
+        dict for {k v} $env { set ::env($k) $v }
+        file mkdir [file dirname $log]
+        set fh [open "|[join [lmap a $cmd {list $a}]] >& [list $log]" r]
+        array unset ::env
+        array set ::env $saved
+        fconfigure $fh -blocking 0
+        fileevent $fh readable [list block::reap $fh $name [clock milliseconds]]
+        incr ::block::running
+    }
+}
+
+proc block::reap {fh name t0} {
+    read $fh
+    if {![eof $fh]} return
+    fconfigure $fh -blocking 1
+    set rc [catch {close $fh}]
+    dict set ::block::done_jobs $name [list $rc [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    incr ::block::running -1
+    block::launch
+    if {$::block::running == 0 && ![llength $::block::pending]} { set ::block::all_done 1 }
+}
+
+# --- ORFS ---------------------------------------------------------------------
+
+proc block::orfs_job {variant cells} {
+    variable root
+    if {![info exists ::env(FLOW_HOME)]} { error "FLOW_HOME is not set (OpenROAD-flow-scripts)" }
+    set dir [file join $root build block $variant]
+    set work [file join $dir orfs]
+    file delete -force $work
+    set env [dict create ANVIL_ROOT $root ANVIL_BLOCK_VARIANT $variant \
+        ANVIL_BLOCK_NETLIST [file join $dir adder6.v] ANVIL_BLOCK_LIB [block::libfile tt] \
+        ANVIL_BLOCK_LEFS [lmap c $cells {file join $root build lef [chk::full $c].lef}] \
+        ANVIL_BLOCK_GDS [lmap c $cells {file join $root build gds [chk::full $c].gds}]]
+    set cmd [list make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root block adder6 config.mk] \
+        WORK_HOME=$work NUM_CORES=1 finish]
+    return [list orfs-$variant $cmd $env [file join $dir flow.log]]
+}
+
+proc block::paths {variant} {
+    variable root; variable top
+    set work [file join $root build block $variant orfs]
+    return [dict create dir [file join $root build block $variant] \
+        res [file join $work results sky130hd $top base] \
+        logs [file join $work logs sky130hd $top base]]
+}
+
+proc block::metrics_job {variant} {
+    variable root; variable kitv; variable activity
+    set p [block::paths $variant]
+    set out [file join [dict get $p dir] metrics]
+    file mkdir $out
+    set tt [list $kitv/lib/sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set ss [list $kitv/lib/sky130_fd_sc_hd__ss_100C_1v60.lib]
+    if {$variant ne "kit"} { lappend tt [block::libfile tt]; lappend ss [block::libfile ss] }
+    set env [dict create ANVIL_RESULTS [dict get $p res] ANVIL_OUT $out \
+        ANVIL_LIBS_TT $tt ANVIL_LIBS_SS $ss ANVIL_ACTIVITY $activity]
+    return [list metrics-$variant [list openroad -exit -no_init [file join $root block adder6 metrics.tcl]] \
+        $env [file join $out metrics.log]]
+}
+
+proc block::read_metrics {variant} {
+    # dict of METRIC lines plus the router's figures
+    set p [block::paths $variant]
+    set m {}
+    set log [file join [dict get $p dir] metrics metrics.log]
+    if {[file exists $log]} {
+        foreach l [split [chk::readfile $log] \n] {
+            if {[regexp {^METRIC (\S+) (.*)$} $l -> k v]} { dict set m $k $v }
+        }
+    }
+    set dr [file join [dict get $p logs] 5_2_route.log]
+    if {[file exists $dr]} {
+        set t [chk::readfile $dr]
+        foreach {- n} [regexp -all -inline {Number of violations = (\d+)} $t] { dict set m route_drc $n }
+        foreach {- w} [regexp -all -inline {Total wire length = ([0-9.]+) um} $t] { dict set m wirelength $w }
+    }
+    return $m
+}
+
+# --- sign-off -------------------------------------------------------------------
+
+proc block::magic_job {variant} {
+    variable root; variable top
+    set p [block::paths $variant]
+    set out [file join [dict get $p dir] signoff]
+    file mkdir $out
+    set script [file join $out magic.tcl]
+    chk::writefile $script [string map [list @GDS@ [file join [dict get $p res] 6_final.gds] @TOP@ $top @OUT@ $out] {
+# Magic: full DRC and LVS extraction of the finished block
+crashbackups stop
+drc off
+gds readonly true
+gds read @GDS@
+load @TOP@
+select top cell
+expand
+cd @OUT@
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set n 0
+set fh [open @OUT@/magic_drc.txt w]
+foreach {why boxes} [drc listall why] {
+    incr n [llength $boxes]
+    puts $fh "[llength $boxes] $why"
+    foreach b [lrange $boxes 0 9] { puts $fh "    $b" }
+}
+close $fh
+puts "MAGICDRC $n"
+drc off
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o @OUT@/@TOP@.lvs.spice
+puts "EXTRACTED @OUT@/@TOP@.lvs.spice"
+quit -noprompt
+}]
+    set cmd [list magic -dnull -noconsole -rcfile $chk::pdk/libs.tech/magic/sky130A.magicrc $script]
+    return [list magic-$variant $cmd {} [file join $out magic.log]]
+}
+
+proc block::klayout_job {variant} {
+    variable top
+    set p [block::paths $variant]
+    set out [file join [dict get $p dir] signoff]
+    file mkdir $out
+    file delete [file join $out klayout.lyrdb]
+    set deck $chk::pdk/libs.tech/klayout/drc/sky130A_mr.drc
+    set cmd [list klayout -b -r $deck -rd input=[file join [dict get $p res] 6_final.gds] -rd top_cell=$top \
+        -rd report=[file join $out klayout.lyrdb] -rd feol=1 -rd beol=1 -rd offgrid=1]
+    return [list klayout-$variant $cmd {} [file join $out klayout.log]]
+}
+
+proc block::func_job {variant n seed} {
+    variable root; variable kitv
+    set p [block::paths $variant]
+    set out [file join [dict get $p dir] func]
+    file mkdir $out
+    set models [glob [file join $root cells * *.v]]
+    set script [file join $out run.sh]
+    set vvp [file join $out sim.vvp]
+    chk::writefile $script "#!/bin/sh\nset -e\niverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp [file join $root block adder6 tb.v] [file join [dict get $p res] 6_final.v] [join $models] $kitv/verilog/primitives.v $kitv/verilog/sky130_fd_sc_hd.v\nvvp -n $vvp +N=$n +SEED=$seed\n"
+    return [list func-$variant [list sh $script] {} [file join $out sim.log]]
+}
+
+proc block::lvs_run {variant} {
+    # netgen: extracted layout against the routed netlist with power pins,
+    # expanded with the kit's spice and our hand-written CDL
+    variable root; variable top
+    set p [block::paths $variant]
+    set out [file join [dict get $p dir] signoff]
+    set lay [file join $out $top.lvs.spice]
+    set ver [file join [dict get $p dir] metrics final_pwr.v]
+    foreach f [list $lay $ver] { if {![file exists $f]} { return [list 0 "missing $f"] } }
+    set cdls [lsort [glob [file join $root cells * anvil_sc_hd__*.cdl]]]
+    set kitsp $chk::pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    set setup $chk::pdk/libs.tech/netgen/sky130A_setup.tcl
+    set rpt [file join $out lvs.rpt]
+    file delete $rpt
+    set script [file join $out lvs.tcl]
+    set body "set lay \[readnet spice [list $lay]\]\n"
+    append body "set sch \[readnet verilog [list $ver]\]\n"
+    append body "readnet spice [list $kitsp] \$sch\n"
+    foreach c $cdls { append body "readnet spice [list $c] \$sch\n" }
+    append body "lvs \"\$lay $top\" \"\$sch $top\" [list $setup] [list $rpt] -json\nquit\n"
+    chk::writefile $script $body
+    set t0 [clock milliseconds]
+    catch {exec netgen -batch source $script >& [file join $out lvs.log]}
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {![file exists $rpt]} {
+        return [list 0 "netgen wrote no report (see [file join $out lvs.log])"]
+    }
+    set text [chk::readfile $rpt]
+    set match [regexp {Final result: Circuits match uniquely\.} $text]
+    set prop [regexp {Property errors were found} $text]
+    set ncells [llength [lsearch -all [split [chk::readfile $ver] \n] "* anvil_sc_hd__*"]]
+    if {$match && !$prop} {
+        return [list 1 "extracted layout vs routed netlist + [llength $cdls] CDL + kit spice: circuits match uniquely, no property errors ($dt s)"]
+    }
+    set why {}
+    if {!$match} {
+        lappend why "no unique match"
+        foreach l [split $text \n] {
+            if {[regexp {(Netlists do not match|Cell pin lists|has no match|Number of (devices|nets))} $l]} {
+                lappend why [string trim $l]
+                if {[llength $why] > 4} break
+            }
+        }
+    }
+    if {$prop} { lappend why "property errors were found" }
+    return [list 0 "[join $why {; }] (see $rpt)"]
+}
+
+# --- the report -------------------------------------------------------------------
+
+proc block::fmt {m k {f %s}} {
+    if {![dict exists $m $k]} { return "n/a" }
+    set v [dict get $m $k]
+    if {[string is double -strict $v]} { return [format $f $v] }
+    return $v
+}
+
+proc block::report {file variant ours kit times cells} {
+    variable activity; variable results; variable tag
+    set per 10.0
+    regexp {clk_period\s+([0-9.]+)} [chk::readfile [file join $block::root block adder6 constraint.sdc]] -> per
+    set mhz [format %.0f [expr {1000.0 / $per}]]
+    set rows {
+        {"core area (µm²)" core_area %.0f}
+        {"cell area without taps/fill (µm²)" cell_area %.0f}
+        {"cells placed (anvil cells)" cells %s}
+        {"worst reg-to-reg path, tt 25 °C 1.80 V (ns)" r2r_tt %.3f}
+        {"worst reg-to-reg path, ss 100 °C 1.60 V (ns)" r2r_ss %.3f}
+        {"worst slack at tt / ss (ns)" wns %s}
+        {"total power at tt (mW)" power_tt %.3f}
+        {"routing DRC violations (TritonRoute)" route_drc %s}
+        {"wire length (µm)" wirelength %.0f}
+        {"ORFS flow runtime (s)" runtime %.0f}
+    }
+    foreach m {ours kit} {
+        set d [set $m]
+        if {[dict exists $d cells] && [dict exists $d anvil_cells]} {
+            dict set d cells "[dict get $d cells] ([dict get $d anvil_cells])"
+        }
+        if {[dict exists $d wns_tt] && [dict exists $d wns_ss]} {
+            dict set d wns "[format %.3f [dict get $d wns_tt]] / [format %.3f [dict get $d wns_ss]]"
+        }
+        if {[dict exists $d power_tt]} { dict set d power_tt [expr {[dict get $d power_tt] * 1e3}] }
+        set $m $d
+    }
+    set vname [expr {$variant eq "anvil" ? "anvil_sc_hd tree" : "anvil_sc_hd tree (STAND-IN)"}]
+    set t "# Routed block: six-operand 8-bit adder tree (issue 6)\n\n"
+    if {$variant ne "anvil"} {
+        append t "**STAND-IN BUILD (development only): the hardened cells fah_1 fah_2 hah_1 cmp42h_1 are\nreplaced by their plain twins. Not the design of record.**\n\n"
+    }
+    append t "Written by `make block` (checks/block.tcl). Source: block/adder6/adder6.v, six registered 8-bit\n"
+    append t "operands, 11-bit registered sum, kit dfxtp_1 flops; the kit-only tree is the same netlist with kit\n"
+    append t "fa/ha/maj3/xor3 (each 4:2 compressor = two kit fa, no keeper), block/adder6/variant.tcl.\n"
+    append t "ORFS sky130hd, core utilization 35 %, clock $per ns ($mhz MHz). Timing and power: OpenSTA in\n"
+    append t "OpenROAD on 6_final.odb with OpenRCX parasitics (6_final.spef), kit Liberty + our merged Liberty\n"
+    append t "of the corner. Power: tt, every input toggling with activity $activity per clock, propagated.\n\n"
+    append t "| | $vname | kit-only tree |\n|---|---:|---:|\n"
+    foreach r $rows {
+        lassign $r label key f
+        append t "| $label | [block::fmt $ours $key $f] | [block::fmt $kit $key $f] |\n"
+    }
+    append t "\nAnvil cells used ([llength $cells]): [join $cells {, }].\n\n"
+    append t "Worst paths: ours tt `[block::fmt $ours r2r_path_tt]`, ss `[block::fmt $ours r2r_path_ss]`;\n"
+    append t "kit tt `[block::fmt $kit r2r_path_tt]`, ss `[block::fmt $kit r2r_path_ss]`.\n\n"
+    append t "## Sign-off of our block (6_final.gds)\n\n| item | result |\n|---|---|\n"
+    foreach r $results {
+        lassign $r item ok msg
+        append t "| $item | [expr {$ok ? "PASS" : "FAIL"}]: [string map {| /} $msg] |\n"
+    }
+    append t "\nWall time of the whole run: [format %.0f [dict get $times total]] s\n"
+    append t "([dict get $times detail]).\n\n![routed block](../docs/block.png)\n"
+    chk::writefile $file $t
+}
+
+# --- main -------------------------------------------------------------------------
+
+proc block::main {argv} {
+    variable root; variable results; variable tag; variable t_start
+    set variant anvil
+    set report [file join $root reports block.md]
+    set png [file join $root docs block.png]
+    set n 10000
+    set seed 1
+    foreach {k v} $argv {
+        switch -- $k {
+            -variant { set variant $v }
+            -report { set report $v }
+            -png { set png $v }
+            -n { set n $v }
+            -seed { set seed $v }
+            -libdir { set block::libdir [file normalize $v] }
+            default { error "usage: tclsh checks/block.tcl ?-variant anvil|standin? ?-report FILE? ?-png FILE? ?-n N? ?-seed S? ?-libdir DIR?" }
+        }
+    }
+    if {$variant ni {anvil standin}} { error "-variant must be anvil or standin (kit is always built)" }
+    if {$variant eq "anvil" && $block::libdir ne [file join $root build lib]} {
+        error "-libdir is for -variant standin (development) only; the design of record uses build/lib"
+    }
+    set tag [expr {$variant eq "anvil" ? "" : "STAND-IN "}]
+    file mkdir [file join $root build block]
+    file delete [file join $root build block results.txt]
+
+    # 1. netlists and views
+    if {[catch {block::netlists $variant} cells]} {
+        block::say views 0 $cells
+        return [block::finish]
+    }
+    block::say views 1 "[llength $cells] anvil cells in the netlist, every view present (LEF GDS CDL Verilog Liberty tt ss)"
+
+    # 2. both ORFS flows at once
+    set done [block::run_jobs [list [block::orfs_job $variant $cells] [block::orfs_job kit {}]] 2]
+    set detail {}
+    foreach v [list $variant kit] {
+        lassign [dict get $done orfs-$v] rc dt
+        set rt($v) $dt
+        lappend detail "ORFS $v [format %.0f $dt] s"
+        if {$rc} {
+            set log [file join $root build block $v flow.log]
+            set tail [join [lrange [split [chk::readfile $log] \n] end-6 end] "\n"]
+            block::say orfs-$v 0 "ORFS failed after [format %.0f $dt] s ($log):\n$tail"
+            return [block::finish]
+        }
+    }
+
+    # 3 + 4. metrics of both, sign-off of ours: at most 3 processes
+    set t1 [clock milliseconds]
+    set jobs [list [block::magic_job $variant] [block::klayout_job $variant] \
+        [block::metrics_job $variant] [block::metrics_job kit] [block::func_job $variant $n $seed]]
+    set done [block::run_jobs $jobs 3]
+    set ours [block::read_metrics $variant]
+    set kit [block::read_metrics kit]
+    dict set ours runtime $rt($variant)
+    dict set kit runtime $rt(kit)
+    foreach v [list $variant kit] {
+        set m [expr {$v eq "kit" ? $kit : $ours}]
+        set nv [expr {[dict exists $m route_drc] ? [dict get $m route_drc] : ""}]
+        block::say route-drc[expr {$v eq "kit" ? "-kit" : ""}] [expr {$nv eq "0"}] \
+            "detailed router: [expr {$nv eq "" ? "no violation count" : "$nv violations"}], wire length [block::fmt $m wirelength %.0f] µm"
+    }
+    # every anvil instance of the source survives the flow with its cell
+    set want [block::census [chk::readfile [file join $root build block $variant adder6.v]]]
+    set fin [file join [dict get [block::paths $variant] res] 6_final.v]
+    set got [block::census [chk::readfile $fin]]
+    set diff {}
+    dict for {c n} $want {
+        set g [expr {[dict exists $got $c] ? [dict get $got $c] : 0}]
+        if {$g != $n} { lappend diff "$c $n in the source, $g routed" }
+    }
+    set nw [tcl::mathop::+ 0 {*}[dict values $want]]
+    block::say netlist [expr {![llength $diff]}] [expr {[llength $diff] ? [join $diff {; }] : "all $nw anvil instances of the source in 6_final.v, each with its own cell ([dict size $want] cells)"}]
+    set have [expr {[dict exists $ours wns_tt] && [dict exists $ours wns_ss] && [dict exists $kit wns_ss]}]
+    block::say timing $have [expr {$have ? "OpenSTA worst reg-to-reg path tt [block::fmt $ours r2r_tt %.3f] ns, ss [block::fmt $ours r2r_ss %.3f] ns (kit tree [block::fmt $kit r2r_tt %.3f] / [block::fmt $kit r2r_ss %.3f] ns); slack tt [block::fmt $ours wns_tt %.3f] ns, ss [block::fmt $ours wns_ss %.3f] ns" : "metrics.tcl gave no timing (see build/block/*/metrics/metrics.log)"}]
+
+    # Magic DRC
+    set p [block::paths $variant]
+    set mlog [file join [dict get $p dir] signoff magic.log]
+    set mt [expr {[file exists $mlog] ? [chk::readfile $mlog] : ""}]
+    if {[regexp {MAGICDRC (\d+)} $mt -> nd]} {
+        block::say drc-magic [expr {$nd == 0}] "Magic drc(full) on 6_final.gds: $nd errors[expr {$nd ? " (see [file join [dict get $p dir] signoff magic_drc.txt])" : ""}]"
+    } else {
+        block::say drc-magic 0 "Magic gave no DRC count (see $mlog)"
+    }
+    # KLayout
+    set rdb [file join [dict get $p dir] signoff klayout.lyrdb]
+    if {[file exists $rdb]} {
+        set t [chk::readfile $rdb]
+        set nk [regexp -all {<item>} $t]
+        set cats [lsort -unique [lmap c [regexp -all -inline {<category>'[^<]*'</category>} $t] {regsub -all {<[^>]*>|'} $c {}}]]
+        block::say drc-klayout [expr {$nk == 0}] "KLayout sky130A_mr.drc (feol beol offgrid) on 6_final.gds: $nk errors [join $cats { }]"
+    } else {
+        block::say drc-klayout 0 "KLayout wrote no report (see [file join [dict get $p dir] signoff klayout.log])"
+    }
+    # LVS (needs the extraction and the power-pin netlist)
+    set t2 [clock milliseconds]
+    lassign [block::lvs_run $variant] ok msg
+    block::say lvs $ok $msg
+    # function
+    set slog [file join [dict get $p dir] func sim.log]
+    set st [expr {[file exists $slog] ? [chk::readfile $slog] : ""}]
+    if {[regexp {FUNC adder6 (PASS|FAIL): ([^\n]*)} $st -> r m]} {
+        block::say func [expr {$r eq "PASS"}] "Icarus, routed netlist 6_final.v: $m"
+    } else {
+        block::say func 0 "no simulation result (see $slog)"
+    }
+    lappend detail "metrics + sign-off [format %.0f [expr {($t2 - $t1) / 1000.0}]] s in parallel" \
+        "LVS [format %.0f [expr {([clock milliseconds] - $t2) / 1000.0}]] s"
+
+    # 5. picture and report
+    set gds [file join [dict get $p res] 6_final.gds]
+    if {[catch {exec klayout -zz -r [file join $root checks render.py] -rd gds=$gds -rd cell=anvil_adder6 \
+            -rd png=$png -rd width=700 2>@1} err] || ![file exists $png]} {
+        block::say png 0 "KLayout render failed: $err"
+    } else {
+        set kb [expr {[file size $png] / 1024}]
+        block::say png [expr {$kb < 300}] "[file tail $png] ${kb} KB"
+    }
+    set times [dict create total [expr {([clock milliseconds] - $t_start) / 1000.0}] detail [join $detail {, }]]
+    block::report $report $variant $ours $kit $times $cells
+    puts "BLOCK report $report (wall [format %.0f [dict get $times total]] s)"
+    return [block::finish]
+}
+
+proc block::finish {} {
+    # results.txt (read by tests/parts/block.tcl) and the exit code
+    variable results; variable tag; variable root
+    set bad 0
+    set lines {}
+    foreach r $results {
+        lassign $r item ok msg
+        if {!$ok} { incr bad }
+        lappend lines "BLOCK $item [expr {$ok ? "PASS" : "FAIL"}]: $tag[lindex [split $msg \n] 0]"
+    }
+    chk::writefile [file join $root build block results.txt] "[join $lines \n]\n"
+    return [expr {$bad ? 1 : 0}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {block::main $argv} rc]} {
+        puts "BLOCK run FAIL: $rc"
+        exit 1
+    }
+    exit $rc
+}
