@@ -26,9 +26,11 @@
 #   -case FILE        netlist = the plain twin's parasitic netlist plus the
 #                     device lines of FILE (tests/cases), subckt and pins
 #                     of the twin; CELL is then only a label
-#   -drop all|{X ..}  first remove the CCP (every device on X_k) of these
-#                     protected nodes from a copy of the netlist (planted
-#                     fault); check only
+#   -drop all|{X ..}  check a copy of the netlist without the CCP (every
+#                     device on X_k) of these protected nodes (planted fault)
+#   -plant 0|1        check, then the planted fault (-drop all) on the same
+#                     plain-twin results; exit 0 only if the check passes
+#                     and the planted fault makes it fail
 #   -netlist FILE -subckt NAME -logic CELL   another netlist
 #   -report FILE      report path (run)
 #   -sweep 0|1        run the full sweep (run; default 1)
@@ -51,7 +53,7 @@ proc qc::twin_of {cell} {
 }
 
 proc qc::options {args} {
-    set o [dict create jobs {} nodes {} twin {} case {} drop {} netlist {} subckt {} logic {} report {} sweep 1]
+    set o [dict create jobs {} nodes {} twin {} case {} drop {} plant 0 netlist {} subckt {} logic {} report {} sweep 1]
     foreach {k v} $args {
         set k [string trimleft $k -]
         if {![dict exists $o $k]} { error "unknown option -$k (known: [join [lmap x [dict keys $o] {string cat - $x}] { }])" }
@@ -126,7 +128,9 @@ proc qc::compare {hres pres nodes} {
         # the plain one (the brackets come from the same bisection grid)
         set ok [expr {[qc::lowbound $h] >= [dict get $p hi] - 1e-21}]
         set m [expr {[qc::mid $h] - [qc::mid $p]}]
-        lappend out [list $n $pol $vec $p $h $ok $m [expr {100.0 * $m / [qc::mid $p]}]]
+        # a margin against "<20" or of ">120" is a lower bound
+        set bound [expr {[dict get $p kind] eq "lt" || [dict get $h kind] eq "gt" ? ">=" : ""}]
+        lappend out [list $n $pol $vec $p $h $ok $m [expr {100.0 * $m / [qc::mid $p]}] $bound]
     }
     return $out
 }
@@ -299,7 +303,7 @@ proc qc::run_main {cell corner args} {
     foreach r [qc::ranking $c3 $res] {
         lassign $r n p sh qm
         puts [format "  %-6s P(fail|strike) %.4f  share %4.1f%%  lowest Qcrit %s" $n $p [expr {100 * $sh}] \
-            [expr {$qm eq {} ? ">120" : [format %.1f [expr {$qm * 1e15}]]}]]
+            [expr {$qm eq {} ? ">[qc::fc $::qc::qmax]" : ($qm <= $::qc::qmin ? "<[qc::fc $::qc::qmin]" : [format %.1f [expr {$qm * 1e15}]])}]]
     }
     puts [format "QCRIT %s %s: total P(fail|strike) %.4f (skew 80/20: %.4f..%.4f), %.1f s" $label $corner {*}$tot $wall]
 }
@@ -326,14 +330,14 @@ proc qc::report {ctx res sb ss per tot hard wall load jobs dir} {
         set row [list "[expr {$n in $prot ? "**$n** (CCP)" : $n}]" {*}[lrange $r 1 end] [qc::fmtp $p] [format %.1f%% [expr {100 * $sh}]]]
         if {$hard ne {}} {
             set pper [dict get $hard pper]
-            lappend row [expr {[dict exists $pper $n] ? [qc::fmtp [lindex [dict get $pper $n] 0]] : "-"}]
+            if {[dict exists $pper $n]} { lappend row [qc::fmtp [lindex [dict get $pper $n] 0]] } else { lappend row - }
         }
         lappend rows $row
     }
     set head {node "-Q" "+Q" "upsets/combos" "P(fail)" share}
     if {$hard ne {}} { lappend head "P(fail) plain twin" }
     append s [qc::md_table $head $rows]
-    append s [format "\nTotal P(fail | strike) = **%.4f** (inputs uniform); state skew 80/20 (paper 3.4): %.4f if each node rests 80%% in its safer state, %.4f if in its weaker one.\n\n" {*}$tot]
+    append s [format "\nTotal P(fail | strike) = **%.4f** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: %.4f if each node rests 80%% of the time in its safer state, %.4f if in its weaker one.\n\n" {*}$tot]
     append s "Most error-prone nodes (P share): [join [lmap r [lrange $rank 0 4] {format "%s %.1f%%" [lindex $r 0] [expr {100 * [lindex $r 2]}]}] {, }].\n\n"
     if {[llength [qc::vectors $ctx]] <= 8} {
         append s "## Qcrit, node x polarity x vector (fC)\n\n[qc::full_table $ctx $res]\n"
@@ -349,9 +353,9 @@ proc qc::report {ctx res sb ss per tot hard wall load jobs dir} {
             [expr {[lindex $ptot 0] > 0 && [lindex $tot 0] / [lindex $ptot 0] <= 0.7 ? "met" : "missed"}]]
         set rows {}; set minpct {}
         foreach c [dict get $hard cmp] {
-            lassign $c n pol vec p h ok m pct
+            lassign $c n pol vec p h ok m pct bound
             lappend rows [list $n [expr {$pol eq "rm" ? "-Q" : "+Q"}] $vec [qc::fmtq $p] [qc::fmtq $h] \
-                [format "%+.1f fC (%+.0f%%)%s" [expr {$m * 1e15}] $pct [expr {$ok ? "" : " NOT HIGHER"}]]]
+                [format "%s%+.1f fC (%+.0f%%)%s" $bound [expr {$m * 1e15}] $pct [expr {$ok ? "" : " NOT HIGHER"}]]]
             if {$minpct eq {} || $pct < $minpct} { set minpct $pct }
         }
         append s "Protected nodes, every polarity and vector where the plain node can be upset:\n\n"
@@ -406,7 +410,11 @@ proc qc::report {ctx res sb ss per tot hard wall load jobs dir} {
 }
 
 proc qc::check_main {cell corner args} {
-    # protected nodes of a hardened cell against its plain twin
+    # protected nodes of a hardened cell against its plain twin.
+    # -drop X: check a copy without the CCPs instead (planted fault);
+    # -plant 1: the check, then the planted fault on the same plain-twin
+    # results (one twin bisection for both); passes only when the check
+    # passes and the planted fault is caught.
     set o [qc::options {*}$args]
     set jobs [expr {[dict get $o jobs] eq {} ? 1 : [dict get $o jobs]}]
     set t0 [clock milliseconds]
@@ -421,45 +429,70 @@ proc qc::check_main {cell corner args} {
     foreach n $prot {
         if {$n ni [dict get $pctx nodes]} { error "$label: protected node $n is not a node of the plain twin [dict get $pctx label] ([join [dict get $pctx nodes] { }])" }
     }
+    set work [file join $chk::root build qcrit check "[regsub -all {[^A-Za-z0-9_.+-]} $label _]_$corner"]
+    dict set pctx work [file join $work plain]
+    set passes {}
     set drop [dict get $o drop]
-    if {$drop ne {}} {
-        if {$drop eq "all"} { set drop $prot }
+    if {$drop eq {}} { lappend passes [list check $ctx] }
+    if {$drop ne {} || [dict get $o plant]} {
+        if {$drop eq {} || $drop eq "all"} { set drop $prot }
         set net [file join $chk::root build qcrit cases "${label}-noccp_$corner.spice"]
         set nd [qc::drop_ccp [dict get $ctx pex] [dict get $ctx subckt] $drop $net]
-        set label "$label without the CCP on [join $drop ,]"
-        set ctx [qc::context [dict get $ctx cell] $corner -netlist $net -subckt [dict get $ctx subckt] \
-            -logic [dict get $ctx cell] -label "[dict get $ctx label]-noccp"]
+        set dctx [qc::context [dict get $ctx cell] $corner -netlist $net -subckt [dict get $ctx subckt] \
+            -logic [dict get $ctx cell] -label "$label without the CCP on [join $drop ,]"]
         puts "planted fault: $nd device lines on [join [lmap n $drop {string cat $n _k}] {, }] removed -> [string map [list $chk::root/ {}] $net]"
+        lappend passes [list plant $dctx]
     }
-    set work [file join $chk::root build qcrit check "[regsub -all {[^A-Za-z0-9_.+-]} [dict get $ctx label] _]_$corner"]
-    dict set ctx work [file join $work hardened]
-    dict set pctx work [file join $work plain]
-    lassign [qc::bisect $ctx $prot $jobs] hres hb
     lassign [qc::bisect $pctx $prot $jobs] pres pb
-    set cmp [qc::compare $hres $pres $prot]
-    set bad 0; set worst {}
-    foreach n $prot {
-        set mine [lsearch -all -inline -index 0 $cmp $n]
-        if {![llength $mine]} {
-            puts "  $n: the plain twin's node is never upset in [qc::fc $::qc::qmin]..[qc::fc $::qc::qmax] fC, so no margin can be shown"
-            incr bad
-            continue
+    set runs [dict get $pb runs]
+    set verdict {}
+    foreach ps $passes {
+        lassign $ps kind hctx
+        dict set hctx work [file join $work $kind]
+        lassign [qc::bisect $hctx $prot $jobs] hres hb
+        incr runs [dict get $hb runs]
+        set cmp [qc::compare $hres $pres $prot]
+        set bad 0; set worst {}
+        puts "[dict get $hctx label] against [dict get $pctx label]:"
+        foreach n $prot {
+            set mine [lsearch -all -inline -index 0 $cmp $n]
+            if {![llength $mine]} {
+                puts "  $n: the plain twin's node is never upset in [qc::fc $::qc::qmin]..[qc::fc $::qc::qmax] fC, so no margin can be shown"
+                incr bad
+                continue
+            }
+            foreach c $mine {
+                lassign $c n pol vec p h ok m pct bound
+                puts [format "  %-5s %s %s=%s: plain %-6s hardened %-6s margin %2s%+6.1f fC (%+.0f%%)%s" $n \
+                    [expr {$pol eq "rm" ? "-Q" : "+Q"}] [join [dict get $ctx ins] {}] $vec [qc::fmtq $p] [qc::fmtq $h] \
+                    $bound [expr {$m * 1e15}] $pct [expr {$ok ? "" : "  NOT HIGHER"}]]
+                if {!$ok} { incr bad }
+                if {$worst eq {} || $pct < [lindex $worst 0]} { set worst [list $pct "$n [expr {$pol eq "rm" ? "-Q" : "+Q"}] $vec"] }
+            }
         }
-        foreach c $mine {
-            lassign $c n pol vec p h ok m pct
-            puts [format "  %-5s %s %s=%s: plain %-6s hardened %-6s margin %+6.1f fC (%+.0f%%)%s" $n \
-                [expr {$pol eq "rm" ? "-Q" : "+Q"}] [join [dict get $ctx ins] {}] $vec [qc::fmtq $p] [qc::fmtq $h] \
-                [expr {$m * 1e15}] $pct [expr {$ok ? "" : "  NOT HIGHER"}]]
-            if {!$ok} { incr bad }
-            if {$worst eq {} || $pct < [lindex $worst 0]} { set worst [list $pct "$n [expr {$pol eq "rm" ? "-Q" : "+Q"}] $vec"] }
-        }
+        dict set verdict $kind [list $bad [format "%d protected node(s) (%s) vs %s, %d upsettable combos, %d not higher; smallest margin %s" \
+            [llength $prot] [join $prot { }] [dict get $pctx label] [llength $cmp] $bad \
+            [expr {$worst eq {} ? "-" : [format "%+.0f%% (%s)" {*}$worst]}]]]
     }
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set runs [expr {[dict get $hb runs] + [dict get $pb runs]}]
-    set msg [format "%d protected node(s) (%s) vs %s, %d upsettable combos, %d not higher; smallest margin %s; %d runs, %.1f s" \
-        [llength $prot] [join $prot { }] [dict get $pctx label] [llength $cmp] $bad \
-        [expr {$worst eq {} ? "-" : [format "%+.0f%% (%s)" {*}$worst]}] $runs $wall]
-    puts "QCRIT $label $corner [expr {$bad ? "FAIL" : "PASS"}]: $msg"
+    set ok 1
+    set tail [format "%d runs, %.1f s" $runs $wall]
+    if {[dict exists $verdict plant]} {
+        lassign [dict get $verdict plant] bad msg
+        # the planted fault must make the check fail
+        if {!$bad} { set ok 0 }
+        puts "PLANT $label $corner [expr {$bad ? "CAUGHT" : "MISSED"}]: CCP dropped on [join $drop ,]: $msg"
+    }
+    if {[dict exists $verdict check]} {
+        lassign [dict get $verdict check] bad msg
+        if {$bad} { set ok 0 }
+        set pl [expr {[dict exists $verdict plant] ? "; planted CCP drop [expr {[lindex [dict get $verdict plant] 0] ? "caught" : "MISSED"}]" : ""}]
+        puts "QCRIT $label $corner [expr {$ok ? "PASS" : "FAIL"}]: $msg$pl; $tail"
+        return $ok
+    }
+    # -drop alone: report the check's verdict on the damaged copy
+    lassign [dict get $verdict plant] bad msg
+    puts "QCRIT [dict get [lindex $passes 0 1] label] $corner [expr {$bad ? "FAIL" : "PASS"}]: $msg; $tail"
     return [expr {$bad == 0}]
 }
 
