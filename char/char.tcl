@@ -343,12 +343,13 @@ proc char::run_point {in state outl ins outs ramp lmap settle corner vdd} {
         set e1 [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
         set e2 [expr {$sense eq "positive_unate" ? "fall" : "rise"}]
         lappend c "meas tran d1_$k trig v($in) val=$h rise=1 targ v($out) val=$h $e1=1"
-        lappend c "meas tran d2_$k trig v($in) val=$h fall=1 targ v($out) val=$h $e2=1"
-        foreach {sv e} [list s1_$k $e1 s2_$k $e2] {
+        # (the second edge's crossings are searched from t1 on)
+        lappend c "meas tran d2_$k trig v($in) val=$h fall=1 targ v($out) val=$h td=$t1 $e2=1"
+        foreach {sv e td} [list s1_$k $e1 0 s2_$k $e2 $t1] {
             if {$e eq "rise"} {
-                lappend c "meas tran $sv trig v($out) val=$lo rise=1 targ v($out) val=$hi rise=1"
+                lappend c "meas tran $sv trig v($out) val=$lo td=$td rise=1 targ v($out) val=$hi td=$td rise=1"
             } else {
-                lappend c "meas tran $sv trig v($out) val=$hi fall=1 targ v($out) val=$lo fall=1"
+                lappend c "meas tran $sv trig v($out) val=$hi td=$td fall=1 targ v($out) val=$lo td=$td fall=1"
             }
         }
         lappend c "meas tran f1_$k find v($out) at=[expr {$t1 - 1e-12}]"
@@ -362,8 +363,11 @@ proc char::run_point {in state outl ins outs ramp lmap settle corner vdd} {
     lappend c "meas tran c2 integ i(V$in) from=$t1 to=$tend"
     lappend c "meas tran p1 pp i(Vpwr) from=$t0 to=$t1"
     lappend c "meas tran p2 pp i(Vpwr) from=$t1 to=$tend"
-    lappend c "meas tran i1 find i(Vpwr) at=[expr {$t1 - 1e-12}]"
-    lappend c "meas tran i2 find i(Vpwr) at=[expr {$tend - 1e-12}]"
+    # (averaged over the last 5 % of the window: trapezoidal integration
+    # leaves a step-to-step ringing in the supply current at large loads)
+    set ta [expr {0.05 * $settle}]
+    lappend c "meas tran i1 avg i(Vpwr) from=[expr {$t1 - $ta}] to=$t1"
+    lappend c "meas tran i2 avg i(Vpwr) from=[expr {$tend - $ta}] to=$tend"
     # when the supply current last fell below 2 % of its swing: the time
     # the edge needed (for the next predictions)
     lappend c "let ia = abs(vpwr#branch)" "let th1 = 0.02 * p1" "let th2 = 0.02 * p2"
