@@ -18,6 +18,8 @@
 #       arc fails.
 #   tclsh qcrit/qcrit.tcl func CELL CORNER -case FILE -twin CELL
 #       checks/func.tcl on the composed netlist of a test case.
+#   tclsh qcrit/qcrit.tcl selftest
+#       the charge model and the strike source's delivered charge.
 #
 # options:
 #   -jobs N           parallel ngspice sessions (default qc::jobs; check: 1)
@@ -519,6 +521,53 @@ proc qc::penalty_main {cell corner args} {
     return $ok
 }
 
+proc qc::selftest_main {} {
+    # the charge model and the strike source, without a cell: the fit of
+    # eq. 1 is good, the distribution is normalised and monotone, and the
+    # double-exponential source as the flow alters it delivers the charge
+    # it is meant to (integrated over a long window into a 1 pF capacitor)
+    variable qmin; variable qmax; variable tau_rise; variable tau_fall; variable t_strike
+    set bad {}
+    set fit [qc::fit]
+    if {[dict get $fit r2] < 0.99} { lappend bad "fit R^2 [dict get $fit r2] < 0.99" }
+    if {abs([qc::p_exceed $qmin] - 1) > 1e-9 || [qc::p_exceed $qmax] != 0} { lappend bad "P(Q >= qmin) != 1 or P(Q >= qmax) != 0" }
+    set prev 1.0
+    for {set q 20} {$q <= 120} {incr q 5} {
+        set p [qc::p_exceed [expr {$q * 1e-15}]]
+        if {$p > $prev + 1e-12} { lappend bad "P(Q >= q) rises at $q fC" }
+        set prev $p
+    }
+    set dir [chk::ngspice_dir [file join $chk::root build qcrit selftest]]
+    set d "* strike source calibration\nC1 x 0 1p\nR1 x 0 1e12\n"
+    append d "iq0 x 0 EXP(0 0 $t_strike $tau_rise $t_strike $tau_fall)\n.control\nset noaskquit\nlet nrun = 0\n"
+    set ctx [dict create outs {} corner tt]
+    foreach {q sign} {20e-15 1 77e-15 -1 120e-15 1} {
+        append d "let q = $q\n"
+        # qc::run_snippet with no outputs: the same alter and tran
+        set sn [qc::run_snippet $ctx iq0 $sign]
+        set sn [string map [list "tran 1p [qc::tstop tt]" "tran 1p [expr {$t_strike + 60 * $tau_fall}]"] $sn]
+        set sn [string map [list "destroy all" "let vend = v(x)\[length(v(x)) - 1\]\necho \"C $q $sign \$&vend\" >> res.txt\ndestroy all"] $sn]
+        append d $sn
+    }
+    append d "echo \"N \$&nrun\" >> res.txt\nquit\n.endc\n.end\n"
+    set out [lindex [qc::sessions [list [list $dir $d]]] 0 2]
+    set n 0
+    foreach l $out {
+        if {![regexp {^C (\S+) (\S+) (\S+)} $l -> q sign v]} continue
+        incr n
+        set got [expr {-$v * 1e-12}]
+        set want [expr {$sign * $q}]
+        set err [expr {abs($got - $want) / $q}]
+        puts [format "  strike %+.0f fC: %+.2f fC delivered (%.2f%%)" [expr {$want * 1e15}] [expr {$got * 1e15}] [expr {100 * $err}]]
+        if {$err > 0.01} { lappend bad [format "strike of %g fC delivered %g fC" [expr {$want * 1e15}] [expr {$got * 1e15}]] }
+    }
+    if {$n != 3} { lappend bad "$n of 3 calibration runs came back" }
+    puts [format "QCRIT selftest %s: fit t %.3f MeV f0/A %.4g R^2 %.4f; P(Q>=60 fC) %.4f; strike charge within 1%%%s" \
+        [expr {[llength $bad] ? "FAIL" : "PASS"}] [dict get $fit t] [expr {[dict get $fit f0] / [dict get $fit A]}] \
+        [dict get $fit r2] [qc::p_exceed 60e-15] [expr {[llength $bad] ? ": [join $bad {; }]" : ""}]]
+    return [expr {![llength $bad]}]
+}
+
 proc qc::func_main {cell corner args} {
     # checks/func.tcl on the netlist under test (for -case: the composed one)
     set o [qc::options {*}$args]
@@ -530,7 +579,11 @@ proc qc::func_main {cell corner args} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh qcrit/qcrit.tcl run|check|penalty|func CELL CORNER ?-option value ...?"
+    set usage "usage: tclsh qcrit/qcrit.tcl run|check|penalty|func CELL CORNER ?-option value ...? | selftest"
+    if {[lindex $argv 0] eq "selftest"} {
+        if {[catch {qc::selftest_main} ok]} { puts "QCRIT selftest FAIL: $ok"; exit 1 }
+        exit [expr {$ok ? 0 : 1}]
+    }
     if {[llength $argv] < 3} { puts stderr $usage; exit 2 }
     lassign $argv mode cell corner
     set rest [lrange $argv 3 end]

@@ -11,7 +11,9 @@
 #                                 deleted: the planted fault) must fail
 #   qcrit-penalty/<cell>/<corner> delay and energy of every arc against the
 #                                 twin at one slew and load; a missing arc fails
-# and the same plus the function bench on the hand-made case
+# qcrit-selftest checks the charge model (fit, normalisation) and that the
+# strike source delivers the charge it is set to; and the same checks plus
+# the function bench run on the hand-made case
 # tests/cases/qcrit_ccp_cob.spice (fa_1 with a CCP on cob), which proves the
 # flow whether or not hardened cells are in the release.
 # Lean by construction: bisection of the protected nodes only, one twin
@@ -37,6 +39,8 @@ foreach c $cells {
     }
 }
 
+# the charge model and the strike source's delivered charge
+add "qcrit-selftest" [list tclsh $qc_tool selftest] qc_result
 foreach corner {tt ss} {
     foreach c $qc_hard {
         add "qcrit/$c/$corner" [list tclsh $qc_tool check $c $corner -plant 1] qc_result
