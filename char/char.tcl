@@ -373,19 +373,25 @@ proc char::run_point {in state outl ins outs ramp lmap settle corner vdd} {
     lappend c "let ia = abs(vpwr#branch)" "let th1 = 0.02 * p1" "let th2 = 0.02 * p2"
     lappend c "meas tran e1 when ia=\$&th1 fall=last from=$t0 to=$t1"
     lappend c "meas tran e2 when ia=\$&th2 fall=last from=$t1 to=$tend"
-    lappend vars q1 q2 c1 c2 p1 p2 i1 i2 e1 e2
+    lappend vars q1 q2 c1 c2 p1 p2 i1 i2
     set c [lmap x $c {expr {[string match meas* $x] ? [string tolower $x] : $x}}]
     lappend c "echo @@R [join [lmap v $vars {string cat {$&} $v}]]"
+    # (e1/e2 only guide the next window: a failed search is no error)
+    lappend c "echo @@E1 \$&e1" "echo @@E2 \$&e2"
     lappend c "destroy all"
     set vals {}
     foreach line [char::ng $c] {
         if {[regexp {^@@R (.*)$} [string trim $line] -> r]} { set vals [regexp -all -inline {\S+} $r] }
+        regexp {^@@E1 (\S+)$} [string trim $line] -> e1
+        regexp {^@@E2 (\S+)$} [string trim $line] -> e2
     }
+    if {![info exists e1] || ![string is double -strict $e1]} { set e1 $t0 }
+    if {![info exists e2] || ![string is double -strict $e2]} { set e2 $t1 }
     if {[llength $vals] != [llength $vars]} { return [list 0 {} 0] }
     foreach v $vals { if {![string is double -strict $v]} { return [list 0 {} 0] } }
     # settled: every measured output within 2 % of its rail and the supply
     # current within 2 % of its swing at the end of both edges
-    lassign [lrange $vals end-5 end] p1 p2 i1 i2 e1 e2
+    lassign [lrange $vals end-3 end] p1 p2 i1 i2
     if {abs($i1) > 0.02 * $p1 || abs($i2) > 0.02 * $p2} {
         if {[info exists ::env(ANVIL_CHAR_DEBUG)]} { puts stderr "current $i1 $p1 $i2 $p2" }
         return [list 0 {} 0]
@@ -403,7 +409,7 @@ proc char::run_point {in state outl ins outs ramp lmap settle corner vdd} {
         incr k
     }
     set T [expr {max($T, $e1 - $t0, $e2 - $t1)}]
-    return [list 1 [lrange $vals 0 end-6] $T]
+    return [list 1 [lrange $vals 0 end-4] $T]
 }
 
 proc char::simulate {cell corner pex subckt pins ins outs groups slews loads nl dir} {
