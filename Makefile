@@ -6,6 +6,7 @@
 #   make func         function after extraction at tt and ss
 #   make lefs         copy the built LEF into cells/<family>/ (committed views)
 #   make test         everything CI runs (needs make cells)
+#   make compare      our cells beside the kit's (tt, ss) -> reports/kit_compare.md
 #   make lib CORNER=tt|ss|ff   Liberty of every cell (ngspice), merged into build/lib/
 #   make validate / verilog / datasheets / char-report   (char/, issue 4)
 #
@@ -30,7 +31,7 @@ CNAME = $(CORNER_NAME_$(CORNER))
 fam = $(shell echo $(1) | sed -E 's/(lvt)?_[0-9]+$$//')
 reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 
-.PHONY: all cells drc lvs func lefs test clean lib route-tiny char-%
+.PHONY: all cells drc lvs func lefs test clean lib route-tiny char-% compare
 .DELETE_ON_ERROR:
 
 all: cells
@@ -115,6 +116,15 @@ func: cells
 
 test: cells build/lib/$(LIB)__tt_025C_1v80.lib
 	tclsh tests/run.tcl -j $(JOBS)
+
+# the kit's own cells extracted with Magic into build/kit/ (never committed),
+# then the same ngspice bench on ours and the kit's, 3 benches at a time
+COMPARE_JOBS ?= 3
+compare: cells
+	@mkdir -p build/kit
+	@ANVIL_KIT="$$(tclsh char/compare.tcl kits $(CELLS))" $(MAGIC) scripts/kit_extract.tcl > build/kit_extract.log 2>&1 || \
+	  { tail -3 build/kit_extract.log; exit 1; }
+	@tclsh char/compare.tcl -j $(COMPARE_JOBS) -corners "tt ss" $(CELLS)
 
 clean:
 	rm -rf build
