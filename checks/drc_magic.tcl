@@ -120,14 +120,50 @@ proc fill_to {w} {
     return $out
 }
 
+# latch-up: every diffusion within 15 um of a tap (LU.2, LU.3).  A pair of
+# neighbours wider than two such reaches cannot stand between two taps of
+# one row; a placer's checkerboard of taps (ORFS: every 14 um, staggered by
+# row) reaches its middle from the rows above and below.
+set lu_reach 15.0
+set tap_margin 1.0
+proc too_wide {g} {
+    global lu_reach tap_margin
+    set w 0
+    foreach e $g { incr w [width_of [lindex $e 0]] }
+    return [expr {$w > 200 * (2 * $lu_reach - 2 * $tap_margin)}]
+}
+
+proc wide_block {g r0} {
+    # one pair too wide for a tap span: the pair between two taps in the
+    # middle row, with a row of fill above and below that holds a tap over
+    # the point where the two cells meet (and taps at both ends), row
+    # flipping alternating as in the array
+    global tap H
+    set wt [width_of $tap]
+    lassign $g a b
+    set wa [width_of [lindex $a 0]]
+    set wb [width_of [lindex $b 0]]
+    set side [concat [list [list $tap ""]] [fill_to [expr {$wa - $wt}]] [list [list $tap ""]] \
+        [fill_to $wb] [list [list $tap ""]]]
+    set mid [list [list $tap ""] $a $b [list $tap ""]]
+    foreach rw [list $side $mid $side] k {0 1 2} {
+        set r [expr {$r0 + $k}]
+        row $rw [expr {$r * $H}] [expr {$r % 2}]
+    }
+}
+
 proc tap_rows {seq nrows} {
     # rows as a placer builds them: taps in fixed columns in every row, the
     # cells in pairs between them (no cell is further than 15 um from a
     # tap), each pair padded with fill to one column width; row r starts r
     # pairs further on, so that cells meet different cells above and below
     global tap
+    global wide
     set groups {}
-    for {set k 0} {$k < [llength $seq]} {incr k 2} { lappend groups [lrange $seq $k [expr {$k + 1}]] }
+    for {set k 0} {$k < [llength $seq]} {incr k 2} {
+        set g [lrange $seq $k [expr {$k + 1}]]
+        if {[too_wide $g]} { lappend wide $g } else { lappend groups $g }
+    }
     set S 0
     foreach g $groups {
         set w 0
@@ -173,9 +209,14 @@ foreach c $cells {
         lappend seq [list $c ""] [list $y ""] [list $c h] [list $y h] [list $c ""] [list $y h] [list $c h] [list $y ""]
     }
     set r 0
+    set wide {}
     foreach rw [tap_rows $seq 3] {
         row $rw [expr {$r * $H}] [expr {$r % 2}]
         incr r
+    }
+    foreach g $wide {
+        wide_block $g $r
+        incr r 3
     }
     check $layout
 }

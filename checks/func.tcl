@@ -62,7 +62,11 @@ proc func_main {cell corner {pex {}} {subckt {}}} {
         }
     }
     set nindep 0; set nindepbad 0
-    set T [expr {$corner eq "ss" ? 2e-9 : 1e-9}]
+    # each state is held long enough for the slowest cell (the 4:2
+    # compressor's X1->SUM path runs through two adders, ~0.9 ns at tt and
+    # ~1.7 ns at ss with this load) to settle before it is sampled; the
+    # delays themselves are measured and reported, not bounded, here
+    set T [expr {$corner eq "ss" ? 4e-9 : 2.5e-9}]
     set dir [chk::ngspice_dir [file join $chk::root build func ${tag}_$corner]]
     # input waveforms: state k of the tour holds from k*T to (k+1)*T
     set deck "* function bench $cell $corner\n"
@@ -92,7 +96,7 @@ proc func_main {cell corner {pex {}} {subckt {}}} {
         incr k
     }
     set tend [expr {[llength $tour] * $T}]
-    append deck ".tran 2p $tend\n.control\nrun\nwrdata wave.txt [join [lmap x [concat $ins $outs] {string cat v( $x )}]]\n.endc\n.end\n"
+    append deck ".tran 2p $tend 0 10p\n.control\nrun\nwrdata wave.txt [join [lmap x [concat $ins $outs] {string cat v( $x )}]]\n.endc\n.end\n"
     chk::writefile [file join $dir bench.spice] $deck
     set log [chk::run_ngspice $dir bench.spice]
     if {![file exists [file join $dir wave.txt]]} {

@@ -53,9 +53,10 @@ foreach r $lis {
     # the polygon the rect belongs to: rects touching it are excluded from
     # the clearance test (they can only add li.3 findings)
     set others {}
+    set touching {}
     foreach q $lis {
         lassign $q a0 b0 a1 b1
-        if {$a0 <= $x1 && $a1 >= $x0 && $b0 <= $y1 && $b1 >= $y0} continue
+        if {$a0 <= $x1 && $a1 >= $x0 && $b0 <= $y1 && $b1 >= $y0} { lappend touching $q; continue }
         lappend others $q
     }
     set cands [list \
@@ -67,6 +68,9 @@ foreach r $lis {
         lassign $sq s0 t0 s1 t1
         if {$s0 < 17 || $s1 > $W - 17 || $t0 < 51 || $t1 > $H - 51} continue
         if {![clear_of $sq $others 34]} continue
+        # and it must not touch the rest of r's own polygon: it would merge
+        # into it and break no rule
+        if {![clear_of $sq $touching 1]} continue
         load $mag
         box values {*}[lmap v $sq {string cat $v i}]
         paint locali
