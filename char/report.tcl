@@ -21,10 +21,11 @@ proc rep_main {args} {
         set tf [file join $chk::root build char lib_$corner.time]
         if {![file exists $tf]} continue
         set t [chk::readfile $tf]
-        regexp {jobs (\d+) wall_ms (\d+)} $t -> jobs wms
+        if {![regexp {jobs (\d+)} $t -> jobs] || ![regexp {wall_ms (\d+)} $t -> wms]} { error "$tf: no jobs/wall_ms" }
         set la [expr {[regexp {load ([0-9.]+)} $t -> la] ? $la : "?"}]
         set nc [expr {[regexp {cores (\d+)} $t -> nc] ? $nc : "?"}]
         set rows ""
+        set longest {- 0}
         set truns 0; set tpts 0; set twall 0; set tcpu 0; set tload 0; set n 0
         foreach cell $args {
             set cell [chk::full $cell]
@@ -37,6 +38,7 @@ proc rep_main {args} {
             set truns [expr {$truns + $runs}]; set tpts [expr {$tpts + $points}]
             set twall [expr {$twall + $wall}]; set tcpu [expr {$tcpu + $cpu}]
             incr n
+            if {$wall > [lindex $longest 1]} { set longest [list [chk::short $cell] $wall] }
         }
         set name [dict get [chk::corner $corner] name]
         append md "## make lib CORNER=$corner ($name)\n\n"
@@ -44,6 +46,7 @@ proc rep_main {args} {
             $n $tpts $truns [expr {$wms / 60000.0}] $jobs]
         append md [format "(%s cores, load average %s at the end: other work shared the machine), **%.1f runs/s**\n" $nc $la [expr {$truns / ($wms / 1000.0)}]]
         append md [format "over the whole make; %.0f s of ngspice CPU in all, %.1f runs per CPU second.\n\n" $tcpu [expr {$truns / max($tcpu, 0.001)}]]
+        append md [format "The longest session (%s, %.0f s) bounds the wall time of make lib at any core count.\n\n" [lindex $longest 0] [lindex $longest 1]]
         append md "| cell | points | runs | session wall (s) | session CPU (s) | runs/s (wall) | runs per CPU s after the model load |\n|---|---|---|---|---|---|---|\n"
         append md $rows "\n"
     }

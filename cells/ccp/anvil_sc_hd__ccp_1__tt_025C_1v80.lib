@@ -1,5 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ccp_1, corner tt_025C_1v80: characterized by char/char.tcl with ngspice
-   from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__inv_1. */
+   from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__inv_1.
+   netlist sha256 0969b9bd45da292a */
 library ("anvil_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -67,10 +68,12 @@ library ("anvil_sc_hd__tt_025C_1v80") {
         }
         pg_pin ("VNB") {
             pg_type : "pwell";
+            physical_connection : "device_layer";
             voltage_name : "VNB";
         }
         pg_pin ("VPB") {
             pg_type : "nwell";
+            physical_connection : "device_layer";
             voltage_name : "VPB";
         }
         pg_pin ("VPWR") {
@@ -78,12 +81,13 @@ library ("anvil_sc_hd__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0090512;
+            capacitance : 0.0090537;
             direction : "input";
-            fall_capacitance : 0.0061600;
+            fall_capacitance : 0.0061609;
+            max_transition : 1.5000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0119423;
+            rise_capacitance : 0.0119465;
         }
     }
 }

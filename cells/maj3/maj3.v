@@ -6,5 +6,18 @@ module anvil_sc_hd__maj3_2 (X, A, B, C);
     output X;
     input A, B, C;
     assign X = (A & B) | (A & C) | (B & C);
+    // path delays in ns: anvil_sc_hd__maj3_2__tt_025C_1v80.lib at a slew of 0.0531329 ns
+    // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
+    specify
+        if (!B & C) (A => X) = (0.177, 0.263);
+        if (B & !C) (A => X) = (0.176, 0.257);
+        if (!A & C) (B => X) = (0.164, 0.253);
+        if (A & !C) (B => X) = (0.175, 0.228);
+        if (!A & B) (C => X) = (0.157, 0.232);
+        if (A & !B) (C => X) = (0.164, 0.218);
+        ifnone (A => X) = (0.177, 0.263);
+        ifnone (B => X) = (0.175, 0.253);
+        ifnone (C => X) = (0.164, 0.232);
+    endspecify
 endmodule
 `endcelldefine

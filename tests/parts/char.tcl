@@ -9,11 +9,14 @@
 #                        netlist (sha256), every sensitizing arc of the model,
 #                        kit grid, functions, caps, leakage, datasheet present
 #   char/regen/<cell>    tt Liberty regenerated from source byte-equal to the
-#                        committed file, for the cells of at most
-#                        $char_regen_max timing groups (input x side state);
-#                        the larger ones (cmp42: 80 groups, ~5x the CPU of all
-#                        the others together) rely on the netlist digest of
-#                        char/lib and the re-simulated arc of char/spot
+#                        committed file: every cell of at most $char_regen_small
+#                        timing groups (input x side state; ccp, ha, maj3: about
+#                        20 s of CPU each) and one cell chosen per run among
+#                        those of at most $char_regen_max (fa, xor3: 80-130 s).
+#                        All of them at tt take about an hour of CPU (cmp42: 80
+#                        groups, 1500 s each), far over the CI budget; the
+#                        others rely on the netlist digest of char/lib and the
+#                        re-simulated arc of char/spot
 #   char/spot/<cell>     one arc at a random point inside the grid re-simulated
 #                        (seed printed), within 10 % of the interpolated table
 #   char/plant-lib       a copy of fa_1's tt Liberty with one arc's cell_rise
@@ -23,6 +26,7 @@
 #   char/verilog/<fam>   specify blocks in sync with the tt Liberty, function
 #                        and path delays in Icarus (char/vtest.tcl)
 
+set char_regen_small 6
 set char_regen_max 16
 set chdir [file join $root char]
 
@@ -83,11 +87,19 @@ add "char/plant-lef" [list sh -c "tclsh [file join $chdir plantlef.tcl] [file jo
     klayout -b -r [file join $chdir lefpins.py] -rd gds=[file join $root build gds anvil_sc_hd__fa_1.gds] -rd lef=[file join $plantdir anvil_sc_hd__fa_1.moved.lef] -rd cell=anvil_sc_hd__fa_1"] \
     [list char_expect_fail "LEF pin B of fa_1 moved 0.34 um" {FAIL: pin B RECT .* is not on the pin's}]
 
+set mid {}
 foreach cell $cells {
-    if {[char_groups $cell] <= $char_regen_max} {
+    set ng [char_groups $cell]
+    if {$ng <= $char_regen_small} {
         add "char/regen/$cell" [list tclsh [file join $chdir regen.tcl] $cell tt]
+    } elseif {$ng <= $char_regen_max} {
+        lappend mid $cell
     }
     add "char/spot/$cell" [list tclsh [file join $chdir spot.tcl] $cell]
+}
+if {[llength $mid]} {
+    set cell [lindex $mid [expr {int(rand() * [llength $mid])}]]
+    add "char/regen/$cell" [list tclsh [file join $chdir regen.tcl] $cell tt]
 }
 # planted: cell_rise of A -> COUT (!B&CIN) halved in a copy of fa_1's tt Liberty
 add "char/plant-lib" [list tclsh [file join $chdir spot.tcl] fa_1 -arc {A COUT !B&CIN} -halve cell_rise] \

@@ -1,0 +1,89 @@
+# Characterization: benchmark and validation
+
+Regenerate: `make lib CORNER=tt|ss|ff` (benchmark), `make validate` (kit fa_1), then
+`make char-report`. Runs per second count every transient (a point repeated with a longer
+window counts twice); a session's time includes its model load.
+
+## make lib CORNER=tt (tt_025C_1v80)
+
+11 cells, 11473 points, 11482 transient runs: **29.0 min wall** with 3 sessions in parallel
+(8 cores, load average 4.32 at the end: other work shared the machine), **6.6 runs/s**
+over the whole make; 3584 s of ngspice CPU in all, 3.2 runs per CPU second.
+
+| cell | points | runs | session wall (s) | session CPU (s) | runs/s (wall) | runs per CPU s after the model load |
+|---|---|---|---|---|---|---|
+| ccp_1 | 7 | 7 | 4 | 4 | 1.8 | 30.4 |
+| maj3_2 | 294 | 294 | 20 | 19 | 14.7 | 19.0 |
+| fa_1 | 588 | 588 | 82 | 76 | 7.1 | 8.1 |
+| fa_2 | 588 | 588 | 93 | 86 | 6.3 | 7.2 |
+| fa_4 | 588 | 596 | 149 | 133 | 4.0 | 4.6 |
+| falvt_2 | 588 | 588 | 128 | 114 | 4.6 | 5.3 |
+| ha_1 | 196 | 196 | 17 | 15 | 11.7 | 16.2 |
+| ha_2 | 196 | 196 | 20 | 18 | 9.9 | 14.9 |
+| xor3_2 | 588 | 588 | 94 | 79 | 6.3 | 7.8 |
+| cmp42_1 | 3920 | 3920 | 1597 | 1449 | 2.5 | 2.7 |
+| cmp42_2 | 3920 | 3921 | 1738 | 1590 | 2.3 | 2.5 |
+
+## Validation: the characterizer on the kit's fa_1
+
+`make validate`: char/char.tcl on sky130_fd_sc_hd__fa_1 extracted by Magic (scripts/kit_extract.tcl, node and
+coupling C as our cells), against the kit's own Liberty. Ratio = ours / kit. Delay points: slew
+index k and load index k of the kit grid, k = 1..5. "first": the kit table against our table of the
+first sensitizing side-input state; "worst": against the largest of our states (what STA uses).
+
+### ss (ss_100C_1v60) -- reported only
+
+first state: 34 of 90 delay ratios within 10 % (0.707 .. 0.988); worst state: 45 of 90 (0.806 .. 0.997)
+
+| arc | table | slew ns | load pF | kit ns | ours ns | ratio | worst-state ratio |
+|---|---|---|---|---|---|---|---|
+| A->COUT pos (!B&CIN) | cell_rise | 0.0282 | 0.0015 | 0.2697 | 0.2664 | 0.988 | 0.988 |
+| A->COUT pos (!B&CIN) | cell_rise | 0.0794 | 0.0044 | 0.3344 | 0.3273 | 0.979 | 0.979 |
+| A->COUT pos (!B&CIN) | cell_rise | 0.2236 | 0.0131 | 0.4904 | 0.4770 | 0.973 | 0.973 |
+| A->COUT pos (!B&CIN) | cell_rise | 0.6300 | 0.0387 | 0.9083 | 0.8805 | 0.969 | 0.969 |
+| A->COUT pos (!B&CIN) | cell_rise | 1.7748 | 0.1149 | 2.0169 | 1.9382 | 0.961 | 0.961 |
+| A->COUT pos (!B&CIN) | cell_fall | 0.0282 | 0.0015 | 0.8712 | 0.7314 | 0.840 | 0.840 |
+| A->COUT pos (!B&CIN) | cell_fall | 0.0794 | 0.0044 | 0.9497 | 0.7975 | 0.840 | 0.840 |
+| A->COUT pos (!B&CIN) | cell_fall | 0.2236 | 0.0131 | 1.1206 | 0.9452 | 0.843 | 0.843 |
+| A->COUT pos (!B&CIN) | cell_fall | 0.6300 | 0.0387 | 1.5136 | 1.2958 | 0.856 | 0.856 |
+| A->COUT pos (!B&CIN) | cell_fall | 1.7748 | 0.1149 | 2.4994 | 2.1734 | 0.870 | 0.870 |
+| A->SUM pos (!B&!CIN) | cell_rise | 0.0282 | 0.0015 | 0.2808 | 0.1985 | 0.707 | 0.985 |
+| A->SUM pos (!B&!CIN) | cell_rise | 0.0794 | 0.0044 | 0.3444 | 0.2596 | 0.754 | 0.978 |
+| A->SUM pos (!B&!CIN) | cell_rise | 0.2236 | 0.0130 | 0.4948 | 0.4124 | 0.834 | 0.972 |
+| A->SUM pos (!B&!CIN) | cell_rise | 0.6300 | 0.0386 | 0.8893 | 0.8129 | 0.914 | 0.967 |
+| A->SUM pos (!B&!CIN) | cell_rise | 1.7748 | 0.1145 | 1.9460 | 1.8372 | 0.944 | 0.961 |
+| A->SUM pos (!B&!CIN) | cell_fall | 0.0282 | 0.0015 | 1.0128 | 0.8166 | 0.806 | 0.806 |
+| A->SUM pos (!B&!CIN) | cell_fall | 0.0794 | 0.0044 | 1.0922 | 0.8838 | 0.809 | 0.809 |
+| A->SUM pos (!B&!CIN) | cell_fall | 0.2236 | 0.0130 | 1.2657 | 1.0331 | 0.816 | 0.816 |
+| A->SUM pos (!B&!CIN) | cell_fall | 0.6300 | 0.0386 | 1.6535 | 1.3694 | 0.828 | 0.828 |
+| A->SUM pos (!B&!CIN) | cell_fall | 1.7748 | 0.1145 | 2.5818 | 2.1823 | 0.845 | 0.845 |
+| A->SUM neg (!B&CIN) | cell_rise | 0.0282 | 0.0015 | 1.0896 | 1.0028 | 0.920 | 0.920 |
+| A->SUM neg (!B&CIN) | cell_rise | 0.0794 | 0.0044 | 1.1512 | 1.0503 | 0.912 | 0.912 |
+| A->SUM neg (!B&CIN) | cell_rise | 0.2236 | 0.0130 | 1.3047 | 1.1818 | 0.906 | 0.906 |
+| A->SUM neg (!B&CIN) | cell_rise | 0.6300 | 0.0386 | 1.7354 | 1.5959 | 0.920 | 0.920 |
+| A->SUM neg (!B&CIN) | cell_rise | 1.7748 | 0.1145 | 2.9957 | 2.8278 | 0.944 | 0.944 |
+| A->SUM neg (!B&CIN) | cell_fall | 0.0282 | 0.0015 | 0.7857 | 0.6769 | 0.862 | 0.862 |
+| A->SUM neg (!B&CIN) | cell_fall | 0.0794 | 0.0044 | 0.8577 | 0.7365 | 0.859 | 0.859 |
+| A->SUM neg (!B&CIN) | cell_fall | 0.2236 | 0.0130 | 1.0102 | 0.8638 | 0.855 | 0.855 |
+| A->SUM neg (!B&CIN) | cell_fall | 0.6300 | 0.0386 | 1.3526 | 1.1513 | 0.851 | 0.851 |
+| A->SUM neg (!B&CIN) | cell_fall | 1.7748 | 0.1145 | 2.1493 | 1.8038 | 0.839 | 0.839 |
+
+Inputs B and CIN (same points), ratio range per arc:
+
+| arc | table | first-state ratios | worst-state ratios |
+|---|---|---|---|
+| B->COUT pos | cell_rise | 0.943 .. 0.947 | 0.948 .. 0.977 |
+| B->COUT pos | cell_fall | 0.837 .. 0.882 | 0.837 .. 0.882 |
+| CIN->COUT pos | cell_rise | 0.952 .. 0.959 | 0.952 .. 0.963 |
+| CIN->COUT pos | cell_fall | 0.832 .. 0.880 | 0.832 .. 0.880 |
+| B->SUM pos | cell_rise | 0.751 .. 0.916 | 0.967 .. 0.996 |
+| B->SUM pos | cell_fall | 0.816 .. 0.856 | 0.816 .. 0.856 |
+| B->SUM neg | cell_rise | 0.914 .. 0.955 | 0.914 .. 0.955 |
+| B->SUM neg | cell_fall | 0.818 .. 0.834 | 0.818 .. 0.834 |
+| CIN->SUM pos | cell_rise | 0.774 .. 0.908 | 0.966 .. 0.997 |
+| CIN->SUM pos | cell_fall | 0.835 .. 0.873 | 0.835 .. 0.873 |
+| CIN->SUM neg | cell_rise | 0.909 .. 0.953 | 0.909 .. 0.953 |
+| CIN->SUM neg | cell_fall | 0.826 .. 0.837 | 0.826 .. 0.837 |
+
+Leakage (cell average): kit 9.6992 nW, ours 0.0391 nW, ratio 0.00. Input capacitance ratio: A 1.087 B 1.051 CIN 1.074
+
