@@ -20,7 +20,10 @@ LIB := anvil_sc_hd
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 
 CELLS := $(shell sed -e 's/\#.*//' cells/release.txt)
-SRC := anvil.tcl $(wildcard tcl/*.tcl) $(wildcard cells/*/*.tcl) scripts/cell.tcl
+# a cell is rebuilt when the framework or its own family changes (a
+# hardened family also reads its plain twin's: fah -> fa)
+CORE := anvil.tcl $(wildcard tcl/*.tcl) scripts/cell.tcl
+famsrc = $(wildcard cells/$(1)/*.tcl cells/$(patsubst %h,%,$(1))/*.tcl)
 GDS := $(CELLS:%=build/gds/$(LIB)__%.gds)
 
 CORNER ?= tt
@@ -39,7 +42,8 @@ all: cells
 cells: $(GDS)
 
 # one Magic session per cell: layout, GDS, .mag, LEF, LVS and PEX netlists
-build/gds/$(LIB)__%.gds: $(SRC)
+.SECONDEXPANSION:
+build/gds/$(LIB)__%.gds: $(CORE) $$(call famsrc,$$(call fam,$$*))
 	@mkdir -p build/log
 	@echo "build $*"
 	@ANVIL_CELL=$* $(MAGIC) scripts/cell.tcl > build/log/$*.log 2>&1 || \
