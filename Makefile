@@ -8,6 +8,7 @@
 #   make test         everything CI runs (needs make cells)
 #   make compare      our cells beside the kit's (tt, ss) -> reports/kit_compare.md
 #   make lib CORNER=tt|ss|ff   Liberty of every cell (ngspice), merged into build/lib/
+#   make lib-update   re-characterize only cells/corners whose netlist changed
 #   make validate / verilog / datasheets / char-report   (char/, issue 4)
 #
 # Generated files live in build/ (ignored).  PDK_ROOT must point at the kit.
@@ -72,6 +73,17 @@ lib: cells
 
 char-%:
 	@tclsh char/char.tcl $* $(CORNER)
+
+# only what changed: every cell and corner whose committed Liberty is
+# missing or was made from another netlist (char/stale.tcl), JOBS at a time
+.PHONY: lib-update
+lib-update: cells
+	@t="$$(tclsh char/stale.tcl $(CELLS))" || exit 1; echo "lib-update: $${t:-nothing to do}"; \
+	  if [ -n "$$t" ]; then $(MAKE) --no-print-directory -j$(JOBS) $$t || exit 1; fi; \
+	  for c in tt ss ff; do tclsh char/merge.tcl -partial $$c $(CELLS) || exit 1; done
+
+upd-%:
+	@tclsh char/char.tcl $(word 3,$(subst -, ,$@)) $(word 2,$(subst -, ,$@))
 
 # the characterizer on the kit's fa_1 (extracted by scripts/kit_extract.tcl)
 # against the kit's Liberty at tt (judged) and ss (reported); Verilog specify

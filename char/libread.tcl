@@ -126,7 +126,7 @@ proc lib::table {node} {
 proc lib::cell {file cellname} {
     set tree [lib::parse [lib::cell_text $file $cellname]]
     set c [lindex $tree 0]
-    set info [dict create area [lib::attr $c area] leakage {} pins {} arcs {} \
+    set info [dict create area [lib::attr $c area] leakage {} pins {} arcs {} power {} \
         cell_leakage_power [lib::attr $c cell_leakage_power]]
     set power {}
     foreach g [lindex $c 3] {

@@ -23,6 +23,21 @@ source [file join $here libread.tcl]
 
 namespace eval sta {}
 
+proc sta::has_arc {cell i o} {
+    # does the output depend on the input (the Verilog model's truth table)
+    lassign [chk::verilog_ports $cell] ins outs
+    set t [chk::truth_table $cell]
+    set n [llength $ins]
+    set bit [expr {$n - 1 - [lsearch $ins $i]}]
+    set k [lsearch $outs $o]
+    for {set v 0} {$v < (1 << $n)} {incr v} {
+        set a [string index [dict get $t [chk::bits $v $n]] $k]
+        set b [string index [dict get $t [chk::bits [expr {$v ^ (1 << $bit)}] $n]] $k]
+        if {$a ne $b} { return 1 }
+    }
+    return 0
+}
+
 proc sta::main {corner args} {
     set merged {}
     set cells {}
@@ -56,7 +71,7 @@ proc sta::main {corner args} {
             lappend ports "output o_${s}_$o"
             append body "  sky130_fd_sc_hd__inv_1 l_${s}_$o (.A(m_${s}_$o), .Y(o_${s}_$o));\n"
             lappend conn ".$o\(m_${s}_$o\)"
-            foreach i $ins { lappend pairs [list $cell $s $i $o] }
+            foreach i $ins { if {[sta::has_arc $cell $i $o]} { lappend pairs [list $cell $s $i $o] } }
         }
         append body "  $cell u_$s ([join $conn {, }]);\n"
     }
@@ -101,6 +116,7 @@ proc sta::main {corner args} {
             set f [regexp -all -inline {\S+} $line]
             if {[string match "*u_$sh/$i *" "$line "] && [llength $f] >= 5} {
                 set inslew [lindex $f 0]
+                set inedge [lindex $f 3]
             }
             if {[string match "*u_$sh/$o *" "$line "] && [llength $f] >= 6} {
                 lassign $f cap sl d tm edge
@@ -112,6 +128,9 @@ proc sta::main {corner args} {
         set want 0
         foreach arc [dict get $infos $cell arcs] {
             if {[dict get $arc related] ne $i || [dict get $arc pin] ne $o} continue
+            # the arcs of this input edge: positive when the edges agree
+            set pos [expr {$inedge eq $edge}]
+            if {$pos != ([dict get $arc sense] eq "positive_unate")} continue
             set kind [expr {$edge eq "^" ? "cell_rise" : "cell_fall"}]
             set want [expr {max($want, [lib::interp [dict get $arc tables $kind] $inslew $cap])}]
         }
