@@ -74,6 +74,15 @@ proc char_expect_fail {what want rc text} {
     return [list $ok "planted $what: [expr {$ok ? "caught" : "NOT caught"}] -- $line"]
 }
 
+proc char_lines {prefix rc text} {
+    # passes on exit 0; the message: the lines starting with prefix
+    set lines [lsearch -all -inline -regexp [split $text \n] "^$prefix"]
+    set bad [lsearch -all -inline $lines "*FAIL*"]
+    set show [expr {[llength $bad] ? [lindex $bad 0] : [join [lmap l $lines {regsub {\(iverilog.*\)} $l {}}] {; }]}]
+    if {[string length $show] > 200} { set show "[string range $show 0 196]..." }
+    return [list [expr {$rc == 0}] [expr {$show eq "" ? "exit code $rc" : $show}]]
+}
+
 foreach cell $cells {
     set c [chk::full $cell]
     add "char/lef/$cell" [list klayout -b -r [file join $chdir lefpins.py] -rd gds=[file join $root build gds $c.gds] \
@@ -112,6 +121,7 @@ set fams {}
 foreach cell $cells { if {[chk::family $cell] ni $fams} { lappend fams [chk::family $cell] } }
 foreach fam $fams {
     set mods [lmap cell $cells {expr {[chk::family $cell] eq $fam ? $cell : [continue]}}]
-    add "char/verilog/$fam" [list sh -c "tclsh [file join $chdir specify.tcl] -check $fam && tclsh [file join $chdir vtest.tcl] $fam [join $mods]"]
+    add "char/verilog/$fam" [list sh -c "tclsh [file join $chdir specify.tcl] -check $fam && tclsh [file join $chdir vtest.tcl] $fam [join $mods]"] \
+        [list char_lines VERILOG]
 }
 run_all
