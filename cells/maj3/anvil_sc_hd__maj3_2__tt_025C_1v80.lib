@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__maj3_2, corner tt_025C_1v80: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__maj3_2.
-   netlist sha256 d5b99a46b1fbeb98 */
+   netlist sha256 a9b113526c7a9704 */
 library ("anvil_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
