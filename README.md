@@ -19,9 +19,18 @@ make test       # everything CI runs; ends with "N passed, N failed"
 `make test` builds what `make cells` builds first, so on a clean clone the
 second command alone is enough. `.ci/run` calls exactly `make test`.
 
-Other targets: `make drc`, `make lvs`, `make func` (parts of `make test`),
-`make lefs` (copy the built LEF into `cells/<family>/`), `make lib CORNER=tt`
-(Liberty, see below), `make route-tiny` (the small OpenROAD block).
+Other targets (one per deliverable):
+
+| target | what it makes |
+|---|---|
+| `make drc`, `make lvs`, `make func` | the parts of `make test` of those names |
+| `make lefs` | copies the built LEF into `cells/<family>/` (committed views) |
+| `make lib CORNER=tt\|ss\|ff` | Liberty of every cell from its extracted netlist (`cells/<family>/anvil_sc_hd__<cell>__<corner>.lib`) and the merged `build/lib/anvil_sc_hd__<corner>.lib`; `make lib-update` redoes only cells whose netlist changed |
+| `make validate` | the characterizer run on the kit's own `fa_1` against the kit Liberty (`reports/char_bench.md`) |
+| `make verilog`, `make datasheets` | `specify` blocks from the tt Liberty; one datasheet page per cell |
+| `make compare` | our cells beside the kit's, same extraction and bench, tt and ss: `reports/kit_compare.md` |
+| `make qcrit CELL=fa_1 CORNER=tt` | SEU injection, Qcrit bisection and sweep, failure probability: `reports/qcrit_<cell>_<corner>.md` |
+| `make route-tiny`, `make block` | the small routed check; the six-operand adder tree (`reports/block.md`) |
 
 ## Using the cells
 
