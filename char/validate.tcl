@@ -150,7 +150,7 @@ proc val::report {corners results} {
             set a [lmap r $rs {lindex $r 8}]; set w [lmap r $rs {lindex $r 11}]
             append md [format "| %s | %s | %.3f .. %.3f | %.3f .. %.3f |\n" $arc $kind [tcl::mathfunc::min {*}$a] [tcl::mathfunc::max {*}$a] [tcl::mathfunc::min {*}$w] [tcl::mathfunc::max {*}$w]]
         }
-        append md [format "\nLeakage (cell average): kit %.4f nW, ours %.4f nW, ratio %.2f. " $lk $lo [expr {$lo / $lk}]]
+        append md [format "\nLeakage (cell average): kit %.4g nW, ours %.4g nW, ratio %.3g. " $lk $lo [expr {$lo / $lk}]]
         append md "Input capacitance ratio:"
         foreach cp $caps { lassign $cp p k o; append md [format " %s %.3f" $p [expr {$o / $k}]] }
         append md "\n\n"
@@ -175,7 +175,7 @@ proc val::main {args} {
         set r [val::compare $c]
         dict set results $c $r
         lassign [val::summary [lindex $r 0] 8] n ok mn mx
-        puts [format "VALIDATE %s: %d of %d delay ratios (first state) within 10 %%, %.3f .. %.3f; leakage ratio %.2f" \
+        puts [format "VALIDATE %s: %d of %d delay ratios (first state) within 10 %%, %.3f .. %.3f; leakage ratio %.3g" \
             $c $ok $n $mn $mx [expr {[lindex $r 2] / [lindex $r 1]}]]
         if {$c eq "tt"} { set bad [lindex $r 4] }
     }

@@ -100,6 +100,25 @@ written from the intended circuit, never from the layout.
 | XOR | diff, poly, li1, met1 of each cell against every kit cell of its width, as drawn and mirrored: none equal |
 | planted faults | a li1 spacing fault (both DRC decks must flag li.3), an erased poly contact (LVS must fail), a copy of a kit cell (XOR must flag it) |
 
+## Characterization (`char/`)
+
+`make lib CORNER=tt|ss|ff` characterizes every release cell from its parasitic
+netlist (`build/pex/`) with one ngspice session per cell, driven over a pipe
+from `char/char.tcl` (models loaded once; each point an `alter` + `tran` whose
+window is predicted from the points before and rerun longer if the outputs or
+the supply current have not settled), cells in parallel (`JOBS`, default the
+core count). It writes `cells/<family>/anvil_sc_hd__<cell>__<corner>.lib`
+(NLDM on the kit cell's own index grid: every sensitizing arc with its `when`,
+cell_rise/fall, transitions, internal energy, pin capacitance, leakage per
+input state; the header names the sha256 of the netlist it came from) and the
+merged `build/lib/anvil_sc_hd__<corner>.lib`. `make lib-update` redoes only the
+cells/corners whose netlist changed. `make verilog` writes the `specify` blocks
+of the Verilog models from the tt Liberty, `make datasheets` one page per cell
+(`cells/<family>/anvil_sc_hd__<cell>.md` with a KLayout picture), `make
+validate` runs the same characterizer on the kit's extracted `fa_1` against
+the kit's Liberty, and `make char-report` writes `reports/char_bench.md`
+(benchmark and validation). The checks are in `tests/parts/char.tcl`.
+
 ## Tools (measured on this image)
 
 Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, OpenROAD 26Q2 with

@@ -8,15 +8,17 @@ window counts twice); a session's time includes its model load.
 
 11 cells, 11473 points, 11482 transient runs: **29.0 min wall** with 3 sessions in parallel
 (8 cores, load average 4.32 at the end: other work shared the machine), **6.6 runs/s**
-over the whole make; 3584 s of ngspice CPU in all, 3.2 runs per CPU second.
+over the whole make; 3567 s of ngspice CPU in all, 3.2 runs per CPU second.
+
+The longest session (cmp42_2, 1738 s) bounds the wall time of make lib at any core count.
 
 | cell | points | runs | session wall (s) | session CPU (s) | runs/s (wall) | runs per CPU s after the model load |
 |---|---|---|---|---|---|---|
 | ccp_1 | 7 | 7 | 4 | 4 | 1.8 | 30.4 |
-| maj3_2 | 294 | 294 | 20 | 19 | 14.7 | 19.0 |
-| fa_1 | 588 | 588 | 82 | 76 | 7.1 | 8.1 |
-| fa_2 | 588 | 588 | 93 | 86 | 6.3 | 7.2 |
-| fa_4 | 588 | 596 | 149 | 133 | 4.0 | 4.6 |
+| maj3_2 | 294 | 294 | 22 | 20 | 13.4 | 17.9 |
+| fa_1 | 588 | 588 | 86 | 80 | 6.8 | 7.7 |
+| fa_2 | 588 | 588 | 81 | 81 | 7.2 | 7.7 |
+| fa_4 | 588 | 596 | 129 | 117 | 4.6 | 5.3 |
 | falvt_2 | 588 | 588 | 128 | 114 | 4.6 | 5.3 |
 | ha_1 | 196 | 196 | 17 | 15 | 11.7 | 16.2 |
 | ha_2 | 196 | 196 | 20 | 18 | 9.9 | 14.9 |
@@ -24,12 +26,90 @@ over the whole make; 3584 s of ngspice CPU in all, 3.2 runs per CPU second.
 | cmp42_1 | 3920 | 3920 | 1597 | 1449 | 2.5 | 2.7 |
 | cmp42_2 | 3920 | 3921 | 1738 | 1590 | 2.3 | 2.5 |
 
+## make lib CORNER=ss (ss_100C_1v60)
+
+11 cells, 11473 points, 11534 transient runs: **18.4 min wall** with 3 sessions in parallel
+(8 cores, load average 4.34 at the end: other work shared the machine), **10.5 runs/s**
+over the whole make; 2384 s of ngspice CPU in all, 4.8 runs per CPU second.
+
+The longest session (cmp42_2, 1103 s) bounds the wall time of make lib at any core count.
+
+| cell | points | runs | session wall (s) | session CPU (s) | runs/s (wall) | runs per CPU s after the model load |
+|---|---|---|---|---|---|---|
+| ccp_1 | 7 | 7 | 3 | 3 | 2.3 | 41.2 |
+| maj3_2 | 294 | 294 | 13 | 13 | 22.2 | 28.4 |
+| fa_1 | 588 | 588 | 50 | 50 | 11.7 | 12.5 |
+| fa_2 | 588 | 589 | 62 | 61 | 9.5 | 10.1 |
+| fa_4 | 588 | 616 | 85 | 85 | 7.2 | 7.5 |
+| falvt_2 | 588 | 588 | 74 | 73 | 8.0 | 8.4 |
+| ha_1 | 196 | 196 | 12 | 12 | 15.9 | 22.5 |
+| ha_2 | 196 | 199 | 14 | 13 | 14.6 | 19.5 |
+| xor3_2 | 588 | 594 | 55 | 53 | 10.7 | 11.8 |
+| cmp42_1 | 3920 | 3920 | 980 | 949 | 4.0 | 4.1 |
+| cmp42_2 | 3920 | 3943 | 1103 | 1070 | 3.6 | 3.7 |
+
 ## Validation: the characterizer on the kit's fa_1
 
 `make validate`: char/char.tcl on sky130_fd_sc_hd__fa_1 extracted by Magic (scripts/kit_extract.tcl, node and
 coupling C as our cells), against the kit's own Liberty. Ratio = ours / kit. Delay points: slew
 index k and load index k of the kit grid, k = 1..5. "first": the kit table against our table of the
 first sensitizing side-input state; "worst": against the largest of our states (what STA uses).
+
+### tt (tt_025C_1v80) -- the validation
+
+first state: 79 of 90 delay ratios within 10 % (0.854 .. 1.137); worst state: 68 of 90 (1.004 .. 1.158)
+
+| arc | table | slew ns | load pF | kit ns | ours ns | ratio | worst-state ratio |
+|---|---|---|---|---|---|---|---|
+| A->COUT pos (!B&CIN) | cell_rise | 0.0231 | 0.0013 | 0.1365 | 0.1518 | 1.112 | 1.112 |
+| A->COUT pos (!B&CIN) | cell_rise | 0.0531 | 0.0034 | 0.1647 | 0.1815 | 1.102 | 1.102 |
+| A->COUT pos (!B&CIN) | cell_rise | 0.1225 | 0.0088 | 0.2263 | 0.2465 | 1.089 | 1.089 |
+| A->COUT pos (!B&CIN) | cell_rise | 0.2823 | 0.0231 | 0.3665 | 0.3971 | 1.083 | 1.083 |
+| A->COUT pos (!B&CIN) | cell_rise | 0.6507 | 0.0601 | 0.6836 | 0.7436 | 1.088 | 1.088 |
+| A->COUT pos (!B&CIN) | cell_fall | 0.0231 | 0.0013 | 0.3841 | 0.4180 | 1.088 | 1.088 |
+| A->COUT pos (!B&CIN) | cell_fall | 0.0531 | 0.0034 | 0.4159 | 0.4500 | 1.082 | 1.082 |
+| A->COUT pos (!B&CIN) | cell_fall | 0.1225 | 0.0088 | 0.4812 | 0.5158 | 1.072 | 1.072 |
+| A->COUT pos (!B&CIN) | cell_fall | 0.2823 | 0.0231 | 0.6164 | 0.6520 | 1.058 | 1.058 |
+| A->COUT pos (!B&CIN) | cell_fall | 0.6507 | 0.0601 | 0.9044 | 0.9388 | 1.038 | 1.038 |
+| A->SUM pos (!B&!CIN) | cell_rise | 0.0231 | 0.0013 | 0.1350 | 0.1153 | 0.854 | 1.135 |
+| A->SUM pos (!B&!CIN) | cell_rise | 0.0531 | 0.0034 | 0.1619 | 0.1454 | 0.898 | 1.124 |
+| A->SUM pos (!B&!CIN) | cell_rise | 0.1225 | 0.0088 | 0.2193 | 0.2118 | 0.966 | 1.111 |
+| A->SUM pos (!B&!CIN) | cell_rise | 0.2823 | 0.0230 | 0.3494 | 0.3612 | 1.034 | 1.098 |
+| A->SUM pos (!B&!CIN) | cell_rise | 0.6507 | 0.0598 | 0.6491 | 0.6956 | 1.072 | 1.096 |
+| A->SUM pos (!B&!CIN) | cell_fall | 0.0231 | 0.0013 | 0.4400 | 0.4606 | 1.047 | 1.047 |
+| A->SUM pos (!B&!CIN) | cell_fall | 0.0531 | 0.0034 | 0.4720 | 0.4934 | 1.045 | 1.045 |
+| A->SUM pos (!B&!CIN) | cell_fall | 0.1225 | 0.0088 | 0.5382 | 0.5598 | 1.040 | 1.040 |
+| A->SUM pos (!B&!CIN) | cell_fall | 0.2823 | 0.0230 | 0.6699 | 0.6904 | 1.031 | 1.031 |
+| A->SUM pos (!B&!CIN) | cell_fall | 0.6507 | 0.0598 | 0.9379 | 0.9553 | 1.018 | 1.018 |
+| A->SUM neg (!B&CIN) | cell_rise | 0.0231 | 0.0013 | 0.5068 | 0.5717 | 1.128 | 1.128 |
+| A->SUM neg (!B&CIN) | cell_rise | 0.0531 | 0.0034 | 0.5341 | 0.5940 | 1.112 | 1.112 |
+| A->SUM neg (!B&CIN) | cell_rise | 0.1225 | 0.0088 | 0.5966 | 0.6503 | 1.090 | 1.090 |
+| A->SUM neg (!B&CIN) | cell_rise | 0.2823 | 0.0230 | 0.7495 | 0.8055 | 1.075 | 1.075 |
+| A->SUM neg (!B&CIN) | cell_rise | 0.6507 | 0.0598 | 1.1328 | 1.2090 | 1.067 | 1.067 |
+| A->SUM neg (!B&CIN) | cell_fall | 0.0231 | 0.0013 | 0.3552 | 0.3792 | 1.068 | 1.068 |
+| A->SUM neg (!B&CIN) | cell_fall | 0.0531 | 0.0034 | 0.3843 | 0.4080 | 1.062 | 1.062 |
+| A->SUM neg (!B&CIN) | cell_fall | 0.1225 | 0.0088 | 0.4405 | 0.4627 | 1.050 | 1.050 |
+| A->SUM neg (!B&CIN) | cell_fall | 0.2823 | 0.0230 | 0.5488 | 0.5674 | 1.034 | 1.034 |
+| A->SUM neg (!B&CIN) | cell_fall | 0.6507 | 0.0598 | 0.7521 | 0.7675 | 1.020 | 1.020 |
+
+Inputs B and CIN (same points), ratio range per arc:
+
+| arc | table | first-state ratios | worst-state ratios |
+|---|---|---|---|
+| B->COUT pos | cell_rise | 1.046 .. 1.066 | 1.061 .. 1.107 |
+| B->COUT pos | cell_fall | 1.044 .. 1.090 | 1.044 .. 1.090 |
+| CIN->COUT pos | cell_rise | 1.059 .. 1.083 | 1.059 .. 1.083 |
+| CIN->COUT pos | cell_fall | 1.038 .. 1.083 | 1.038 .. 1.083 |
+| B->SUM pos | cell_rise | 0.899 .. 1.033 | 1.108 .. 1.151 |
+| B->SUM pos | cell_fall | 1.019 .. 1.052 | 1.019 .. 1.052 |
+| B->SUM neg | cell_rise | 1.073 .. 1.137 | 1.073 .. 1.137 |
+| B->SUM neg | cell_fall | 1.004 .. 1.041 | 1.004 .. 1.041 |
+| CIN->SUM pos | cell_rise | 0.925 .. 1.023 | 1.117 .. 1.158 |
+| CIN->SUM pos | cell_fall | 1.041 .. 1.093 | 1.041 .. 1.093 |
+| CIN->SUM neg | cell_rise | 1.069 .. 1.126 | 1.069 .. 1.126 |
+| CIN->SUM neg | cell_fall | 1.019 .. 1.046 | 1.019 .. 1.046 |
+
+Leakage (cell average): kit 0.007299 nW, ours 0.037 nW, ratio 5.07. Input capacitance ratio: A 1.080 B 1.048 CIN 1.069
 
 ### ss (ss_100C_1v60) -- reported only
 
@@ -85,5 +165,5 @@ Inputs B and CIN (same points), ratio range per arc:
 | CIN->SUM neg | cell_rise | 0.909 .. 0.953 | 0.909 .. 0.953 |
 | CIN->SUM neg | cell_fall | 0.826 .. 0.837 | 0.826 .. 0.837 |
 
-Leakage (cell average): kit 9.6992 nW, ours 0.0391 nW, ratio 0.00. Input capacitance ratio: A 1.087 B 1.051 CIN 1.074
+Leakage (cell average): kit 9.699 nW, ours 0.0391 nW, ratio 0.00403. Input capacitance ratio: A 1.087 B 1.051 CIN 1.074
 
