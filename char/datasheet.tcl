@@ -39,12 +39,17 @@ proc ds::picture {cell png} {
     return $px
 }
 
-proc ds::compare_row {cell corner} {
-    # the row of make compare for a cell, or {}
-    set f [file join $chk::root build compare $corner.txt]
+proc ds::compare_row {short corner} {
+    # the row of reports/kit_compare.md (make compare) for a cell at a
+    # corner: {kit area delay energy leakage} each "ours / kit", or {}
+    set f [file join $chk::root reports kit_compare.md]
     if {![file exists $f]} { return {} }
+    set sect {}
     foreach line [split [chk::readfile $f] \n] {
-        if {[lindex $line 0] eq $cell} { return $line }
+        if {[regexp {^## (\S+)} $line -> sect]} continue
+        if {$sect ne $corner} continue
+        set cols [lmap x [split [string trim $line |] |] {string trim $x}]
+        if {[lindex $cols 0] eq $short && [llength $cols] >= 6} { return [lrange $cols 1 5] }
     }
     return {}
 }
@@ -159,31 +164,23 @@ proc ds::cell {cell} {
         set l [lmap x [dict get $info $c leakage] {lindex $x 1}]
         append md "| $c ([dict get [chk::corner $c] name]) | [ds::f [dict get $info $c cell_leakage_power] 3] | [ds::f [tcl::mathfunc::min {*}$l] 3] | [ds::f [tcl::mathfunc::max {*}$l] 3] |\n"
     }
-    append md "\nLeakage from the combined ngspice models is several times the kit Liberty's for the kit's own\n"
-    append md "cells (reports/char_bench.md: the kit fa_1 through this characterizer); compare like with like.\n\n"
-    # the kit comparison
+    append md "\nLeakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own\n"
+    append md "fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).\n\n"
+    # the kit comparison (make compare)
     append md "## Against the kit cell\n\n"
-    set any 0
+    set rows {}
     foreach c {tt ss} {
-        set r [ds::compare_row $cell $c]
-        if {$r eq {}} continue
-        if {!$any} {
-            append md "Both extracted the same way, the same bench (char/compare.tcl, `make compare`): worst delay over\n"
-            append md "every single-input transition, slew 0.0531 ns, load 0.0088 pF; energy per output transition.\n\n"
-            append md "| corner | cell | area (um2) | worst delay (ns) | worst arc | energy (fJ) | leakage (nW) |\n|---|---|---|---|---|---|---|\n"
-            set any 1
-        }
-        lassign $r name area d warc e l kit
-        append md [format "| %s | %s | %.2f | %.4f | %s | %.2f | %.3f |\n" $c $short $area [expr {$d * 1e9}] $warc [expr {$e * 1e15}] [expr {$l * 1e9}]]
-        if {[llength $kit]} {
-            lassign $kit kname karea kd kwarc ke kl
-            append md [format "| %s | %s | %.2f | %.4f | %s | %.2f | %.3f |\n" $c [string map {sky130_fd_sc_hd__ {}} $kname] $karea [expr {$kd * 1e9}] $kwarc [expr {$ke * 1e15}] [expr {$kl * 1e9}]]
-        }
+        set r [ds::compare_row $short $c]
+        if {$r ne {}} { lappend rows [list $c {*}$r] }
     }
-    if {$any} {
+    if {[llength $rows]} {
+        append md "From reports/kit_compare.md (`make compare`): both extracted the same way, one bench; worst\n"
+        append md "delay over every single-input transition at an input slew of 53.1 ps and 8.85 fF on every output.\n"
+        append md "Values: ours / kit.\n\n| corner | kit cell | area (um2) | worst delay (ps) | energy (fJ per output transition) | leakage (nW) |\n|---|---|---|---|---|---|\n"
+        foreach r $rows { append md "| [join $r { | }] |\n" }
         append md "\n"
     } else {
-        append md "Not available: `make compare` (reports/kit_compare.md) has not been run for this cell.\n\n"
+        append md "Not available yet: reports/kit_compare.md (`make compare`) has no row for $short.\n\n"
     }
     # Qcrit
     foreach c $corners {

@@ -48,6 +48,28 @@ The longest session (cmp42_2, 1103 s) bounds the wall time of make lib at any co
 | cmp42_1 | 3920 | 3920 | 980 | 949 | 4.0 | 4.1 |
 | cmp42_2 | 3920 | 3943 | 1103 | 1070 | 3.6 | 3.7 |
 
+## make lib CORNER=ff (ff_n40C_1v95)
+
+11 cells, 11473 points, 11487 transient runs: **23.1 min wall** with 3 sessions in parallel
+(8 cores, load average 6.08 at the end: other work shared the machine), **8.3 runs/s**
+over the whole make; 3120 s of ngspice CPU in all, 3.7 runs per CPU second.
+
+The longest session (cmp42_2, 1387 s) bounds the wall time of make lib at any core count.
+
+| cell | points | runs | session wall (s) | session CPU (s) | runs/s (wall) | runs per CPU s after the model load |
+|---|---|---|---|---|---|---|
+| ccp_1 | 7 | 7 | 6 | 5 | 1.2 | 21.2 |
+| maj3_2 | 294 | 295 | 21 | 21 | 13.9 | 17.4 |
+| fa_1 | 588 | 588 | 77 | 77 | 7.6 | 8.1 |
+| fa_2 | 588 | 588 | 94 | 93 | 6.2 | 6.6 |
+| fa_4 | 588 | 600 | 119 | 114 | 5.0 | 5.5 |
+| falvt_2 | 588 | 588 | 94 | 93 | 6.3 | 6.6 |
+| ha_1 | 196 | 196 | 16 | 16 | 12.2 | 17.1 |
+| ha_2 | 196 | 196 | 19 | 19 | 10.3 | 13.6 |
+| xor3_2 | 588 | 588 | 74 | 73 | 8.0 | 8.5 |
+| cmp42_1 | 3920 | 3920 | 1283 | 1252 | 3.1 | 3.1 |
+| cmp42_2 | 3920 | 3921 | 1387 | 1356 | 2.8 | 2.9 |
+
 ## Validation: the characterizer on the kit's fa_1
 
 `make validate`: char/char.tcl on sky130_fd_sc_hd__fa_1 extracted by Magic (scripts/kit_extract.tcl, node and
