@@ -16,7 +16,8 @@ proc rep_main {args} {
     set md "# Characterization: benchmark and validation\n\n"
     append md "Regenerate: `make lib CORNER=tt|ss|ff` (benchmark), `make validate` (kit fa_1), then\n"
     append md "`make char-report`. Runs per second count every transient (a point repeated with a longer\n"
-    append md "window counts twice); a session's time includes its model load.\n\n"
+    append md "window counts twice); a session's time includes its model load. A table row shows the cell's\n"
+    append md "latest session at the corner (make lib-update reruns only cells whose netlist changed).\n\n"
     foreach corner {tt ss ff} {
         set tf [file join $chk::root build char lib_$corner.time]
         if {![file exists $tf]} continue

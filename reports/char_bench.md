@@ -2,7 +2,8 @@
 
 Regenerate: `make lib CORNER=tt|ss|ff` (benchmark), `make validate` (kit fa_1), then
 `make char-report`. Runs per second count every transient (a point repeated with a longer
-window counts twice); a session's time includes its model load.
+window counts twice); a session's time includes its model load. A table row shows the cell's
+latest session at the corner (make lib-update reruns only cells whose netlist changed).
 
 ## make lib CORNER=tt (tt_025C_1v80)
 
