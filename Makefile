@@ -121,6 +121,17 @@ build/lib/$(LIB)__%.lib: $(wildcard cells/*/$(LIB)__*__*.lib) char/merge.tcl
 route-tiny: cells build/lib/$(LIB)__tt_025C_1v80.lib
 	@tclsh checks/route.tcl tiny
 
+# the routed six-operand adder tree (issue 6): ours and the kit-only tree
+# through ORFS, sign-off of ours -> reports/block.md, docs/block.png.
+# BLOCK_STANDIN=1: development only, hardened cells replaced by plain twins
+.PHONY: block pinaccess
+block: cells build/lib/$(LIB)__tt_025C_1v80.lib build/lib/$(LIB)__ss_100C_1v60.lib
+	@tclsh checks/block.tcl $(if $(BLOCK_STANDIN),-variant standin)
+
+# detailed-router pin access of each release cell, both orientations
+pinaccess: cells
+	@tclsh checks/pinaccess.tcl $(CELLS)
+
 drc: cells
 	tclsh tests/run.tcl -j $(JOBS) -only 'drc-*'
 

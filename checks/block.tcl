@@ -112,7 +112,9 @@ proc block::netlists {variant} {
     set want [lsort -unique [concat [block::release] $hardened]]
     set absent {}
     foreach c $want { if {[lsearch $used $c] < 0} { lappend absent $c } }
-    if {[llength $absent]} { error "block/adder6/adder6.v does not use [join $absent {, }]" }
+    if {[llength $absent] && $src eq [file join $root block adder6 adder6.v]} {
+        error "block/adder6/adder6.v does not use [join $absent {, }]"
+    }
     set net [variant::netlist $variant $text]
     set cells [variant::cells $net]
     block::check_views $cells
@@ -141,23 +143,32 @@ proc block::launch {} {
         set job [lindex $::block::pending 0]
         set ::block::pending [lrange $::block::pending 1 end]
         lassign $job name cmd env log
-        set saved [array get ::env]
-        dict for {k v} $env { set ::env($k) $v }
+        set saved {}
+        dict for {k v} $env {
+            if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
+            set ::env($k) $v
+        }
         file mkdir [file dirname $log]
-        set fh [open "|[join [lmap a $cmd {list $a}]] >& [list $log]" r]
-        array unset ::env
-        array set ::env $saved
+        # sh keeps the pipe open until the command ends, then prints its exit code
+        set fh [open "|[list sh -c {log=$1; shift; "$@" > "$log" 2>&1 < /dev/null; echo "RC $?"} sh $log {*}$cmd]" r]
+        dict for {k v} $env {
+            if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset ::env($k) }
+        }
         fconfigure $fh -blocking 0
+        set ::block::out($fh) ""
         fileevent $fh readable [list block::reap $fh $name [clock milliseconds]]
         incr ::block::running
     }
 }
 
 proc block::reap {fh name t0} {
-    read $fh
+    append ::block::out($fh) [read $fh]
     if {![eof $fh]} return
     fconfigure $fh -blocking 1
-    set rc [catch {close $fh}]
+    catch {close $fh}
+    set rc 1
+    regexp {RC (\d+)} $::block::out($fh) -> rc
+    unset ::block::out($fh)
     dict set ::block::done_jobs $name [list $rc [expr {([clock milliseconds] - $t0) / 1000.0}]]
     incr ::block::running -1
     block::launch
@@ -327,7 +338,7 @@ proc block::lvs_run {variant} {
     if {!$match} {
         lappend why "no unique match"
         foreach l [split $text \n] {
-            if {[regexp {(Netlists do not match|Cell pin lists|has no match|Number of (devices|nets))} $l]} {
+            if {[regexp {(Final result: \S|has no match|no matching net|Number of (devices|nets):.*Mismatch)} $l]} {
                 lappend why [string trim $l]
                 if {[llength $why] > 4} break
             }
@@ -376,6 +387,9 @@ proc block::report {file variant ours kit times cells} {
     }
     set vname [expr {$variant eq "anvil" ? "anvil_sc_hd tree" : "anvil_sc_hd tree (STAND-IN)"}]
     set t "# Routed block: six-operand 8-bit adder tree (issue 6)\n\n"
+    if {[string match *DEV-SOURCE* $tag]} {
+        append t "**DEVELOPMENT SOURCE [lindex $tag end]: not the design of record.**\n\n"
+    }
     if {$variant ne "anvil"} {
         append t "**STAND-IN BUILD (development only): the hardened cells fah_1 fah_2 hah_1 cmp42h_1 are\nreplaced by their plain twins. Not the design of record.**\n\n"
     }
@@ -399,7 +413,7 @@ proc block::report {file variant ours kit times cells} {
         append t "| $item | [expr {$ok ? "PASS" : "FAIL"}]: [string map {| /} $msg] |\n"
     }
     append t "\nWall time of the whole run: [format %.0f [dict get $times total]] s\n"
-    append t "([dict get $times detail]).\n\n![routed block](../docs/block.png)\n"
+    append t "([dict get $times detail]).\n\n!\[routed block\](../docs/block.png)\n"
     chk::writefile $file $t
 }
 
@@ -420,14 +434,19 @@ proc block::main {argv} {
             -n { set n $v }
             -seed { set seed $v }
             -libdir { set block::libdir [file normalize $v] }
-            default { error "usage: tclsh checks/block.tcl ?-variant anvil|standin? ?-report FILE? ?-png FILE? ?-n N? ?-seed S? ?-libdir DIR?" }
+            -src { set block::src [file normalize $v] }
+            default { error "usage: tclsh checks/block.tcl ?-variant anvil|standin? ?-report FILE? ?-png FILE? ?-n N? ?-seed S? ?-libdir DIR? ?-src FILE?" }
         }
     }
     if {$variant ni {anvil standin}} { error "-variant must be anvil or standin (kit is always built)" }
     if {$variant eq "anvil" && $block::libdir ne [file join $root build lib]} {
         error "-libdir is for -variant standin (development) only; the design of record uses build/lib"
     }
+    if {$variant eq "anvil" && $block::src ne [file join $root block adder6 adder6.v]} {
+        error "-src is for -variant standin (development) only; the design of record is block/adder6/adder6.v"
+    }
     set tag [expr {$variant eq "anvil" ? "" : "STAND-IN "}]
+    if {$block::src ne [file join $root block adder6 adder6.v]} { append tag "DEV-SOURCE $block::src " }
     file mkdir [file join $root build block]
     file delete [file join $root build block results.txt]
 
@@ -447,7 +466,9 @@ proc block::main {argv} {
         lappend detail "ORFS $v [format %.0f $dt] s"
         if {$rc} {
             set log [file join $root build block $v flow.log]
-            set tail [join [lrange [split [chk::readfile $log] \n] end-6 end] "\n"]
+            set errs [lsearch -all -inline -regexp [split [chk::readfile $log] \n] {^\[ERROR}]
+            set tail [join [lrange [lsort -unique $errs] 0 11] "; "]
+            if {$tail eq ""} { set tail [join [lrange [split [chk::readfile $log] \n] end-6 end] "\n"] }
             block::say orfs-$v 0 "ORFS failed after [format %.0f $dt] s ($log):\n$tail"
             return [block::finish]
         }
@@ -463,13 +484,18 @@ proc block::main {argv} {
     dict set ours runtime $rt($variant)
     dict set kit runtime $rt(kit)
     foreach v [list $variant kit] {
-        set m [expr {$v eq "kit" ? $kit : $ours}]
+        if {$v eq "kit"} { set m $kit } else { set m $ours }
         set nv [expr {[dict exists $m route_drc] ? [dict get $m route_drc] : ""}]
         block::say route-drc[expr {$v eq "kit" ? "-kit" : ""}] [expr {$nv eq "0"}] \
             "detailed router: [expr {$nv eq "" ? "no violation count" : "$nv violations"}], wire length [block::fmt $m wirelength %.0f] µm"
     }
     # every anvil instance of the source survives the flow with its cell
-    set want [block::census [chk::readfile [file join $root build block $variant adder6.v]]]
+    set srcv [chk::readfile [file join $root build block $variant adder6.v]]
+    if {[llength [regexp -all -inline {\mmodule\s} $srcv]] == 1} {
+        set want [block::census $srcv]
+    } else {
+        set want [block::census [chk::readfile [file join [dict get [block::paths $variant] res] 1_2_yosys.v]]]
+    }
     set fin [file join [dict get [block::paths $variant] res] 6_final.v]
     set got [block::census [chk::readfile $fin]]
     set diff {}

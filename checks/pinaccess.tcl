@@ -1,0 +1,121 @@
+#!/usr/bin/env tclsh
+# pinaccess.tcl -- can the block router reach every pin of a cell wherever it
+# is placed?  (OpenROAD detailed router pin access, sky130hd tracks)
+#
+#   tclsh checks/pinaccess.tcl ?CELL...?      (default: cells/release.txt)
+#
+# The router's pin access depends on where a cell sits relative to the
+# routing tracks: sites are 0.46 um, met1 tracks 0.34 um (17 x offsets), rows
+# 2.72 um, and rows alternate
+# R0 / MX.  Each cell is placed at the 17 x offsets in both orientations
+# (spaced so that no two interact; the router itself tells instances apart
+# only by master and orientation: 2 unique instances), every pin on a net,
+# and `pin_access` of OpenROAD run on the result.  A placement where a pin
+# gets no access point is what stops ORFS global routing (DRT-0073).
+# Prints "PINACCESS <cell> PASS|FAIL: ..." per cell; exit 0 when all pass.
+
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
+proc pa_lef_size {lef} {
+    set t [chk::readfile $lef]
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $t -> w h]} { error "no SIZE in $lef" }
+    return [list $w $h]
+}
+
+proc pa_pins {lef} {
+    # signal pins of a LEF macro
+    set t [chk::readfile $lef]
+    set out {}
+    foreach {- p body} [regexp -all -inline {PIN (\S+)\s+(.*?)END \1} $t] {
+        if {![regexp {USE (POWER|GROUND)} $body]} { lappend out $p }
+    }
+    return $out
+}
+
+proc pa_main {cells} {
+    if {![info exists ::env(FLOW_HOME)]} { error "FLOW_HOME is not set" }
+    set plat [file join $::env(FLOW_HOME) platforms sky130hd]
+    set dir [file join $chk::root build pinaccess]
+    file mkdir $dir
+    set nx 17
+    set nrow 2
+    set fails 0
+    foreach c $cells {
+        set full [chk::full $c]
+        set lef [file join $chk::root build lef $full.lef]
+        if {![file exists $lef]} { puts "PINACCESS $c FAIL: no LEF $lef"; incr fails; continue }
+        lassign [pa_lef_size $lef] w h
+        set pins [pa_pins $lef]
+        # site step between placements: wide enough for no interaction, and
+        # coprime with 17 so the 17 placements of a row cover every met1 offset
+        set step [expr {int(ceil($w / 0.46)) + 4}]
+        if {$step % 17 == 0} { incr step }
+        set v "module pa_top (\n"
+        set ports {}; set insts ""
+        for {set r 0} {$r < $nrow} {incr r} {
+            for {set k 0} {$k < $nx} {incr k} {
+                set i "u_${r}_$k"
+                set conn {}
+                foreach p $pins { lappend ports "${i}_$p"; lappend conn ".$p\(${i}_$p\)" }
+                append insts "  $full $i ([join $conn {, }]);\n"
+            }
+        }
+        # every pin on a net of its own (no top-level ports: unplaced ports
+        # crash the router's reader)
+        append v ");\n" [join [lmap p $ports {set p "  wire $p;"}] \n] "\n$insts" "endmodule\n"
+        chk::writefile [file join $dir $c.v] $v
+        set dw [format %.2f [expr {($nx * $step + 4) * 0.46}]]
+        set dh [format %.2f [expr {($nrow + 2) * 2.72}]]
+        set s "read_lef [file join $plat lef sky130_fd_sc_hd.tlef]\n"
+        append s "read_lef [file join $plat lef sky130_fd_sc_hd_merged.lef]\nread_lef $lef\n"
+        append s "read_verilog [file join $dir $c.v]\nlink_design pa_top\n"
+        append s "initialize_floorplan -die_area {0 0 $dw $dh} -core_area {0 0 $dw $dh} -site unithd\n"
+        append s "source [file join $plat make_tracks.tcl]\n"
+        append s "set b \[ord::get_db_block\]\nset dbu \[\$b getDbUnitsPerMicron\]\n"
+        append s "for {set r 0} {\$r < $nrow} {incr r} { for {set k 0} {\$k < $nx} {incr k} {\n"
+        append s "  set i \[\$b findInst u_\${r}_\$k\]\n"
+        append s "  \$i setOrient \[expr {\$r % 2 ? \"MX\" : \"R0\"}\]\n"
+        append s "  set x \[expr {round((2 + \$k * $step) * 0.46 * \$dbu)}\]\n"
+        append s "  set y \[expr {round((\$r + 1) * 2.72 * \$dbu)}\]\n"
+        append s "  \$i setLocation \$x \$y\n  \$i setPlacementStatus FIRM\n} }\n"
+        append s "set_routing_layers -signal met1-met5\n"
+        append s "if {\[catch {pin_access} e\]} { puts \"PA_ERROR \$e\" } else { puts PA_DONE }\n"
+        chk::writefile [file join $dir $c.tcl] $s
+        catch {exec openroad -exit -no_init [file join $dir $c.tcl] >& [file join $dir $c.log]}
+        set log [chk::readfile [file join $dir $c.log]]
+        set bad {}
+        foreach {- r k p} [regexp -all -inline {No access point for u_(\d+)_(\d+)/(\S+) } $log] {
+            dict lappend bad $p [expr {$r % 2 ? "MX" : "R0"}]
+        }
+        set total [expr {$nx * $nrow}]
+        if {![regexp {PA_DONE|PA_ERROR} $log]} {
+            puts "PINACCESS $c FAIL: OpenROAD did not finish (see [file join $dir $c.log])"
+            incr fails
+        } elseif {[dict size $bad]} {
+            set msg {}
+            # the router reports one instance per unique instance (master and
+            # orientation): a report means every placement of that orientation
+            dict for {p l} $bad { lappend msg "$p ([join [lsort -unique $l] /])" }
+            puts "PINACCESS $c FAIL: no access point for [join $msg {; }]"
+            incr fails
+        } elseif {[regexp {PA_ERROR (.*)} $log -> e]} {
+            puts "PINACCESS $c FAIL: $e"
+            incr fails
+        } else {
+            puts "PINACCESS $c PASS: every pin ([join $pins { }]) reachable in all $total placements (17 met1 x offsets, R0 and MX)"
+        }
+    }
+    return $fails
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set cells $argv
+    if {![llength $cells]} {
+        foreach l [split [chk::readfile [file join $chk::root cells release.txt]] \n] {
+            set l [string trim [regsub {#.*} $l {}]]
+            if {$l ne ""} { lappend cells $l }
+        }
+    }
+    if {[catch {pa_main $cells} n]} { puts "PINACCESS FAIL: $n"; exit 1 }
+    exit [expr {$n ? 1 : 0}]
+}
