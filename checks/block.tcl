@@ -20,7 +20,9 @@
 #   5. reports/block.md (or -report FILE) and docs/block.png.
 #
 # -variant standin is for development only while the hardened cells do not
-# exist: the report and every result line then say STAND-IN.
+# exist: the report and every result line then say STAND-IN.  Only with it:
+# -libdir DIR (merged Liberty from elsewhere), -src FILE (another source,
+# lines say DEV-SOURCE), -reuse 1 (keep finished ORFS runs).
 # Prints one "BLOCK <item> PASS|FAIL: ..." line per sign-off item and writes
 # them to build/block/results.txt; exit 0 only when all pass.
 
@@ -200,6 +202,11 @@ proc block::paths {variant} {
         logs [file join $work logs sky130hd $top base]]
 }
 
+proc block::rtfile {variant} {
+    # the measured wall time of the variant's ORFS run
+    return [file join $block::root build block $variant orfs_seconds.txt]
+}
+
 proc block::metrics_job {variant} {
     variable root; variable kitv; variable activity
     set p [block::paths $variant]
@@ -288,15 +295,16 @@ proc block::klayout_job {variant} {
     return [list klayout-$variant $cmd {} [file join $out klayout.log]]
 }
 
-proc block::func_job {variant n seed} {
+proc block::func_job {variant n seed {netlist {}} {out {}}} {
     variable root; variable kitv
     set p [block::paths $variant]
-    set out [file join [dict get $p dir] func]
+    if {$out eq {}} { set out [file join [dict get $p dir] func] }
+    if {$netlist eq {}} { set netlist [file join [dict get $p res] 6_final.v] }
     file mkdir $out
     set models [glob [file join $root cells * *.v]]
     set script [file join $out run.sh]
     set vvp [file join $out sim.vvp]
-    chk::writefile $script "#!/bin/sh\nset -e\niverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp [file join $root block adder6 tb.v] [file join [dict get $p res] 6_final.v] [join $models] $kitv/verilog/primitives.v $kitv/verilog/sky130_fd_sc_hd.v\nvvp -n $vvp +N=$n +SEED=$seed\n"
+    chk::writefile $script "#!/bin/sh\nset -e\niverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp [file join $root block adder6 tb.v] $netlist [join $models] $kitv/verilog/primitives.v $kitv/verilog/sky130_fd_sc_hd.v\nvvp -n $vvp +N=$n +SEED=$seed\n"
     return [list func-$variant [list sh $script] {} [file join $out sim.log]]
 }
 
@@ -346,6 +354,21 @@ proc block::lvs_run {variant} {
     }
     if {$prop} { lappend why "property errors were found" }
     return [list 0 "[join $why {; }] (see $rpt)"]
+}
+
+# --- planted faults: the LVS and the simulation must catch a swapped pair ----
+
+proc block::plant_swap {text inst} {
+    # the netlist with the COUT and SUM nets of instance $inst exchanged
+    if {![regexp -indices "anvil_sc_hd__\\w+\\s+$inst\\s*\\(\[^;\]*;" $text r]} {
+        error "no anvil instance $inst to plant a fault in"
+    }
+    set body [string range $text {*}$r]
+    if {![regexp {\.COUT\(([^()]*)\)} $body -> co] || ![regexp {\.SUM\(([^()]*)\)} $body -> su]} {
+        error "instance $inst has no COUT/SUM"
+    }
+    set new [string map [list ".COUT($co)" ".COUT($su)" ".SUM($su)" ".SUM($co)"] $body]
+    return [string replace $text {*}$r $new]
 }
 
 # --- the report -------------------------------------------------------------------
@@ -426,6 +449,7 @@ proc block::main {argv} {
     set png [file join $root docs block.png]
     set n 10000
     set seed 1
+    set reuse 0
     foreach {k v} $argv {
         switch -- $k {
             -variant { set variant $v }
@@ -435,13 +459,15 @@ proc block::main {argv} {
             -seed { set seed $v }
             -libdir { set block::libdir [file normalize $v] }
             -src { set block::src [file normalize $v] }
-            default { error "usage: tclsh checks/block.tcl ?-variant anvil|standin? ?-report FILE? ?-png FILE? ?-n N? ?-seed S? ?-libdir DIR? ?-src FILE?" }
+            -reuse { set reuse $v }
+            default { error "usage: tclsh checks/block.tcl ?-variant anvil|standin? ?-report FILE? ?-png FILE? ?-n N? ?-seed S? ?-libdir DIR? ?-src FILE? ?-reuse 0|1?" }
         }
     }
     if {$variant ni {anvil standin}} { error "-variant must be anvil or standin (kit is always built)" }
     if {$variant eq "anvil" && $block::libdir ne [file join $root build lib]} {
         error "-libdir is for -variant standin (development) only; the design of record uses build/lib"
     }
+    if {$variant eq "anvil" && $reuse} { error "-reuse is for -variant standin (development) only" }
     if {$variant eq "anvil" && $block::src ne [file join $root block adder6 adder6.v]} {
         error "-src is for -variant standin (development) only; the design of record is block/adder6/adder6.v"
     }
@@ -457,8 +483,20 @@ proc block::main {argv} {
     }
     block::say views 1 "[llength $cells] anvil cells in the netlist, every view present (LEF GDS CDL Verilog Liberty tt ss)"
 
-    # 2. both ORFS flows at once
-    set done [block::run_jobs [list [block::orfs_job $variant $cells] [block::orfs_job kit {}]] 2]
+    # 2. both ORFS flows at once (-reuse: keep finished runs, development only)
+    set todo {}
+    set done {}
+    foreach {v cl} [list $variant $cells kit {}] {
+        if {$reuse && [file exists [file join [dict get [block::paths $v] res] 6_final.odb]]} {
+            dict set done orfs-$v [list 0 [expr {[file exists [block::rtfile $v]] ? [chk::readfile [block::rtfile $v]] : 0}]]
+        } else {
+            lappend todo [block::orfs_job $v $cl]
+        }
+    }
+    set done [dict merge $done [block::run_jobs $todo 2]]
+    dict for {k r} $done {
+        if {[lindex $r 0] == 0} { chk::writefile [block::rtfile [string range $k 5 end]] [lindex $r 1] }
+    }
     set detail {}
     foreach v [list $variant kit] {
         lassign [dict get $done orfs-$v] rc dt
@@ -539,7 +577,34 @@ proc block::main {argv} {
     } else {
         block::say func 0 "no simulation result (see $slog)"
     }
+    # planted fault: SUM and COUT of full adder a_6 exchanged in the routed
+    # netlists; LVS and simulation must both fail on them
+    set t3 [clock milliseconds]
+    set pdir [file join [dict get $p dir] plant]
+    file mkdir $pdir
+    set ver [file join [dict get $p dir] metrics final_pwr.v]
+    if {[file exists $ver]} {
+        set good [chk::readfile $ver]
+        chk::writefile $ver.planted [block::plant_swap $good a_6]
+        file rename -force $ver $ver.good
+        file copy -force $ver.planted $ver
+        lassign [block::lvs_run $variant] pok pmsg
+        file rename -force $ver.good $ver
+        block::say plant-lvs [expr {!$pok}] "a_6 SUM/COUT swapped in the routed netlist: LVS [expr {$pok ? "still matches (NOT caught)" : "fails (caught)"}]"
+        # restore the report of the real comparison
+        lassign [block::lvs_run $variant] ok2 -
+        if {$ok2 != $ok} { block::say lvs 0 "LVS result changed on rerun" }
+    } else {
+        block::say plant-lvs 0 "no routed netlist $ver"
+    }
+    set fin [file join [dict get $p res] 6_final.v]
+    chk::writefile [file join $pdir 6_final_planted.v] [block::plant_swap [chk::readfile $fin] a_6]
+    set pj [block::func_job $variant 200 $seed [file join $pdir 6_final_planted.v] $pdir]
+    catch {exec {*}[lindex $pj 1] 2>@1} pout
+    set caught [regexp {FUNC adder6 FAIL} $pout]
+    block::say plant-func $caught "a_6 SUM/COUT swapped in 6_final.v: simulation [expr {$caught ? "fails (caught)" : "does NOT fail"}]"
     lappend detail "metrics + sign-off [format %.0f [expr {($t2 - $t1) / 1000.0}]] s in parallel" \
+        "planted faults [format %.0f [expr {([clock milliseconds] - $t3) / 1000.0}]] s" \
         "LVS [format %.0f [expr {([clock milliseconds] - $t2) / 1000.0}]] s"
 
     # 5. picture and report
@@ -565,7 +630,9 @@ proc block::finish {} {
     foreach r $results {
         lassign $r item ok msg
         if {!$ok} { incr bad }
-        lappend lines "BLOCK $item [expr {$ok ? "PASS" : "FAIL"}]: $tag[lindex [split $msg \n] 0]"
+        set one [string trim [regsub -all {\s*\n\s*} $msg {; }]]
+        if {[string length $one] > 600} { set one "[string range $one 0 596]..." }
+        lappend lines "BLOCK $item [expr {$ok ? "PASS" : "FAIL"}]: $tag$one"
     }
     chk::writefile [file join $root build block results.txt] "[join $lines \n]\n"
     return [expr {$bad ? 1 : 0}]
