@@ -40,7 +40,10 @@ reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword
 
 all: cells
 
-cells: $(GDS)
+# one Magic session per cell, JOBS at a time (also when make runs without -j,
+# as .ci/run's plain `make test` does)
+cells:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(call reverse,$(GDS))
 
 # one Magic session per cell: layout, GDS, .mag, LEF, LVS and PEX netlists
 .SECONDEXPANSION:
