@@ -2,7 +2,10 @@
 # pinaccess.tcl -- can the block router reach every pin of a cell wherever it
 # is placed?  (OpenROAD detailed router pin access, sky130hd tracks)
 #
-#   tclsh checks/pinaccess.tcl ?CELL...?      (default: cells/release.txt)
+#   tclsh checks/pinaccess.tcl ?-diag? ?CELL...?   (default: cells/release.txt)
+#
+# -diag: the same with the cell's met1 obstructions removed from the LEF, to
+# tell a landing blocked by the cell's own met1 from an unreachable li1 pin.
 #
 # The router's pin access depends on where a cell sits relative to the
 # routing tracks: sites are 0.46 um, met1 tracks 0.34 um (17 x offsets), rows
@@ -44,6 +47,16 @@ proc pa_main {cells} {
         set full [chk::full $c]
         set lef [file join $chk::root build lef $full.lef]
         if {![file exists $lef]} { puts "PINACCESS $c FAIL: no LEF $lef"; incr fails; continue }
+        if {$::pa_diag} {
+            # the same LEF without the cell's met1 obstructions: does the
+            # router find access then?  (tells a blocked landing from a bad pin)
+            set t [chk::readfile $lef]
+            set i [string first "  OBS" $t]
+            set j [string first "  END" $t $i]
+            set obs [regsub -all {      LAYER met1 ;\n(        RECT[^\n]*\n)*} [string range $t $i [expr {$j - 1}]] {}]
+            set lef [file join $dir $full.nomet1obs.lef]
+            chk::writefile $lef "[string range $t 0 [expr {$i - 1}]]$obs[string range $t $j end]"
+        }
         lassign [pa_lef_size $lef] w h
         set pins [pa_pins $lef]
         # site step between placements: wide enough for no interaction, and
@@ -109,7 +122,9 @@ proc pa_main {cells} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set cells $argv
+    set ::pa_diag 0
+    set cells [lsearch -all -inline -not $argv -diag]
+    if {[llength $cells] != [llength $argv]} { set ::pa_diag 1 }
     if {![llength $cells]} {
         foreach l [split [chk::readfile [file join $chk::root cells release.txt]] \n] {
             set l [string trim [regsub {#.*} $l {}]]
