@@ -210,7 +210,7 @@ foreach c $cells {
     set d [file join $root build plant [chk::full $c]]
     # Magic: the planted li1 box must add li.3 findings
     set f [file join $d spacing.drc]
-    if {[file exists $f]} {
+    if {[string match $only plant-drc-magic/$c] && [file exists $f]} {
         set t [chk::readfile $f]
         set hit [regexp {\(li\.3\)} $t]
         set line [lindex [split $t \n] 0]

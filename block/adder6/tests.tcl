@@ -1,4 +1,7 @@
 # block.tcl -- issue 6: the routed six-operand adder tree (checks/block.tcl).
+# Not yet part of make test (issue 6 open): the real tree cannot route until
+# five pins of ours get an access point and the hardened views exist; it
+# joins make test by moving back to tests/parts/ when make block passes.
 # One run builds our tree and the kit-only tree through ORFS and signs ours
 # off; each sign-off item is then reported as its own test (block/<item>).
 # The report and picture of this run go to build/block/, not reports/.
