@@ -583,6 +583,9 @@ proc char::setup {cell corner o} {
     if {$pex eq {}} { set pex [file join $chk::root build pex $cell.spice] }
     set pex [file normalize $pex]
     if {![file exists $pex]} { error "no extracted netlist $pex for $subckt (make cells)" }
+    # simulate the canonical form (the same netlist whatever order Magic
+    # wrote it in, so a Liberty regenerates byte for byte)
+    set pex [chk::canonical_copy $pex [file join $chk::root build char netlists [char::digest $pex]]]
     set kref [dict get $o kitref]
     if {$kref eq {}} { set kref [char::kit_ref $cell] }
     lassign [char::kit_indices $kref $corner] slews kitloads
@@ -754,9 +757,11 @@ proc char::liberty {S area data capr capf leak} {
 }
 
 proc char::digest {file} {
-    # the first 16 hex digits of the file's sha256 (which netlist a Liberty
-    # was made from; the test suite compares it with the built netlist)
-    return [string range [lindex [exec sha256sum $file] 0] 0 15]
+    # the first 16 hex digits of the sha256 of the netlist's canonical form
+    # (which netlist a Liberty was made from, whatever order Magic wrote it
+    # in; the test suite compares it with the built netlist)
+    set t [chk::canonical_netlist [chk::readfile $file]]
+    return [string range [lindex [exec sha256sum << $t] 0] 0 15]
 }
 
 proc char::mean {l} {

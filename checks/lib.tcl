@@ -221,3 +221,35 @@ proc chk::value_at {times vals t} {
     }
     return [lindex $vals $lo]
 }
+
+proc chk::canonical_netlist {text} {
+    # Magic's ext2spice writes the same devices and capacitors in an order
+    # that changes from run to run (the coupling capacitors of one layout
+    # came out in two orders on two clean builds), and ngspice's results
+    # move in the last digits with the order.  The canonical form: device
+    # and capacitor lines sorted (capacitor nodes in name order) and
+    # renumbered; every other line where it was.
+    set head {}; set devs {}; set caps {}; set tail {}
+    set seen 0
+    foreach line [split $text \n] {
+        if {[regexp {^X\S*\s+(.*)$} $line -> rest]} { lappend devs $rest; set seen 1; continue }
+        if {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(.*)$} $line -> a b v]} {
+            if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
+            lappend caps "$a $b $v"; set seen 1; continue
+        }
+        if {$seen} { lappend tail $line } else { lappend head $line }
+    }
+    set out $head
+    set k 0
+    foreach d [lsort $devs] { lappend out "X$k $d"; incr k }
+    set k 0
+    foreach c [lsort $caps] { lappend out "C$k $c"; incr k }
+    return [join [concat $out $tail] \n]
+}
+
+proc chk::canonical_copy {netlist dir} {
+    # the canonical form of a netlist file, written into dir; returns its path
+    set f [file join $dir canonical_[file tail $netlist]]
+    chk::writefile $f [chk::canonical_netlist [chk::readfile $netlist]]
+    return $f
+}

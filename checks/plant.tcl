@@ -45,7 +45,10 @@ proc clear_of {r rects s {except {}}} {
 set mag [file join $root build mag $cell.mag]
 # 1. spacing: a 0.17 x 0.34 li1 box 0.10 to the right of a li1 shape, clear
 #    of everything else by 0.17 (so li.3 is the only rule it breaks)
-set lis [mag_rects $mag locali]
+# li1 is painted as locali and is part of every contact type that reaches
+# it (diffusion and poly contacts, mcons): all of them count
+set lis {}
+foreach t {locali ndiffc pdiffc polycont viali} { lappend lis {*}[mag_rects $mag $t] }
 set fh [open $mag]; regexp {FIXED_BBOX 0 0 (\d+) (\d+)} [read $fh] -> W H; close $fh
 set placed 0
 foreach r $lis {

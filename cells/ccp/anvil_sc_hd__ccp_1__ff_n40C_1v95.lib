@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ccp_1, corner ff_n40C_1v95: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__inv_1.
-   netlist sha256 0969b9bd45da292a */
+   netlist sha256 a45930663363cb37 */
 library ("anvil_sc_hd__ff_n40C_1v95") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -58,7 +58,7 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
             when : "!A";
         }
         leakage_power () {
-            value : 0.0084782;
+            value : 0.0084783;
             when : "A";
         }
         cell_leakage_power : 0.0097538;

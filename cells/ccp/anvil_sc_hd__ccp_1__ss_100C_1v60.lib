@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ccp_1, corner ss_100C_1v60: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__inv_1.
-   netlist sha256 0969b9bd45da292a */
+   netlist sha256 a45930663363cb37 */
 library ("anvil_sc_hd__ss_100C_1v60") {
     technology("cmos");
     delay_model : "table_lookup";

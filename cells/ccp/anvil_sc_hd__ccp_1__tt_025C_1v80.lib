@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ccp_1, corner tt_025C_1v80: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__inv_1.
-   netlist sha256 0969b9bd45da292a */
+   netlist sha256 a45930663363cb37 */
 library ("anvil_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -54,14 +54,14 @@ library ("anvil_sc_hd__tt_025C_1v80") {
     cell ("anvil_sc_hd__ccp_1") {
         area : 6.2560;
         leakage_power () {
-            value : 0.0081543;
+            value : 0.0081544;
             when : "!A";
         }
         leakage_power () {
             value : 0.0259618;
             when : "A";
         }
-        cell_leakage_power : 0.0170580;
+        cell_leakage_power : 0.0170581;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";

@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ha_1, corner ff_n40C_1v95: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__ha_1.
-   netlist sha256 2b5aebdafeb61c39 */
+   netlist sha256 138c61c44b2a5770 */
 library ("anvil_sc_hd__ff_n40C_1v95") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -62,11 +62,11 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
             when : "!A&B";
         }
         leakage_power () {
-            value : 0.1447294;
+            value : 0.1447296;
             when : "A&!B";
         }
         leakage_power () {
-            value : 0.1419247;
+            value : 0.1419245;
             when : "A&B";
         }
         cell_leakage_power : 0.1712983;
@@ -89,18 +89,18 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0037639;
+            capacitance : 0.0037638;
             direction : "input";
-            fall_capacitance : 0.0037720;
+            fall_capacitance : 0.0037719;
             max_transition : 1.5000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.0037558;
         }
         pin ("B") {
-            capacitance : 0.0031241;
+            capacitance : 0.0031242;
             direction : "input";
-            fall_capacitance : 0.0031519;
+            fall_capacitance : 0.0031522;
             max_transition : 1.5000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -118,10 +118,10 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
                     index_2("0.0005000, 0.0013649, 0.0037260, 0.0101715, 0.0277667, 0.0757988, 0.2069190");
                     values("0.0174233, 0.0156759, 0.0112598, -0.0007250, -0.0338812, -0.1253172, -0.3742723", \
-                        "0.0172724, 0.0156078, 0.0112027, -0.0008052, -0.0339909, -0.1252148, -0.3743298", \
+                        "0.0172724, 0.0156078, 0.0112027, -0.0008052, -0.0339909, -0.1252148, -0.3742353", \
                         "0.0171935, 0.0155171, 0.0111010, -0.0009208, -0.0340171, -0.1253825, -0.3745317", \
-                        "0.0171226, 0.0154366, 0.0110012, -0.0010244, -0.0341211, -0.1249155, -0.3744780", \
-                        "0.0173441, 0.0155966, 0.0110770, -0.0010047, -0.0341169, -0.1251992, -0.3748115", \
+                        "0.0171226, 0.0154366, 0.0110012, -0.0010244, -0.0341211, -0.1249155, -0.3745599", \
+                        "0.0173441, 0.0155966, 0.0110770, -0.0010047, -0.0341169, -0.1251992, -0.3747237", \
                         "0.0184964, 0.0166328, 0.0118863, -0.0003867, -0.0336397, -0.1250022, -0.3755232", \
                         "0.0213758, 0.0193816, 0.0143365, 0.0016910, -0.0317277, -0.1231302, -0.3715423");
                 }
@@ -194,11 +194,11 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
                     index_2("0.0005000, 0.0013649, 0.0037260, 0.0101715, 0.0277667, 0.0757988, 0.2069190");
-                    values("0.0157480, 0.0140582, 0.0096654, -0.0023351, -0.0355635, -0.1268245, -0.3760117", \
-                        "0.0155882, 0.0139380, 0.0095326, -0.0024645, -0.0357317, -0.1269337, -0.3760566", \
+                    values("0.0157480, 0.0140582, 0.0096654, -0.0023351, -0.0355635, -0.1268245, -0.3759903", \
+                        "0.0155882, 0.0139380, 0.0095326, -0.0024645, -0.0357317, -0.1269337, -0.3760761", \
                         "0.0154587, 0.0137967, 0.0094001, -0.0026325, -0.0357766, -0.1271287, -0.3764553", \
                         "0.0154139, 0.0137442, 0.0093194, -0.0027129, -0.0358711, -0.1265613, -0.3762954", \
-                        "0.0157884, 0.0140424, 0.0095246, -0.0025781, -0.0357539, -0.1267582, -0.3764573", \
+                        "0.0157884, 0.0140424, 0.0095246, -0.0025781, -0.0357539, -0.1267582, -0.3764748", \
                         "0.0169852, 0.0151253, 0.0103861, -0.0018791, -0.0350637, -0.1261527, -0.3773670", \
                         "0.0198348, 0.0178267, 0.0127850, 0.0001574, -0.0332357, -0.1242222, -0.3720610");
                 }
@@ -369,10 +369,10 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
                     index_2("0.0005000, 0.0013945, 0.0038892, 0.0108467, 0.0302509, 0.0843686, 0.2353000");
                     values("0.0193246, 0.0209222, 0.0257381, 0.0392359, 0.0764248, 0.1792011, 0.4664966", \
-                        "0.0191737, 0.0208541, 0.0256810, 0.0391556, 0.0763151, 0.1793035, 0.4664390", \
+                        "0.0191737, 0.0208541, 0.0256810, 0.0391556, 0.0763151, 0.1793035, 0.4665336", \
                         "0.0190948, 0.0207634, 0.0255793, 0.0390401, 0.0762889, 0.1791358, 0.4662372", \
-                        "0.0190238, 0.0206829, 0.0254796, 0.0389364, 0.0761848, 0.1796028, 0.4662908", \
-                        "0.0192453, 0.0208429, 0.0255553, 0.0389561, 0.0761890, 0.1793191, 0.4659574", \
+                        "0.0190238, 0.0206829, 0.0254796, 0.0389364, 0.0761848, 0.1796028, 0.4662089", \
+                        "0.0192453, 0.0208429, 0.0255553, 0.0389561, 0.0761890, 0.1793191, 0.4660451", \
                         "0.0203977, 0.0218791, 0.0263647, 0.0395742, 0.0766663, 0.1795160, 0.4652456", \
                         "0.0232771, 0.0246279, 0.0288149, 0.0416518, 0.0785783, 0.1813880, 0.4692265");
                 }
@@ -522,11 +522,11 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.6507430, 1.5000000");
                     index_2("0.0005000, 0.0013945, 0.0038892, 0.0108467, 0.0302509, 0.0843686, 0.2353000");
-                    values("0.0176493, 0.0193045, 0.0241437, 0.0376257, 0.0747424, 0.1776937, 0.4647572", \
-                        "0.0174895, 0.0191843, 0.0240109, 0.0374964, 0.0745742, 0.1775845, 0.4647123", \
+                    values("0.0176493, 0.0193045, 0.0241437, 0.0376257, 0.0747424, 0.1776937, 0.4647786", \
+                        "0.0174895, 0.0191843, 0.0240109, 0.0374964, 0.0745742, 0.1775845, 0.4646928", \
                         "0.0173600, 0.0190430, 0.0238784, 0.0373284, 0.0745294, 0.1773896, 0.4643135", \
                         "0.0173151, 0.0189905, 0.0237978, 0.0372479, 0.0744348, 0.1779570, 0.4644734", \
-                        "0.0176896, 0.0192887, 0.0240029, 0.0373828, 0.0745521, 0.1777601, 0.4643116", \
+                        "0.0176896, 0.0192887, 0.0240029, 0.0373828, 0.0745521, 0.1777601, 0.4642940", \
                         "0.0188864, 0.0203716, 0.0248644, 0.0380817, 0.0752423, 0.1783655, 0.4634019", \
                         "0.0217361, 0.0230730, 0.0272633, 0.0401182, 0.0770702, 0.1802960, 0.4687078");
                 }

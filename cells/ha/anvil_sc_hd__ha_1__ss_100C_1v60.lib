@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ha_1, corner ss_100C_1v60: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__ha_1.
-   netlist sha256 2b5aebdafeb61c39 */
+   netlist sha256 138c61c44b2a5770 */
 library ("anvil_sc_hd__ss_100C_1v60") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -121,7 +121,7 @@ library ("anvil_sc_hd__ss_100C_1v60") {
                         "0.0118880, 0.0106722, 0.0070490, -0.0038592, -0.0365174, -0.1346859, -0.4242107", \
                         "0.0118549, 0.0106330, 0.0070029, -0.0038664, -0.0366190, -0.1345691, -0.4243755", \
                         "0.0117802, 0.0105412, 0.0069046, -0.0039704, -0.0367025, -0.1338467, -0.4244123", \
-                        "0.0117255, 0.0104603, 0.0067842, -0.0041319, -0.0367267, -0.1344019, -0.4246915", \
+                        "0.0117255, 0.0104603, 0.0067842, -0.0041319, -0.0367267, -0.1344059, -0.4246915", \
                         "0.0121414, 0.0108208, 0.0070410, -0.0039894, -0.0366985, -0.1339707, -0.4211411", \
                         "0.0137892, 0.0123456, 0.0083772, -0.0028652, -0.0357232, -0.1331923, -0.4223539");
                 }
@@ -372,7 +372,7 @@ library ("anvil_sc_hd__ss_100C_1v60") {
                         "0.0131680, 0.0144992, 0.0184918, 0.0303566, 0.0657990, 0.1712904, 0.4908536", \
                         "0.0131349, 0.0144600, 0.0184457, 0.0303494, 0.0656974, 0.1714072, 0.4906888", \
                         "0.0130602, 0.0143682, 0.0183474, 0.0302454, 0.0656139, 0.1721296, 0.4906520", \
-                        "0.0130055, 0.0142873, 0.0182270, 0.0300839, 0.0655898, 0.1715744, 0.4903728", \
+                        "0.0130055, 0.0142873, 0.0182270, 0.0300839, 0.0655898, 0.1715704, 0.4903728", \
                         "0.0134214, 0.0146478, 0.0184838, 0.0302264, 0.0656179, 0.1720056, 0.4939232", \
                         "0.0150692, 0.0161726, 0.0198200, 0.0313506, 0.0665932, 0.1727840, 0.4927104");
                 }

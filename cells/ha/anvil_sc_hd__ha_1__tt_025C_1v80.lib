@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ha_1, corner tt_025C_1v80: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__ha_1.
-   netlist sha256 2b5aebdafeb61c39 */
+   netlist sha256 138c61c44b2a5770 */
 library ("anvil_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -91,7 +91,7 @@ library ("anvil_sc_hd__tt_025C_1v80") {
         pin ("A") {
             capacitance : 0.0037023;
             direction : "input";
-            fall_capacitance : 0.0037009;
+            fall_capacitance : 0.0037010;
             max_transition : 1.5000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -120,7 +120,7 @@ library ("anvil_sc_hd__tt_025C_1v80") {
                     values("0.0149755, 0.0136292, 0.0103291, 0.0016465, -0.0212327, -0.0814947, -0.2388469", \
                         "0.0148616, 0.0135890, 0.0102767, 0.0016441, -0.0211915, -0.0815325, -0.2397442", \
                         "0.0148067, 0.0135214, 0.0102213, 0.0015756, -0.0212769, -0.0814992, -0.2395705", \
-                        "0.0147313, 0.0134433, 0.0101281, 0.0014704, -0.0213814, -0.0813894, -0.2386795", \
+                        "0.0147313, 0.0134433, 0.0101281, 0.0014704, -0.0213814, -0.0813894, -0.2387029", \
                         "0.0146722, 0.0133668, 0.0100298, 0.0013439, -0.0215087, -0.0815739, -0.2388442", \
                         "0.0149677, 0.0136049, 0.0101922, 0.0014250, -0.0214729, -0.0816180, -0.2391673", \
                         "0.0160891, 0.0146338, 0.0110667, 0.0021482, -0.0208419, -0.0809835, -0.2385607");
@@ -371,7 +371,7 @@ library ("anvil_sc_hd__tt_025C_1v80") {
                     values("0.0165955, 0.0178958, 0.0215670, 0.0312491, 0.0567530, 0.1239714, 0.3025377", \
                         "0.0164816, 0.0178556, 0.0215146, 0.0312467, 0.0567941, 0.1239336, 0.3016404", \
                         "0.0164267, 0.0177880, 0.0214592, 0.0311783, 0.0567087, 0.1239669, 0.3018141", \
-                        "0.0163513, 0.0177099, 0.0213660, 0.0310730, 0.0566042, 0.1240767, 0.3027051", \
+                        "0.0163513, 0.0177099, 0.0213660, 0.0310730, 0.0566042, 0.1240767, 0.3026817", \
                         "0.0162922, 0.0176334, 0.0212677, 0.0309465, 0.0564770, 0.1238922, 0.3025404", \
                         "0.0165877, 0.0178715, 0.0214301, 0.0310276, 0.0565128, 0.1238481, 0.3022173", \
                         "0.0177091, 0.0189004, 0.0223046, 0.0317508, 0.0571438, 0.1244826, 0.3028239");

@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ha_2, corner ff_n40C_1v95: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__ha_2.
-   netlist sha256 a55f1af630470978 */
+   netlist sha256 9ab2b580eabec3f0 */
 library ("anvil_sc_hd__ff_n40C_1v95") {
     technology("cmos");
     delay_model : "table_lookup";

@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ha_2, corner tt_025C_1v80: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__ha_2.
-   netlist sha256 a55f1af630470978 */
+   netlist sha256 9ab2b580eabec3f0 */
 library ("anvil_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";

@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__maj3_2, corner ff_n40C_1v95: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__maj3_2.
-   netlist sha256 a9b113526c7a9704 */
+   netlist sha256 49d3fd286269cc0c */
 library ("anvil_sc_hd__ff_n40C_1v95") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -66,7 +66,7 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
             when : "!A&B&!C";
         }
         leakage_power () {
-            value : 0.0896171;
+            value : 0.0896173;
             when : "!A&B&C";
         }
         leakage_power () {
@@ -74,18 +74,18 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
             when : "A&!B&!C";
         }
         leakage_power () {
-            value : 0.0692433;
+            value : 0.0692431;
             when : "A&!B&C";
         }
         leakage_power () {
-            value : 0.0512774;
+            value : 0.0512770;
             when : "A&B&!C";
         }
         leakage_power () {
-            value : 0.0296246;
+            value : 0.0296240;
             when : "A&B&C";
         }
-        cell_leakage_power : 0.1529166;
+        cell_leakage_power : 0.1529165;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";

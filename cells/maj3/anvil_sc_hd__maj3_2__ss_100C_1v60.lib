@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__maj3_2, corner ss_100C_1v60: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__maj3_2.
-   netlist sha256 a9b113526c7a9704 */
+   netlist sha256 49d3fd286269cc0c */
 library ("anvil_sc_hd__ss_100C_1v60") {
     technology("cmos");
     delay_model : "table_lookup";

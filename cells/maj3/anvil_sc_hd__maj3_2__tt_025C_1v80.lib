@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__maj3_2, corner tt_025C_1v80: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__maj3_2.
-   netlist sha256 a9b113526c7a9704 */
+   netlist sha256 49d3fd286269cc0c */
 library ("anvil_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -54,11 +54,11 @@ library ("anvil_sc_hd__tt_025C_1v80") {
     cell ("anvil_sc_hd__maj3_2") {
         area : 12.5120;
         leakage_power () {
-            value : 1.0218582;
+            value : 1.0218564;
             when : "!A&!B&!C";
         }
         leakage_power () {
-            value : 1.0292256;
+            value : 1.0292238;
             when : "!A&!B&C";
         }
         leakage_power () {
@@ -74,7 +74,7 @@ library ("anvil_sc_hd__tt_025C_1v80") {
             when : "A&!B&!C";
         }
         leakage_power () {
-            value : 0.3300840;
+            value : 0.3300822;
             when : "A&!B&C";
         }
         leakage_power () {
@@ -82,10 +82,10 @@ library ("anvil_sc_hd__tt_025C_1v80") {
             when : "A&B&!C";
         }
         leakage_power () {
-            value : 0.0333203;
+            value : 0.0333205;
             when : "A&B&C";
         }
-        cell_leakage_power : 0.6395884;
+        cell_leakage_power : 0.6395878;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             voltage_name : "VGND";
