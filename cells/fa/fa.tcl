@@ -9,7 +9,7 @@ anvil::family fa -drives {1 2 4} -vts {svt lvt} -circuit anvil::cells::fa -kit f
 namespace eval anvil::cells {}
 proc anvil::cells::fa {drive vt ccp} {
     # sizes (um): core stacks, output inverters per finger
-    set wn 0.42; set wp 0.55
+    set wn 0.42; set wp 0.42
     set won 0.65; set wop 1.0
     set m $drive
     # speed-critical devices take low Vt with -vt lvt: the cob/sb gates

@@ -6,7 +6,7 @@ COUT = MAJ(A, B, CIN), SUM = A ^ B ^ CIN.  Pins as sky130_fd_sc_hd__fa.
 
 ![layout of anvil_sc_hd__fa_1](anvil_sc_hd__fa_1.png)
 
-Layout from `build/gds/anvil_sc_hd__fa_1.gds` rendered by KLayout (checks/render.py, 480 px wide).
+Layout from `build/gds/anvil_sc_hd__fa_1.gds` rendered by KLayout (checks/render.py, 505 px wide).
 
 ## Function
 
@@ -30,9 +30,9 @@ Layout from `build/gds/anvil_sc_hd__fa_1.gds` rendered by KLayout (checks/render
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00762 | 0.00749 | 0.00772 |
-| B | input | 0.00674 | 0.00663 | 0.00681 |
-| CIN | input | 0.00536 | 0.00528 | 0.00542 |
+| A | input | 0.00737 | 0.00722 | 0.00747 |
+| B | input | 0.00682 | 0.00668 | 0.00691 |
+| CIN | input | 0.00491 | 0.00481 | 0.00498 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -40,7 +40,7 @@ Layout from `build/gds/anvil_sc_hd__fa_1.gds` rendered by KLayout (checks/render
 
 ## Size
 
-Width 8.740 um = 19 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 23.7728 um2.
+Width 9.200 um = 20 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 25.0240 um2.
 
 ## Delay, transition and energy
 
@@ -51,26 +51,26 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.2077 (0.2035) | 0.3394 (0.3242) | 0.0954 (0.0954) | 0.0894 (0.0877) | 0.0247 | 0.0062 |
-| A -> COUT | ss | 0.3312 (0.3257) | 0.4918 (0.4701) | 0.1335 (0.1335) | 0.1282 (0.1263) | 0.0199 | 0.0051 |
-| B -> COUT | tt | 0.2044 (0.1991) | 0.3317 (0.2968) | 0.0976 (0.0954) | 0.0926 (0.0894) | 0.0251 | 0.0057 |
-| B -> COUT | ss | 0.3246 (0.3124) | 0.4793 (0.4347) | 0.1376 (0.1335) | 0.1343 (0.1282) | 0.0201 | 0.0048 |
-| CIN -> COUT | tt | 0.2003 (0.1966) | 0.3126 (0.2977) | 0.0980 (0.0954) | 0.0933 (0.0877) | 0.0265 | 0.0045 |
-| CIN -> COUT | ss | 0.3163 (0.3070) | 0.4543 (0.4391) | 0.1393 (0.1336) | 0.1355 (0.1262) | 0.0212 | 0.0039 |
-| A -> SUM | tt | 0.4544 (0.1853) | 0.3993 (0.2885) | 0.0989 (0.0923) | 0.0941 (0.0756) | 0.0266 | 0.0045 |
-| A -> SUM | ss | 0.6826 (0.2927) | 0.5855 (0.4142) | 0.1398 (0.1268) | 0.1360 (0.1108) | 0.0214 | 0.0038 |
-| B -> SUM | tt | 0.4460 (0.1762) | 0.3766 (0.2650) | 0.0991 (0.0907) | 0.0941 (0.0752) | 0.0265 | 0.0036 |
-| B -> SUM | ss | 0.6688 (0.2759) | 0.5869 (0.3821) | 0.1402 (0.1245) | 0.1360 (0.1102) | 0.0213 | 0.0031 |
-| CIN -> SUM | tt | 0.4321 (0.1719) | 0.3740 (0.2378) | 0.0989 (0.0929) | 0.0941 (0.0756) | 0.0271 | 0.0027 |
-| CIN -> SUM | ss | 0.6560 (0.2654) | 0.5826 (0.3473) | 0.1399 (0.1288) | 0.1360 (0.1109) | 0.0218 | 0.0024 |
+| A -> COUT | tt | 0.2014 (0.1978) | 0.4035 (0.3860) | 0.0944 (0.0944) | 0.0993 (0.0975) | 0.0239 | 0.0056 |
+| A -> COUT | ss | 0.3198 (0.3149) | 0.5995 (0.5745) | 0.1315 (0.1315) | 0.1433 (0.1412) | 0.0192 | 0.0046 |
+| B -> COUT | tt | 0.1965 (0.1957) | 0.3999 (0.3466) | 0.0967 (0.0943) | 0.1018 (0.0993) | 0.0251 | 0.0045 |
+| B -> COUT | ss | 0.3096 (0.3062) | 0.5928 (0.5205) | 0.1360 (0.1315) | 0.1489 (0.1433) | 0.0201 | 0.0038 |
+| CIN -> COUT | tt | 0.1898 (0.1887) | 0.3619 (0.3387) | 0.0972 (0.0944) | 0.1026 (0.0974) | 0.0261 | 0.0032 |
+| CIN -> COUT | ss | 0.2969 (0.2926) | 0.5381 (0.5103) | 0.1379 (0.1315) | 0.1502 (0.1411) | 0.0209 | 0.0027 |
+| A -> SUM | tt | 0.5164 (0.1753) | 0.4706 (0.3415) | 0.0979 (0.0914) | 0.1054 (0.0832) | 0.0261 | 0.0035 |
+| A -> SUM | ss | 0.7896 (0.2736) | 0.7071 (0.5015) | 0.1380 (0.1253) | 0.1530 (0.1223) | 0.0209 | 0.0030 |
+| B -> SUM | tt | 0.5122 (0.1713) | 0.4569 (0.3119) | 0.0979 (0.0902) | 0.1054 (0.0828) | 0.0264 | 0.0025 |
+| B -> SUM | ss | 0.7818 (0.2666) | 0.6869 (0.4612) | 0.1381 (0.1234) | 0.1531 (0.1218) | 0.0212 | 0.0022 |
+| CIN -> SUM | tt | 0.4766 (0.1719) | 0.4507 (0.2748) | 0.0978 (0.0926) | 0.1054 (0.0832) | 0.0269 | 0.0016 |
+| CIN -> SUM | ss | 0.7348 (0.2650) | 0.6786 (0.4108) | 0.1380 (0.1285) | 0.1530 (0.1223) | 0.0215 | 0.0015 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 0.691 | 0.228 | 1.038 |
-| ss (ss_100C_1v60) | 4.403 | 2.448 | 5.677 |
-| ff (ff_n40C_1v95) | 0.172 | 0.069 | 0.261 |
+| tt (tt_025C_1v80) | 0.572 | 0.092 | 1.038 |
+| ss (ss_100C_1v60) | 3.216 | 0.693 | 5.677 |
+| ff (ff_n40C_1v95) | 0.154 | 0.048 | 0.261 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).

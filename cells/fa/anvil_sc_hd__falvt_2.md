@@ -6,7 +6,7 @@ COUT = MAJ(A, B, CIN), SUM = A ^ B ^ CIN.  Pins as sky130_fd_sc_hd__fa.
 
 ![layout of anvil_sc_hd__falvt_2](anvil_sc_hd__falvt_2.png)
 
-Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/render.py, 581 px wide).
+Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/render.py, 556 px wide).
 
 ## Function
 
@@ -30,9 +30,9 @@ Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/ren
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00738 | 0.00726 | 0.00747 |
-| B | input | 0.00669 | 0.00657 | 0.00675 |
-| CIN | input | 0.00559 | 0.00549 | 0.00564 |
+| A | input | 0.00664 | 0.00648 | 0.00673 |
+| B | input | 0.00636 | 0.00623 | 0.00645 |
+| CIN | input | 0.00482 | 0.00472 | 0.00488 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -40,7 +40,7 @@ Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/ren
 
 ## Size
 
-Width 10.580 um = 23 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 28.7776 um2.
+Width 10.120 um = 22 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 27.5264 um2.
 
 ## Delay, transition and energy
 
@@ -51,26 +51,26 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.2317 (0.2308) | 0.4556 (0.4458) | 0.0801 (0.0799) | 0.0919 (0.0900) | 0.0423 | 0.0280 |
-| A -> COUT | ss | 0.3839 (0.3830) | 0.6676 (0.6534) | 0.1306 (0.1300) | 0.1220 (0.1201) | 0.0321 | 0.0196 |
-| B -> COUT | tt | 0.2251 (0.2168) | 0.4417 (0.3999) | 0.0816 (0.0801) | 0.0919 (0.0902) | 0.0432 | 0.0273 |
-| B -> COUT | ss | 0.3703 (0.3526) | 0.6452 (0.5896) | 0.1319 (0.1305) | 0.1242 (0.1219) | 0.0327 | 0.0190 |
-| CIN -> COUT | tt | 0.2209 (0.2141) | 0.4231 (0.4029) | 0.0824 (0.0799) | 0.0908 (0.0899) | 0.0443 | 0.0265 |
-| CIN -> COUT | ss | 0.3620 (0.3462) | 0.6208 (0.5969) | 0.1340 (0.1300) | 0.1253 (0.1200) | 0.0335 | 0.0185 |
-| A -> SUM | tt | 0.6538 (0.1857) | 0.5670 (0.3908) | 0.0853 (0.0733) | 0.1069 (0.0772) | 0.0456 | 0.0243 |
-| A -> SUM | ss | 0.9832 (0.3001) | 0.9055 (0.5665) | 0.1414 (0.1164) | 0.1410 (0.1043) | 0.0350 | 0.0163 |
-| B -> SUM | tt | 0.6382 (0.1853) | 0.5738 (0.3750) | 0.0854 (0.0726) | 0.1069 (0.0765) | 0.0461 | 0.0232 |
-| B -> SUM | ss | 0.9532 (0.2990) | 0.9050 (0.5460) | 0.1417 (0.1152) | 0.1410 (0.1031) | 0.0353 | 0.0155 |
-| CIN -> SUM | tt | 0.6291 (0.1797) | 0.5714 (0.3434) | 0.0853 (0.0745) | 0.1069 (0.0772) | 0.0467 | 0.0226 |
-| CIN -> SUM | ss | 0.9477 (0.2864) | 0.9019 (0.5031) | 0.1414 (0.1179) | 0.1410 (0.1043) | 0.0358 | 0.0150 |
+| A -> COUT | tt | 0.2125 (0.2113) | 0.5222 (0.5176) | 0.0772 (0.0765) | 0.1023 (0.1013) | 0.0423 | 0.0273 |
+| A -> COUT | ss | 0.3508 (0.3467) | 0.7851 (0.7782) | 0.1247 (0.1232) | 0.1370 (0.1364) | 0.0317 | 0.0186 |
+| B -> COUT | tt | 0.2089 (0.1988) | 0.5085 (0.4683) | 0.0783 (0.0772) | 0.1023 (0.1009) | 0.0424 | 0.0274 |
+| B -> COUT | ss | 0.3414 (0.3213) | 0.7618 (0.7059) | 0.1256 (0.1247) | 0.1401 (0.1371) | 0.0317 | 0.0187 |
+| CIN -> COUT | tt | 0.2017 (0.1973) | 0.4913 (0.4645) | 0.0792 (0.0765) | 0.1015 (0.1012) | 0.0435 | 0.0263 |
+| CIN -> COUT | ss | 0.3278 (0.3168) | 0.7389 (0.7042) | 0.1278 (0.1232) | 0.1417 (0.1363) | 0.0324 | 0.0180 |
+| A -> SUM | tt | 0.7215 (0.1791) | 0.6789 (0.4712) | 0.0864 (0.0718) | 0.1266 (0.0897) | 0.0456 | 0.0249 |
+| A -> SUM | ss | 1.1042 (0.2878) | 1.0380 (0.7026) | 0.1376 (0.1136) | 0.1692 (0.1217) | 0.0347 | 0.0161 |
+| B -> SUM | tt | 0.7030 (0.1791) | 0.6730 (0.4561) | 0.0864 (0.0714) | 0.1266 (0.0894) | 0.0457 | 0.0244 |
+| B -> SUM | ss | 1.0692 (0.2879) | 1.0292 (0.6817) | 0.1378 (0.1130) | 0.1692 (0.1212) | 0.0348 | 0.0157 |
+| CIN -> SUM | tt | 0.6937 (0.1747) | 0.6636 (0.4118) | 0.0837 (0.0735) | 0.1267 (0.0897) | 0.0464 | 0.0235 |
+| CIN -> SUM | ss | 1.0624 (0.2779) | 1.0136 (0.6183) | 0.1377 (0.1162) | 0.1692 (0.1217) | 0.0354 | 0.0150 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 11.024 | 0.245 | 21.687 |
-| ss (ss_100C_1v60) | 32.818 | 2.527 | 62.423 |
-| ff (ff_n40C_1v95) | 3.678 | 0.077 | 7.265 |
+| tt (tt_025C_1v80) | 10.905 | 0.110 | 21.687 |
+| ss (ss_100C_1v60) | 31.629 | 0.770 | 62.422 |
+| ff (ff_n40C_1v95) | 3.660 | 0.057 | 7.265 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).
