@@ -119,6 +119,20 @@ validate` runs the same characterizer on the kit's extracted `fa_1` against
 the kit's Liberty, and `make char-report` writes `reports/char_bench.md`
 (benchmark and validation). The checks are in `tests/parts/char.tcl`.
 
+## Status of the release
+
+Released (cells/release.txt, every check of `make test`): ccp_1, maj3_2, fa_1, fa_2, fa_4,
+falvt_2 (`anvil::build fa -drive 2 -vt lvt`), ha_1, ha_2, xor3_2, cmp42_1, cmp42_2.
+Against the kit (`reports/kit_compare.md`) most speed and every area target is missed; the
+report says which.
+
+Not yet released: the hardened twins (`cells/fah`, `cells/hah`, `cells/cmp42h`) are being
+sized (a minimum keeper latches the minimum-width mirror stacks; see the families' headers),
+and `make block` (`block/adder6/`) runs end to end only on a development netlist: five pins of
+ours (falvt_2 B, xor3_2 C, cmp42_1 X3, cmp42_2 X4; `make pinaccess`) have no access point for
+the OpenROAD detailed router, so the block tests wait in `block/adder6/tests.tcl` and are not
+part of `make test` yet.
+
 ## Tools (measured on this image)
 
 Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, OpenROAD 26Q2 with
