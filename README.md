@@ -129,7 +129,7 @@ report says which.
 Not yet released: the hardened twins (`cells/fah`, `cells/hah`, `cells/cmp42h`) are being
 sized (a minimum keeper latches the minimum-width mirror stacks; see the families' headers),
 and `make block` (`block/adder6/`) runs end to end only on a development netlist: five pins of
-ours (falvt_2 B, xor3_2 C, cmp42_1 X3, cmp42_2 X4; `make pinaccess`) have no access point for
+ours (fa_4 B, xor3_2 C, cmp42_1 X3, cmp42_2 X4; `make pinaccess`) have no access point for
 the OpenROAD detailed router, so the block tests wait in `block/adder6/tests.tcl` and are not
 part of `make test` yet.
 
