@@ -1,0 +1,75 @@
+# fah -- soft-error-hardened twin of the mirror full adder fa (issue 5).
+# Same logic and pins as fa (cob = !MAJ, sb = !XOR3, COUT = !cob,
+# SUM = !sb).  On every node X of the -ccp set a cross-coupled inverter
+# pair: inverter A (X -> X_k) at minimum size, inverter B (X_k -> X) at
+# minimum width with a long nfet (it fights the pull-up stacks, the weak
+# side) and a shorter pfet (it fights the nfet stacks).  The stage after a
+# protected node (every device gated by it: the sum stage's cob devices and
+# the COUT inverter after cob, the SUM inverter after sb) is low-Vt:
+# nfet_01v8_lvt / pfet_01v8_lvt at L = 0.35 um.  The core stacks are wider
+# than fa's where the row leaves room for the gates' poly contacts.
+# Sizes: anvil::cells::fah_size (schematic sweeps, then the extracted cell
+# with make qcrit).
+# Default -ccp {cob sb}: the two most error-prone nodes of fa_1 in the
+# Qcrit flow (reports/qcrit_fa_1_tt.md: sb 23.8 %, cob 18.2 % of the
+# failure probability).
+
+anvil::family fah -drives {1 2} -vts {svt} -ccp {cob sb} -plain fa -circuit anvil::cells::fah -kit fa \
+    -doc "hardened mirror full adder (CCP on cob, sb)" -spread 0.04
+
+namespace eval anvil::cells {
+    # sizes (um): nfet/pfet width of the carry stage (c), of the sum
+    # stage's parallel part (sa) and of its A-B-CIN series part (sb);
+    # output inverter per finger; keeper inverter A (width, length) and
+    # B (width; nfet and pfet length per protected node)
+    variable fah_size [dict create \
+        wnc 0.5 wpc 0.8 wnsa 0.5 wpsa 0.8 wnsb 0.55 wpsb 0.9 won 0.65 wop 0.75 \
+        kaw 0.42 kal 0.15 kbw 0.42 kbl,cob {4.0 1.0} kbl,sb {4.0 1.0}]
+    # declaration order of the devices: the placer's column search starts
+    # from it; this order gives a placement the router completes
+    variable fah_order {oc ca1 ca2 cb3 cb1 cb2 sa1 sa2 sa3 sa4 sb3 sb2 sb1 os ka_cob kb_cob ka_sb kb_sb}
+}
+
+proc anvil::cells::fah {drive vt ccp} {
+    variable fah_size
+    variable fah_order
+    set sz $fah_size
+    foreach k {wnc wpc wnsa wpsa wnsb wpsb won wop kaw kal kbw} { set $k [dict get $sz $k] }
+    set m $drive
+    # the stage after a protected node is low-Vt
+    foreach x {cob sb} { set v($x) [expr {$x in $ccp ? "lvt" : "svt"}] }
+    # devices {gate options}: carry stage (cob = !MAJ), mirrored pull-up
+    set dev [dict create \
+        ca1 [list A   -n {VGND n1}  -p {VPWR p1}  -wn $wnc -wp $wpc] \
+        ca2 [list B   -n {n1 cob}   -p {p1 cob}   -wn $wnc -wp $wpc] \
+        cb1 [list A   -n {VGND n2}  -p {VPWR p2}  -wn $wnc -wp $wpc] \
+        cb2 [list B   -n {VGND n2}  -p {VPWR p2}  -wn $wnc -wp $wpc] \
+        cb3 [list CIN -n {n2 cob}   -p {p2 cob}   -wn $wnc -wp $wpc]]
+    # sum stage (sb = !XOR3)
+    dict set dev sa1 [list A   -n {VGND n3}  -p {VPWR p3}  -wn $wnsa -wp $wpsa]
+    dict set dev sa2 [list B   -n {VGND n3}  -p {VPWR p3}  -wn $wnsa -wp $wpsa]
+    dict set dev sa3 [list CIN -n {VGND n3}  -p {VPWR p3}  -wn $wnsa -wp $wpsa]
+    dict set dev sa4 [list cob -n {n3 sb}    -p {p3 sb}    -wn $wnsa -wp $wpsa -vtn $v(cob) -vtp $v(cob)]
+    dict set dev sb1 [list A   -n {VGND n4}  -p {VPWR p4}  -wn $wnsb -wp $wpsb]
+    dict set dev sb2 [list B   -n {n4 n5}    -p {p4 p5}    -wn $wnsb -wp $wpsb]
+    dict set dev sb3 [list CIN -n {n5 sb}    -p {p5 sb}    -wn $wnsb -wp $wpsb]
+    # output inverters
+    dict set dev oc [list cob -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $m -vtn $v(cob) -vtp $v(cob)]
+    dict set dev os [list sb  -n {VGND SUM}  -p {VPWR SUM}  -wn $won -wp $wop -m $m -vtn $v(sb) -vtp $v(sb)]
+    # keeper pairs: inverter A ka_X (X -> X_k), inverter B kb_X (X_k -> X)
+    foreach x $ccp {
+        if {[dict exists $sz kbl,$x]} { lassign [dict get $sz kbl,$x] ln lp } else { lassign [dict get $sz kbl,cob] ln lp }
+        dict set dev ka_$x [list $x -n [list VGND ${x}_k] -p [list VPWR ${x}_k] -wn $kaw -wp $kaw -ln $kal -lp $kal]
+        dict set dev kb_$x [list ${x}_k -n [list VGND $x] -p [list VPWR $x] -wn $kbw -wp $kbw -ln $ln -lp $lp]
+    }
+    set order $fah_order
+    foreach name [dict keys $dev] { if {$name ni $order} { lappend order $name } }
+    foreach name $order {
+        if {[dict exists $dev $name]} { anvil::cmos $name {*}[dict get $dev $name] }
+    }
+    # nets
+    anvil::nodes cob sb n1 n2 n3 n4 n5 p1 p2 p3 p4 p5
+    foreach x $ccp { anvil::nodes ${x}_k }
+    # pins
+    anvil::pins -in {A B CIN} -out {COUT SUM}
+}
