@@ -67,7 +67,10 @@ proc anvil::grid_init {xs ys width} {
     # licon/2 + li_encl_dir beyond the licon centre
     set G(padstep) [expr {[anvil::r track_dy] / 4}]
     # extra cost (du) of a pin landing off the block's track grid
-    set G(offgrid) 400
+    set G(offgrid) 4000
+    # extra cost of a landing on a half-track in y (the block router tries
+    # those after the tracks)
+    set G(halfgrid) 60
     if {$G(padstep) < $G(pad,lihy) - $G(h,li)} { error "anvil: routing y step too small for the li pad of a poly contact" }
     # neighbour windows cover the largest interaction of any layer
     set r [expr {max(2 * $G(h,m1via) + $G(m1_s), 2 * ($G(pad,phy) + 20) + $G(poly_s), 2 * $G(h,mcon) + $G(mcon_s))}]
@@ -694,16 +697,18 @@ proc anvil::_reserve_access {net n} {
 
 proc anvil::_m1_access {net} {
     # a met1 node of the net where the block router's via1 landing
-    # (G(h,acc) square) crowds no other net; on the track grid when possible
+    # (G(h,acc) square) crowds no other net, on a track or half-track (see
+    # _access_candidates); -1 when there is none
     variable G
+    anvil::_access_grid
     set best -1; set bc 1e9
-    set ongrid {}
-    foreach i $G(trackx) { foreach j $G(tracky) { dict set ongrid [anvil::_node 1 $i $j] 1 } }
     foreach n $G(nodes,$net) {
         if {$n < $G(nxy) || $n >= 2 * $G(nxy)} continue
+        lassign [anvil::_nij $n] - i j
+        set c $G(acc,$i,$j)
+        if {$c < 0 || $c >= $bc} continue
         if {![anvil::_hard_ok $net $n 1] || [anvil::_acc_others $net $n] > 0} continue
-        set c [expr {[dict exists $ongrid $n] ? 0 : 1}]
-        if {$c < $bc} { set best $n; set bc $c }
+        set best $n; set bc $c
     }
     return $best
 }
@@ -813,21 +818,47 @@ proc anvil::_li_nodes {net} {
 
 proc anvil::_access_candidates {net} {
     # li points where the block router can land an mcon with its met1 pad
-    # for this net (hard limits only): {node cost}.  Points on the block's
-    # li track grid come first; others cost more (the block router reaches
-    # them off-grid, as it does on kit cells such as inv_1's A)
+    # for this net (hard limits only): {node cost}.  The block's detailed
+    # router generates pin access points first on its tracks (li1 x tracks,
+    # met1 y tracks) and on the half-tracks between them, and a pin whose
+    # only landing lies elsewhere can be lost when its neighbours' points
+    # take the room (fa_4 B: DRT-0073); so only those places are offered,
+    # half-tracks at a cost, and off-grid places only when a net has none
     variable G
     set out {}
-    set ongrid {}
-    foreach i $G(trackx) { foreach j $G(tracky) { dict set ongrid [anvil::_node 0 $i $j] 1 } }
+    set off {}
+    foreach {i j c} [anvil::_access_grid] {
+        set n [anvil::_node 0 $i $j]
+        if {![anvil::_hard_ok $net $n 1]} continue
+        if {![anvil::_hard_ok $net [anvil::_node 1 $i $j] 1]} continue
+        if {$c < 0} { lappend off $n $G(offgrid) } else { lappend out $n $c }
+    }
+    return [expr {[llength $out] ? $out : $off}]
+}
+
+proc anvil::_access_grid {} {
+    # every grid point {i j cost}: cost 0 on a track in x and y, G(halfgrid)
+    # on a half-track in y, -1 elsewhere (computed once per grid)
+    variable G
+    if {[info exists G(accgrid)]} { return $G(accgrid) }
+    set half [expr {[anvil::r track_dy] / 2}]
+    set y0 [anvil::r track_y0]
+    set out {}
     for {set i 0} {$i < $G(nx)} {incr i} {
+        set tx [expr {$i in $G(trackx)}]
         for {set j 0} {$j < $G(ny)} {incr j} {
-            set n [anvil::_node 0 $i $j]
-            if {![anvil::_hard_ok $net $n 1]} continue
-            if {![anvil::_hard_ok $net [anvil::_node 1 $i $j] 1]} continue
-            lappend out $n [expr {[dict exists $ongrid $n] ? 0 : $G(offgrid)}]
+            set dy [expr {[lindex $G(ys) $j] - $y0}]
+            if {$tx && $dy % [anvil::r track_dy] == 0} {
+                lappend out $i $j 0
+            } elseif {$tx && $dy % $half == 0} {
+                lappend out $i $j $G(halfgrid)
+            } else {
+                lappend out $i $j -1
+            }
+            set G(acc,$i,$j) [lindex $out end]
         }
     }
+    set G(accgrid) $out
     return $out
 }
 
