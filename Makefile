@@ -88,6 +88,14 @@ lib-update: cells
 upd-%:
 	@tclsh char/char.tcl $(word 3,$(subst -, ,$@)) $(word 2,$(subst -, ,$@))
 
+# the Liberty of every cell at one corner re-rendered from the raw results
+# of its last characterization (build/char/<cell>_<corner>/points.tcl), no
+# simulation; then the merged library
+.PHONY: lib-render
+lib-render:
+	@for c in $(CELLS); do tclsh char/char.tcl -render $$c $(CORNER) || exit 1; done; \
+	  tclsh char/merge.tcl $(CORNER) $(CELLS)
+
 # the characterizer on the kit's fa_1 (extracted by scripts/kit_extract.tcl)
 # against the kit's Liberty at tt (judged) and ss (reported); Verilog specify
 # blocks from the tt Liberty; one datasheet page per cell; the report

@@ -3,6 +3,12 @@
 #
 #   tclsh char/char.tcl CELL CORNER ?-out FILE? ?-netlist SPICE? ?-subckt NAME?
 #                       ?-kitref KITCELL? ?-dir RUNDIR? ?-area UM2?
+#   tclsh char/char.tcl -render CELL CORNER ?-out FILE? ?-dir RUNDIR?
+#   tclsh char/char.tcl -verify CELL CORNER ?-lib FILE? ?-dir RUNDIR?
+#
+# (-render: the Liberty again from the raw results RUNDIR/points.tcl of the
+# last run, no simulation (make lib-render); -verify: a Liberty against them:
+# every state in one group of its arc, groups the maximum of their states.)
 #
 # (-netlist/-subckt: characterize another netlist with CELL's function and
 # pins, e.g. the kit's extracted sky130_fd_sc_hd__fa_1 with CELL fa_1.)
@@ -11,8 +17,12 @@
 # ngspice session (models loaded once; every point is an alter + tran in a
 # control loop) and writes cells/<family>/anvil_sc_hd__<cell>__<corner>.lib:
 #  - every sensitizing arc: for each output, input and state of the other
-#    inputs in which the output follows the input, one timing group with
-#    its `when' condition (so no side-input state is left out);
+#    inputs in which the output follows the input, its tables under its
+#    `when' condition (so no side-input state is left out); states of one
+#    arc whose tables agree within merge_tol_timing (timing) or
+#    merge_tol_power (internal_power) share one group whose `when' is the
+#    OR of theirs and whose tables are the element-wise maximum (see
+#    "merging" below);
 #  - cell_rise/cell_fall (50%-50%), rise/fall_transition (20%-80%, slew
 #    derate 1 as the kit), on the slew and load indices of the kit's
 #    comparable cell in the kit Liberty of the same corner (loads per
@@ -24,11 +34,13 @@
 #  - input pin capacitance (rise/fall) from the input source charge;
 #  - leakage power for every input state (DC operating points);
 #  - function strings (prime implicants) from the cell's Verilog model.
-# The run log and the raw points go to build/char/<cell>_<corner>/.
+# The run log and the raw results (points.tcl, what the Liberty is rendered
+# from) go to build/char/<cell>_<corner>/.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] checks lib.tcl]
 
 namespace eval char {
+    variable here [file dirname [file normalize [info script]]]
     variable kitlib $chk::pdk/libs.ref/sky130_fd_sc_hd/lib
     # time step: the largest step of a run is 1/div of an output edge
     # estimate (f x (est0 + est_per_pf x load) + est_k x ramp, f = 2 at ss,
@@ -622,7 +634,7 @@ proc char::main {cell corner args} {
     dict with S {}
     set vdd [dict get $c vdd]
     set out [dict get $o out]
-    if {$out eq {}} { set out [file join $chk::root cells [chk::family $cell] ${cell}__[dict get $c name].lib] }
+    if {$out eq {}} { set out [char::libpath $cell $corner] }
     set area [dict get $o area]
     if {$area eq {}} { set area [char::area $subckt] }
     lassign [char::simulate $cell $corner $pex $subckt $pins $ins $outs $groups $slews $loads $nl $dir] P leak npts wall runs cpu
@@ -659,22 +671,199 @@ proc char::main {cell corner args} {
         }
         incr gi
     }
-    set lib [char::liberty $S $area $data $capr $capf $leak]
-    chk::writefile $out $lib
+    # the raw results, then the Liberty rendered from them (char::render
+    # can redo the second step alone: tclsh char/char.tcl -render)
+    set cap {}
+    foreach i $ins { dict set cap $i [list [char::mean [dict get $capr $i]] [char::mean [dict get $capf $i]]] }
+    set R [dict create version 1 cell $cell subckt $subckt corner $corner kref $kref digest [char::digest $pex] \
+        area $area slews $slews loads $loads ins $ins outs $outs table $table cap $cap leak $leak data $data]
+    char::save_points [file join $dir points.tcl] $R
+    chk::writefile $out [char::liberty $R]
     set rate [expr {$runs / max($wall, 0.001)}]
-    puts [format "LIB %s %s: %d arcs, %d points, %d transient runs (%d repeated with a longer window) in %.1f s (%.1f runs/s), grid of %s -> %s" \
-        [chk::short $subckt] $corner [llength $arcs] $npts $runs [expr {$runs - $npts}] $wall $rate $kref [file tail $out]]
+    puts [format "LIB %s %s: %d arcs, %d points, %d transient runs (%d repeated with a longer window) in %.1f s (%.1f runs/s), grid of %s -> %s (%s)" \
+        [chk::short $subckt] $corner [llength $arcs] $npts $runs [expr {$runs - $npts}] $wall $rate $kref [file tail $out] [char::lib_summary $out]]
     chk::writefile [file join $dir stats.txt] "points $npts runs $runs wall $wall cpu $cpu load $::char::ng(load) loadcpu $::char::ng(loadcpu)\n"
 }
 
-proc char::liberty {S area data capr capf leak} {
-    dict with S {}
+proc char::libpath {cell corner} {
+    set cell [chk::full $cell]
+    return [file join $chk::root cells [chk::family $cell] ${cell}__[dict get [chk::corner $corner] name].lib]
+}
+
+proc char::lib_summary {file} {
+    # "N timing, M internal_power groups, K bytes" of a written Liberty
+    set t [chk::readfile $file]
+    return "[regexp -all {\n\s+timing \(\) \{} $t] timing, [regexp -all {\n\s+internal_power \(\) \{} $t] internal_power groups, [file size $file] bytes"
+}
+
+# --- raw results: build/char/<cell>_<corner>/points.tcl -----------------------------
+#
+# Everything the Liberty is rendered from, as a Tcl dict (one key per line):
+# the cell and corner, the digest of the netlist simulated, the index grid,
+# ports and truth table, area, pin capacitance {rise fall} per input (pF),
+# leakage per input state (nW), and per arc {input output state} the
+# timing_sense and the rows (per slew) of points (per load) {d1 d2 s1 s2 e1
+# e2}: delays and 20-80 % transitions of the input-rise and input-fall
+# edges (s), internal energies of both edges (pJ), at full precision.
+
+proc char::save_points {file R} {
+    set t "# raw characterization results of char/char.tcl (a Tcl dict); render with\n"
+    append t "#   tclsh char/char.tcl -render [chk::short [dict get $R cell]] [dict get $R corner] ?-dir [file dirname $file]?\n"
+    dict for {k v} $R {
+        if {$k eq "data"} {
+            append t "data \{\n"
+            dict for {a d} $v { append t "    [list $a $d]\n" }
+            append t "\}\n"
+        } else {
+            append t "[list $k $v]\n"
+        }
+    }
+    chk::writefile $file $t
+}
+
+proc char::load_points {file} {
+    if {![file exists $file]} { error "no raw results $file (characterize the cell first: tclsh char/char.tcl CELL CORNER)" }
+    set t [regsub -all -line {^#.*$} [chk::readfile $file] {}]
+    if {[catch {dict size $t}] || ![dict exists $t version] || [dict get $t version] != 1} { error "$file is not a points file of char/char.tcl (version 1)" }
+    foreach k {cell subckt corner kref digest area slews loads ins outs table cap leak data} {
+        if {![dict exists $t $k]} { error "$file: no '$k'" }
+    }
+    return $t
+}
+
+proc char::render {cell corner args} {
+    # the Liberty from saved raw results, no simulation
+    set cell [chk::full $cell]
+    set o [dict create out {} dir {}]
+    foreach {k v} $args {
+        set k [string trimleft $k -]
+        if {![dict exists $o $k]} { error "unknown option -$k of -render (known: out, dir)" }
+        dict set o $k $v
+    }
+    set dir [dict get $o dir]
+    if {$dir eq {}} { set dir [file join $chk::root build char ${cell}_$corner] }
+    set R [char::load_points [file join $dir points.tcl]]
+    if {[dict get $R corner] ne $corner} { error "[file join $dir points.tcl] holds corner [dict get $R corner], not $corner" }
+    set out [dict get $o out]
+    if {$out eq {}} { set out [char::libpath $cell $corner] }
+    # (a note only: the Liberty names the netlist it was made from, which
+    # the checks compare with the built one)
+    set pex [file join $chk::root build pex [dict get $R subckt].spice]
+    if {[file exists $pex] && [char::digest $pex] ne [dict get $R digest]} {
+        puts stderr "char: note: $cell $corner: the raw results are of netlist [dict get $R digest], build/pex now has [char::digest $pex] (re-characterize)"
+    }
+    chk::writefile $out [char::liberty $R]
+    puts "LIB [chk::short [dict get $R subckt]] $corner rendered from [file join $dir points.tcl] -> [file tail $out] ([char::lib_summary $out])"
+}
+
+# --- merging of state-dependent groups ---------------------------------------------
+#
+# An arc (input, output, timing_sense) has one table set per sensitizing
+# side-input state.  States whose tables agree within a tolerance share one
+# group whose `when' is the OR of their conditions and whose tables are the
+# element-wise maximum of theirs (complete linkage: every pair of merged
+# states agrees, so the merged value overstates no state's own value by
+# more than the tolerance, and never understates one).  Timing groups and
+# internal_power groups are merged separately, each on its own tables.
+#
+# merge_tol_timing: cell_rise, cell_fall, rise/fall_transition, relative to
+# the larger value of each table point.  3 % is conservative: the merged
+# tables only ever raise a state's delay (max), and by at most 3 % of it,
+# less than a third of the 10 % within which the test suite's re-simulated
+# spot arc and the kit validation must agree, and far below the spread
+# between the states that stay apart (up to 60 % on cmp42's SUM arcs).
+# merge_tol_power: rise/fall_power, relative to the largest |energy| of
+# either table at the point over the merged states (fall_power crosses zero
+# where the load's C V^2/2 is given back, so its own value is no scale).
+# 5 % of the energy of the transition; again only raised (max).
+# Leakage per input state is never merged (it is a few lines per state).
+# merge 0 renders one group per state as before.
+namespace eval char {
+    variable merge 1
+    variable merge_tol_timing 0.03
+    variable merge_tol_power 0.05
+    if {[info exists ::env(ANVIL_CHAR)]} { foreach {k v} $::env(ANVIL_CHAR) { if {[string match merge* $k]} { set $k $v } } }
+}
+
+proc char::spread {sets kinds scaled} {
+    # the largest disagreement of the table sets (dicts kind -> rows) at
+    # any point: (max - min) / max, or with scaled / the largest |value| of
+    # all the kinds at that point; decided on the printed values
+    set d 0
+    set rows [llength [dict get [lindex $sets 0] [lindex $kinds 0]]]
+    set cols [llength [lindex [dict get [lindex $sets 0] [lindex $kinds 0]] 0]]
+    for {set i 0} {$i < $rows} {incr i} {
+        for {set j 0} {$j < $cols} {incr j} {
+            set scale 0
+            set per {}
+            foreach k $kinds {
+                set vs [lmap s $sets {char::fmt [lindex [dict get $s $k] $i $j]}]
+                dict set per $k $vs
+                foreach v $vs { set scale [expr {max($scale, abs($v))}] }
+            }
+            foreach k $kinds {
+                set vs [dict get $per $k]
+                set hi [tcl::mathfunc::max {*}$vs]; set lo [tcl::mathfunc::min {*}$vs]
+                if {$hi == $lo} continue
+                set ref [expr {$scaled ? $scale : $hi}]
+                if {$ref <= 0} { return Inf }
+                set d [expr {max($d, ($hi - $lo) / $ref)}]
+            }
+        }
+    }
+    return $d
+}
+
+proc char::cluster {sets kinds scaled tol} {
+    # partition of the indices of sets: repeatedly join the two clusters
+    # whose union disagrees least, while that stays within tol (ties: the
+    # first pair in order); clusters in the order of their first index
+    set cl [lmap i [lsearch -all $sets *] {list $i}]
+    if {!$::char::merge} { return $cl }
+    while {[llength $cl] > 1} {
+        set best {}; set bd Inf
+        for {set a 0} {$a < [llength $cl]} {incr a} {
+            for {set b [expr {$a + 1}]} {$b < [llength $cl]} {incr b} {
+                set u [concat [lindex $cl $a] [lindex $cl $b]]
+                set d [char::spread [lmap i $u {lindex $sets $i}] $kinds $scaled]
+                if {$d < $bd} { set bd $d; set best [list $a $b] }
+            }
+        }
+        if {$best eq {} || $bd > $tol} break
+        lassign $best a b
+        set u [lsort -integer [concat [lindex $cl $a] [lindex $cl $b]]]
+        set cl [lreplace [lreplace $cl $b $b] $a $a $u]
+    }
+    return [lsort -integer -index 0 $cl]
+}
+
+proc char::maxtab {sets k} {
+    # element-wise maximum of table k of the sets
+    set out [dict get [lindex $sets 0] $k]
+    foreach s [lrange $sets 1 end] {
+        set t [dict get $s $k]
+        set out [lmap ro $out rt $t { lmap a $ro b $rt {expr {max($a, $b)}} }]
+    }
+    return $out
+}
+
+proc char::when_or {terms} {
+    # {when sdf_cond} of the OR of conjunctions ("" for no side inputs)
+    set sdf [lmap w $terms {string map {& " && " ! "!"} $w}]
+    if {[llength $terms] == 1} { return [list [lindex $terms 0] [lindex $sdf 0]] }
+    return [list [join [lmap w $terms {string cat ( $w )}] " | "] [join [lmap w $sdf {string cat ( $w )}] " || "]]
+}
+
+proc char::liberty {R} {
+    dict with R {}
+    set c [chk::corner $corner]
     set vdd [dict get $c vdd]
     set name [dict get $c name]
     set n [llength $ins]
+    set arcs [char::arcs $ins $outs $table]
     set L "/* anvil_sc_hd $subckt, corner $name: characterized by char/char.tcl with ngspice\n"
     append L "   from the Magic-extracted netlist with parasitics; index grid of $kref.\n"
-    append L "   netlist sha256 [char::digest $pex] */\n"
+    append L "   netlist sha256 $digest */\n"
     append L "library (\"anvil_sc_hd__$name\") {\n"
     append L [char::header $c $slews]
     append L "    cell (\"$subckt\") {\n"
@@ -694,8 +883,7 @@ proc char::liberty {S area data capr capf leak} {
         append L "            voltage_name : \"$p\";\n        }\n"
     }
     foreach i $ins {
-        set cr [char::mean [dict get $capr $i]]
-        set cf [char::mean [dict get $capf $i]]
+        lassign [dict get $cap $i] cr cf
         append L "        pin (\"$i\") {\n"
         append L "            capacitance : [char::fmt [expr {($cr + $cf) / 2}]];\n"
         append L "            direction : \"input\";\n"
@@ -712,8 +900,11 @@ proc char::liberty {S area data capr capf leak} {
         append L "            max_capacitance : [char::fmt [lindex $ld end]];\n"
         append L "            max_transition : [char::fmt [lindex $slews end]];\n"
         append L "            related_ground_pin : \"VGND\";\n            related_power_pin : \"VPWR\";\n"
+        # per arc of this output: its tables (ns, pJ) and condition
+        set byarc {}
+        set order {}
         foreach a $arcs {
-            lassign $a in outp state sense
+            lassign $a in outp state
             if {$outp ne $op} continue
             lassign [dict get $data [list $in $op $state]] sense T
             set pos [expr {$sense eq "positive_unate"}]
@@ -730,30 +921,150 @@ proc char::liberty {S area data capr capf leak} {
                 }
                 lappend dr $a1; lappend df $a2; lappend tr $a3; lappend tf $a4; lappend pr $a5; lappend pf $a6
             }
-            set w [char::when $ins $in $state]
-            append L "            internal_power () {\n"
-            append L [char::table fall_power power_outputs_1 $slews $ld $pf]
-            append L "                related_pin : \"$in\";\n"
-            append L [char::table rise_power power_outputs_1 $slews $ld $pr]
-            if {$w ne ""} { append L "                when : \"$w\";\n" }
-            append L "            }\n"
-            append L "            timing () {\n"
-            append L [char::table cell_fall del_1_7_7 $slews $ld $df]
-            append L [char::table cell_rise del_1_7_7 $slews $ld $dr]
-            append L [char::table fall_transition del_1_7_7 $slews $ld $tf]
-            append L "                related_pin : \"$in\";\n"
-            append L [char::table rise_transition del_1_7_7 $slews $ld $tr]
-            if {$w ne ""} {
-                append L "                sdf_cond : \"[string map {& " && " ! "!"} $w]\";\n"
-                append L "                when : \"$w\";\n"
+            set k [list $in $sense]
+            if {![dict exists $byarc $k]} { lappend order $k }
+            dict lappend byarc $k [dict create when [char::when $ins $in $state] cell_rise $dr cell_fall $df \
+                rise_transition $tr fall_transition $tf rise_power $pr fall_power $pf]
+        }
+        # merged groups, each written where its first state was
+        set at {}
+        foreach k $order {
+            set sets [dict get $byarc $k]
+            foreach {what kinds scaled tol} [list timing {cell_rise cell_fall rise_transition fall_transition} 0 $::char::merge_tol_timing \
+                                               power {rise_power fall_power} 1 $::char::merge_tol_power] {
+                foreach cl [char::cluster $sets $kinds $scaled $tol] {
+                    set ms [lmap x $cl {lindex $sets $x}]
+                    set g [dict create when [lmap s $ms {dict get $s when}]]
+                    foreach kk $kinds { dict set g $kk [char::maxtab $ms $kk] }
+                    dict lappend at [list $k [lindex $cl 0]] [list $what $g]
+                }
             }
-            append L "                timing_sense : \"$sense\";\n                timing_type : \"combinational\";\n"
-            append L "            }\n"
+        }
+        set seen {}
+        foreach a $arcs {
+            lassign $a in outp state sense
+            if {$outp ne $op} continue
+            set k [list $in $sense]
+            set x [expr {[dict exists $seen $k] ? [dict get $seen $k] : 0}]
+            dict set seen $k [expr {$x + 1}]
+            if {[dict exists $at [list $k $x]]} {
+                # (power before timing, as one group per state was written)
+                foreach item [lsort -index 0 [dict get $at [list $k $x]]] {
+                    lassign $item what g
+                    lassign [char::when_or [dict get $g when]] w sdf
+                    if {$what eq "power"} {
+                        append L "            internal_power () {\n"
+                        append L [char::table fall_power power_outputs_1 $slews $ld [dict get $g fall_power]]
+                        append L "                related_pin : \"$in\";\n"
+                        append L [char::table rise_power power_outputs_1 $slews $ld [dict get $g rise_power]]
+                        if {$w ne ""} { append L "                when : \"$w\";\n" }
+                        append L "            }\n"
+                    } else {
+                        append L "            timing () {\n"
+                        append L [char::table cell_fall del_1_7_7 $slews $ld [dict get $g cell_fall]]
+                        append L [char::table cell_rise del_1_7_7 $slews $ld [dict get $g cell_rise]]
+                        append L [char::table fall_transition del_1_7_7 $slews $ld [dict get $g fall_transition]]
+                        append L "                related_pin : \"$in\";\n"
+                        append L [char::table rise_transition del_1_7_7 $slews $ld [dict get $g rise_transition]]
+                        if {$w ne ""} {
+                            append L "                sdf_cond : \"$sdf\";\n"
+                            append L "                when : \"$w\";\n"
+                        }
+                        append L "                timing_sense : \"$sense\";\n                timing_type : \"combinational\";\n"
+                        append L "            }\n"
+                    }
+                }
+            }
         }
         append L "        }\n"
     }
     append L "    }\n}\n"
     return $L
+}
+
+# --- check of a rendered Liberty against its raw results ---------------------------
+
+proc char::verify {R libfile} {
+    # problems (empty: none) of a Liberty rendered from R: every state of
+    # every arc in exactly one timing and one internal_power group of its
+    # arc; each group's tables the element-wise maximum of its states' raw
+    # tables at the printed precision; the states of a group within the
+    # merge tolerance of each other
+    if {![llength [info procs ::lib::cell]]} { uplevel #0 [list source [file join $::char::here libread.tcl]] }
+    dict with R {}
+    set info [lib::cell $libfile $subckt]
+    set arcs [char::arcs $ins $outs $table]
+    set bad {}
+    # raw tables per state, as the writer orients them
+    set raw {}
+    foreach a $arcs {
+        lassign $a in op state sense
+        lassign [dict get $data [list $in $op $state]] s T
+        set pos [expr {$s eq "positive_unate"}]
+        set t {}
+        foreach k {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} \
+                i [expr {$pos ? {0 1 2 3 4 5} : {1 0 3 2 5 4}}] f {1e9 1e9 1e9 1e9 1 1} {
+            dict set t $k [lmap row $T {lmap p $row {expr {[lindex $p $i] * $f}}}]
+        }
+        dict set raw [list $in $op [char::when $ins $in $state]] [list $s $t]
+    }
+    foreach {what list kinds scaled tol} [list timing [dict get $info arcs] {cell_rise cell_fall rise_transition fall_transition} 0 $::char::merge_tol_timing \
+                                         internal_power [dict get $info power] {rise_power fall_power} 1 $::char::merge_tol_power] {
+        set seen {}
+        set groups {}
+        foreach a $list {
+            set key [list [dict get $a related] [dict get $a pin] [dict get $a when]]
+            if {![dict exists $raw $key]} { lappend bad "$what group of [lindex $key 0]->[lindex $key 1] names state '[lindex $key 2]', not a sensitizing state"; continue }
+            if {[dict exists $seen $key]} { lappend bad "$what: state [lindex $key 2] of [lindex $key 0]->[lindex $key 1] in two groups" }
+            dict set seen $key 1
+            if {$what eq "timing" && [dict get $a sense] ne [lindex [dict get $raw $key] 0]} { lappend bad "timing [lindex $key 0]->[lindex $key 1] when [lindex $key 2]: sense [dict get $a sense]" }
+            dict lappend groups [list [dict get $a related] [dict get $a pin] [dict get $a group]] [list [lindex $key 2] [dict get $a tables]]
+        }
+        foreach key [dict keys $raw] {
+            if {![dict exists $seen $key]} { lappend bad "$what: state [lindex $key 2] of [lindex $key 0]->[lindex $key 1] in no group" }
+        }
+        dict for {g members} $groups {
+            lassign $g in op gw
+            set sets {}
+            foreach m $members {
+                set key [list $in $op [lindex $m 0]]
+                if {[dict exists $raw $key]} { lappend sets [lindex [dict get $raw $key] 1] }
+            }
+            if {![llength $sets]} continue
+            set tabs [lindex $members 0 1]
+            foreach k $kinds {
+                set want [lmap row [char::maxtab $sets $k] {lmap v $row {char::fmt $v}}]
+                set have [lmap row [lindex [dict get $tabs $k] 2] {lmap v $row {char::fmt $v}}]
+                if {$want ne $have} { lappend bad "$what $in->$op when '$gw': $k is not the maximum of its states' tables" }
+            }
+            if {[llength $sets] > 1 && [set d [char::spread $sets $kinds $scaled]] > $tol} {
+                lappend bad "$what $in->$op when '$gw': states disagree by [format %.1f [expr {100 * $d}]] %, over the [expr {100 * $tol}] % merge tolerance"
+            }
+        }
+    }
+    return $bad
+}
+
+proc char::verify_main {cell corner args} {
+    # -verify: the Liberty (committed, or -lib) against the raw results
+    # (build/char/<cell>_<corner>/points.tcl, or -dir); exit status 1 on a
+    # problem
+    set cell [chk::full $cell]
+    set o [dict create lib [char::libpath $cell $corner] dir [file join $chk::root build char ${cell}_$corner]]
+    foreach {k v} $args {
+        set k [string trimleft $k -]
+        if {![dict exists $o $k]} { error "unknown option -$k of -verify (known: lib, dir)" }
+        dict set o $k $v
+    }
+    set R [char::load_points [file join [dict get $o dir] points.tcl]]
+    set bad [char::verify $R [dict get $o lib]]
+    set f [file tail [dict get $o lib]]
+    if {[llength $bad]} {
+        puts "LIB [chk::short $cell] $corner merge FAIL: $f: [llength $bad] problems: [join [lrange $bad 0 2] {; }]"
+        return 1
+    }
+    puts "LIB [chk::short $cell] $corner merge PASS: $f: every state in one group of its arc, tables the maximum of their states', states within [expr {100 * $::char::merge_tol_timing}] % (timing) / [expr {100 * $::char::merge_tol_power}] % (power) ([char::lib_summary [dict get $o lib]])"
+    return 0
 }
 
 proc char::digest {file} {
@@ -811,6 +1122,16 @@ proc char::header {c slews} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 2} { puts stderr "usage: tclsh char/char.tcl CELL CORNER ?-out FILE? ?-netlist SPICE? ?-subckt NAME? ?-kitref KITCELL? ?-dir RUNDIR? ?-area UM2?"; exit 2 }
+    if {[lindex $argv 0] eq "-verify"} {
+        if {[llength $argv] < 3} { puts stderr "usage: tclsh char/char.tcl -verify CELL CORNER ?-lib FILE? ?-dir RUNDIR?"; exit 2 }
+        if {[catch {char::verify_main {*}[lrange $argv 1 end]} rc]} { puts stderr "char: $rc"; exit 2 }
+        exit $rc
+    }
+    if {[lindex $argv 0] eq "-render"} {
+        if {[llength $argv] < 3} { puts stderr "usage: tclsh char/char.tcl -render CELL CORNER ?-out FILE? ?-dir RUNDIR?"; exit 2 }
+        if {[catch {char::render {*}[lrange $argv 1 end]} err]} { puts stderr "char: $err"; exit 1 }
+        exit 0
+    }
+    if {[llength $argv] < 2} { puts stderr "usage: tclsh char/char.tcl CELL CORNER ?-out FILE? ?-netlist SPICE? ?-subckt NAME? ?-kitref KITCELL? ?-dir RUNDIR? ?-area UM2?\n       tclsh char/char.tcl -render CELL CORNER ?-out FILE? ?-dir RUNDIR?"; exit 2 }
     if {[catch {char::main {*}$argv} err]} { puts stderr "char: $err"; exit 1 }
 }

@@ -2,7 +2,9 @@
 # libcheck.tcl -- the committed Liberty of a cell, all corners, without
 # simulating.
 #
-#   tclsh char/libcheck.tcl CELL ?-corners "tt ss ff"?
+#   tclsh char/libcheck.tcl CELL ?-corners "tt ss ff"? ?-lib FILE?
+#
+# (-lib: check FILE instead of the committed file of the one corner given.)
 #
 # For every corner: cells/<family>/anvil_sc_hd__<cell>__<corner>.lib exists
 # and parses; it was made from the netlist the cell builds to now (the
@@ -10,7 +12,9 @@
 # exactly the sensitizing arcs of the Verilog model (input, output,
 # side-input state, timing_sense) with cell_rise/cell_fall/rise_transition/
 # fall_transition and rise/fall_power tables on the kit's index grid of the
-# corner (char::kit_indices); the function strings agree with the model in
+# corner (char::kit_indices); every state of every arc in exactly one timing
+# and one internal_power group (groups of merged states have an OR `when');
+# the file under 500 KB; the function strings agree with the model in
 # every input state; every input has rise/fall capacitance, every input
 # state a leakage value; a datasheet page exists.
 # Prints "LIB <cell> PASS|FAIL: ..."; exit 1 on a failure.
@@ -19,11 +23,19 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here char.tcl]
 source [file join $here libread.tcl]
 
-namespace eval lc {}
+namespace eval lc {
+    # a committed Liberty view stays small (issue 4: char/char.tcl merges
+    # the side-input states whose tables agree)
+    variable maxbytes 500000
+}
 
 proc lc::main {cell args} {
     set corners {tt ss ff}
-    foreach {k v} $args { if {$k eq "-corners"} { set corners $v } else { error "unknown option $k" } }
+    set libfile {}
+    foreach {k v} $args {
+        switch -- $k { -corners { set corners $v } -lib { set libfile $v } default { error "unknown option $k" } }
+    }
+    if {$libfile ne {} && [llength $corners] != 1} { error "-lib FILE needs -corners with one corner" }
     set cell [chk::full $cell]
     set short [chk::short $cell]
     set fam [chk::family $cell]
@@ -35,10 +47,11 @@ proc lc::main {cell args} {
     set dig [char::digest $pex]
     set kref [char::kit_ref $cell]
     set bad {}
+    set groups {}
     set n 0
     foreach c $corners {
         set name [dict get [chk::corner $c] name]
-        set f [file join $chk::root cells $fam ${cell}__$name.lib]
+        set f [expr {$libfile ne {} ? $libfile : [file join $chk::root cells $fam ${cell}__$name.lib]}]
         if {![file exists $f]} { lappend bad "$c: no Liberty [file tail $f] (make lib CORNER=$c)"; continue }
         set text [chk::readfile $f]
         if {![regexp {netlist sha256 ([0-9a-f]+)} $text -> d]} { lappend bad "$c: no netlist digest in the header"; continue }
@@ -63,8 +76,12 @@ proc lc::main {cell args} {
                 foreach row $vals { foreach v $row { if {$k ne "" && $v <= 0} { lappend bad "$c: [dict get $a related]->$o $k: value $v <= 0" } } }
             }
         }
-        set np [llength [dict get $info power]]
-        if {$np != [llength $arcs]} { lappend bad "$c: $np internal_power groups for [llength $arcs] arcs" }
+        # internal power: every state of every arc in exactly one group
+        set wantp [lsort [lmap a $arcs {lassign $a i o s; list $i $o [char::when $ins $i $s]}]]
+        set havep [lsort [lmap p [dict get $info power] {list [dict get $p related] [dict get $p pin] [dict get $p when]}]]
+        if {$wantp ne $havep} { lappend bad "$c: internal_power states differ from the model's sensitizing arcs ([llength $havep] in the file, [llength $wantp] wanted)" }
+        if {[file size $f] >= $lc::maxbytes} { lappend bad "$c: [file tail $f] is [file size $f] bytes, not under $lc::maxbytes" }
+        lappend groups "$c [dict get $info ntiming]/[dict get $info npower]"
         # functions
         for {set v 0} {$v < (1 << [llength $ins])} {incr v} {
             set bits [chk::bits $v [llength $ins]]
@@ -95,7 +112,7 @@ proc lc::main {cell args} {
         puts "LIB $short FAIL: [llength $bad] problems: [join [lrange $bad 0 2] {; }]"
         return 1
     }
-    puts "LIB $short PASS: $n corners, [llength $arcs] arcs each on the kit grid of $kref, functions as the model, made from the built netlist ($dig)"
+    puts "LIB $short PASS: $n corners, [llength $arcs] arcs each on the kit grid of $kref (timing/internal_power groups [join $groups {, }]), every state in one group, functions as the model, made from the built netlist ($dig)"
     return 0
 }
 
@@ -106,7 +123,7 @@ proc lc::same {a b} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![llength $argv]} { puts stderr "usage: tclsh char/libcheck.tcl CELL ?-corners LIST?"; exit 2 }
+    if {![llength $argv]} { puts stderr "usage: tclsh char/libcheck.tcl CELL ?-corners LIST? ?-lib FILE?"; exit 2 }
     if {[catch {lc::main {*}$argv} rc]} { puts stderr "libcheck: $rc"; exit 2 }
     exit $rc
 }

@@ -9,9 +9,13 @@
 #                                {when value}) pins (dict name -> dict
 #                                direction capacitance rise_capacitance
 #                                fall_capacitance function) arcs (list of
-#                                dicts pin related when sense tables, tables
-#                                a dict kind -> {index_1 index_2 values},
-#                                power a dict rise_power/fall_power -> same)
+#                                dicts pin related when sense tables group,
+#                                tables a dict kind -> {index_1 index_2
+#                                values}, power a dict rise_power/fall_power
+#                                -> same); a group whose when is an OR of
+#                                states gives one arc per state (when: the
+#                                state, group: the group's when); ntiming
+#                                npower: the numbers of groups
 #   lib::interp TABLE SLEW LOAD  bilinear interpolation (linear
 #                                extrapolation outside the grid)
 #   lib::eval FUNCTION VALS      a function string for a dict pin -> 0/1
@@ -126,7 +130,7 @@ proc lib::table {node} {
 proc lib::cell {file cellname} {
     set tree [lib::parse [lib::cell_text $file $cellname]]
     set c [lindex $tree 0]
-    set info [dict create area [lib::attr $c area] leakage {} pins {} arcs {} power {} \
+    set info [dict create area [lib::attr $c area] leakage {} pins {} arcs {} power {} ntiming 0 npower 0 \
         cell_leakage_power [lib::attr $c cell_leakage_power]]
     set power {}
     foreach g [lindex $c 3] {
@@ -143,20 +147,40 @@ proc lib::cell {file cellname} {
         dict set info pins $pin $p
         foreach t $kids {
             set tt [lindex $t 0]
+            # a group whose when is an OR of states (merged by char/char.tcl)
+            # counts as one arc per state, each with the group's tables
             if {$tt eq "timing"} {
                 set tabs {}
                 foreach k [lindex $t 3] { dict set tabs [lindex $k 0] [lib::table $k] }
-                dict lappend info arcs [dict create pin $pin related [lib::attr $t related_pin] \
-                    when [lib::attr $t when] sense [lib::attr $t timing_sense] tables $tabs]
+                dict incr info ntiming
+                foreach w [lib::terms [lib::attr $t when]] {
+                    dict lappend info arcs [dict create pin $pin related [lib::attr $t related_pin] \
+                        when $w sense [lib::attr $t timing_sense] tables $tabs group [lib::attr $t when]]
+                }
             } elseif {$tt eq "internal_power"} {
                 set tabs {}
                 foreach k [lindex $t 3] { dict set tabs [lindex $k 0] [lib::table $k] }
-                dict lappend info power [dict create pin $pin related [lib::attr $t related_pin] \
-                    when [lib::attr $t when] tables $tabs]
+                dict incr info npower
+                foreach w [lib::terms [lib::attr $t when]] {
+                    dict lappend info power [dict create pin $pin related [lib::attr $t related_pin] \
+                        when $w tables $tabs group [lib::attr $t when]]
+                }
             }
         }
     }
     return $info
+}
+
+proc lib::terms {when} {
+    # the states of a when: "(A&!B) | (!A&B)" -> {A&!B !A&B}; "A&!B" -> itself
+    if {[string first | $when] < 0} { return [list $when] }
+    set out {}
+    foreach t [split $when |] {
+        set t [string map {( "" ) "" " " ""} $t]
+        if {$t eq "" || [string first + $t] >= 0} { error "when '$when': not an OR of conjunctions" }
+        lappend out $t
+    }
+    return $out
 }
 
 proc lib::seg {idx x} {

@@ -7,7 +7,9 @@
 # Runs the characterizer (char/char.tcl, same code as make lib) into
 # build/char/regen/ and compares byte by byte with the committed
 # cells/<family>/anvil_sc_hd__<cell>__<corner>.lib (or FILE).  Our Liberty
-# carries no date and no tool version, so nothing is normalized.
+# carries no date and no tool version, so nothing is normalized.  The
+# regenerated file's merged groups are first checked against the run's raw
+# results (char::verify: every state in one group, tables the maximum).
 # Prints "LIB <cell> <corner> regen PASS|FAIL: ..."; exit 1 on a difference.
 
 set here [file dirname [file normalize [info script]]]
@@ -21,8 +23,15 @@ proc regen_main {cell {corner tt} args} {
     if {![file exists $committed]} { error "no committed Liberty $committed" }
     set out [file join $chk::root build char regen ${cell}__$name.lib]
     set t0 [clock milliseconds]
-    char::main $cell $corner -out $out -dir [file join $chk::root build char regen [chk::short $cell]_$corner]
+    set dir [file join $chk::root build char regen [chk::short $cell]_$corner]
+    char::main $cell $corner -out $out -dir $dir
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+    # the merged groups against the raw results of this run
+    set bad [char::verify [char::load_points [file join $dir points.tcl]] $out]
+    if {[llength $bad]} {
+        puts "LIB [chk::short $cell] $corner regen FAIL: the regenerated file's groups disagree with the raw results: [join [lrange $bad 0 2] {; }]"
+        return 1
+    }
     set a [split [chk::readfile $committed] \n]
     set b [split [chk::readfile $out] \n]
     set short [chk::short $cell]

@@ -123,7 +123,10 @@ proc spot::halve {libfile cell in out when kind} {
         if {$g < 0} { error "no timing group $in -> $out when '$when' in $libfile" }
         set e [string first "\n            \}\n" $t $g]
         set grp [string range $t $g $e]
-        if {[string match "*related_pin : \"$in\";*" $grp] && ($when eq "" || [string match "*when : \"$when\";*" $grp])} break
+        # (a merged group's when is an OR of states: the arc's state is one of them)
+        set gw {}
+        regexp {\n\s*when : "([^"]*)";} $grp -> gw
+        if {[string match "*related_pin : \"$in\";*" $grp] && ($when eq "" || $when in [lib::terms $gw])} break
         set pos $e
     }
     set k [string first "$kind (" $grp]

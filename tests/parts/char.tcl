@@ -7,7 +7,13 @@
 #                        must fail the pin check
 #   char/lib/<cell>      committed Liberty at tt, ss, ff: made from the built
 #                        netlist (sha256), every sensitizing arc of the model,
-#                        kit grid, functions, caps, leakage, datasheet present
+#                        every state in exactly one timing and one
+#                        internal_power group, file under 500 KB, kit grid,
+#                        functions, caps, leakage, datasheet present
+#   char/merge           the writer's merging of side-input states that agree
+#                        (char/mergetest.tcl, made-up raw results, planted
+#                        faults); char/regen also checks the regenerated
+#                        file's groups against that run's raw results
 #   char/regen/<cell>    tt Liberty regenerated from source byte-equal to the
 #                        committed file: every cell of at most $char_regen_small
 #                        timing groups (input x side state; ccp, ha, maj3: about
@@ -110,6 +116,9 @@ if {[llength $mid]} {
     set cell [lindex $mid [expr {int(rand() * [llength $mid])}]]
     add "char/regen/$cell" [list tclsh [file join $chdir regen.tcl] $cell tt]
 }
+# the writer's merging of side-input states on made-up raw results, with
+# three planted faults (char/mergetest.tcl, about a second)
+add "char/merge" [list tclsh [file join $chdir mergetest.tcl]] [list char_lines "LIB merge"]
 # planted: cell_rise of A -> COUT (!B&CIN) halved in a copy of fa_1's tt Liberty
 add "char/plant-lib" [list tclsh [file join $chdir spot.tcl] fa_1 -arc {A COUT !B&CIN} -halve cell_rise] \
     [list char_expect_fail "fa_1 A->COUT cell_rise halved" {spot FAIL: .*cell_rise halved}]
