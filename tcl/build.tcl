@@ -250,6 +250,9 @@ proc anvil::route_cell {W} {
     }
     set trackx {}
     for {set x [anvil::r track_x0]} {$x < $W} {incr x [anvil::r track_dx]} { lappend xl $x; lappend trackx $x }
+    # half-tracks between them (the block router lands pins there too)
+    set halfx {}
+    for {set x [anvil::r track_dx]} {$x < $W} {incr x [anvil::r track_dx]} { lappend xl $x; lappend halfx $x }
     set tracky {}
     for {set y [anvil::r track_y0]} {$y < [anvil::r row]} {incr y [anvil::r track_dy]} { lappend tracky $y }
     set yl {}
@@ -283,6 +286,7 @@ proc anvil::route_cell {W} {
     anvil::grid_init $xl $yl $W
     set ::anvil::G(trackx) [lmap x $trackx {lsearch -exact -integer $xl $x}]
     set ::anvil::G(tracky) [lmap y $tracky {lsearch -exact -integer $yl $y}]
+    set ::anvil::G(halfx) [lmap x $halfx {lsearch -exact -integer $xl $x}]
     # fixed shapes: rails, supply straps, contact li (terminals)
     foreach r [anvil::rail_rects $W] { anvil::fixed {*}$r }
     foreach sl [anvil::slot_contacts] {

@@ -837,25 +837,22 @@ proc anvil::_access_candidates {net} {
 }
 
 proc anvil::_access_grid {} {
-    # every grid point {i j cost}: cost 0 on a track in x and y, G(halfgrid)
-    # on a half-track in y, -1 elsewhere (computed once per grid)
+    # every grid point {i j cost}: cost 0 on a track in x and y,
+    # G(halfgrid) for each coordinate on a half-track instead, -1 elsewhere
+    # (computed once per grid)
     variable G
     if {[info exists G(accgrid)]} { return $G(accgrid) }
-    set half [expr {[anvil::r track_dy] / 2}]
+    set dy [anvil::r track_dy]
     set y0 [anvil::r track_y0]
     set out {}
     for {set i 0} {$i < $G(nx)} {incr i} {
-        set tx [expr {$i in $G(trackx)}]
+        if {$i in $G(trackx)} { set cx 0 } elseif {$i in $G(halfx)} { set cx $G(halfgrid) } else { set cx -1 }
         for {set j 0} {$j < $G(ny)} {incr j} {
-            set dy [expr {[lindex $G(ys) $j] - $y0}]
-            if {$tx && $dy % [anvil::r track_dy] == 0} {
-                lappend out $i $j 0
-            } elseif {$tx && $dy % $half == 0} {
-                lappend out $i $j $G(halfgrid)
-            } else {
-                lappend out $i $j -1
-            }
-            set G(acc,$i,$j) [lindex $out end]
+            set d [expr {[lindex $G(ys) $j] - $y0}]
+            if {$d % $dy == 0} { set cy 0 } elseif {$d % ($dy / 2) == 0} { set cy $G(halfgrid) } else { set cy -1 }
+            set c [expr {$cx < 0 || $cy < 0 ? -1 : $cx + $cy}]
+            lappend out $i $j $c
+            set G(acc,$i,$j) $c
         }
     }
     set G(accgrid) $out
