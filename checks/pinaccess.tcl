@@ -2,10 +2,12 @@
 # pinaccess.tcl -- can the block router reach every pin of a cell wherever it
 # is placed?  (OpenROAD detailed router pin access, sky130hd tracks)
 #
-#   tclsh checks/pinaccess.tcl ?-diag? ?CELL...?   (default: cells/release.txt)
+#   tclsh checks/pinaccess.tcl ?-diag? ?-plant? ?CELL...?   (default: cells/release.txt)
 #
 # -diag: the same with the cell's met1 obstructions removed from the LEF, to
 # tell a landing blocked by the cell's own met1 from an unreachable li1 pin.
+# -plant: a met1 obstruction laid over the first signal pin (planted fault:
+# the check must then FAIL for that pin).
 #
 # The router's pin access depends on where a cell sits relative to the
 # routing tracks: sites are 0.46 um, met1 tracks 0.34 um (17 x offsets), rows
@@ -26,11 +28,18 @@ proc pa_lef_size {lef} {
 }
 
 proc pa_pins {lef} {
-    # signal pins of a LEF macro
-    set t [chk::readfile $lef]
+    # signal pins of a LEF macro (line by line: a back-referencing regexp
+    # over the whole file took two minutes in Tcl's engine)
     set out {}
-    foreach {- p body} [regexp -all -inline {PIN (\S+)\s+(.*?)END \1} $t] {
-        if {![regexp {USE (POWER|GROUND)} $body]} { lappend out $p }
+    set pin {}
+    foreach l [split [chk::readfile $lef] \n] {
+        if {[regexp {^\s*PIN\s+(\S+)} $l -> p]} { set pin $p; set power 0; continue }
+        if {$pin eq {}} continue
+        if {[regexp {USE\s+(POWER|GROUND)} $l]} { set power 1 }
+        if {[regexp {^\s*END\s+(\S+)} $l -> e] && $e eq $pin} {
+            if {!$power} { lappend out $pin }
+            set pin {}
+        }
     }
     return $out
 }
@@ -56,6 +65,31 @@ proc pa_main {cells} {
             set obs [regsub -all {      LAYER met1 ;\n(        RECT[^\n]*\n)*} [string range $t $i [expr {$j - 1}]] {}]
             set lef [file join $dir $full.nomet1obs.lef]
             chk::writefile $lef "[string range $t 0 [expr {$i - 1}]]$obs[string range $t $j end]"
+        }
+        if {$::pa_plant} {
+            # planted fault: met1 obstruction over the whole first signal pin,
+            # (its bounding box grown by the met1 spacing): no landing is
+            # left, the check must report that pin
+            set t [chk::readfile $lef]
+            set p [lindex [pa_pins $lef] 0]
+            if {![regexp "PIN $p\n(.*?)END $p\n" $t -> body]} { error "$lef: no pin $p" }
+            set xs {}; set ys {}
+            foreach {- x0 y0 x1 y1} [regexp -all -inline {RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)} $body] {
+                lappend xs $x0 $x1; lappend ys $y0 $y1
+            }
+            set xs [lsort -real $xs]; set ys [lsort -real $ys]
+            set r [format "        RECT %.3f %.3f %.3f %.3f ;" [expr {[lindex $xs 0] - 0.14}] [expr {[lindex $ys 0] - 0.14}] \
+                [expr {[lindex $xs end] + 0.14}] [expr {[lindex $ys end] + 0.14}]]
+            # the pin keeps its li1 only (its own met1 would give the router
+            # a landing under the obstruction)
+            set nb [regsub {      LAYER met1 ;\n(        RECT[^\n]*\n)*} $body {}]
+            set t [string map [list $body $nb] $t]
+            set i [string first "  OBS\n" $t]
+            if {$i < 0} { error "$lef: no OBS" }
+            set i [expr {$i + 6}]
+            set lef [file join $dir $full.plant.lef]
+            chk::writefile $lef "[string range $t 0 [expr {$i - 1}]]      LAYER met1 ;\n$r\n[string range $t $i end]"
+            puts "planted: met1 obstruction over pin $p"
         }
         lassign [pa_lef_size $lef] w h
         set pins [pa_pins $lef]
@@ -123,8 +157,12 @@ proc pa_main {cells} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set ::pa_diag 0
+    set ::pa_plant 0
     set cells [lsearch -all -inline -not $argv -diag]
     if {[llength $cells] != [llength $argv]} { set ::pa_diag 1 }
+    set n [llength $cells]
+    set cells [lsearch -all -inline -not $cells -plant]
+    if {[llength $cells] != $n} { set ::pa_plant 1 }
     if {![llength $cells]} {
         foreach l [split [chk::readfile [file join $chk::root cells release.txt]] \n] {
             set l [string trim [regsub {#.*} $l {}]]

@@ -88,7 +88,7 @@ proc collect {fh name check log} {
     chk::writefile $log $text
     if {$check eq {}} {
         set ok [expr {$code == 0}]
-        set lines [lsearch -all -inline -regexp [split $text \n] {^(FUNC|LVS|CCP|XOR|DRC|ROUTE|PLANT|LEF|LIB)}]
+        set lines [lsearch -all -inline -regexp [split $text \n] {^(FUNC|LVS|CCP|XOR|DRC|ROUTE|PINACCESS|PLANT|LEF|LIB)}]
         set msg [expr {[llength $lines] ? [lindex $lines end] : ($ok ? "ok" : "exit code $code; see $log")}]
     } else {
         lassign [{*}$check $code $text] ok msg
@@ -256,6 +256,15 @@ foreach c $cells {
 # --- 5. a small block through OpenROAD ------------------------------------------
 
 add "route/tiny" [list tclsh [file join $root checks route.tcl] tiny]
+# the detailed router finds an access point for every pin of every cell in
+# both orientations (what stops a block's routing with DRT-0073 otherwise)
+foreach c $cells { add "pinaccess/$c" [list tclsh [file join $root checks pinaccess.tcl] $c] }
+# planted: a met1 obstruction over fa_1's first pin must be reported
+proc pa_plant_check {rc text} {
+    if {[regexp {PINACCESS \S+ FAIL: (no access point for \S+)} $text -> m]} { return [list 1 "planted obstruction caught: $m"] }
+    return [list 0 "planted obstruction NOT caught (rc $rc)"]
+}
+add "pinaccess-plant/fa_1" [list tclsh [file join $root checks pinaccess.tcl] -plant fa_1] pa_plant_check
 run_all
 
 # --- the other areas: one file each in tests/parts/ (char, qcrit, block, ...)
