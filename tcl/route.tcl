@@ -44,6 +44,7 @@ proc anvil::grid_init {xs ys width} {
         }
     }
     set G(width) $width
+    set G(noresv) 0
     set G(fixed) {}
     set G(nets) {}
     set G(li_s) [anvil::r li_s]
@@ -60,6 +61,15 @@ proc anvil::grid_init {xs ys width} {
     # in either orientation and a met1-met2 via pad on top (tech LEF
     # L1M1_PR/_R 0.29 x 0.23, M1M2_PR/_R 0.32 x 0.26): a 0.32 square
     set G(h,acc) [expr {[anvil::r m1m2_pad] / 2}]
+    # a pin landing also needs a planar escape for the block router: a met1
+    # run one track pitch away in some direction (E W N S) that ends in a
+    # via1 pad (M1M2_PR 0.32 x 0.26, long side along the run).  Measured with
+    # OpenROAD's pin access on a probe macro (one li1 pin, met1 walls): a
+    # wall 0.62 um from the landing on every side loses the pin, 0.65 um on
+    # one side keeps it; 0.34 + 0.16 + 0.14 = 0.64 um.  The escape is kept
+    # clear of other nets' met1 (not drawn)
+    set G(esc,reach) [expr {[anvil::r track_dy] + [anvil::r m1m2_pad] / 2}]
+    set G(esc,across) [expr {[anvil::r m1m2_pad_w] / 2}]
     set G(h,mcon) [anvil::half mcon]
     lassign [anvil::pad_size] G(pad,phx) G(pad,phy) - -
     set G(pad,lihy) [expr {[anvil::r licon] / 2 + [anvil::r li_encl_dir]}]
@@ -284,6 +294,7 @@ proc anvil::_net_clear {net} {
     set G(access,$net) {}; set G(marks,$net) {}; set G(pads,$net) {}; set G(ppads,$net) {}
     array unset G sz,$net,*
     array unset G reserve,$net
+    array unset G resr,$net
 }
 
 proc anvil::_hard_ok {net n asvia} {
@@ -459,11 +470,77 @@ proc anvil::_access_cost {net n} {
     set m [anvil::_node 1 $i $j]
     if {$a < 0 || ![anvil::_hard_ok $net $m 1]} { return -1 }
     set k [anvil::_acc_others $net $m]
+    if {$k >= 99} { return -1 }
     set h [expr {[info exists G(hist,$m)] ? $G(hist,$m) : 0}]
     return [expr {$a + (10 + $G(acost,$n) + $h) * (1.0 + $k * $G(pres))}]
 }
 
 proc anvil::_acc_others {net m} {
+    # other nets crowding a pin landing at met1 node m: its pad (G(h,acc)
+    # square), and for a pin found without access at the end of routing
+    # (G(wantesc,net)) its least crowded planar escape too (_escapes); 99
+    # when such a landing has no escape at all
+    variable G
+    set seen [anvil::_landing_others $net $m]
+    if {![info exists G(wantesc,$net)]} { return [llength $seen] }
+    set best {}
+    foreach r [anvil::_escapes $m] {
+        set o [anvil::_rect_others $net $r]
+        if {$best eq {} || [llength $o] < [llength $best]} { set best $o; set bestr $r }
+        if {![llength $o]} break
+    }
+    if {$best eq {} && ![llength [anvil::_escapes $m]]} { return 99 }
+    foreach o $best { if {$o ni $seen} { lappend seen $o } }
+    return [llength $seen]
+}
+
+proc anvil::_pins_without_access {} {
+    # pins of the routed cell with no landing on the track grid where an
+    # mcon (li) or via1 (met1) pad and a planar escape keep clear of every
+    # other net
+    # (the drawn met1 only: other pins' reserved landings are one choice of
+    # theirs, the block router picks its own combination)
+    variable G
+    set lost {}
+    set G(noresv) 1
+    foreach net $G(nets) {
+        if {![info exists G(pin,$net)]} continue
+        set mine [dict create]
+        foreach n $G(nodes,$net) { dict set mine $n 1 }
+        set ok 0
+        foreach {i j c} [anvil::_access_grid] {
+            if {$c < 0} continue
+            set n [anvil::_node 0 $i $j]
+            set m [anvil::_node 1 $i $j]
+            if {[dict exists $mine $m]} {
+                if {![anvil::_hard_ok $net $m 1]} continue
+            } elseif {[dict exists $mine $n]} {
+                if {![anvil::_hard_ok $net $n 1] || ![anvil::_hard_ok $net $m 1] || [anvil::_others $net $n 1] > 0} continue
+            } else continue
+            if {[llength [anvil::_landing_others $net $m]]} continue
+            foreach r [anvil::_escapes $m] {
+                if {![llength [anvil::_rect_others $net $r]]} { set ok 1; break }
+            }
+            if {$ok} break
+        }
+        if {!$ok} { lappend lost $net }
+    }
+    set G(noresv) 0
+    return $lost
+}
+
+proc anvil::_best_escape {net m} {
+    # the least crowded escape rectangle of a landing at m ({} if none)
+    set best {}; set bc 1e9
+    foreach r [anvil::_escapes $m] {
+        set c [llength [anvil::_rect_others $net $r]]
+        if {$c < $bc} { set best $r; set bc $c }
+        if {!$c} break
+    }
+    return $best
+}
+
+proc anvil::_landing_others {net m} {
     # other nets' met1 within spacing of an access pad at met1 node m
     variable G
     lassign [anvil::_nij $m] l i j
@@ -476,19 +553,125 @@ proc anvil::_acc_others {net m} {
             if {![info exists G(own,$q)]} continue
             foreach o [dict keys $G(own,$q)] {
                 if {$o eq $net || $o in $seen || ![info exists G(sz,$o,$q)]} continue
+                if {$G(noresv) && [anvil::_reserved_only $o $q]} continue
                 lassign $G(sz,$o,$q) hx hy
                 if {![anvil::_gap_ok $dx [expr {[lindex $G(ys) $jj] - $y}] $G(h,acc) $hx $G(m1_s) $G(h,acc) $hy]} { lappend seen $o }
             }
         }
     }
-    # reserved landings of other pins count too
+    # reserved landings of other pins (pads and escapes) count too
+    set pad [list [expr {$x - $G(h,acc)}] [expr {$y - $G(h,acc)}] [expr {$x + $G(h,acc)}] [expr {$y + $G(h,acc)}]]
     foreach o $G(nets) {
-        if {$o eq $net || $o in $seen || ![info exists G(reserve,$o)]} continue
-        lassign [anvil::_nij $G(reserve,$o)] - ri rj
-        set dx [expr {[lindex $G(xs) $ri] - $x}]; set dy [expr {[lindex $G(ys) $rj] - $y}]
-        if {![anvil::_gap_ok $dx $dy $G(h,acc) $G(h,acc) $G(m1_s)]} { lappend seen $o }
+        if {$G(noresv) || $o eq $net || $o in $seen || ![info exists G(resr,$o)]} continue
+        foreach r $G(resr,$o) {
+            if {![anvil::_rects_gap_ok $pad $r $G(m1_s)]} { lappend seen $o; break }
+        }
     }
-    return [llength $seen]
+    return $seen
+}
+
+proc anvil::_reserved_only {net q} {
+    # is met1 node q of net only its reserved pin landing (not drawn)?
+    variable G
+    return [expr {[info exists G(reserve,$net)] && $G(reserve,$net) == $q && [lsearch -exact -integer $G(nodes,$net) $q] < 0}]
+}
+
+proc anvil::_rects_gap_ok {a b s} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set gx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+    set gy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+    if {$gx >= $s || $gy >= $s} { return 1 }
+    if {$gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $s * $s} { return 1 }
+    return 0
+}
+
+proc anvil::_escapes {m} {
+    # the planar escapes of a pin landing at met1 node m that the cell's
+    # edges and fixed met1 (rails) leave: a list of rectangles (cached)
+    variable G
+    if {[info exists G(esc,$m)]} { return $G(esc,$m) }
+    lassign [anvil::_nij $m] l i j
+    set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
+    set a $G(esc,reach); set c $G(esc,across)
+    set e [expr {$G(m1_s) / 2}]
+    set out {}
+    foreach r [list \
+        [list $x [expr {$y - $c}] [expr {$x + $a}] [expr {$y + $c}]] \
+        [list [expr {$x - $a}] [expr {$y - $c}] $x [expr {$y + $c}]] \
+        [list [expr {$x - $c}] $y [expr {$x + $c}] [expr {$y + $a}]] \
+        [list [expr {$x - $c}] [expr {$y - $a}] [expr {$x + $c}] $y]] {
+        lassign $r x0 y0 x1 y1
+        if {$x0 < $e || $x1 > $G(width) - $e} continue
+        set ok 1
+        foreach f $G(fixed) {
+            lassign $f layer fnet frect
+            if {$layer eq "m1" && ![anvil::_rects_gap_ok $r $frect $G(m1_s)]} { set ok 0; break }
+        }
+        if {$ok} { lappend out $r }
+    }
+    set G(esc,$m) $out
+    return $out
+}
+
+proc anvil::_wide_window {i j} {
+    # grid columns and rows near enough to node (i, j) to crowd an escape
+    variable G
+    if {![info exists G(wcol,$i)]} {
+        set r [expr {$G(esc,reach) + $G(h,acc) + $G(m1_s)}]
+        set x [lindex $G(xs) $i]
+        set G(wcol,$i) {}
+        for {set k 0} {$k < $G(nx)} {incr k} { if {abs([lindex $G(xs) $k] - $x) < $r} { lappend G(wcol,$i) $k } }
+    }
+    if {![info exists G(wrow,$j)]} {
+        set r [expr {$G(esc,reach) + $G(h,acc) + $G(m1_s)}]
+        set y [lindex $G(ys) $j]
+        set G(wrow,$j) {}
+        for {set k 0} {$k < $G(ny)} {incr k} { if {abs([lindex $G(ys) $k] - $y) < $r} { lappend G(wrow,$j) $k } }
+    }
+    return [list $G(wcol,$i) $G(wrow,$j)]
+}
+
+proc anvil::_rect_others {net r} {
+    # other nets whose met1 (routed nodes, reserved pads and escapes) comes
+    # within spacing of rectangle r
+    variable G
+    lassign $r x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2}]; set cy [expr {($y0 + $y1) / 2}]
+    # the window of the grid node nearest the rectangle's centre
+    set i [anvil::_nearest $G(xs) $cx]; set j [anvil::_nearest $G(ys) $cy]
+    lassign [anvil::_wide_window $i $j] cols rows
+    set seen {}
+    foreach ii $cols {
+        set x [lindex $G(xs) $ii]
+        foreach jj $rows {
+            set q [anvil::_node 1 $ii $jj]
+            if {![info exists G(own,$q)]} continue
+            foreach o [dict keys $G(own,$q)] {
+                if {$o eq $net || $o in $seen || ![info exists G(sz,$o,$q)]} continue
+                if {$G(noresv) && [anvil::_reserved_only $o $q]} continue
+                lassign $G(sz,$o,$q) hx hy
+                if {![anvil::_rect_gap_ok $x [lindex $G(ys) $jj] $hx $r $G(m1_s) $hy]} { lappend seen $o }
+            }
+        }
+    }
+    foreach o $G(nets) {
+        if {$G(noresv) || $o eq $net || $o in $seen || ![info exists G(resr,$o)]} continue
+        foreach rr $G(resr,$o) {
+            if {![anvil::_rects_gap_ok $r $rr $G(m1_s)]} { lappend seen $o; break }
+        }
+    }
+    return $seen
+}
+
+proc anvil::_nearest {l v} {
+    # index of the value in sorted list l nearest to v
+    set lo 0; set hi [expr {[llength $l] - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $l $mid] <= $v} { set lo $mid } else { set hi $mid }
+    }
+    return [expr {abs([lindex $l $lo] - $v) <= abs([lindex $l $hi] - $v) ? $lo : $hi}]
 }
 
 # --- Dijkstra with a binary heap ------------------------------------------
@@ -684,7 +867,8 @@ proc anvil::_place_pad {net n} {
 
 proc anvil::_reserve_access {net n} {
     # the block router's mcon landing on this pin: its met1 pad is claimed
-    # (not drawn) so that no net of the cell crowds it
+    # (not drawn) so that no net of the cell crowds it, and its escape is
+    # kept (G(resr,net): the pad and escape rectangles)
     variable G
     lassign [anvil::_nij $n] l i j
     set m [anvil::_node 1 $i $j]
@@ -693,6 +877,39 @@ proc anvil::_reserve_access {net n} {
     set G(sz,$net,$m) [list $G(h,acc) $G(h,acc)]
     anvil::_claim_via $net $i $j
     lappend G(access,$net) $n
+    anvil::_keep_escape $net $m
+}
+
+proc anvil::_keep_escape {net m} {
+    variable G
+    lassign [anvil::_nij $m] l i j
+    set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
+    set h $G(h,acc)
+    set G(resr,$net) [list [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]]
+    if {![info exists G(wantesc,$net)]} return
+    set e [anvil::_best_escape $net $m]
+    if {$e eq {}} return
+    lappend G(resr,$net) $e
+    # claim grid nodes along it so that other nets are pushed off it in
+    # the negotiation (the exact rectangle is checked by _rect_others)
+    lassign $e x0 y0 x1 y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        set s [expr {$x0 < $x ? -1 : 1}]
+        set step [expr {[anvil::r track_dx] / 2}]
+        set hy [expr {($y1 - $y0) / 2}]
+        foreach k {1 2} {
+            set ii [lsearch -exact -integer $G(xs) [expr {$x + $s * $k * $step}]]
+            if {$ii >= 0} { anvil::_claim [anvil::_node 1 $ii $j] $net [list [expr {min($step - $G(h,acc) / 2, $G(h,acc))}] $hy] }
+        }
+    } else {
+        set s [expr {$y0 < $y ? -1 : 1}]
+        set step [expr {[anvil::r track_dy] / 2}]
+        set hx [expr {($x1 - $x0) / 2}]
+        foreach k {1 2} {
+            set jj [lsearch -exact -integer $G(ys) [expr {$y + $s * $k * $step}]]
+            if {$jj >= 0} { anvil::_claim [anvil::_node 1 $i $jj] $net [list $hx [expr {min($step, $G(h,acc))}]] }
+        }
+    }
 }
 
 proc anvil::_m1_access {net} {
@@ -718,6 +935,7 @@ proc anvil::_reserve_m1 {net m} {
     set G(reserve,$net) $m
     anvil::_claim $m $net [list $G(h,acc) $G(h,acc)]
     lappend G(access,$net) $m
+    anvil::_keep_escape $net $m
 }
 
 proc anvil::_route_net {net} {
@@ -876,6 +1094,11 @@ proc anvil::_net_conflicts {net} {
         set a [lindex $G(access,$net) end]
         if {$a < $G(nxy)} { lappend vianodes $a }
     }
+    if {[info exists G(reserve,$net)] && [info exists G(wantesc,$net)]} {
+        # the landing's escape: crowded now?
+        set e [lindex $G(resr,$net) 1]
+        if {$e eq {} || [llength [anvil::_rect_others $net $e]]} { lappend bad $m }
+    }
     foreach n $nodes {
         if {[anvil::_others $net $n 0] > 0} { lappend bad $n; continue }
         if {[lsearch -exact -integer $vianodes $n] >= 0 && [anvil::_others $net $n 1] > 0} { lappend bad $n }
@@ -919,8 +1142,26 @@ proc anvil::route_all {cell {iters {}}} {
             puts "route pass $it: $nbad contested, pres $G(pres), [expr {[info exists G(pops)] ? $G(pops) : 0}] expansions: $redo"; set G(pops) 0
         }
         if {![llength $redo]} {
-            set G(passes) [expr {$it + 1}]
-            return 1
+            # every pin needs a landing the block router can use in the
+            # final layout (pad and planar escape clear); a pin without
+            # one keeps an escape from now on and the negotiation goes on
+            set lost [anvil::_pins_without_access]
+            if {![llength $lost]} {
+                set G(passes) [expr {$it + 1}]
+                return 1
+            }
+            puts "route: pass [expr {$it + 1}] converged, but no clear landing with an escape for pin(s) [join $lost {, }]: they keep one from now on"
+            foreach net $lost {
+                set G(wantesc,$net) 1
+                if {[info exists G(reserve,$net)]} {
+                    set m $G(reserve,$net)
+                    set G(hist,$m) [expr {([info exists G(hist,$m)] ? $G(hist,$m) : 0) + $::anvil::RT(hinc)}]
+                }
+            }
+            set redo $order
+            set nbad [llength $lost]
+            set G(pres) [expr {min($G(pres) * $::anvil::RT(pgrow), $::anvil::RT(pmax))}]
+            continue
         }
         # PathFinder reroutes every net on each pass when asked to
         if {$::anvil::RT(all)} { set redo $order }

@@ -66,6 +66,7 @@ proc anvil::load_rules {} {
         m1_via_pad      0.29 \
         m1_encl         0.03 \
         m1m2_pad        0.32 \
+        m1m2_pad_w      0.26 \
         npc_encl        0.10 \
         npc_s           0.27 \
         npc_to_diffc    0.09 \
