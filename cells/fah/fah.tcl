@@ -6,16 +6,21 @@
 # side) and a shorter pfet (it fights the nfet stacks).  The stage after a
 # protected node (every device gated by it: the sum stage's cob devices and
 # the COUT inverter after cob, the SUM inverter after sb) is low-Vt:
-# nfet_01v8_lvt / pfet_01v8_lvt at L = 0.35 um.  The core stacks are wider
-# than fa's where the row leaves room for the gates' poly contacts.
-# Sizes: anvil::cells::fah_size (schematic sweeps, then the extracted cell
-# with make qcrit).
+# nfet_01v8_lvt / pfet_01v8_lvt at L = 0.35 um.  The core stacks are fa's
+# (n and p 0.42 um): with the wider stacks of the schematic sweeps (n 0.5,
+# p 0.8..0.9) the router does not converge in 120 passes at any of the
+# three spreads (100+ contested places); with fa's widths it completes at
+# a pitch spread of 0.08 um (86 passes), so the family asks for that spread
+# and no build time is lost on the 0.04 try.  Measured cost
+# (reports/qcrit_fah_1_tt.md): the keeper's long nfet (L 4.0) fights the
+# 0.42 um pull-up stacks, every rising cob/sb is ~2.5x slower than fa_1's.
+# Sizes: anvil::cells::fah_size.
 # Default -ccp {cob sb}: the two most error-prone nodes of fa_1 in the
 # Qcrit flow (reports/qcrit_fa_1_tt.md: sb 23.8 %, cob 18.2 % of the
 # failure probability).
 
 anvil::family fah -drives {1 2} -vts {svt} -ccp {cob sb} -plain fa -circuit anvil::cells::fah -kit fa \
-    -doc "hardened mirror full adder (CCP on cob, sb)" -spread 0.04
+    -doc "hardened mirror full adder (CCP on cob, sb)" -spread 0.08
 
 namespace eval anvil::cells {
     # sizes (um): nfet/pfet width of the carry stage (c), of the sum
@@ -23,10 +28,11 @@ namespace eval anvil::cells {
     # output inverter per finger; keeper inverter A (width, length) and
     # B (width; nfet and pfet length per protected node)
     variable fah_size [dict create \
-        wnc 0.5 wpc 0.8 wnsa 0.5 wpsa 0.8 wnsb 0.55 wpsb 0.9 won 0.65 wop 0.75 \
+        wnc 0.42 wpc 0.42 wnsa 0.42 wpsa 0.42 wnsb 0.42 wpsb 0.42 won 0.65 wop 1.0 \
         kaw 0.42 kal 0.15 kbw 0.42 kbl,cob {4.0 1.0} kbl,sb {4.0 1.0}]
     # declaration order of the devices: the placer's column search starts
-    # from it; this order gives a placement the router completes
+    # from it; this order (with -spread 0.08) gives a placement the router
+    # completes (fah_1: 45 sites)
     variable fah_order {oc ca1 ca2 cb3 cb1 cb2 sa1 sa2 sa3 sa4 sb3 sb2 sb1 os ka_cob kb_cob ka_sb kb_sb}
 }
 
