@@ -3,7 +3,7 @@
 *   cob = !(A B + CIN (A + B))            carry stage, mirrored pull-up
 *   sb  = !(A B CIN + cob (A + B + CIN))  sum stage, mirrored pull-up
 *   COUT = !cob, SUM = !sb                output inverters (low Vt)
-* Widths: every core stack n 0.42 / p 0.42 as fa_1; output inverters
+* Widths: every core stack n 0.42 / p 0.55 (fa: 0.42 / 0.42); output inverters
 * n 0.65 / p 1.0 as fa_1.
 * The stage after cob (the sum stage's cob devices, COUT inverter) and
 * after sb (SUM inverter) is nfet_01v8_lvt / pfet_01v8_lvt (L 0.35).
@@ -17,11 +17,11 @@ XMNC3 n2 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNC4 n2 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNC5 cob CIN n2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * carry pull-up (mirror)
-XMPC1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPC2 cob B p1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPC3 p2 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPC4 p2 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPC5 cob CIN p2 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPC1 p1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPC2 cob B p1 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPC3 p2 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPC4 p2 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPC5 cob CIN p2 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * sum pull-down
 XMNS1 n3 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNS2 n3 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -31,13 +31,13 @@ XMNS5 n4 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNS6 n5 B n4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNS7 sb CIN n5 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * sum pull-up (mirror)
-XMPS1 p3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPS2 p3 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPS3 p3 CIN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPS4 sb cob p3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-XMPS5 p4 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPS6 p5 B p4 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMPS7 sb CIN p5 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMPS1 p3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPS2 p3 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPS3 p3 CIN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPS4 sb cob p3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPS5 p4 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPS6 p5 B p4 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMPS7 sb CIN p5 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * output inverters (low Vt)
 XMNO1 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
 XMPO1 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35

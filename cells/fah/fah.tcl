@@ -6,14 +6,17 @@
 # side) and a shorter pfet (it fights the nfet stacks).  The stage after a
 # protected node (every device gated by it: the sum stage's cob devices and
 # the COUT inverter after cob, the SUM inverter after sb) is low-Vt:
-# nfet_01v8_lvt / pfet_01v8_lvt at L = 0.35 um.  The core stacks are fa's
-# (n and p 0.42 um): with the wider stacks of the schematic sweeps (n 0.5,
-# p 0.8..0.9) the router does not converge in 120 passes at any of the
-# three spreads (100+ contested places); with fa's widths it completes at
-# a pitch spread of 0.08 um (86 passes), so the family asks for that spread
-# and no build time is lost on the 0.04 try.  Measured cost
-# (reports/qcrit_fah_1_tt.md): the keeper's long nfet (L 4.0) fights the
-# 0.42 um pull-up stacks, every rising cob/sb is ~2.5x slower than fa_1's.
+# nfet_01v8_lvt / pfet_01v8_lvt at L = 0.35 um.  Core stacks n 0.42 um
+# (fa's), p 0.55 um (fa: 0.42): with the wider stacks of the schematic
+# sweeps (n 0.5, p 0.8..0.9) or p 0.65 the router does not converge in 120
+# passes (100+ contested places); n 0.42 / p 0.55 completes at a pitch
+# spread of 0.08 um, so the family asks for that spread.  Measured on the
+# extracted fah_1 (re-parameterised netlist, exploration only): the
+# keeper's long nfet (L 4.0) fighting the 0.42 um pull-up stacks made
+# every rising cob/sb ~2.5x slower than fa_1's (worst arc +268 %); p 0.55
+# halves that (+141 %); a longer keeper nfet (L 8) helps little (+217 %
+# at p 0.42).  The 10 % delay target is missed: the schematic sweeps met
+# it only with two-finger 0.65/1.0 stacks, not tried in layout here.
 # Sizes: anvil::cells::fah_size.
 # Default -ccp {cob sb}: the two most error-prone nodes of fa_1 in the
 # Qcrit flow (reports/qcrit_fa_1_tt.md: sb 23.8 %, cob 18.2 % of the
@@ -28,7 +31,7 @@ namespace eval anvil::cells {
     # output inverter per finger; keeper inverter A (width, length) and
     # B (width; nfet and pfet length per protected node)
     variable fah_size [dict create \
-        wnc 0.42 wpc 0.42 wnsa 0.42 wpsa 0.42 wnsb 0.42 wpsb 0.42 won 0.65 wop 1.0 \
+        wnc 0.42 wpc 0.55 wnsa 0.42 wpsa 0.55 wnsb 0.42 wpsb 0.55 won 0.65 wop 1.0 \
         kaw 0.42 kal 0.15 kbw 0.42 kbl,cob {4.0 1.0} kbl,sb {4.0 1.0}]
     # declaration order of the devices: the placer's column search starts
     # from it; this order (with -spread 0.08) gives a placement the router
