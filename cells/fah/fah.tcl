@@ -33,10 +33,14 @@ namespace eval anvil::cells {
     variable fah_size [dict create \
         wnc 0.42 wpc 0.55 wnsa 0.42 wpsa 0.55 wnsb 0.42 wpsb 0.55 won 0.65 wop 1.0 \
         kaw 0.42 kal 0.15 kbw 0.42 kbl,cob {4.0 1.0} kbl,sb {4.0 1.0}]
-    # declaration order of the devices: the placer's column search starts
-    # from it; this order (with -spread 0.08) gives a placement the router
-    # completes (fah_1: 45 sites)
-    variable fah_order {oc ca1 ca2 cb3 cb1 cb2 sa1 sa2 sa3 sa4 sb3 sb2 sb1 os ka_cob kb_cob ka_sb kb_sb}
+    # declaration order of the devices per drive: the placer's column
+    # search starts from it.  fah_1: this order at -spread 0.08 (45 sites);
+    # fah_2: the cob keeper first (with fah_1's order the placer puts sb's
+    # series stack first and the router does not converge at 0.08..0.16);
+    # it completes at the second spread the build tries (0.12)
+    variable fah_order [dict create \
+        1 {oc ca1 ca2 cb3 cb1 cb2 sa1 sa2 sa3 sa4 sb3 sb2 sb1 os ka_cob kb_cob ka_sb kb_sb} \
+        2 {kb_cob ka_cob oc ca1 ca2 cb3 cb1 cb2 sa1 sa2 sa3 sa4 sb3 sb2 sb1 os ka_sb kb_sb}]
 }
 
 proc anvil::cells::fah {drive vt ccp} {
@@ -71,7 +75,7 @@ proc anvil::cells::fah {drive vt ccp} {
         dict set dev ka_$x [list $x -n [list VGND ${x}_k] -p [list VPWR ${x}_k] -wn $kaw -wp $kaw -ln $kal -lp $kal]
         dict set dev kb_$x [list ${x}_k -n [list VGND $x] -p [list VPWR $x] -wn $kbw -wp $kbw -ln $ln -lp $lp]
     }
-    set order $fah_order
+    set order [dict get $fah_order [expr {[dict exists $fah_order $drive] ? $drive : 1}]]
     foreach name [dict keys $dev] { if {$name ni $order} { lappend order $name } }
     foreach name $order {
         if {[dict exists $dev $name]} { anvil::cmos $name {*}[dict get $dev $name] }
