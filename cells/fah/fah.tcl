@@ -6,16 +6,24 @@
 # side) and a shorter pfet (it fights the nfet stacks).  The stage after a
 # protected node (every device gated by it: the sum stage's cob devices and
 # the COUT inverter after cob, the SUM inverter after sb) is low-Vt:
-# nfet_01v8_lvt / pfet_01v8_lvt at L = 0.35 um.  The core stacks are wider
-# than fa's where the row leaves room for the gates' poly contacts.
-# Sizes: anvil::cells::fah_size (schematic sweeps, then the extracted cell
-# with make qcrit).
+# nfet_01v8_lvt / pfet_01v8_lvt at L = 0.35 um.  Core stacks n 0.42 um
+# (fa's), p 0.55 um (fa: 0.42): with the wider stacks of the schematic
+# sweeps (n 0.5, p 0.8..0.9) or p 0.65 the router does not converge in 120
+# passes (100+ contested places); n 0.42 / p 0.55 completes at a pitch
+# spread of 0.08 um, so the family asks for that spread.  Measured on the
+# extracted fah_1 (re-parameterised netlist, exploration only): the
+# keeper's long nfet (L 4.0) fighting the 0.42 um pull-up stacks made
+# every rising cob/sb ~2.5x slower than fa_1's (worst arc +268 %); p 0.55
+# halves that (+141 %); a longer keeper nfet (L 8) helps little (+217 %
+# at p 0.42).  The 10 % delay target is missed: the schematic sweeps met
+# it only with two-finger 0.65/1.0 stacks, not tried in layout here.
+# Sizes: anvil::cells::fah_size.
 # Default -ccp {cob sb}: the two most error-prone nodes of fa_1 in the
 # Qcrit flow (reports/qcrit_fa_1_tt.md: sb 23.8 %, cob 18.2 % of the
 # failure probability).
 
 anvil::family fah -drives {1 2} -vts {svt} -ccp {cob sb} -plain fa -circuit anvil::cells::fah -kit fa \
-    -doc "hardened mirror full adder (CCP on cob, sb)" -spread 0.04
+    -doc "hardened mirror full adder (CCP on cob, sb)" -spread 0.08
 
 namespace eval anvil::cells {
     # sizes (um): nfet/pfet width of the carry stage (c), of the sum
@@ -23,11 +31,16 @@ namespace eval anvil::cells {
     # output inverter per finger; keeper inverter A (width, length) and
     # B (width; nfet and pfet length per protected node)
     variable fah_size [dict create \
-        wnc 0.5 wpc 0.8 wnsa 0.5 wpsa 0.8 wnsb 0.55 wpsb 0.9 won 0.65 wop 0.75 \
+        wnc 0.42 wpc 0.55 wnsa 0.42 wpsa 0.55 wnsb 0.42 wpsb 0.55 won 0.65 wop 1.0 \
         kaw 0.42 kal 0.15 kbw 0.42 kbl,cob {4.0 1.0} kbl,sb {4.0 1.0}]
-    # declaration order of the devices: the placer's column search starts
-    # from it; this order gives a placement the router completes
-    variable fah_order {oc ca1 ca2 cb3 cb1 cb2 sa1 sa2 sa3 sa4 sb3 sb2 sb1 os ka_cob kb_cob ka_sb kb_sb}
+    # declaration order of the devices per drive: the placer's column
+    # search starts from it.  fah_1: this order at -spread 0.08 (45 sites);
+    # fah_2: the cob keeper first (with fah_1's order the placer puts sb's
+    # series stack first and the router does not converge at 0.08..0.16);
+    # it completes at the second spread the build tries (0.12)
+    variable fah_order [dict create \
+        1 {oc ca1 ca2 cb3 cb1 cb2 sa1 sa2 sa3 sa4 sb3 sb2 sb1 os ka_cob kb_cob ka_sb kb_sb} \
+        2 {kb_cob ka_cob oc ca1 ca2 cb3 cb1 cb2 sa1 sa2 sa3 sa4 sb3 sb2 sb1 os ka_sb kb_sb}]
 }
 
 proc anvil::cells::fah {drive vt ccp} {
@@ -62,7 +75,7 @@ proc anvil::cells::fah {drive vt ccp} {
         dict set dev ka_$x [list $x -n [list VGND ${x}_k] -p [list VPWR ${x}_k] -wn $kaw -wp $kaw -ln $kal -lp $kal]
         dict set dev kb_$x [list ${x}_k -n [list VGND $x] -p [list VPWR $x] -wn $kbw -wp $kbw -ln $ln -lp $lp]
     }
-    set order $fah_order
+    set order [dict get $fah_order [expr {[dict exists $fah_order $drive] ? $drive : 1}]]
     foreach name [dict keys $dev] { if {$name ni $order} { lappend order $name } }
     foreach name $order {
         if {[dict exists $dev $name]} { anvil::cmos $name {*}[dict get $dev $name] }
