@@ -436,45 +436,82 @@ proc qc::check_main {cell corner args} {
     set passes {}
     set drop [dict get $o drop]
     if {$drop eq {}} { lappend passes [list check $ctx] }
+    # the copy without the CCPs: the planted fault, and in the check the
+    # reference for the CCP's own contribution (a hardened twin differs from
+    # its plain twin in more than the pair -- low-Vt stage, wider stacks --
+    # so beating the plain twin alone does not show the pair works: fah_1
+    # without its CCPs still beats fa_1 at tt)
+    set dset [expr {$drop eq {} || $drop eq "all" ? $prot : $drop}]
+    set net [file join $chk::root build qcrit cases "${label}-noccp_$corner.spice"]
+    set nd [qc::drop_ccp [dict get $ctx pex] [dict get $ctx subckt] $dset $net]
+    set dctx [qc::context [dict get $ctx cell] $corner -netlist $net -subckt [dict get $ctx subckt] \
+        -logic [dict get $ctx cell] -label "$label without the CCP on [join $dset ,]"]
     if {$drop ne {} || [dict get $o plant]} {
-        if {$drop eq {} || $drop eq "all"} { set drop $prot }
-        set net [file join $chk::root build qcrit cases "${label}-noccp_$corner.spice"]
-        set nd [qc::drop_ccp [dict get $ctx pex] [dict get $ctx subckt] $drop $net]
-        set dctx [qc::context [dict get $ctx cell] $corner -netlist $net -subckt [dict get $ctx subckt] \
-            -logic [dict get $ctx cell] -label "$label without the CCP on [join $drop ,]"]
-        puts "planted fault: $nd device lines on [join [lmap n $drop {string cat $n _k}] {, }] removed -> [string map [list $chk::root/ {}] $net]"
+        puts "planted fault: $nd device lines on [join [lmap n $dset {string cat $n _k}] {, }] removed -> [string map [list $chk::root/ {}] $net]"
         lappend passes [list plant $dctx]
     }
     lassign [qc::bisect $pctx $prot $jobs] pres pb
     set runs [dict get $pb runs]
+    dict set dctx work [file join $work noccp]
+    lassign [qc::bisect $dctx $prot $jobs] nres nb
+    incr runs [dict get $nb runs]
     set verdict {}
     foreach ps $passes {
         lassign $ps kind hctx
-        dict set hctx work [file join $work $kind]
-        lassign [qc::bisect $hctx $prot $jobs] hres hb
-        incr runs [dict get $hb runs]
-        set cmp [qc::compare $hres $pres $prot]
-        set bad 0; set worst {}
-        puts "[dict get $hctx label] against [dict get $pctx label]:"
-        foreach n $prot {
-            set mine [lsearch -all -inline -index 0 $cmp $n]
-            if {![llength $mine]} {
-                puts "  $n: the plain twin's node is never upset in [qc::fc $::qc::qmin]..[qc::fc $::qc::qmax] fC, so no margin can be shown"
-                incr bad
-                continue
-            }
-            foreach c $mine {
-                lassign $c n pol vec p h ok m pct bound
-                puts [format "  %-5s %s %s=%s: plain %-6s hardened %-6s margin %2s%+6.1f fC (%+.0f%%)%s" $n \
-                    [expr {$pol eq "rm" ? "-Q" : "+Q"}] [join [dict get $ctx ins] {}] $vec [qc::fmtq $p] [qc::fmtq $h] \
-                    $bound [expr {$m * 1e15}] $pct [expr {$ok ? "" : "  NOT HIGHER"}]]
-                if {!$ok} { incr bad }
-                if {$worst eq {} || $pct < [lindex $worst 0]} { set worst [list $pct "$n [expr {$pol eq "rm" ? "-Q" : "+Q"}] $vec"] }
-            }
+        if {$kind eq "plant"} {
+            set hres $nres
+        } else {
+            dict set hctx work [file join $work $kind]
+            lassign [qc::bisect $hctx $prot $jobs] hres hb
+            incr runs [dict get $hb runs]
         }
-        dict set verdict $kind [list $bad [format "%d protected node(s) (%s) vs %s, %d upsettable combos, %d not higher; smallest margin %s" \
-            [llength $prot] [join $prot { }] [dict get $pctx label] [llength $cmp] $bad \
-            [expr {$worst eq {} ? "-" : [format "%+.0f%% (%s)" {*}$worst]}]]]
+        set bad 0; set worst {}
+        foreach {ref rres} [list twin $pres ccp $nres] {
+            set cmp [qc::compare $hres $rres $prot]
+            set rlabel [expr {$ref eq "twin" ? [dict get $pctx label] : "itself without its CCPs"}]
+            puts "[dict get $hctx label] against $rlabel:"
+            if {$ref eq "ccp"} {
+                # the CCP's own contribution: the cell under check without
+                # its pairs (for the planted copy: nothing left to remove)
+                set cnet [file join $chk::root build qcrit cases "${label}-${kind}-ccpcount_$corner.spice"]
+                # (a copy whose keeper nodes are gone has no pair either)
+                if {[catch {qc::drop_ccp [dict get $hctx pex] [dict get $hctx subckt] $dset $cnet} left]} { set left 0 }
+                if {!$left} {
+                    puts "  no device on [join [lmap n $dset {string cat $n _k}] {, }]: no CCP, it adds nothing  NOT HIGHER"
+                    incr bad
+                    continue
+                }
+            }
+            foreach n $prot {
+                set mine [lsearch -all -inline -index 0 $cmp $n]
+                if {![llength $mine]} {
+                    if {$ref eq "twin"} {
+                        puts "  $n: the plain twin's node is never upset in [qc::fc $::qc::qmin]..[qc::fc $::qc::qmax] fC, so no margin can be shown"
+                        incr bad
+                    } else {
+                        puts "  $n: never upset without its CCP in [qc::fc $::qc::qmin]..[qc::fc $::qc::qmax] fC"
+                    }
+                    continue
+                }
+                foreach c $mine {
+                    lassign $c n pol vec p h ok m pct bound
+                    puts [format "  %-5s %s %s=%s: %-8s %-6s %-8s %-6s margin %2s%+6.1f fC (%+.0f%%)%s" $n \
+                        [expr {$pol eq "rm" ? "-Q" : "+Q"}] [join [dict get $ctx ins] {}] $vec \
+                        [expr {$ref eq "twin" ? "plain" : "no CCP"}] [qc::fmtq $p] \
+                        [expr {$ref eq "twin" ? "hardened" : "with"}] [qc::fmtq $h] \
+                        $bound [expr {$m * 1e15}] $pct [expr {$ok ? "" : "  NOT HIGHER"}]]
+                    if {!$ok} { incr bad }
+                    if {$ref eq "twin" && ($worst eq {} || $pct < [lindex $worst 0])} { set worst [list $pct "$n [expr {$pol eq "rm" ? "-Q" : "+Q"}] $vec"] }
+                    if {$ref eq "ccp" && (![info exists cworst] || $pct < [lindex $cworst 0])} { set cworst [list $pct "$n [expr {$pol eq "rm" ? "-Q" : "+Q"}] $vec"] }
+                }
+            }
+            if {$ref eq "twin"} { set ncmp [llength $cmp] }
+        }
+        set cw [expr {[info exists cworst] ? [format "%+.0f%% (%s)" {*}$cworst] : "-"}]
+        unset -nocomplain cworst
+        dict set verdict $kind [list $bad [format "%d protected node(s) (%s) vs %s and vs no CCP, %d upsettable combos, %d not higher; smallest margin %s, CCP's own %s" \
+            [llength $prot] [join $prot { }] [dict get $pctx label] $ncmp $bad \
+            [expr {$worst eq {} ? "-" : [format "%+.0f%% (%s)" {*}$worst]}] $cw]]
     }
     set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
     set ok 1
@@ -483,7 +520,7 @@ proc qc::check_main {cell corner args} {
         lassign [dict get $verdict plant] bad msg
         # the planted fault must make the check fail
         if {!$bad} { set ok 0 }
-        puts "PLANT $label $corner [expr {$bad ? "CAUGHT" : "MISSED"}]: CCP dropped on [join $drop ,]: $msg"
+        puts "PLANT $label $corner [expr {$bad ? "CAUGHT" : "MISSED"}]: CCP dropped on [join $dset ,]: $msg"
     }
     if {[dict exists $verdict check]} {
         lassign [dict get $verdict check] bad msg

@@ -83,7 +83,11 @@ nFET and a pFET on one gate), then the named nets, then the pins. From it:
 2. `tcl/devices.tcl` places one generator cell per FET and joins shared contacts;
 3. `tcl/route.tcl` routes li1 and met1 by negotiated congestion (PathFinder) on a
    non-uniform grid, choosing where each gate takes its poly contact, and gives
-   every pin a landing for the block router;
+   every pin a landing for the block router: on its tracks or half-tracks
+   (li1 x, met1 y; OpenROAD's pin access generates points there first), with
+   its met1 pad clear and, checked on the final routing, a planar escape (a
+   met1 run one pitch to a via1 pad: measured on a probe macro, a wall 0.62 um
+   from an li1 landing on every side loses the pin, 0.65 um keeps it);
 4. `tcl/template.tcl` adds rails, wells, implants, npc, boundary and ports.
 
 The hand-written CDL next to each family file is the reference for LVS; it is
@@ -98,6 +102,7 @@ written from the intended circuit, never from the layout.
 | LVS | netgen with the kit's `sky130A_setup.tcl`; a pass needs "Circuits match uniquely" and no property errors |
 | function | ngspice on the extracted netlist at tt (1.80 V, 25 °C) and ss (1.60 V, 100 °C): every input combination and every single-input transition against the Verilog model, outputs within 10 % of a rail; `ccp_1` has its own hold, flip and pulse bench |
 | XOR | diff, poly, li1, met1 of each cell against every kit cell of its width, as drawn and mirrored: none equal |
+| pin access | OpenROAD's `pin_access` (sky130hd tracks) on each cell placed at the 17 met1 x offsets in R0 and MX: every pin has an access point (what stops a block's routing with DRT-0073); planted: a met1 obstruction over fa_1's first pin must be reported |
 | planted faults | a li1 spacing fault (both DRC decks must flag li.3), an erased poly contact (LVS must fail), a copy of a kit cell (XOR must flag it) |
 
 ## Characterization (`char/`)
