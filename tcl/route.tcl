@@ -1160,6 +1160,9 @@ proc anvil::route_all {cell {iters {}}} {
             }
             set redo $order
             set nbad [llength $lost]
+            # the negotiation that follows gets passes of its own (a cell
+            # that converged late would otherwise stop at the pass limit)
+            set iters [expr {max($iters, $it + 1 + $::anvil::RT(iters) / 2)}]
             set G(pres) [expr {min($G(pres) * $::anvil::RT(pgrow), $::anvil::RT(pmax))}]
             continue
         }
