@@ -182,7 +182,19 @@ proc ds::cell {cell} {
     } else {
         append md "Not available yet: reports/kit_compare.md (`make compare`) has no row for $short.\n\n"
     }
-    # Qcrit
+    # Qcrit; a hardened cell says which nodes carry a CCP and why
+    set q [file join $chk::root reports qcrit_${short}_tt.md]
+    if {[regexp {^([a-z0-9]+?)h(_[0-9]+)$} $short -> pf pd] && [file exists $q]} {
+        set prot [regexp -all -inline {\*\*([A-Za-z0-9_]+)\*\* \(CCP\)} [chk::readfile $q]]
+        set prot [lmap {- n} $prot {set n}]
+        set twin ${pf}_1
+        set tq [file join $chk::root reports qcrit_${twin}_tt.md]
+        append md "## Hardening\n\nA cross-coupled inverter pair (CCP) hangs on [join $prot {, }]: the default `-ccp` set of the family,\n"
+        if {[file exists $tq] && [regexp {Most error-prone nodes \(P share\): ([^\n]*)} [chk::readfile $tq] -> why]} {
+            append md "the nodes the Qcrit flow finds most error-prone in the plain twin $twin at tt (reports/qcrit_${twin}_tt.md: $why)\n"
+        }
+        append md "The stage after each protected node is nfet_01v8_lvt / pfet_01v8_lvt (pfet L = 0.35 um).\n\n"
+    }
     foreach c $corners {
         set q [file join $chk::root reports qcrit_${short}_$c.md]
         if {![file exists $q]} continue

@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ccp_1, corner ff_n40C_1v95: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__inv_1.
-   netlist sha256 a45930663363cb37 */
+   netlist sha256 6e9b55ba700a284e */
 library ("anvil_sc_hd__ff_n40C_1v95") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -81,13 +81,13 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0097044;
+            capacitance : 0.0096828;
             direction : "input";
-            fall_capacitance : 0.0053910;
+            fall_capacitance : 0.0053697;
             max_transition : 1.5000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0140178;
+            rise_capacitance : 0.0139958;
         }
     }
 }

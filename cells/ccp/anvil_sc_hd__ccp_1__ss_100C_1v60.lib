@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ccp_1, corner ss_100C_1v60: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__inv_1.
-   netlist sha256 a45930663363cb37 */
+   netlist sha256 6e9b55ba700a284e */
 library ("anvil_sc_hd__ss_100C_1v60") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -81,13 +81,13 @@ library ("anvil_sc_hd__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0109170;
+            capacitance : 0.0108945;
             direction : "input";
-            fall_capacitance : 0.0059566;
+            fall_capacitance : 0.0059339;
             max_transition : 5.0000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0158773;
+            rise_capacitance : 0.0158551;
         }
     }
 }

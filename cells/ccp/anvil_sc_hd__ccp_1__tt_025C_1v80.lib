@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ccp_1, corner tt_025C_1v80: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__inv_1.
-   netlist sha256 a45930663363cb37 */
+   netlist sha256 6e9b55ba700a284e */
 library ("anvil_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -81,13 +81,13 @@ library ("anvil_sc_hd__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0090537;
+            capacitance : 0.0090304;
             direction : "input";
-            fall_capacitance : 0.0061609;
+            fall_capacitance : 0.0061384;
             max_transition : 1.5000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0119465;
+            rise_capacitance : 0.0119225;
         }
     }
 }

@@ -7,69 +7,75 @@ latest session at the corner (make lib-update reruns only cells whose netlist ch
 
 ## make lib CORNER=tt (tt_025C_1v80)
 
-11 cells, 11473 points, 11482 transient runs: **29.0 min wall** with 3 sessions in parallel
-(8 cores, load average 4.32 at the end: other work shared the machine), **6.6 runs/s**
-over the whole make; 3567 s of ngspice CPU in all, 3.2 runs per CPU second.
+13 cells, 12257 points, 12272 transient runs: **29.0 min wall** with 3 sessions in parallel
+(8 cores, load average 4.32 at the end: other work shared the machine), **7.1 runs/s**
+over the whole make; 3924 s of ngspice CPU in all, 3.1 runs per CPU second.
 
 The longest session (cmp42_2, 1738 s) bounds the wall time of make lib at any core count.
 
 | cell | points | runs | session wall (s) | session CPU (s) | runs/s (wall) | runs per CPU s after the model load |
 |---|---|---|---|---|---|---|
-| ccp_1 | 7 | 7 | 4 | 4 | 1.8 | 30.4 |
-| maj3_2 | 294 | 294 | 22 | 20 | 13.4 | 17.9 |
-| fa_1 | 588 | 588 | 86 | 80 | 6.8 | 7.7 |
-| fa_2 | 588 | 588 | 81 | 81 | 7.2 | 7.7 |
-| fa_4 | 588 | 596 | 129 | 117 | 4.6 | 5.3 |
-| falvt_2 | 588 | 588 | 128 | 114 | 4.6 | 5.3 |
-| ha_1 | 196 | 196 | 17 | 15 | 11.7 | 16.2 |
-| ha_2 | 196 | 196 | 20 | 18 | 9.9 | 14.9 |
-| xor3_2 | 588 | 588 | 94 | 79 | 6.3 | 7.8 |
-| cmp42_1 | 3920 | 3920 | 1597 | 1449 | 2.5 | 2.7 |
+| ccp_1 | 7 | 7 | 8 | 5 | 0.9 | 25.0 |
+| maj3_2 | 294 | 294 | 36 | 25 | 8.1 | 14.3 |
+| fa_1 | 588 | 588 | 103 | 101 | 5.7 | 6.1 |
+| fa_2 | 588 | 588 | 120 | 118 | 4.9 | 5.2 |
+| fa_4 | 588 | 593 | 152 | 151 | 3.9 | 4.1 |
+| falvt_2 | 588 | 588 | 167 | 129 | 3.5 | 4.8 |
+| ha_1 | 196 | 196 | 29 | 20 | 6.7 | 13.3 |
+| ha_2 | 196 | 196 | 37 | 23 | 5.4 | 10.8 |
+| xor3_2 | 588 | 588 | 76 | 75 | 7.7 | 8.3 |
+| cmp42_1 | 3920 | 3920 | 1466 | 1416 | 2.7 | 2.8 |
 | cmp42_2 | 3920 | 3921 | 1738 | 1590 | 2.3 | 2.5 |
+| hah_1 | 196 | 196 | 42 | 36 | 4.7 | 6.2 |
+| fah_1 | 588 | 597 | 277 | 234 | 2.2 | 2.6 |
 
 ## make lib CORNER=ss (ss_100C_1v60)
 
-11 cells, 11473 points, 11534 transient runs: **18.4 min wall** with 3 sessions in parallel
-(8 cores, load average 4.34 at the end: other work shared the machine), **10.5 runs/s**
-over the whole make; 2384 s of ngspice CPU in all, 4.8 runs per CPU second.
+13 cells, 12257 points, 12322 transient runs: **18.4 min wall** with 3 sessions in parallel
+(8 cores, load average 4.34 at the end: other work shared the machine), **11.2 runs/s**
+over the whole make; 2922 s of ngspice CPU in all, 4.2 runs per CPU second.
 
-The longest session (cmp42_2, 1103 s) bounds the wall time of make lib at any core count.
+The longest session (cmp42_1, 1188 s) bounds the wall time of make lib at any core count.
 
 | cell | points | runs | session wall (s) | session CPU (s) | runs/s (wall) | runs per CPU s after the model load |
 |---|---|---|---|---|---|---|
-| ccp_1 | 7 | 7 | 3 | 3 | 2.3 | 41.2 |
-| maj3_2 | 294 | 294 | 13 | 13 | 22.2 | 28.4 |
-| fa_1 | 588 | 588 | 50 | 50 | 11.7 | 12.5 |
-| fa_2 | 588 | 589 | 62 | 61 | 9.5 | 10.1 |
-| fa_4 | 588 | 616 | 85 | 85 | 7.2 | 7.5 |
-| falvt_2 | 588 | 588 | 74 | 73 | 8.0 | 8.4 |
-| ha_1 | 196 | 196 | 12 | 12 | 15.9 | 22.5 |
-| ha_2 | 196 | 199 | 14 | 13 | 14.6 | 19.5 |
-| xor3_2 | 588 | 594 | 55 | 53 | 10.7 | 11.8 |
-| cmp42_1 | 3920 | 3920 | 980 | 949 | 4.0 | 4.1 |
+| ccp_1 | 7 | 7 | 6 | 5 | 1.3 | 21.2 |
+| maj3_2 | 294 | 296 | 23 | 20 | 12.7 | 19.2 |
+| fa_1 | 588 | 588 | 85 | 84 | 6.9 | 7.4 |
+| fa_2 | 588 | 593 | 95 | 94 | 6.2 | 6.6 |
+| fa_4 | 588 | 617 | 120 | 119 | 5.1 | 5.4 |
+| falvt_2 | 588 | 588 | 113 | 96 | 5.2 | 6.5 |
+| ha_1 | 196 | 196 | 17 | 15 | 11.6 | 19.0 |
+| ha_2 | 196 | 197 | 20 | 17 | 9.9 | 15.4 |
+| xor3_2 | 588 | 591 | 61 | 61 | 9.7 | 10.4 |
+| cmp42_1 | 3920 | 3920 | 1188 | 1143 | 3.3 | 3.4 |
 | cmp42_2 | 3920 | 3943 | 1103 | 1070 | 3.6 | 3.7 |
+| hah_1 | 196 | 196 | 38 | 30 | 5.2 | 7.6 |
+| fah_1 | 588 | 590 | 200 | 167 | 3.0 | 3.6 |
 
 ## make lib CORNER=ff (ff_n40C_1v95)
 
-11 cells, 11473 points, 11487 transient runs: **23.1 min wall** with 3 sessions in parallel
-(8 cores, load average 6.08 at the end: other work shared the machine), **8.3 runs/s**
-over the whole make; 3120 s of ngspice CPU in all, 3.7 runs per CPU second.
+13 cells, 12257 points, 12283 transient runs: **23.1 min wall** with 3 sessions in parallel
+(8 cores, load average 6.08 at the end: other work shared the machine), **8.9 runs/s**
+over the whole make; 3260 s of ngspice CPU in all, 3.8 runs per CPU second.
 
 The longest session (cmp42_2, 1387 s) bounds the wall time of make lib at any core count.
 
 | cell | points | runs | session wall (s) | session CPU (s) | runs/s (wall) | runs per CPU s after the model load |
 |---|---|---|---|---|---|---|
-| ccp_1 | 7 | 7 | 6 | 5 | 1.2 | 21.2 |
-| maj3_2 | 294 | 295 | 21 | 21 | 13.9 | 17.4 |
-| fa_1 | 588 | 588 | 77 | 77 | 7.6 | 8.1 |
-| fa_2 | 588 | 588 | 94 | 93 | 6.2 | 6.6 |
-| fa_4 | 588 | 600 | 119 | 114 | 5.0 | 5.5 |
-| falvt_2 | 588 | 588 | 94 | 93 | 6.3 | 6.6 |
-| ha_1 | 196 | 196 | 16 | 16 | 12.2 | 17.1 |
-| ha_2 | 196 | 196 | 19 | 19 | 10.3 | 13.6 |
-| xor3_2 | 588 | 588 | 74 | 73 | 8.0 | 8.5 |
-| cmp42_1 | 3920 | 3920 | 1283 | 1252 | 3.1 | 3.1 |
+| ccp_1 | 7 | 7 | 5 | 5 | 1.3 | 26.9 |
+| maj3_2 | 294 | 297 | 24 | 21 | 12.1 | 18.1 |
+| fa_1 | 588 | 588 | 90 | 89 | 6.5 | 7.0 |
+| fa_2 | 588 | 588 | 98 | 97 | 6.0 | 6.3 |
+| fa_4 | 588 | 599 | 112 | 112 | 5.3 | 5.6 |
+| falvt_2 | 588 | 589 | 108 | 91 | 5.5 | 6.8 |
+| ha_1 | 196 | 196 | 18 | 16 | 10.8 | 17.5 |
+| ha_2 | 196 | 196 | 21 | 18 | 9.4 | 13.6 |
+| xor3_2 | 588 | 589 | 62 | 62 | 9.5 | 10.1 |
+| cmp42_1 | 3920 | 3920 | 1219 | 1174 | 3.2 | 3.3 |
 | cmp42_2 | 3920 | 3921 | 1387 | 1356 | 2.8 | 2.9 |
+| hah_1 | 196 | 196 | 36 | 32 | 5.5 | 7.3 |
+| fah_1 | 588 | 597 | 222 | 189 | 2.7 | 3.2 |
 
 ## Validation: the characterizer on the kit's fa_1
 

@@ -11,29 +11,29 @@ Regenerate: `make qcrit CELL=ha_1 CORNER=tt` (qcrit/qcrit.tcl; constants and the
 
 | node | -Q | +Q | upsets/combos | P(fail) | share |
 |---|---|---|---|---|---|
-| nn | 31.7 (01) | 98.1 (11) | 2/8 | 0.0977 | 9.7% |
-| n | 30.9 (10) | 42.7 (11) | 4/8 | 0.2902 | 28.8% |
-| q | <20 (00) | 85.6 (01) | 3/8 | 0.1563 | 15.5% |
-| x | <20 (00) | 41.9 (01) | 4/8 | 0.3497 | 34.7% |
-| r | 59.8 (00) | 41.9 (10) | 3/8 | 0.1153 | 11.4% |
+| nn | 30.9 (01) | 97.3 (11) | 2/8 | 0.1001 | 9.8% |
+| n | 30.9 (10) | 42.7 (11) | 4/8 | 0.2902 | 28.5% |
+| q | <20 (00) | 82.5 (01) | 3/8 | 0.1602 | 15.7% |
+| x | <20 (00) | 41.1 (01) | 4/8 | 0.3535 | 34.7% |
+| r | 59.8 (00) | 41.9 (10) | 3/8 | 0.1149 | 11.3% |
 
-Total P(fail | strike) = **0.2018** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1761 if each node rests 80% of the time in its safer state, 0.3220 if in its weaker one.
+Total P(fail | strike) = **0.2038** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1779 if each node rests 80% of the time in its safer state, 0.3243 if in its weaker one.
 
-Most error-prone nodes (P share): x 34.7%, n 28.8%, q 15.5%, r 11.4%, nn 9.7%.
+Most error-prone nodes (P share): x 34.7%, n 28.5%, q 15.7%, r 11.3%, nn 9.8%.
 
 ## Qcrit, node x polarity x vector (fC)
 
 | node \ AB | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| nn -Q | n.s. | 31.7 | n.s. | n.s. |
-| nn +Q | >120 | >120 | >120 | 98.1 |
+| nn -Q | n.s. | 30.9 | n.s. | n.s. |
+| nn +Q | >120 | >120 | >120 | 97.3 |
 | n -Q | 52.0 | 31.7 | 30.9 | n.s. |
 | n +Q | n.s. | n.s. | n.s. | 42.7 |
 | q -Q | <20 | n.s. | n.s. | n.s. |
-| q +Q | >120 | 85.6 | 89.5 | >120 |
-| x -Q | <20 | n.s. | n.s. | 29.4 |
-| x +Q | n.s. | 41.9 | 41.9 | n.s. |
-| r -Q | 59.8 | >120 | >120 | 95.0 |
+| q +Q | >120 | 82.5 | 86.4 | >120 |
+| x -Q | <20 | n.s. | n.s. | 28.6 |
+| x +Q | n.s. | 41.1 | 41.9 | n.s. |
+| r -Q | 59.8 | >120 | >120 | 95.8 |
 | r +Q | n.s. | n.s. | 41.9 | n.s. |
 
 ## Sweep and benchmark
@@ -42,7 +42,7 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (ha_1) | 154 | 7.0 | 3 | 21.9 |
-| full sweep (ha_1) | 860 | 14.4 | 3 | 59.8 |
+| bisection (ha_1) | 154 | 7.2 | 2 | 21.5 |
+| full sweep (ha_1) | 860 | 17.5 | 2 | 49.0 |
 
-Wall time of the whole target 21.5 s (each session loads the models once, ~4 s); machine load average 11.24 at the start (8 shared cores).
+Wall time of the whole target 24.7 s (each session loads the models once, ~4 s); machine load average 8.10 at the start (8 shared cores).

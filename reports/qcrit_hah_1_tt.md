@@ -11,17 +11,17 @@ Regenerate: `make qcrit CELL=hah_1 CORNER=tt` (qcrit/qcrit.tcl; constants and th
 
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
-| nn | 58.3 (01) | >120 | 1/8 | 0.0405 | 8.4% | 0.0977 |
-| **n** (CCP) | 58.3 (10) | 61.4 (11) | 4/8 | 0.1288 | 26.9% | 0.2902 |
-| q | 37.2 (00) | 109.8 (01) | 3/8 | 0.0822 | 17.2% | 0.1563 |
-| **x** (CCP) | 38.8 (00) | 62.2 (01) | 4/8 | 0.1925 | 40.2% | 0.3497 |
-| r | 117.7 (00) | 63.8 (10) | 2/8 | 0.0354 | 7.4% | 0.1153 |
+| nn | 58.3 (01) | >120 | 1/8 | 0.0405 | 8.4% | 0.1001 |
+| **n** (CCP) | 58.3 (10) | 61.4 (11) | 4/8 | 0.1288 | 26.7% | 0.2902 |
+| q | 37.2 (00) | 109.1 (01) | 3/8 | 0.0829 | 17.2% | 0.1602 |
+| **x** (CCP) | 38.0 (00) | 62.2 (01) | 4/8 | 0.1941 | 40.3% | 0.3535 |
+| r | 116.9 (00) | 63.8 (10) | 2/8 | 0.0357 | 7.4% | 0.1149 |
 | x_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 | n_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.0959** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0838 if each node rests 80% of the time in its safer state, 0.1693 if in its weaker one.
+Total P(fail | strike) = **0.0964** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0841 if each node rests 80% of the time in its safer state, 0.1699 if in its weaker one.
 
-Most error-prone nodes (P share): x 40.2%, n 26.9%, q 17.2%, nn 8.4%, r 7.4%.
+Most error-prone nodes (P share): x 40.3%, n 26.7%, q 17.2%, nn 8.4%, r 7.4%.
 
 ## Qcrit, node x polarity x vector (fC)
 
@@ -32,10 +32,10 @@ Most error-prone nodes (P share): x 40.2%, n 26.9%, q 17.2%, nn 8.4%, r 7.4%.
 | n -Q | 94.2 | 59.1 | 58.3 | n.s. |
 | n +Q | n.s. | n.s. | n.s. | 61.4 |
 | q -Q | 37.2 | n.s. | n.s. | n.s. |
-| q +Q | >120 | 109.8 | 112.2 | >120 |
-| x -Q | 38.8 | n.s. | n.s. | 51.2 |
+| q +Q | >120 | 109.1 | 111.4 | >120 |
+| x -Q | 38.0 | n.s. | n.s. | 51.2 |
 | x +Q | n.s. | 62.2 | 63.0 | n.s. |
-| r -Q | 117.7 | >120 | >120 | >120 |
+| r -Q | 116.9 | >120 | >120 | >120 |
 | r +Q | n.s. | n.s. | 63.8 | n.s. |
 | x_k -Q | n.s. | >120 | >120 | n.s. |
 | x_k +Q | >120 | n.s. | n.s. | >120 |
@@ -44,20 +44,20 @@ Most error-prone nodes (P share): x 40.2%, n 26.9%, q 17.2%, nn 8.4%, r 7.4%.
 
 ## Against the plain twin ha_1
 
-Total P(fail | strike): plain 0.2018, hardened 0.0959, ratio **0.475** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.2038, hardened 0.0964, ratio **0.473** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
 | n | -Q | 00 | 52.0 | 94.2 | +42.2 fC (+82%) |
-| x | -Q | 00 | <20 | 38.8 | >=+18.4 fC (+92%) |
+| x | -Q | 00 | <20 | 38.0 | >=+17.6 fC (+88%) |
 | n | -Q | 01 | 31.7 | 59.1 | +27.3 fC (+87%) |
-| x | +Q | 01 | 41.9 | 62.2 | +20.3 fC (+49%) |
+| x | +Q | 01 | 41.1 | 62.2 | +21.1 fC (+52%) |
 | n | -Q | 10 | 30.9 | 58.3 | +27.3 fC (+90%) |
 | x | +Q | 10 | 41.9 | 63.0 | +21.1 fC (+51%) |
 | n | +Q | 11 | 42.7 | 61.4 | +18.8 fC (+44%) |
-| x | -Q | 11 | 29.4 | 51.2 | +21.9 fC (+75%) |
+| x | -Q | 11 | 28.6 | 51.2 | +22.7 fC (+80%) |
 
 8 of 8 higher in the hardened cell; smallest margin +44% (target >= +25% at tt: met).
 
@@ -65,35 +65,35 @@ Protected nodes, every polarity and vector where the plain node can be upset:
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=1 | 164.4 | 244.4 | +48.6% |
-| A fall -> COUT fall, B=1 | 203.1 | 250.0 | +23.1% |
-| B rise -> COUT rise, A=1 | 160.5 | 244.5 | +52.4% |
-| B fall -> COUT fall, A=1 | 185.9 | 240.8 | +29.5% |
-| A rise -> SUM rise, B=0 | 167.9 | 221.6 | +32.0% |
-| A fall -> SUM fall, B=0 | 324.9 | 426.9 | +31.4% |
-| A rise -> SUM fall, B=1 | 252.9 | 410.9 | +62.4% |
-| A fall -> SUM rise, B=1 | 296.7 | 437.5 | +47.5% |
-| B rise -> SUM rise, A=0 | 157.4 | 208.5 | +32.4% |
-| B fall -> SUM fall, A=0 | 297.6 | 412.3 | +38.5% |
-| B rise -> SUM fall, A=1 | 249.1 | 410.8 | +65.0% |
-| B fall -> SUM rise, A=1 | 283.3 | 445.6 | +57.3% |
+| A rise -> COUT rise, B=1 | 163.0 | 244.1 | +49.8% |
+| A fall -> COUT fall, B=1 | 201.5 | 249.9 | +24.0% |
+| B rise -> COUT rise, A=1 | 158.9 | 244.2 | +53.7% |
+| B fall -> COUT fall, A=1 | 183.8 | 240.3 | +30.7% |
+| A rise -> SUM rise, B=0 | 163.2 | 220.9 | +35.4% |
+| A fall -> SUM fall, B=0 | 314.1 | 425.4 | +35.5% |
+| A rise -> SUM fall, B=1 | 245.4 | 409.5 | +66.9% |
+| A fall -> SUM rise, B=1 | 290.6 | 436.0 | +50.0% |
+| B rise -> SUM rise, A=0 | 155.9 | 207.5 | +33.1% |
+| B fall -> SUM fall, A=0 | 294.9 | 410.4 | +39.1% |
+| B rise -> SUM fall, A=1 | 240.8 | 409.5 | +70.0% |
+| B fall -> SUM rise, A=1 | 276.3 | 444.3 | +60.8% |
 
-Worst delay penalty +65.0% (B rise -> SUM fall, A=1); target <= 10%: missed.
+Worst delay penalty +70.0% (B rise -> SUM fall, A=1); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 | 20.0 | 69.9 | +250.1% |
-| A rise, B=0 | 24.1 | 84.4 | +250.9% |
-| A fall, B=1 | 47.7 | 150.9 | +216.3% |
-| A rise, B=1 | 36.0 | 141.0 | +291.7% |
-| B fall, A=0 | 18.9 | 70.4 | +273.3% |
-| B rise, A=0 | 24.3 | 81.6 | +236.0% |
-| B fall, A=1 | 44.7 | 152.1 | +240.3% |
-| B rise, A=1 | 36.6 | 141.9 | +288.1% |
+| A fall, B=0 | 18.6 | 69.5 | +273.7% |
+| A rise, B=0 | 24.7 | 84.3 | +240.7% |
+| A fall, B=1 | 46.7 | 150.1 | +221.4% |
+| A rise, B=1 | 35.0 | 140.5 | +301.4% |
+| B fall, A=0 | 17.9 | 70.0 | +290.5% |
+| B rise, A=0 | 24.8 | 81.3 | +227.7% |
+| B fall, A=1 | 44.5 | 151.5 | +240.2% |
+| B rise, A=1 | 35.5 | 141.3 | +297.7% |
 
-Worst energy penalty +291.7% (A rise, B=1).
+Worst energy penalty +301.4% (A rise, B=1).
 
 ## Sweep and benchmark
 
@@ -101,9 +101,9 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (hah_1) | 168 | 6.7 | 2 | 25.0 |
-| full sweep (hah_1) | 1204 | 28.0 | 2 | 42.9 |
-| bisection (plain twin) | 154 | 6.5 | 2 | 23.8 |
-| arc penalty (both cells) | 10 | 10.6 | 1 | 0.9 |
+| bisection (hah_1) | 168 | 6.8 | 2 | 24.6 |
+| full sweep (hah_1) | 1204 | 25.4 | 2 | 47.4 |
+| bisection (plain twin) | 154 | 5.8 | 2 | 26.4 |
+| arc penalty (both cells) | 10 | 9.5 | 1 | 1.1 |
 
-Wall time of the whole target 51.9 s (each session loads the models once, ~4 s); machine load average 3.37 at the start (8 shared cores).
+Wall time of the whole target 47.7 s (each session loads the models once, ~4 s); machine load average 8.21 at the start (8 shared cores).
