@@ -1151,6 +1151,11 @@ proc anvil::route_all {cell {iters {}}} {
                 return 1
             }
             puts "route: pass [expr {$it + 1}] converged, but no clear landing with an escape for pin(s) [join $lost {, }]: they keep one from now on"
+            # the first converged routing stays at hand: if the negotiation
+            # with escapes does not converge, it is the result (the block
+            # router may still reach those pins off the track grid; the
+            # pin access check, OpenROAD's own, is the judge)
+            if {![info exists saved]} { set saved [anvil::_snapshot]; set savedlost $lost }
             foreach net $lost {
                 set G(wantesc,$net) 1
                 if {[info exists G(reserve,$net)]} {
@@ -1170,7 +1175,39 @@ proc anvil::route_all {cell {iters {}}} {
         if {$::anvil::RT(all)} { set redo $order }
         set G(pres) [expr {min($G(pres) * $::anvil::RT(pgrow), $::anvil::RT(pmax))}]
     }
+    if {[info exists saved]} {
+        anvil::_restore $saved
+        puts "route: no convergence with escapes for [join $savedlost {, }] after $iters passes: the first converged routing is kept (not verified for those pins here)"
+        set G(passes) $iters
+        return 1
+    }
     error "anvil: $cell: routing did not converge after $iters passes ($nbad contested places; nets: [join $redo {, }])"
+}
+
+proc anvil::_snapshot {} {
+    # the routed result of every net (what route_shapes and the ports read)
+    variable G
+    set out {}
+    foreach net $G(nets) {
+        set d [dict create]
+        foreach k {nodes vias edges access pads ppads} { dict set d $k $G($k,$net) }
+        foreach k {reserve resr} { if {[info exists G($k,$net)]} { dict set d $k $G($k,$net) } }
+        dict set d sz [array get G sz,$net,*]
+        dict set out $net $d
+    }
+    return $out
+}
+
+proc anvil::_restore {snap} {
+    variable G
+    dict for {net d} $snap {
+        foreach k {nodes vias edges access pads ppads} { set G($k,$net) [dict get $d $k] }
+        array unset G reserve,$net
+        array unset G resr,$net
+        foreach k {reserve resr} { if {[dict exists $d $k]} { set G($k,$net) [dict get $d $k] } }
+        array unset G sz,$net,*
+        array set G [dict get $d sz]
+    }
 }
 
 # --- drawing --------------------------------------------------------------
