@@ -10,16 +10,16 @@ module anvil_sc_hd__ha_1 (COUT, SUM, A, B);
     // path delays in ns: anvil_sc_hd__ha_1__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (B) (A => COUT) = (0.175, 0.203);
-        if (A) (B => COUT) = (0.168, 0.186);
-        if (!B) (A => SUM) = (0.177, 0.335);
-        if (B) (A => SUM) = (0.299, 0.257);
-        if (!A) (B => SUM) = (0.167, 0.305);
-        if (A) (B => SUM) = (0.286, 0.250);
-        ifnone (A => COUT) = (0.175, 0.203);
-        ifnone (B => COUT) = (0.168, 0.186);
-        ifnone (A => SUM) = (0.299, 0.335);
-        ifnone (B => SUM) = (0.286, 0.305);
+        if (B) (A => COUT) = (0.173, 0.201);
+        if (A) (B => COUT) = (0.167, 0.184);
+        if (!B) (A => SUM) = (0.172, 0.323);
+        if (B) (A => SUM) = (0.293, 0.249);
+        if (!A) (B => SUM) = (0.165, 0.302);
+        if (A) (B => SUM) = (0.279, 0.241);
+        ifnone (A => COUT) = (0.173, 0.201);
+        ifnone (B => COUT) = (0.167, 0.184);
+        ifnone (A => SUM) = (0.293, 0.323);
+        ifnone (B => SUM) = (0.279, 0.302);
     endspecify
 endmodule
 `endcelldefine
@@ -32,16 +32,16 @@ module anvil_sc_hd__ha_2 (COUT, SUM, A, B);
     // path delays in ns: anvil_sc_hd__ha_2__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (B) (A => COUT) = (0.175, 0.221);
-        if (A) (B => COUT) = (0.167, 0.201);
-        if (!B) (A => SUM) = (0.172, 0.373);
-        if (B) (A => SUM) = (0.355, 0.310);
-        if (!A) (B => SUM) = (0.163, 0.344);
-        if (A) (B => SUM) = (0.341, 0.301);
-        ifnone (A => COUT) = (0.175, 0.221);
-        ifnone (B => COUT) = (0.167, 0.201);
-        ifnone (A => SUM) = (0.355, 0.373);
-        ifnone (B => SUM) = (0.341, 0.344);
+        if (B) (A => COUT) = (0.171, 0.215);
+        if (A) (B => COUT) = (0.164, 0.198);
+        if (!B) (A => SUM) = (0.171, 0.370);
+        if (B) (A => SUM) = (0.347, 0.302);
+        if (!A) (B => SUM) = (0.164, 0.347);
+        if (A) (B => SUM) = (0.334, 0.295);
+        ifnone (A => COUT) = (0.171, 0.215);
+        ifnone (B => COUT) = (0.164, 0.198);
+        ifnone (A => SUM) = (0.347, 0.370);
+        ifnone (B => SUM) = (0.334, 0.347);
     endspecify
 endmodule
 `endcelldefine

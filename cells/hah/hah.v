@@ -8,5 +8,19 @@ module anvil_sc_hd__hah_1 (COUT, SUM, A, B);
     input A, B;
     assign COUT = A & B;
     assign SUM = A ^ B;
+    // path delays in ns: anvil_sc_hd__hah_1__tt_025C_1v80.lib at a slew of 0.0531329 ns
+    // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
+    specify
+        if (B) (A => COUT) = (0.262, 0.253);
+        if (A) (B => COUT) = (0.260, 0.244);
+        if (!B) (A => SUM) = (0.234, 0.444);
+        if (B) (A => SUM) = (0.446, 0.417);
+        if (!A) (B => SUM) = (0.221, 0.428);
+        if (A) (B => SUM) = (0.455, 0.415);
+        ifnone (A => COUT) = (0.262, 0.253);
+        ifnone (B => COUT) = (0.260, 0.244);
+        ifnone (A => SUM) = (0.446, 0.444);
+        ifnone (B => SUM) = (0.455, 0.428);
+    endspecify
 endmodule
 `endcelldefine

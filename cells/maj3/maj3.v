@@ -11,13 +11,13 @@ module anvil_sc_hd__maj3_2 (X, A, B, C);
     specify
         if (!B & C) (A => X) = (0.177, 0.263);
         if (B & !C) (A => X) = (0.176, 0.257);
-        if (!A & C) (B => X) = (0.164, 0.253);
+        if (!A & C) (B => X) = (0.164, 0.252);
         if (A & !C) (B => X) = (0.175, 0.228);
-        if (!A & B) (C => X) = (0.157, 0.232);
+        if (!A & B) (C => X) = (0.157, 0.231);
         if (A & !B) (C => X) = (0.164, 0.218);
         ifnone (A => X) = (0.177, 0.263);
-        ifnone (B => X) = (0.175, 0.253);
-        ifnone (C => X) = (0.164, 0.232);
+        ifnone (B => X) = (0.175, 0.252);
+        ifnone (C => X) = (0.164, 0.231);
     endspecify
 endmodule
 `endcelldefine

@@ -12,10 +12,10 @@ Regenerate: `make qcrit CELL=hah_1 CORNER=ss` (qcrit/qcrit.tcl; constants and th
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
 | nn | 43.4 (01) | >120 | 1/8 | 0.0623 | 8.0% | 0.1137 |
-| **n** (CCP) | 42.7 (10) | 41.1 (11) | 4/8 | 0.2227 | 28.7% | 0.4084 |
-| q | 27.8 (00) | >120 | 1/8 | 0.0987 | 12.7% | 0.1509 |
-| **x** (CCP) | 27.8 (00) | 40.3 (01) | 4/8 | 0.3121 | 40.2% | 0.4586 |
-| r | 88.0 (00) | 41.9 (10) | 2/8 | 0.0806 | 10.4% | 0.2019 |
+| **n** (CCP) | 42.7 (10) | 41.1 (11) | 4/8 | 0.2227 | 28.7% | 0.4101 |
+| q | 27.8 (00) | >120 | 1/8 | 0.0987 | 12.7% | 0.1344 |
+| **x** (CCP) | 27.8 (00) | 40.3 (01) | 4/8 | 0.3121 | 40.2% | 0.4614 |
+| r | 88.0 (00) | 41.9 (10) | 2/8 | 0.0806 | 10.4% | 0.2033 |
 | x_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 | n_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 
@@ -44,20 +44,20 @@ Most error-prone nodes (P share): x 40.2%, n 28.7%, q 12.7%, r 10.4%, nn 8.0%.
 
 ## Against the plain twin ha_1
 
-Total P(fail | strike): plain 0.2667, hardened 0.1553, ratio **0.582** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.2646, hardened 0.1553, ratio **0.587** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
-| n | -Q | 00 | 37.2 | 68.4 | +31.3 fC (+85%) |
+| n | -Q | 00 | 36.4 | 68.4 | +32.0 fC (+89%) |
 | x | -Q | 00 | <20 | 27.8 | >=+7.4 fC (+37%) |
 | n | -Q | 01 | 23.1 | 43.4 | +20.3 fC (+89%) |
 | x | +Q | 01 | 24.7 | 40.3 | +15.6 fC (+64%) |
 | n | -Q | 10 | 22.3 | 42.7 | +20.3 fC (+93%) |
 | x | +Q | 10 | 25.5 | 41.1 | +15.6 fC (+62%) |
 | n | +Q | 11 | 26.2 | 41.1 | +14.8 fC (+57%) |
-| x | -Q | 11 | 21.6 | 35.6 | +14.1 fC (+66%) |
+| x | -Q | 11 | 20.8 | 35.6 | +14.8 fC (+73%) |
 
 8 of 8 higher in the hardened cell; smallest margin +37% (target >= +25% at tt: met).
 
@@ -65,35 +65,35 @@ Protected nodes, every polarity and vector where the plain node can be upset:
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=1 | 259.0 | 402.9 | +55.6% |
-| A fall -> COUT fall, B=1 | 285.0 | 337.5 | +18.4% |
-| B rise -> COUT rise, A=1 | 244.7 | 396.3 | +62.0% |
-| B fall -> COUT fall, A=1 | 261.4 | 326.3 | +24.8% |
-| A rise -> SUM rise, B=0 | 266.7 | 359.9 | +34.9% |
-| A fall -> SUM fall, B=0 | 480.8 | 590.0 | +22.7% |
-| A rise -> SUM fall, B=1 | 408.2 | 681.1 | +66.8% |
-| A fall -> SUM rise, B=1 | 439.1 | 631.9 | +43.9% |
-| B rise -> SUM rise, A=0 | 248.6 | 335.3 | +34.9% |
-| B fall -> SUM fall, A=0 | 434.9 | 567.7 | +30.5% |
-| B rise -> SUM fall, A=1 | 393.5 | 674.2 | +71.3% |
-| B fall -> SUM rise, A=1 | 421.6 | 648.8 | +53.9% |
+| A rise -> COUT rise, B=1 | 256.3 | 402.4 | +57.0% |
+| A fall -> COUT fall, B=1 | 282.2 | 337.4 | +19.6% |
+| B rise -> COUT rise, A=1 | 241.8 | 395.9 | +63.7% |
+| B fall -> COUT fall, A=1 | 258.0 | 325.6 | +26.2% |
+| A rise -> SUM rise, B=0 | 257.7 | 358.8 | +39.2% |
+| A fall -> SUM fall, B=0 | 462.0 | 587.8 | +27.2% |
+| A rise -> SUM fall, B=1 | 395.7 | 678.8 | +71.6% |
+| A fall -> SUM rise, B=1 | 429.1 | 629.6 | +46.7% |
+| B rise -> SUM rise, A=0 | 246.0 | 333.7 | +35.7% |
+| B fall -> SUM fall, A=0 | 429.7 | 565.0 | +31.5% |
+| B rise -> SUM fall, A=1 | 380.5 | 672.0 | +76.6% |
+| B fall -> SUM rise, A=1 | 410.3 | 646.9 | +57.7% |
 
-Worst delay penalty +71.3% (B rise -> SUM fall, A=1); target <= 10%: missed.
+Worst delay penalty +76.6% (B rise -> SUM fall, A=1); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 | 16.2 | 51.1 | +215.5% |
-| A rise, B=0 | 19.4 | 67.8 | +248.7% |
-| A fall, B=1 | 38.2 | 117.1 | +206.5% |
-| A rise, B=1 | 29.0 | 110.4 | +280.8% |
-| B fall, A=0 | 15.2 | 51.5 | +239.2% |
-| B rise, A=0 | 19.6 | 65.5 | +233.7% |
-| B fall, A=1 | 35.8 | 118.2 | +229.8% |
-| B rise, A=1 | 29.4 | 111.1 | +277.8% |
+| A fall, B=0 | 15.0 | 50.8 | +237.6% |
+| A rise, B=0 | 19.9 | 67.7 | +239.3% |
+| A fall, B=1 | 37.3 | 116.4 | +211.5% |
+| A rise, B=1 | 28.2 | 110.0 | +290.4% |
+| B fall, A=0 | 14.5 | 51.2 | +254.3% |
+| B rise, A=0 | 20.0 | 65.2 | +225.4% |
+| B fall, A=1 | 35.7 | 117.6 | +229.8% |
+| B rise, A=1 | 28.6 | 110.7 | +286.7% |
 
-Worst energy penalty +280.8% (A rise, B=1).
+Worst energy penalty +290.4% (A rise, B=1).
 
 ## Sweep and benchmark
 
@@ -101,9 +101,9 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (hah_1) | 152 | 8.3 | 2 | 18.3 |
-| full sweep (hah_1) | 1204 | 31.4 | 2 | 38.3 |
-| bisection (plain twin) | 146 | 6.4 | 2 | 22.8 |
-| arc penalty (both cells) | 8 | 9.9 | 1 | 0.8 |
+| bisection (hah_1) | 152 | 6.4 | 2 | 23.9 |
+| full sweep (hah_1) | 1204 | 26.6 | 2 | 45.3 |
+| bisection (plain twin) | 146 | 4.7 | 2 | 31.1 |
+| arc penalty (both cells) | 8 | 7.0 | 1 | 1.1 |
 
-Wall time of the whole target 56.1 s (each session loads the models once, ~4 s); machine load average 2.16 at the start (8 shared cores).
+Wall time of the whole target 44.7 s (each session loads the models once, ~4 s); machine load average 2.01 at the start (8 shared cores).

@@ -16,7 +16,7 @@ No logic function: the cell is a load on its pin.
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00905 | 0.01092 | 0.00970 |
+| A | input | 0.00903 | 0.01089 | 0.00968 |
 | VPWR, VGND | power, ground (met1 rails) | | | |
 | VPB, VNB | nwell, pwell (body) | | | |
 

@@ -26,8 +26,8 @@ Layout from `build/gds/anvil_sc_hd__ha_1.gds` rendered by KLayout (checks/render
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00370 | 0.00362 | 0.00376 |
-| B | input | 0.00308 | 0.00301 | 0.00312 |
+| A | input | 0.00367 | 0.00359 | 0.00372 |
+| B | input | 0.00310 | 0.00303 | 0.00315 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -46,14 +46,14 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.1749 | 0.2032 | 0.0921 | 0.0656 | 0.0245 | 0.0016 |
-| A -> COUT | ss | 0.2723 | 0.2912 | 0.1268 | 0.0967 | 0.0196 | 0.0014 |
-| B -> COUT | tt | 0.1682 | 0.1859 | 0.0921 | 0.0642 | 0.0248 | 0.0001 |
-| B -> COUT | ss | 0.2577 | 0.2674 | 0.1269 | 0.0950 | 0.0198 | 0.0003 |
-| A -> SUM | tt | 0.2994 (0.1768) | 0.3348 (0.2569) | 0.0909 (0.0901) | 0.0830 (0.0604) | 0.0264 | 0.0009 |
-| A -> SUM | ss | 0.4477 (0.2770) | 0.4966 (0.4135) | 0.1241 (0.1231) | 0.1215 (0.0908) | 0.0211 | 0.0010 |
-| B -> SUM | tt | 0.2859 (0.1669) | 0.3050 (0.2499) | 0.0911 (0.0898) | 0.0830 (0.0603) | 0.0257 | 0.0004 |
-| B -> SUM | ss | 0.4304 (0.2585) | 0.4508 (0.3985) | 0.1246 (0.1225) | 0.1215 (0.0907) | 0.0206 | 0.0005 |
+| A -> COUT | tt | 0.1734 | 0.2015 | 0.0922 | 0.0657 | 0.0240 | 0.0011 |
+| A -> COUT | ss | 0.2695 | 0.2883 | 0.1270 | 0.0969 | 0.0192 | 0.0010 |
+| B -> COUT | tt | 0.1666 | 0.1838 | 0.0922 | 0.0642 | 0.0243 | 0.0000 |
+| B -> COUT | ss | 0.2549 | 0.2640 | 0.1270 | 0.0949 | 0.0194 | 0.0002 |
+| A -> SUM | tt | 0.2932 (0.1716) | 0.3227 (0.2485) | 0.0905 (0.0897) | 0.0814 (0.0589) | 0.0264 | -0.0001 |
+| A -> SUM | ss | 0.4376 (0.2672) | 0.4762 (0.4004) | 0.1231 (0.1223) | 0.1193 (0.0889) | 0.0211 | 0.0002 |
+| B -> SUM | tt | 0.2787 (0.1653) | 0.3020 (0.2412) | 0.0907 (0.0895) | 0.0814 (0.0588) | 0.0259 | -0.0003 |
+| B -> SUM | ss | 0.4188 (0.2559) | 0.4453 (0.3849) | 0.1237 (0.1216) | 0.1193 (0.0888) | 0.0208 | -0.0000 |
 
 ## Leakage
 
@@ -74,8 +74,8 @@ Values: ours / kit.
 
 | corner | kit cell | area (um2) | worst delay (ps) | energy (fJ per output transition) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | ha_1 | 17.52 / 12.51 | 335.9 / 333.6 | 27.60 / 25.66 | 0.683 / 0.028 |
-| ss | ha_1 | 17.52 / 12.51 | 501.7 / 543.9 | 22.11 / 20.42 | 3.837 / 0.031 |
+| tt | ha_1 | 17.52 / 12.51 | 323.7 / 333.6 | 27.23 / 25.66 | 0.683 / 0.028 |
+| ss | ha_1 | 17.52 / 12.51 | 481.2 / 543.9 | 21.81 / 20.42 | 3.837 / 0.031 |
 
 ## Qcrit at tt (reports/qcrit_ha_1_tt.md)
 
@@ -91,29 +91,29 @@ Regenerate: `make qcrit CELL=ha_1 CORNER=tt` (qcrit/qcrit.tcl; constants and the
 
 | node | -Q | +Q | upsets/combos | P(fail) | share |
 |---|---|---|---|---|---|
-| nn | 31.7 (01) | 98.1 (11) | 2/8 | 0.0977 | 9.7% |
-| n | 30.9 (10) | 42.7 (11) | 4/8 | 0.2902 | 28.8% |
-| q | <20 (00) | 85.6 (01) | 3/8 | 0.1563 | 15.5% |
-| x | <20 (00) | 41.9 (01) | 4/8 | 0.3497 | 34.7% |
-| r | 59.8 (00) | 41.9 (10) | 3/8 | 0.1153 | 11.4% |
+| nn | 30.9 (01) | 97.3 (11) | 2/8 | 0.1001 | 9.8% |
+| n | 30.9 (10) | 42.7 (11) | 4/8 | 0.2902 | 28.5% |
+| q | <20 (00) | 82.5 (01) | 3/8 | 0.1602 | 15.7% |
+| x | <20 (00) | 41.1 (01) | 4/8 | 0.3535 | 34.7% |
+| r | 59.8 (00) | 41.9 (10) | 3/8 | 0.1149 | 11.3% |
 
-Total P(fail | strike) = **0.2018** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1761 if each node rests 80% of the time in its safer state, 0.3220 if in its weaker one.
+Total P(fail | strike) = **0.2038** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1779 if each node rests 80% of the time in its safer state, 0.3243 if in its weaker one.
 
-Most error-prone nodes (P share): x 34.7%, n 28.8%, q 15.5%, r 11.4%, nn 9.7%.
+Most error-prone nodes (P share): x 34.7%, n 28.5%, q 15.7%, r 11.3%, nn 9.8%.
 
 ### Qcrit, node x polarity x vector (fC)
 
 | node \ AB | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| nn -Q | n.s. | 31.7 | n.s. | n.s. |
-| nn +Q | >120 | >120 | >120 | 98.1 |
+| nn -Q | n.s. | 30.9 | n.s. | n.s. |
+| nn +Q | >120 | >120 | >120 | 97.3 |
 | n -Q | 52.0 | 31.7 | 30.9 | n.s. |
 | n +Q | n.s. | n.s. | n.s. | 42.7 |
 | q -Q | <20 | n.s. | n.s. | n.s. |
-| q +Q | >120 | 85.6 | 89.5 | >120 |
-| x -Q | <20 | n.s. | n.s. | 29.4 |
-| x +Q | n.s. | 41.9 | 41.9 | n.s. |
-| r -Q | 59.8 | >120 | >120 | 95.0 |
+| q +Q | >120 | 82.5 | 86.4 | >120 |
+| x -Q | <20 | n.s. | n.s. | 28.6 |
+| x +Q | n.s. | 41.1 | 41.9 | n.s. |
+| r -Q | 59.8 | >120 | >120 | 95.8 |
 | r +Q | n.s. | n.s. | 41.9 | n.s. |
 
 ### Sweep and benchmark
@@ -122,8 +122,8 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (ha_1) | 154 | 7.0 | 3 | 21.9 |
-| full sweep (ha_1) | 860 | 14.4 | 3 | 59.8 |
+| bisection (ha_1) | 154 | 7.2 | 2 | 21.5 |
+| full sweep (ha_1) | 860 | 17.5 | 2 | 49.0 |
 
-Wall time of the whole target 21.5 s (each session loads the models once, ~4 s); machine load average 11.24 at the start (8 shared cores).
+Wall time of the whole target 24.7 s (each session loads the models once, ~4 s); machine load average 8.10 at the start (8 shared cores).
 
