@@ -95,7 +95,29 @@ proc anvil::npc_hints {licons {keepout {}}} {
                     if {$kx0 >= $cx1 || $kx1 <= $cx0 || $ky0 >= $cy1 || $ky1 <= $cy0} continue
                     if {($ky0 + $ky1) > ($cy0 + $cy1)} { set cy1 [expr {min($cy1, $ky0)}] } else { set cy0 [expr {max($cy0, $ky1)}] }
                 }
-                if {$cy0 > min($ay0, $by0) || $cy1 < max($ay1, $by1)} continue
+                if {$cy0 > min($ay0, $by0) || $cy1 < max($ay1, $by1)} {
+                    # the bounding box would cover a diffusion contact: bridge
+                    # only the gap over the height (width) both boxes share,
+                    # when that is clear of every keepout
+                    set br {}
+                    if {$gx >= 0 && $gy < 0} {
+                        set br [list [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}] [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}]]
+                    } elseif {$gy >= 0 && $gx < 0} {
+                        set br [list [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}] [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}]]
+                    }
+                    if {$br eq {} || [lsearch -exact $rects $br] >= 0} continue
+                    lassign $br rx0 ry0 rx1 ry1
+                    if {$rx1 - $rx0 <= 0 || $ry1 - $ry0 < $s} continue
+                    set clear 1
+                    foreach k $keepout {
+                        lassign $k kx0 ky0 kx1 ky1
+                        if {!($kx0 >= $rx1 || $kx1 <= $rx0 || $ky0 >= $ry1 || $ky1 <= $ry0)} { set clear 0 }
+                    }
+                    if {!$clear} continue
+                    lappend rects $br
+                    set changed 1
+                    break
+                }
                 set bb [list $cx0 $cy0 $cx1 $cy1]
                 if {$bb eq [lindex $rects $a] || $bb eq [lindex $rects $b]} continue
                 set rects [lreplace $rects $b $b]
