@@ -128,7 +128,7 @@ the kit's Liberty, and `make char-report` writes `reports/char_bench.md`
 
 Released (cells/release.txt, every check of `make test`): ccp_1, maj3_2, fa_1, fa_2, fa_4,
 falvt_2 (`anvil::build fa -drive 2 -vt lvt`), ha_1, ha_2, xor3_2, cmp42_1, cmp42_2 and the
-hardened twins hah_1 and fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`). Against the kit
+hardened twin fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`). Against the kit
 (`reports/kit_compare.md`) most speed and every area target is missed; the report says which.
 Every pin of every released cell has an access point for OpenROAD's detailed router
 (`make pinaccess`, also in `make test`).
@@ -138,8 +138,9 @@ CCPs in every polarity and input state, and the failure probability is about hal
 twin's (`reports/qcrit_<cell>_<corner>.md`), but the keepers' weak side (a long nFET that
 fights the mirror stacks' pull-ups) makes them slow: fah_1 is 2.4x fa_1's worst delay, and
 its smallest Qcrit margin over fa_1 is under the 25 % aimed for (see the reports).
-Not yet released: fah_2 (builds and passes LVS and function, but its routing takes ~27 min)
-and cmp42h_1 (the router does not complete it). `make block` (`block/adder6/`) needs them, so
+Not yet released: hah_1 (builds, LVS, function and Qcrit pass, but Magic finds poly.4 inside
+it and lvtn.9 against a kit cell's HVTP in the row above), fah_2 (builds and passes LVS and
+function, but its routing takes ~27 min) and cmp42h_1 (the router does not complete it). `make block` (`block/adder6/`) needs them, so
 it runs end to end only on a development netlist and its tests wait in
 `block/adder6/tests.tcl`, outside `make test`.
 
