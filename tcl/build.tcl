@@ -124,7 +124,7 @@ proc anvil::build {family args} {
     for {set k 0} {$k < 3} {incr k} {
         anvil::place [expr {$spread + $k * [anvil::r spread_step]}]
         if {![catch {anvil::assemble $cell} err opts]} break
-        if {!([string match "*routing did not converge*" $err] || [string match "*npc cannot be closed*" $err]) || $k == 2} { return -options $opts $err }
+        if {![string match "*routing did not converge*" $err] || $k == 2} { return -options $opts $err }
         lappend tries $err
     }
     set gds [anvil::write_gds $cell]

@@ -127,31 +127,6 @@ proc anvil::npc_hints {licons {keepout {}}} {
             }
         }
     }
-    # a pair still closer than npc spacing cannot be closed here: the cell
-    # is placed again (see anvil::build)
-    set n [llength $rects]
-    for {set a 0} {$a < $n} {incr a} {
-        lassign [lindex $rects $a] ax0 ay0 ax1 ay1
-        for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
-            lassign [lindex $rects $b] bx0 by0 bx1 by1
-            set gx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
-            set gy [expr {max($by0 - $ay1, $ay0 - $by1)}]
-            set bad [expr {$gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy < $s * $s}]
-            if {$gx > 0 && $gx < $s && $gy < 0} {
-                # closed when a bridge covers the gap over the shared height
-                set bad 1
-                set gap [list [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}] [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}]]
-                foreach r $rects { if {[anvil::_rect_in $gap $r]} { set bad 0 } }
-            } elseif {$gy > 0 && $gy < $s && $gx < 0} {
-                set bad 1
-                set gap [list [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}] [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}]]
-                foreach r $rects { if {[anvil::_rect_in $gap $r]} { set bad 0 } }
-            }
-            if {$bad} {
-                error "anvil: npc cannot be closed between poly contacts at [anvil::um $ax0],[anvil::um $ay0] and [anvil::um $bx0],[anvil::um $by0] um"
-            }
-        }
-    }
     variable maskhints
     set v {}
     foreach r $rects { lappend v {*}$r }

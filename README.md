@@ -126,7 +126,7 @@ the kit's Liberty, and `make char-report` writes `reports/char_bench.md`
 
 ## Status of the release
 
-Released (cells/release.txt, every check of `make test`): ccp_1, maj3_2, fa_1, fa_2, fa_4,
+Released (cells/release.txt, every check of `make test`): ccp_1, maj3_2, fa_1, fa_2,
 falvt_2 (`anvil::build fa -drive 2 -vt lvt`), ha_1, ha_2, xor3_2, cmp42_1, cmp42_2. Against
 the kit (`reports/kit_compare.md`) most speed and every area target is missed; the report says which.
 Every pin of every released cell has an access point for OpenROAD's detailed router
@@ -137,7 +137,10 @@ CCPs in every polarity and input state, and the failure probability is about hal
 twin's (`reports/qcrit_<cell>_<corner>.md`), but the keepers' weak side (a long nFET that
 fights the mirror stacks' pull-ups) makes them slow: fah_1 is 2.4x fa_1's worst delay, and
 its smallest Qcrit margin over fa_1 is under the 25 % aimed for (see the reports).
-Not yet released: fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`: builds, LVS, function,
+Not yet released: fa_4 (its first placement, after the pin-escape negotiation, leaves two poly
+contacts' npc corner to corner 0.2 um apart -- KLayout npc.2 -- that the npc closing cannot
+bridge; a check that re-places such a cell flagged fa_1's clean layout too, so it is not in),
+fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`: builds, LVS, function,
 both DRC decks between taps, pin access and Qcrit pass, but its low-Vt pFETs' LVTN comes within
 lvtn.9 of a kit cell's HVTP in the flipped row above, found by the abutment arrays; falvt_2's
 LVTN also reaches 0.055 um from its top edge (x 6.89-9.72 um): no kit cell sits above that part
