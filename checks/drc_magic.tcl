@@ -6,7 +6,11 @@
 # For every cell two test layouts are built from build/mag and the kit's
 # mag views:
 #   taps__<cell>   the cell between two sky130_fd_sc_hd__tapvpwrvgnd_1, in a
-#                  normal row and in a row-flipped (MX) row above it
+#                  normal row and in a row-flipped (MX) row above it; then
+#                  the cell between kit inv_1s, with rows of kit HVT cells
+#                  over every x of it on both sides (kit hd cells draw HVTP
+#                  over their whole pFET half up to their edges: what a
+#                  low-Vt device's LVTN must keep lvtn.9 from)
 #   abut__<cell>   the cell abutted left and right to itself, to every other
 #                  cell under test and to kit cells, plain and mirrored (MY),
 #                  in three rows (normal, row-flipped MX, normal) with the
@@ -185,10 +189,38 @@ proc tap_rows {seq nrows} {
     return $rows
 }
 
+proc hvt_tiles {sites} {
+    # kit cells with HVTP over their whole width, 3 and 4 sites wide,
+    # making up exactly sites (>= 6)
+    set out {}
+    while {$sites % 3 != 0} {
+        lappend out [list sky130_fd_sc_hd__nand3_1 ""]
+        incr sites -4
+    }
+    for {set k 0} {$k < $sites / 3} {incr k} { lappend out [list sky130_fd_sc_hd__inv_1 ""] }
+    return $out
+}
+
+proc hvt_rows {c r0} {
+    # from row r0 (a normal row): the cell between kit inv_1s, kit HVT cells
+    # over all of it in the flipped row above and the normal row after that,
+    # and the cell again, flipped, in the row above those: both of its
+    # edges face a kit cell's HVTP at every x
+    global tap H
+    set inv [list sky130_fd_sc_hd__inv_1 ""]
+    set sites [expr {([width_of $c] + 2 * [width_of [lindex $inv 0]]) / 92}]
+    set mid [list [list $tap ""] $inv [list $c ""] $inv [list $tap ""]]
+    set kit [concat [list [list $tap ""]] [hvt_tiles $sites] [list [list $tap ""]]]
+    foreach rw [list $mid $kit $kit $mid] k {0 1 2 3} {
+        set r [expr {$r0 + $k}]
+        row $rw [expr {$r * $H}] [expr {$r % 2}]
+    }
+}
+
 set H 544
 set inst 0
 set placed {}
-measure_widths [concat [lmap c $cells {full $c}] $kit [list $tap] \
+measure_widths [concat [lmap c $cells {full $c}] $kit [list $tap] sky130_fd_sc_hd__nand3_1 \
     sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__fill_2 sky130_fd_sc_hd__fill_4 sky130_fd_sc_hd__fill_8]
 foreach c $cells {
     set c [full $c]
@@ -198,6 +230,7 @@ foreach c $cells {
     set seq [list [list $tap ""] [list $c ""] [list $tap ""]]
     row $seq 0 0
     row $seq $H 1
+    hvt_rows $c 2
     check $layout
     # abutment with itself, the other cells and kit cells
     set layout abut__[string map [list ${lib}__ {}] $c]

@@ -185,7 +185,7 @@ proc anvil::assemble {cell} {
             if {$d eq {}} continue
             anvil::place_fet $d $row $x
             set hl [anvil::_hl $d]
-            lassign [anvil::_diff_y $row [dict get $d w]] y0 y1
+            lassign [anvil::_diff_y $row [dict get $d w] [anvil::_vt $d]] y0 y1
             lappend gates [list [dict get $d type] [list [expr {$x - $hl}] $y0 [expr {$x + $hl}] $y1]]
         }
     }
@@ -303,14 +303,20 @@ proc anvil::route_cell {W} {
     set k 0
     while {$k < $n} {
         set g [dict get [lindex $cols $k] gate]
-        set gx {}
-        set lo -1e9; set hi 1e9; set hx $phx
+        set gk {}
+        set hx $phx
         while {$k < $n && [dict get [lindex $cols $k] gate] eq $g} {
-            lappend gx [lindex $xs $k]
-            lassign [lindex $P(win) $k] l h
-            set lo [expr {max($lo, $l)}]; set hi [expr {min($hi, $h)}]
+            lappend gk $k
             set hx [expr {max($hx, [anvil::_col_hl [lindex $cols $k]])}]
             incr k
+        }
+        # one pad (and its bar) as wide as the group's widest gate
+        set gx {}
+        set lo -1e9; set hi 1e9
+        foreach j $gk {
+            lappend gx [lindex $xs $j]
+            lassign [anvil::_pad_window $j $xs $cols $hx] l h
+            set lo [expr {max($lo, $l)}]; set hi [expr {min($hi, $h)}]
         }
         if {$lo > $hi} { error "anvil: $C(cell): gates of $g at [lmap x $gx {anvil::um $x}] um have no common poly contact height" }
         anvil::gate_terminal $g $gx $lo $hi $hx

@@ -163,6 +163,22 @@ proc anvil::circuit_check {} {
             error "anvil: $C(cell): pFET [dict get $col name] touches VGND; not supported by the row template"
         }
     }
+    # a cell with a low-Vt pFET draws its whole pFET row lower (plow): the
+    # LVTN keeps lvtn.9 from a kit cell's HVTP in the row above, and every
+    # pFET keeps sharing contacts with its neighbours
+    set C(plow) 0
+    foreach col $C(columns) {
+        set d [dict get $col p]
+        if {$d ne {} && [dict get $d type] eq "pfet_lvt"} { set C(plow) 1 }
+    }
+    if {$C(plow)} {
+        foreach col $C(columns) {
+            set d [dict get $col p]
+            if {$d ne {} && [dict get $d w] > [anvil::lvt_pfet_wmax] + 1e-9} {
+                error "anvil: $C(cell): pFET [dict get $d name] W=[dict get $d w] um is wider than [anvil::lvt_pfet_wmax] um, the widest pFET finger of a cell with low-Vt pFETs (their LVTN keeps lvtn.9 = [anvil::rule lvtn_hvtp_s] um from a kit cell's HVTP in the row above): use more fingers (-m)"
+            }
+        }
+    }
     # every signal net needs at least two connections (or be a pin)
     array set cnt {}
     foreach col $C(columns) {

@@ -27,10 +27,17 @@ proc anvil::_join_cost {a fa b fb} {
         set l [anvil::_side $b $row left $fb]
         if {$r eq {} || $l eq {}} continue
         if {$r ne $l} { return 1 }
-        # a shared contact must not join different threshold implants
-        if {[anvil::_vt [dict get $a $row]] ne [anvil::_vt [dict get $b $row]]} { return 0 }
+        if {![anvil::_can_share $row [dict get $a $row] [dict get $b $row]]} { return 1 }
     }
     return 0
+}
+
+proc anvil::_can_share {row da db} {
+    # may two devices of one row share a source/drain contact?  Only when
+    # their diffusions end at the same row edge (see plow)
+    set ta [lindex [anvil::_diff_y $row [dict get $da w] [anvil::_vt $da]] [expr {$row eq "n" ? 0 : 1}]]
+    set tb [lindex [anvil::_diff_y $row [dict get $db w] [anvil::_vt $db]] [expr {$row eq "n" ? 0 : 1}]]
+    return [expr {$ta == $tb}]
 }
 
 proc anvil::_vt {dev} { return [expr {[string match *_lvt [dict get $dev type]] ? "lvt" : "svt"}] }
@@ -205,7 +212,7 @@ proc anvil::_gap {a fa b fb} {
         set hlb [anvil::_hl $db]
         set r [anvil::_side $a $row right $fa]
         set l [anvil::_side $b $row left $fb]
-        if {$r eq $l} {
+        if {$r eq $l && [anvil::_can_share $row $da $db]} {
             set d [expr {$hla + 2 * $g2c + $hlb}]
             # a wider diffusion ends at the narrower device's gate: keep it
             # poly-to-diffusion spacing away from that gate's poly
@@ -223,34 +230,60 @@ proc anvil::_gap {a fa b fb} {
     return [list $gap {*}$share]
 }
 
-proc anvil::_diff_y {row w} {
+proc anvil::_diff_y {row w {vt svt}} {
     # diffusion bottom/top (du) of a device of width w in row n or p
     if {$row eq "n"} {
         set y0 [anvil::r ndiff_y0]
         return [list $y0 [expr {$y0 + [anvil::du $w]}]]
     }
-    set y1 [anvil::r pdiff_y1]
+    set y1 [expr {$vt eq "lvt" || [anvil::plow] ? [anvil::pdiff_y1_lvt] : [anvil::r pdiff_y1]}]
     return [list [expr {$y1 - [anvil::du $w]}] $y1]
 }
 
-proc anvil::_contact_window {row w} {
+proc anvil::plow {} {
+    # does the cell being built draw its pFET row low (a low-Vt pFET in it)?
+    variable C
+    return [expr {[info exists C(plow)] && $C(plow)}]
+}
+
+proc anvil::pdiff_y1_lvt {} {
+    # top of a low-Vt pFET's diffusion (du), and of every pFET in its cell:
+    # its LVTN (the gate grown by lvtn.4b) keeps lvtn.9 from the cell's top
+    # edge, where a kit hd cell in the flipped row above draws HVTP up to its
+    # own edge
+    return [expr {[anvil::r row] - [anvil::r lvtn_hvtp_s] - [anvil::r lvtn_encl_gate]}]
+}
+
+proc anvil::lvt_pfet_wmax {} {
+    # widest low-Vt pFET finger (um) between pdiff_y1_lvt and the nwell
+    # enclosure of pdiff above the nwell's bottom edge
+    return [anvil::um [expr {[anvil::pdiff_y1_lvt] - [anvil::r nwell_y0] - [anvil::r nwell_encl_pdiff]}]]
+}
+
+proc anvil::lvt_edge_clear {} {
+    # distance (du) a low-Vt gate keeps from the cell's left and right edges:
+    # its LVTN keeps lvtn.9 from the HVTP a kit neighbour draws to its edge
+    return [expr {[anvil::r lvtn_encl_gate] + [anvil::r lvtn_hvtp_s]}]
+}
+
+proc anvil::_contact_window {row w {vt svt}} {
     # y range (du) a contact's li should stay inside: clear of the li rail by
     # li spacing, and no further into the channel than its diffusion edge or
     # the channel limits that leave room for poly contacts and li between
     set rail [expr {[anvil::r li_rail_h] / 2 + [anvil::r li_s]}]
-    lassign [anvil::_diff_y $row $w] y0 y1
+    lassign [anvil::_diff_y $row $w $vt] y0 y1
     if {$row eq "n"} { return [list $rail [expr {min($y1, [anvil::r ncontact_li_top])}]] }
     return [list [expr {max($y0, [anvil::r pcontact_li_bot])}] [expr {[anvil::r row] - $rail}]]
 }
 
-proc anvil::diffcov {row w} {
+proc anvil::diffcov {row w {vt svt}} {
     # contact coverage (percent): as much of the diffusion as fits inside the
     # contact window, centred as the generator centres it
     set wd [anvil::du $w]
     set cdw [expr {$wd - 2 * [anvil::r diff_surround]}]
     set ms [anvil::r metal_surround]
-    lassign [anvil::_diff_y $row $w] y0 y1
-    lassign [anvil::_contact_window $row $w] lo hi
+    lassign [anvil::_diff_y $row $w $vt] y0 y1
+    lassign [anvil::_contact_window $row $w $vt] lo hi
     set c [expr {($y0 + $y1) / 2.0}]
     set half [expr {min($c - $lo, $hi - $c) - $ms}]
     set h [expr {2 * int(floor($half))}]
@@ -263,10 +296,10 @@ proc anvil::diffcov {row w} {
     return [expr {100.0 * $h / $cdw}]
 }
 
-proc anvil::_contact_li_y {row w} {
+proc anvil::_contact_li_y {row w {vt svt}} {
     # y extent (du) of the generator's contact li for a device of width w
-    lassign [anvil::_diff_y $row $w] y0 y1
-    set cdw [expr {([anvil::du $w] - 2 * [anvil::r diff_surround]) * [anvil::diffcov $row $w] / 100.0}]
+    lassign [anvil::_diff_y $row $w $vt] y0 y1
+    set cdw [expr {([anvil::du $w] - 2 * [anvil::r diff_surround]) * [anvil::diffcov $row $w $vt] / 100.0}]
     set cdw [expr {max($cdw, [anvil::r contact_size])}]
     set c [expr {($y0 + $y1) / 2.0}]
     set ms [anvil::r metal_surround]
@@ -291,13 +324,15 @@ proc anvil::_col_hl {col} {
     return $h
 }
 
-proc anvil::_pad_window {k xs cols} {
+proc anvil::_pad_window {k xs cols {pw {}}} {
     # allowed pad centre heights {lo hi} (du) for column k from every diffusion
-    # and contact li near enough to matter
+    # and contact li near enough to matter; pw: half width of the poly pad
+    # (default: as wide as the column's widest gate, as the router draws it)
     lassign [anvil::pad_size] phx phy lhx lhy
     set c [expr {[anvil::r licon] / 2}]
     set lo -1e9; set hi 1e9
     set x [lindex $xs $k]
+    if {$pw eq {}} { set pw [expr {max($phx, [anvil::_col_hl [lindex $cols $k]])}] }
     set n [llength $cols]
     for {set j [expr {max(0, $k - 2)}]} {$j <= min($n - 1, $k + 2)} {incr j} {
         set col [lindex $cols $j]
@@ -308,8 +343,8 @@ proc anvil::_pad_window {k xs cols} {
             set hl [anvil::_hl $d]
             set dx0 [expr {$xj - $hl - [anvil::r diff_extension]}]
             set dx1 [expr {$xj + $hl + [anvil::r diff_extension]}]
-            lassign [anvil::_diff_y $row [dict get $d w]] y0 y1
-            lassign [anvil::_contact_li_y $row [dict get $d w]] ly0 ly1
+            lassign [anvil::_diff_y $row [dict get $d w] [anvil::_vt $d]] y0 y1
+            lassign [anvil::_contact_li_y $row [dict get $d w] [anvil::_vt $d]] ly0 ly1
             # horizontal distance from the licon to this diffusion
             set hx [expr {max(0, max($dx0 - ($x + $c), ($x - $c) - $dx1))}]
             set sp [expr {$row eq "n" ? [anvil::r pc_to_ndiff] : [anvil::r pc_to_pdiff]}]
@@ -321,8 +356,9 @@ proc anvil::_pad_window {k xs cols} {
                     set hi [expr {min($hi, $y0 - $v - $c)}]
                 }
             }
-            # poly pad to diffusion
-            set hx [expr {max(0, max($dx0 - ($x + $phx), ($x - $phx) - $dx1))}]
+            # poly pad to diffusion: the pad is as wide as the column's
+            # widest gate (the router draws it so)
+            set hx [expr {max(0, max($dx0 - ($x + $pw), ($x - $pw) - $dx1))}]
             if {$hx < [anvil::r poly_to_diff]} {
                 if {$row eq "n"} { set lo [expr {max($lo, $y1 + [anvil::r poly_to_diff] + $phy)}] } \
                 else { set hi [expr {min($hi, $y0 - [anvil::r poly_to_diff] - $phy)}] }
@@ -403,6 +439,17 @@ proc anvil::place {{spread 0}} {
     set first [lindex $oc 0]; set last [lindex $oc end]
     set lm [expr {[anvil::_col_hl $first] + [anvil::r diff_extension] + [anvil::r diff_to_edge]}]
     set rm [expr {[anvil::_col_hl $last] + [anvil::r diff_extension] + [anvil::r diff_to_edge]}]
+    # low-Vt gates keep their LVTN lvtn.9 away from a kit neighbour's HVTP
+    for {set k 0} {$k < $n} {incr k} {
+        set col [lindex $oc $k]
+        foreach row {n p} {
+            set d [dict get $col $row]
+            if {$d eq {} || [anvil::_vt $d] ne "lvt"} continue
+            set e [expr {[anvil::_hl $d] + [anvil::lvt_edge_clear]}]
+            set lm [expr {max($lm, $e - [lindex $xs $k])}]
+            set rm [expr {max($rm, $e - ([lindex $xs end] - [lindex $xs $k]))}]
+        }
+    }
     set need [expr {$lm + [lindex $xs end] + $rm}]
     set site [anvil::r site]
     set sites [expr {int(ceil(double($need) / $site))}]

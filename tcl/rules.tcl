@@ -84,6 +84,9 @@ proc anvil::load_rules {} {
         lvt_space       0.36 \
         lvt_sd_space    0.415 \
         lvt_pfet_l      0.35 \
+        lvtn_encl_gate  0.18 \
+        lvtn_hvtp_s     0.38 \
+        nwell_encl_pdiff 0.18 \
         min_nfet_w      0.42 \
         min_pfet_w      0.42 \
     ]

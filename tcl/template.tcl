@@ -99,15 +99,22 @@ proc anvil::npc_hints {licons {keepout {}}} {
                     # the bounding box would cover a diffusion contact: bridge
                     # only the gap over the height (width) both boxes share,
                     # when that is clear of every keepout
+                    # (across the gap as wide as npc must be); two boxes
+                    # corner to corner get a square over both corners
                     set br {}
                     if {$gx >= 0 && $gy < 0} {
                         set br [list [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}] [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}]]
+                        set along [expr {$gx}]; set across [expr {min($ay1, $by1) - max($ay0, $by0)}]
                     } elseif {$gy >= 0 && $gx < 0} {
                         set br [list [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}] [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}]]
+                        set along [expr {$gy}]; set across [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+                    } elseif {$gx >= 0 && $gy >= 0} {
+                        set br [anvil::_corner_bridge [lindex $rects $a] [lindex $rects $b] $s]
+                        set along [expr {max($gx, $gy)}]; set across $s
                     }
                     if {$br eq {} || [lsearch -exact $rects $br] >= 0} continue
                     lassign $br rx0 ry0 rx1 ry1
-                    if {$rx1 - $rx0 <= 0 || $ry1 - $ry0 < $s} continue
+                    if {$along <= 0 || $across < $s} continue
                     set clear 1
                     foreach k $keepout {
                         lassign $k kx0 ky0 kx1 ky1
@@ -132,6 +139,17 @@ proc anvil::npc_hints {licons {keepout {}}} {
     foreach r $rects { lappend v {*}$r }
     set maskhints(MASKHINTS_NPC) [join $v]
     property MASKHINTS_NPC $maskhints(MASKHINTS_NPC)
+}
+
+proc anvil::_corner_bridge {a b s} {
+    # a box over the facing corners of two boxes that lie corner to corner,
+    # reaching s into each, so that it joins each of them over npc's width
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set h $s
+    if {$bx0 >= $ax1} { set x0 [expr {$ax1 - $h}]; set x1 [expr {$bx0 + $h}] } else { set x0 [expr {$bx1 - $h}]; set x1 [expr {$ax0 + $h}] }
+    if {$by0 >= $ay1} { set y0 [expr {$ay1 - $h}]; set y1 [expr {$by0 + $h}] } else { set y0 [expr {$by1 - $h}]; set y1 [expr {$ay0 + $h}] }
+    return [list $x0 $y0 $x1 $y1]
 }
 
 proc anvil::_rect_in {a b} {

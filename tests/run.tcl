@@ -174,6 +174,37 @@ foreach c $cells {
     }
 }
 
+# lvtn.9 (LVTN to HVTP), which the kit deck does not check, on the same
+# layouts (the taps layouts hold rows of kit HVT cells over every x of the
+# cell); planted: an LVTN box 0.10 um under a kit HVT row must be reported
+set lvtndeck [file join $root checks lvtn.drc]
+proc lvtn_count {rdb want rc text} {
+    if {![file exists $rdb]} { return [list 0 "KLayout wrote no report (rc $rc)"] }
+    set n [regexp -all {<item>} [chk::readfile $rdb]]
+    if {$want eq "zero"} { return [list [expr {$n == 0}] "checks/lvtn.drc (lvtn.9, LVTN to kit HVTP): $n errors"] }
+    return [list [expr {$n > 0}] "planted LVTN 0.10 um from a kit HVTP: [expr {$n > 0 ? "caught ($n)" : "NOT caught"}]"]
+}
+foreach c $cells {
+    foreach kind {taps abut} {
+        set layout ${kind}__$c
+        set rdb [file join $drcdir $layout.lvtn.lyrdb]
+        file delete $rdb
+        add "drc-lvtn/$layout" [list klayout -b -r $lvtndeck -rd input=[file join $drcdir $layout.gds] \
+            -rd top_cell=$layout -rd report=$rdb] [list lvtn_count $rdb zero]
+    }
+}
+set pgds [file join $root build plant lvtn.gds]
+set prdb [file join $root build plant lvtn.lyrdb]
+file delete $pgds $prdb
+if {[string match $only plant-lvtn]} {
+    set pc [lindex $cells 0]
+    if {[catch {exec klayout -zz -r [file join $root checks plant_lvtn.py] -rd cell=$pc -rd out=$pgds} err]} {
+        puts "plant_lvtn.py: $err"
+    }
+}
+add "plant-lvtn" [list klayout -b -r $lvtndeck -rd input=$pgds -rd top_cell=taps__[lindex $cells 0] -rd report=$prdb] \
+    [list lvtn_count $prdb planted]
+
 # --- 3. LVS, 4. function after extraction -------------------------------------
 
 foreach c $cells {

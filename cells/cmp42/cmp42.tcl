@@ -25,7 +25,7 @@ proc anvil::cells::cmp42 {drive vt ccp} {
     anvil::cmos fs6 X2 -n {a4 a5}    -p {b4 b5}    -wn $wn -wp $wp
     anvil::cmos fs7 X3 -n {a5 sb1}   -p {b5 sb1}   -wn $wn -wp $wp
     # COUT and S1
-    anvil::cmos oc cob1 -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $drive -vtn $vt -vtp $vt
+    anvil::cmos oc cob1 -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $drive -vtn $vt
     anvil::cmos is1 sb1 -n {VGND s1}   -p {VPWR s1}   -wn $wn -wp 0.65
     # second adder, carry stage (cob2 = !MAJ(s1,X4,CIN))
     anvil::cmos gc1 s1  -n {VGND c1}  -p {VPWR d1}  -wn $wn -wp $wp
@@ -42,8 +42,8 @@ proc anvil::cells::cmp42 {drive vt ccp} {
     anvil::cmos gs6 X4  -n {c4 c5}    -p {d4 d5}    -wn $wn -wp $wp
     anvil::cmos gs7 CIN -n {c5 sb2}   -p {d5 sb2}   -wn $wn -wp $wp
     # CARRY and SUM
-    anvil::cmos ocy cob2 -n {VGND CARRY} -p {VPWR CARRY} -wn $won -wp $wop -m $drive -vtn $vt -vtp $vt
-    anvil::cmos osm sb2  -n {VGND SUM}   -p {VPWR SUM}   -wn $won -wp $wop -m $drive -vtn $vt -vtp $vt
+    anvil::cmos ocy cob2 -n {VGND CARRY} -p {VPWR CARRY} -wn $won -wp $wop -m $drive -vtn $vt
+    anvil::cmos osm sb2  -n {VGND SUM}   -p {VPWR SUM}   -wn $won -wp $wop -m $drive -vtn $vt
     # nets
     anvil::nodes cob1 sb1 s1 cob2 sb2 a1 a2 a3 a4 a5 b1 b2 b3 b4 b5 c1 c2 c3 c4 c5 d1 d2 d3 d4 d5
     # pins

@@ -5,8 +5,8 @@
 * Widths: carry stages n 0.5 / p 0.8, sum stages' parallel part n 0.5 /
 * p 0.8, their series part n 0.55 / p 0.9 (cmp42_1: 0.42 / 0.55).
 * The stage after cob1 (fs4, COUT inverter), sb1 (s1 inverter), cob2
-* (gs4, CARRY inverter) and sb2 (SUM inverter) is nfet_01v8_lvt /
-* pfet_01v8_lvt (L 0.35).
+* (gs4, CARRY inverter) and sb2 (SUM inverter) has nfet_01v8_lvt pull-downs; its
+* pFETs stay pfet_01v8 (pfet_01v8_lvt at its L = 0.35 measured slower).
 * Cross-coupled pairs on sb1 sb2 cob1 cob2: inverter A X -> X_k
 * (0.42/0.15), inverter B X_k -> X (W 0.42, nfet L 4.0, pfet L 1.0).
 .SUBCKT anvil_sc_hd__cmp42h_1 X1 X2 X3 X4 CIN VGND VNB VPB VPWR SUM CARRY COUT
@@ -34,15 +34,15 @@ XMNS7_1 sb1 X3 a5 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMPS1_1 b3 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
 XMPS2_1 b3 X2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
 XMPS3_1 b3 X3 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
-XMPS4_1 sb1 cob1 b3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35
+XMPS4_1 sb1 cob1 b3 VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
 XMPS5_1 b4 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.15
 XMPS6_1 b5 X2 b4 VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.15
 XMPS7_1 sb1 X3 b5 VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.15
 * COUT and s1 (low Vt)
 XMNOC0 COUT cob1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPOC0 COUT cob1 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35
+XMPOC0 COUT cob1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
 XMNIS s1 sb1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XMPIS s1 sb1 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.9 l=0.35
+XMPIS s1 sb1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.15
 * second adder, carry pull-down
 XMNC1_2 c1 s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMNC2_2 cob2 X4 c1 VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
@@ -67,15 +67,15 @@ XMNS7_2 sb2 CIN c5 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMPS1_2 d3 s1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
 XMPS2_2 d3 X4 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
 XMPS3_2 d3 CIN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
-XMPS4_2 sb2 cob2 d3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35
+XMPS4_2 sb2 cob2 d3 VPB sky130_fd_pr__pfet_01v8 w=0.8 l=0.15
 XMPS5_2 d4 s1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.15
 XMPS6_2 d5 X4 d4 VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.15
 XMPS7_2 sb2 CIN d5 VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.15
 * CARRY and SUM (low Vt)
 XMNOY0 CARRY cob2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPOY0 CARRY cob2 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35
+XMPOY0 CARRY cob2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
 XMNOS0 SUM sb2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPOS0 SUM sb2 VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35
+XMPOS0 SUM sb2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
 * CCP on sb1, sb2, cob1, cob2: inverter A X -> X_k, inverter B X_k -> X
 XMNKA1 sb1_k sb1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPKA1 sb1_k sb1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -6,7 +6,8 @@
 # a long nfet (it fights the pull-up stacks) and a short pfet (it fights
 # the nfet stacks).  The stage after a protected node (every device gated
 # by it: fs4/oc after cob1, is1 after sb1, gs4/ocy after cob2, osm after
-# sb2) is low-Vt: nfet_01v8_lvt / pfet_01v8_lvt at L = 0.35 um.  The core
+# sb2) has low-Vt nFETs (nfet_01v8_lvt); its pFETs stay pfet_01v8 (as in
+# fah: pfet_01v8_lvt at its L = 0.35 um is slower).  The core
 # stacks are wider than cmp42's where the row leaves room for the gates'
 # poly contacts, as in fah (sizes: anvil::cells::cmp42h_size, schematic
 # sweeps).
@@ -52,14 +53,14 @@ proc anvil::cells::cmp42h {drive vt ccp} {
     anvil::cmos fs1 X1 -n {VGND a3}  -p {VPWR b3}  -wn $wnsa -wp $wpsa
     anvil::cmos fs2 X2 -n {VGND a3}  -p {VPWR b3}  -wn $wnsa -wp $wpsa
     anvil::cmos fs3 X3 -n {VGND a3}  -p {VPWR b3}  -wn $wnsa -wp $wpsa
-    anvil::cmos fs4 cob1 -n {a3 sb1} -p {b3 sb1}   -wn $wnsa -wp $wpsa -vtn $v(cob1) -vtp $v(cob1)
+    anvil::cmos fs4 cob1 -n {a3 sb1} -p {b3 sb1}   -wn $wnsa -wp $wpsa -vtn $v(cob1)
     anvil::cmos fs5 X1 -n {VGND a4}  -p {VPWR b4}  -wn $wnsb -wp $wpsb
     anvil::cmos fs6 X2 -n {a4 a5}    -p {b4 b5}    -wn $wnsb -wp $wpsb
     anvil::cmos fs7 X3 -n {a5 sb1}   -p {b5 sb1}   -wn $wnsb -wp $wpsb
     # COUT and S1
-    anvil::cmos oc cob1 -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $drive -vtn $v(cob1) -vtp $v(cob1)
+    anvil::cmos oc cob1 -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $drive -vtn $v(cob1)
     anvil::cmos is1 sb1 -n {VGND s1}   -p {VPWR s1}   -wn [dict get $sz wisn] -wp [dict get $sz wisp] \
-        -m [dict get $sz mis] -vtn $v(sb1) -vtp $v(sb1)
+        -m [dict get $sz mis] -vtn $v(sb1)
     # second adder, carry stage (cob2 = !MAJ(s1,X4,CIN))
     anvil::cmos gc1 s1  -n {VGND c1}  -p {VPWR d1}  -wn $wnc -wp $wpc
     anvil::cmos gc2 X4  -n {c1 cob2}  -p {d1 cob2}  -wn $wnc -wp $wpc
@@ -70,13 +71,13 @@ proc anvil::cells::cmp42h {drive vt ccp} {
     anvil::cmos gs1 s1  -n {VGND c3}  -p {VPWR d3}  -wn $wnsa -wp $wpsa
     anvil::cmos gs2 X4  -n {VGND c3}  -p {VPWR d3}  -wn $wnsa -wp $wpsa
     anvil::cmos gs3 CIN -n {VGND c3}  -p {VPWR d3}  -wn $wnsa -wp $wpsa
-    anvil::cmos gs4 cob2 -n {c3 sb2}  -p {d3 sb2}   -wn $wnsa -wp $wpsa -vtn $v(cob2) -vtp $v(cob2)
+    anvil::cmos gs4 cob2 -n {c3 sb2}  -p {d3 sb2}   -wn $wnsa -wp $wpsa -vtn $v(cob2)
     anvil::cmos gs5 s1  -n {VGND c4}  -p {VPWR d4}  -wn $wnsb -wp $wpsb
     anvil::cmos gs6 X4  -n {c4 c5}    -p {d4 d5}    -wn $wnsb -wp $wpsb
     anvil::cmos gs7 CIN -n {c5 sb2}   -p {d5 sb2}   -wn $wnsb -wp $wpsb
     # CARRY and SUM
-    anvil::cmos ocy cob2 -n {VGND CARRY} -p {VPWR CARRY} -wn $won -wp $wop -m $drive -vtn $v(cob2) -vtp $v(cob2)
-    anvil::cmos osm sb2  -n {VGND SUM}   -p {VPWR SUM}   -wn $won -wp $wop -m $drive -vtn $v(sb2) -vtp $v(sb2)
+    anvil::cmos ocy cob2 -n {VGND CARRY} -p {VPWR CARRY} -wn $won -wp $wop -m $drive -vtn $v(cob2)
+    anvil::cmos osm sb2  -n {VGND SUM}   -p {VPWR SUM}   -wn $won -wp $wop -m $drive -vtn $v(sb2)
     # nets
     anvil::nodes cob1 sb1 s1 cob2 sb2 a1 a2 a3 a4 a5 b1 b2 b3 b4 b5 c1 c2 c3 c4 c5 d1 d2 d3 d4 d5
     # keeper pairs

@@ -1,6 +1,6 @@
 * anvil_sc_hd__falvt_2 -- mirror full adder, drive 2, low-Vt on the speed-critical
-* devices: the cob-gated sum pull-down and both output inverters
-* (pfet_01v8_lvt at L = 0.35).
+* nFETs: the cob-gated sum pull-down and both output inverters' pull-downs
+* (their pFETs stay pfet_01v8: pfet_01v8_lvt at its L = 0.35 drives less).
 * Hand-written from the intended circuit (not from layout).
 *   cob = !MAJ(A,B,CIN), sb = !(A^B^CIN), COUT = !cob, SUM = !sb
 .SUBCKT anvil_sc_hd__falvt_2 A B CIN VGND VNB VPB VPWR COUT SUM
@@ -32,11 +32,11 @@ XMPS6 p5 B p4 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMPS7 sb CIN p5 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * output inverters
 XMNO10 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO10 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+XMPO10 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMNO11 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO11 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+XMPO11 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMNO20 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO20 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+XMPO20 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMNO21 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO21 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+XMPO21 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 .ENDS

@@ -12,7 +12,10 @@ proc anvil::cells::fa {drive vt ccp} {
     set wn 0.42; set wp 0.42
     set won 0.65; set wop 1.0
     set m $drive
-    # speed-critical devices take low Vt with -vt lvt: the cob/sb gates
+    # speed-critical devices take low Vt with -vt lvt: the nFETs gated by
+    # cob and sb.  Their pFETs stay pfet_01v8: at the L = 0.35 um a
+    # pfet_01v8_lvt needs it drives less than pfet_01v8 at 0.15 (tt, |Vgs| =
+    # |Vds| = 1.8 V, W = 1: 162 vs 183 uA) with 2.3x the gate area
     set vcrit $vt
     # devices: carry stage (cob = !MAJ)
     anvil::cmos ca1 A   -n {VGND n1}  -p {VPWR p1}  -wn $wn -wp $wp
@@ -29,8 +32,8 @@ proc anvil::cells::fa {drive vt ccp} {
     anvil::cmos sb2 B   -n {n4 n5}    -p {p4 p5}    -wn $wn -wp $wp
     anvil::cmos sb3 CIN -n {n5 sb}    -p {p5 sb}    -wn $wn -wp $wp
     # output inverters
-    anvil::cmos oc cob  -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $m -vtn $vcrit -vtp $vcrit
-    anvil::cmos os sb   -n {VGND SUM}  -p {VPWR SUM}  -wn $won -wp $wop -m $m -vtn $vcrit -vtp $vcrit
+    anvil::cmos oc cob  -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $m -vtn $vcrit
+    anvil::cmos os sb   -n {VGND SUM}  -p {VPWR SUM}  -wn $won -wp $wop -m $m -vtn $vcrit
     # nets
     anvil::nodes cob sb n1 n2 n3 n4 n5 p1 p2 p3 p4 p5
     # pins

@@ -6,7 +6,8 @@
 * Widths: every core stack n 0.42 / p 0.55 (fa: 0.42 / 0.42); output inverters
 * n 0.65 / p 1.0 as fa_1.
 * The stage after cob (the sum stage's cob devices, COUT inverter) and
-* after sb (SUM inverter) is nfet_01v8_lvt / pfet_01v8_lvt (L 0.35).
+* after sb (SUM inverter) has nfet_01v8_lvt pull-downs; its pFETs stay pfet_01v8
+* (pfet_01v8_lvt at its L = 0.35 measured slower).
 * Cross-coupled pairs: cob <-> cob_k, sb <-> sb_k; inverter A X -> X_k
 * (0.42/0.15), inverter B X_k -> X (W 0.42, nfet L 4.0, pfet L 1.0).
 .SUBCKT anvil_sc_hd__fah_1 A B CIN VGND VNB VPB VPWR COUT SUM
@@ -34,15 +35,15 @@ XMNS7 sb CIN n5 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPS1 p3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS2 p3 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS3 p3 CIN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMPS4 sb cob p3 VPB sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35
+XMPS4 sb cob p3 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS5 p4 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS6 p5 B p4 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS7 sb CIN p5 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * output inverters (low Vt)
 XMNO1 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO1 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+XMPO1 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMNO2 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO2 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+XMPO2 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * CCP on cob: inverter A cob -> cob_k, inverter B cob_k -> cob
 XMNKA1 cob_k cob VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPKA1 cob_k cob VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

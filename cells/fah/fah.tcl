@@ -5,8 +5,11 @@
 # minimum width with a long nfet (it fights the pull-up stacks, the weak
 # side) and a shorter pfet (it fights the nfet stacks).  The stage after a
 # protected node (every device gated by it: the sum stage's cob devices and
-# the COUT inverter after cob, the SUM inverter after sb) is low-Vt:
-# nfet_01v8_lvt / pfet_01v8_lvt at L = 0.35 um.  Core stacks n 0.42 um
+# the COUT inverter after cob, the SUM inverter after sb) has low-Vt
+# nFETs (nfet_01v8_lvt); its pFETs stay pfet_01v8: pfet_01v8_lvt, which must be drawn at L = 0.35 um, was
+# measured slower on the extracted cells (tt, 10 fF: fah_1 1104 ps with
+# it, 964 ps with pfet_01v8 at 0.15; hah_1 459 vs 410 ps) and its LVTN must
+# keep lvtn.9 from the HVTP of kit cells around.  Core stacks n 0.42 um
 # (fa's), p 0.55 um (fa: 0.42): with the wider stacks of the schematic
 # sweeps (n 0.5, p 0.8..0.9) or p 0.65 the router does not converge in 120
 # passes (100+ contested places); n 0.42 / p 0.55 completes at a pitch
@@ -62,13 +65,13 @@ proc anvil::cells::fah {drive vt ccp} {
     dict set dev sa1 [list A   -n {VGND n3}  -p {VPWR p3}  -wn $wnsa -wp $wpsa]
     dict set dev sa2 [list B   -n {VGND n3}  -p {VPWR p3}  -wn $wnsa -wp $wpsa]
     dict set dev sa3 [list CIN -n {VGND n3}  -p {VPWR p3}  -wn $wnsa -wp $wpsa]
-    dict set dev sa4 [list cob -n {n3 sb}    -p {p3 sb}    -wn $wnsa -wp $wpsa -vtn $v(cob) -vtp $v(cob)]
+    dict set dev sa4 [list cob -n {n3 sb}    -p {p3 sb}    -wn $wnsa -wp $wpsa -vtn $v(cob)]
     dict set dev sb1 [list A   -n {VGND n4}  -p {VPWR p4}  -wn $wnsb -wp $wpsb]
     dict set dev sb2 [list B   -n {n4 n5}    -p {p4 p5}    -wn $wnsb -wp $wpsb]
     dict set dev sb3 [list CIN -n {n5 sb}    -p {p5 sb}    -wn $wnsb -wp $wpsb]
     # output inverters
-    dict set dev oc [list cob -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $m -vtn $v(cob) -vtp $v(cob)]
-    dict set dev os [list sb  -n {VGND SUM}  -p {VPWR SUM}  -wn $won -wp $wop -m $m -vtn $v(sb) -vtp $v(sb)]
+    dict set dev oc [list cob -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $m -vtn $v(cob)]
+    dict set dev os [list sb  -n {VGND SUM}  -p {VPWR SUM}  -wn $won -wp $wop -m $m -vtn $v(sb)]
     # keeper pairs: inverter A ka_X (X -> X_k), inverter B kb_X (X_k -> X)
     foreach x $ccp {
         if {[dict exists $sz kbl,$x]} { lassign [dict get $sz kbl,$x] ln lp } else { lassign [dict get $sz kbl,cob] ln lp }

@@ -18,8 +18,8 @@ proc anvil::cells::ha {drive vt ccp} {
     anvil::cmos xb B -n {VGND q}  -p {r x}     -wn $wn -wp $wp
     anvil::cmos xn n -n {q x}     -p {VPWR x}  -wn $wn -wp $wp
     # output inverters
-    anvil::cmos oc n -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $drive -vtn $vt -vtp $vt
-    anvil::cmos os x -n {VGND SUM}  -p {VPWR SUM}  -wn $won -wp $wop -m $drive -vtn $vt -vtp $vt
+    anvil::cmos oc n -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $drive -vtn $vt
+    anvil::cmos os x -n {VGND SUM}  -p {VPWR SUM}  -wn $won -wp $wop -m $drive -vtn $vt
     # nets
     anvil::nodes n x nn q r
     # pins

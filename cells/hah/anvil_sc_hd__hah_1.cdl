@@ -2,8 +2,9 @@
 * Hand-written from the intended circuit (not from layout).
 *   n = !(A B) (NAND2), x = !((A + B) n) (OAI21), COUT = !n, SUM = !x
 * Core devices nfet 0.42, pfet 0.7 (ha_1: 0.42/0.42).  The stage after n
-* (the OAI21's n devices, COUT inverter) and after x (SUM inverter) is
-* nfet_01v8_lvt / pfet_01v8_lvt (L 0.35).
+* (the OAI21's n devices, COUT inverter) and after x (SUM inverter)
+* has nfet_01v8_lvt pull-downs; its pFETs stay pfet_01v8 (pfet_01v8_lvt at its
+* L = 0.35 measured slower).
 * Cross-coupled pairs: x <-> x_k, n <-> n_k; inverter A X -> X_k
 * (0.42/0.15), inverter B X_k -> X (W 0.42, nfet L 4.0, pfet L 1.0).
 .SUBCKT anvil_sc_hd__hah_1 A B VGND VNB VPB VPWR COUT SUM
@@ -18,12 +19,12 @@ XMNXB q B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNXN x n q VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XMPXA r A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
 XMPXB x B r VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
-XMPXN x n VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35
+XMPXN x n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
 * output inverters (low Vt)
 XMNC0 COUT n VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPC0 COUT n VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+XMPC0 COUT n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 XMNS0 SUM x VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPS0 SUM x VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+XMPS0 SUM x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * CCP on x: inverter A x -> x_k, inverter B x_k -> x
 XMNKA1 x_k x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPKA1 x_k x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

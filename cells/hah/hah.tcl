@@ -4,8 +4,11 @@
 # inverter pair: inverter A (X -> X_k) at minimum size, inverter B
 # (X_k -> X) at minimum width with a long nfet (it fights the pull-ups)
 # and a short pfet (it fights the nfet stacks).  The stage after a
-# protected node (every device gated by it) is low-Vt: nfet_01v8_lvt /
-# pfet_01v8_lvt at L = 0.35 um.  The core devices are wider than ha's to
+# protected node (every device gated by it) has low-Vt nFETs
+# (nfet_01v8_lvt); its pFETs stay pfet_01v8: pfet_01v8_lvt, which must be drawn at L = 0.35 um, was
+# measured slower on the extracted cells (tt, 10 fF: fah_1 1104 ps with
+# it, 964 ps with pfet_01v8 at 0.15; hah_1 459 vs 410 ps) and its LVTN must
+# keep lvtn.9 from the HVTP of kit cells around.  The core devices are wider than ha's to
 # win the keeper's delay back (sizes: anvil::cells::hah_size, measured in
 # schematic sweeps, then on the extracted cell with make qcrit).
 # Default -ccp {x n}: the two most error-prone nodes of ha_1 in the Qcrit
@@ -41,9 +44,9 @@ proc anvil::cells::hah {drive vt ccp} {
         nb   [list B -n {nn n}    -p {VPWR n}  -wn $wn -wp $wp -m $mc] \
         xa   [list A -n {VGND q}  -p {VPWR r}  -wn $wn -wp $wp -m $mc] \
         xb   [list B -n {VGND q}  -p {r x}     -wn $wn -wp $wp -m $mc] \
-        xn   [list n -n {q x}     -p {VPWR x}  -wn $wn -wp $wp -m $mc -vtn $v(n) -vtp $v(n)] \
-        oc   [list n -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $drive -vtn $v(n) -vtp $v(n)] \
-        os   [list x -n {VGND SUM}  -p {VPWR SUM}  -wn $won -wp $wop -m $drive -vtn $v(x) -vtp $v(x)]]
+        xn   [list n -n {q x}     -p {VPWR x}  -wn $wn -wp $wp -m $mc -vtn $v(n)] \
+        oc   [list n -n {VGND COUT} -p {VPWR COUT} -wn $won -wp $wop -m $drive -vtn $v(n)] \
+        os   [list x -n {VGND SUM}  -p {VPWR SUM}  -wn $won -wp $wop -m $drive -vtn $v(x)]]
     foreach x $ccp {
         dict set dev ka_$x [list $x -n [list VGND ${x}_k] -p [list VPWR ${x}_k] -wn $aw -wp $aw -ln $al -lp $al]
         dict set dev kb_$x [list ${x}_k -n [list VGND $x] -p [list VPWR $x] -wn $bw -wp $bw -ln $bln -lp $blp]

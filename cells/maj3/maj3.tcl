@@ -16,7 +16,7 @@ proc anvil::cells::maj3 {drive vt ccp} {
     anvil::cmos mb2 B -n {VGND n2} -p {VPWR p2} -wn $wn -wp $wp
     anvil::cmos mb3 C -n {n2 xb}   -p {p2 xb}   -wn $wn -wp $wp
     # output inverter, one finger per drive step
-    anvil::cmos ox xb -n {VGND X} -p {VPWR X} -wn $won -wp $wop -m $drive -vtn $vt -vtp $vt
+    anvil::cmos ox xb -n {VGND X} -p {VPWR X} -wn $won -wp $wop -m $drive -vtn $vt
     # nets
     anvil::nodes xb n1 n2 p1 p2
     # pins

@@ -25,7 +25,7 @@ proc anvil::cells::xor3 {drive vt ccp} {
     anvil::cmos sb2 B -n {n4 n5}    -p {p4 p5}    -wn $wn -wp $wp
     anvil::cmos sb3 C -n {n5 sb}    -p {p5 sb}    -wn $wn -wp $wp
     # output inverter, one finger per drive step
-    anvil::cmos ox sb -n {VGND X} -p {VPWR X} -wn $won -wp $wop -m $drive -vtn $vt -vtp $vt
+    anvil::cmos ox sb -n {VGND X} -p {VPWR X} -wn $won -wp $wop -m $drive -vtn $vt
     # nets
     anvil::nodes cob sb n1 n2 n3 n4 n5 p1 p2 p3 p4 p5
     # pins

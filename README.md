@@ -69,6 +69,14 @@ nsdm and psdm across the full width as the kit draws them, areaid.standardc from
 the standard-cell FET types over the whole cell, no taps inside cells (rows use
 `sky130_fd_sc_hd__tapvpwrvgnd_1`), poly ending ≥0.105 µm inside the row edges.
 Pull-ups are `pfet_01v8` (never hvt); a `pfet_01v8_lvt` is drawn at L = 0.35 µm.
+Low-Vt devices keep their LVTN (the gate grown by lvtn.4b, 0.18 µm) lvtn.9
+(0.38 µm) away from every HVTP a kit neighbour can bring: kit hd cells draw HVTP
+over their whole pFET half up to their cell edges (x 0..W, y 1.25..2.72), so a
+low-Vt pFET's diffusion ends at 2.16 µm (not 2.485), which makes 0.675 µm the
+widest low-Vt pFET finger, and a low-Vt gate stands at least 0.56 µm plus half
+its length inside the left and right edges. Magic checks lvtn.9 only between
+gates and the kit's KLayout deck not at all, so `checks/lvtn.drc` checks it on
+the test layouts (see Checks).
 Geometry comes from named constants in `tcl/rules.tcl`, the generator's own
 values read from its ruleset.
 
@@ -97,8 +105,9 @@ written from the intended circuit, never from the layout.
 
 | check | what it does |
 |---|---|
-| Magic DRC | `drc(full)` on each cell between two kit taps (normal and row-flipped row) and in an abutment array with itself, the other cells and kit `inv_1`, `nand2_1`, `dfxtp_1` (every side pairing, three rows with taps in columns) |
+| Magic DRC | `drc(full)` on each cell between two kit taps (normal and row-flipped row), between kit `inv_1`s under and over rows of kit HVT cells (`inv_1`, `nand3_1`) that cover every x of it on both of its edges, and in an abutment array with itself, the other cells and kit `inv_1`, `nand2_1`, `dfxtp_1` (every side pairing, three rows with taps in columns) |
 | KLayout DRC | the kit deck `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1` on the same layouts |
+| lvtn.9 | `checks/lvtn.drc` (KLayout): LVTN at least 0.38 µm from HVTP and never over it, on the same layouts; the kit deck has no lvtn.9 and Magic's version measures gate to gate only. Planted: an LVTN box 0.10 µm under a kit HVT row must be reported |
 | LVS | netgen with the kit's `sky130A_setup.tcl`; a pass needs "Circuits match uniquely" and no property errors |
 | function | ngspice on the extracted netlist at tt (1.80 V, 25 °C) and ss (1.60 V, 100 °C): every input combination and every single-input transition against the Verilog model, outputs within 10 % of a rail; `ccp_1` has its own hold, flip and pulse bench |
 | XOR | diff, poly, li1, met1 of each cell against every kit cell of its width, as drawn and mirrored: none equal |
