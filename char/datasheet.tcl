@@ -193,7 +193,7 @@ proc ds::cell {cell} {
         if {[file exists $tq] && [regexp {Most error-prone nodes \(P share\): ([^\n]*)} [chk::readfile $tq] -> why]} {
             append md "the nodes the Qcrit flow finds most error-prone in the plain twin $twin at tt (reports/qcrit_${twin}_tt.md: $why)\n"
         }
-        append md "The stage after each protected node is nfet_01v8_lvt / pfet_01v8_lvt (pfet L = 0.35 um).\n\n"
+        append md "The stage after each protected node pulls down through nfet_01v8_lvt; its pFETs stay pfet_01v8 (pfet_01v8_lvt, drawn at L = 0.35 um, measured slower on the extracted cells and its LVTN must keep lvtn.9 from kit HVTP).\n\n"
     }
     foreach c $corners {
         set q [file join $chk::root reports qcrit_${short}_$c.md]

@@ -185,7 +185,7 @@ proc anvil::assemble {cell} {
             if {$d eq {}} continue
             anvil::place_fet $d $row $x
             set hl [anvil::_hl $d]
-            lassign [anvil::_diff_y $row [dict get $d w] [anvil::_vt $d]] y0 y1
+            lassign [anvil::_diff_y $row [dict get $d w]] y0 y1
             lappend gates [list [dict get $d type] [list [expr {$x - $hl}] $y0 [expr {$x + $hl}] $y1]]
         }
     }

@@ -26,8 +26,7 @@ proc anvil::fet_cell {type w l row} {
     # the generator's cell for one finger, without guard ring, gate contacts or
     # vias; the diffusion contacts keep clear of the li rails (diffcov)
     variable fetcells
-    set vt [expr {[string match *_lvt $type] ? "lvt" : "svt"}]
-    set cov [format %.6f [anvil::diffcov $row $w $vt]]
+    set cov [format %.6f [anvil::diffcov $row $w]]
     set key "$type $w $l $cov"
     if {[info exists fetcells($key)]} { return $fetcells($key) }
     set name [magic::gencell_makecell [anvil::gen_name $type] \
@@ -41,9 +40,9 @@ proc anvil::fet_cell {type w l row} {
     set bb [select bbox]
     select clear
     load $here
-    lassign [anvil::_diff_y $row $w $vt] y0 y1
+    lassign [anvil::_diff_y $row $w] y0 y1
     set yc [expr {($y0 + $y1) / 2}]
-    lassign [anvil::_contact_li_y $row $w $vt] ly0 ly1
+    lassign [anvil::_contact_li_y $row $w] ly0 ly1
     if {[lindex $bb 1] + $yc != $ly0 || [lindex $bb 3] + $yc != $ly1} {
         error "anvil: generator cell $name ($type W=$w) has contact li at y [lindex $bb 1]..[lindex $bb 3] du, expected [expr {$ly0 - $yc}]..[expr {$ly1 - $yc}]"
     }
@@ -57,7 +56,7 @@ proc anvil::place_fet {dev row x} {
     set type [dict get $dev type]
     set w [dict get $dev w]
     set cell [anvil::fet_cell $type $w [dict get $dev l] $row]
-    lassign [anvil::_diff_y $row $w [anvil::_vt $dev]] y0 y1
+    lassign [anvil::_diff_y $row $w] y0 y1
     set yc [expr {($y0 + $y1) / 2}]
     box values ${x}i ${yc}i ${x}i ${yc}i
     getcell $cell child 0 0 parent ${x}i ${yc}i
@@ -79,12 +78,12 @@ proc anvil::gate_poly {col x pady} {
     # column of unequal lengths (pfet_01v8_lvt at L 0.35 over a 0.15 nFET)
     # leaves no notch between the pad and the wider gate
     if {$n ne {}} {
-        lassign [anvil::_diff_y n [dict get $n w] [anvil::_vt $n]] y0 y1
+        lassign [anvil::_diff_y n [dict get $n w]] y0 y1
         set hl [anvil::_hl $n]
         anvil::paint_rect poly [expr {$x - $hl}] [expr {min($ybot, $y1 + $ge)}] [expr {$x + $hl}] [expr {max($pady, $y1 + $ge)}]
     }
     if {$p ne {}} {
-        lassign [anvil::_diff_y p [dict get $p w] [anvil::_vt $p]] y0 y1
+        lassign [anvil::_diff_y p [dict get $p w]] y0 y1
         set hl [anvil::_hl $p]
         anvil::paint_rect poly [expr {$x - $hl}] [expr {min($pady, $y0 - $ge)}] [expr {$x + $hl}] [expr {max($ytop, $y0 - $ge)}]
     }
@@ -101,7 +100,7 @@ proc anvil::contact_li {dev row side x} {
     # device whose gate is at x; side is left or right
     set hl [anvil::_hl $dev]
     set cx [expr {$side eq "left" ? $x - $hl - [anvil::r gate_to_diffcont] : $x + $hl + [anvil::r gate_to_diffcont]}]
-    lassign [anvil::_contact_li_y $row [dict get $dev w] [anvil::_vt $dev]] y0 y1
+    lassign [anvil::_contact_li_y $row [dict get $dev w]] y0 y1
     set c [expr {[anvil::r contact_size] / 2}]
     return [list [expr {$cx - $c}] $y0 [expr {$cx + $c}] $y1]
 }
@@ -109,7 +108,7 @@ proc anvil::contact_li {dev row side x} {
 proc anvil::diff_rect {dev row x} {
     set hl [anvil::_hl $dev]
     set e [expr {$hl + [anvil::r diff_extension]}]
-    lassign [anvil::_diff_y $row [dict get $dev w] [anvil::_vt $dev]] y0 y1
+    lassign [anvil::_diff_y $row [dict get $dev w]] y0 y1
     return [list [expr {$x - $e}] $y0 [expr {$x + $e}] $y1]
 }
 
@@ -132,11 +131,11 @@ proc anvil::slot_contacts {} {
             if {$prev ne {}} { set left [list [dict get $prev right] [anvil::contact_li $prev $row right [lindex $xs [expr {$k - 1}]]]] }
             set right {}
             if {$d ne {}} { set right [list [dict get $d left] [anvil::contact_li $d $row left [lindex $xs $k]]] }
-            if {$left ne {} && $right ne {} && [lindex $left 0] eq [lindex $right 0] && [anvil::_can_share $row $prev $d]} {
+            if {$left ne {} && $right ne {} && [lindex $left 0] eq [lindex $right 0]} {
                 lassign [lindex $left 1] ax0 ay0 ax1 ay1
                 lassign [lindex $right 1] bx0 by0 bx1 by1
-                lassign [anvil::_diff_y $row [dict get $prev w] [anvil::_vt $prev]] p0 p1
-                lassign [anvil::_diff_y $row [dict get $d w] [anvil::_vt $d]] q0 q1
+                lassign [anvil::_diff_y $row [dict get $prev w]] p0 p1
+                lassign [anvil::_diff_y $row [dict get $d w]] q0 q1
                 set dy [list [expr {max($p0, $q0)}] [expr {min($p1, $q1)}]]
                 if {$ax0 == $bx0 && $ay0 == $by0 && $ay1 == $by1} {
                     set m [lindex $left 1]
@@ -144,9 +143,9 @@ proc anvil::slot_contacts {} {
                     # one contact inside both diffusions and the narrower
                     # device's contact window
                     set wn [expr {min([dict get $prev w], [dict get $d w])}]
-                    lassign [anvil::_diff_y $row [dict get $prev w] [anvil::_vt $prev]] p0 p1
-                    lassign [anvil::_diff_y $row [dict get $d w] [anvil::_vt $d]] q0 q1
-                    lassign [anvil::_contact_window $row $wn [anvil::_vt $d]] lo hi
+                    lassign [anvil::_diff_y $row [dict get $prev w]] p0 p1
+                    lassign [anvil::_diff_y $row [dict get $d w]] q0 q1
+                    lassign [anvil::_contact_window $row $wn] lo hi
                     set ms [anvil::r metal_surround]
                     set ds [anvil::r diff_surround]
                     set c0 [expr {max(max($p0, $q0) + $ds, $lo + $ms)}]

@@ -27,17 +27,10 @@ proc anvil::_join_cost {a fa b fb} {
         set l [anvil::_side $b $row left $fb]
         if {$r eq {} || $l eq {}} continue
         if {$r ne $l} { return 1 }
-        if {![anvil::_can_share $row [dict get $a $row] [dict get $b $row]]} { return 1 }
+        # a shared contact must not join different threshold implants
+        if {[anvil::_vt [dict get $a $row]] ne [anvil::_vt [dict get $b $row]]} { return 0 }
     }
     return 0
-}
-
-proc anvil::_can_share {row da db} {
-    # may two devices of one row share a source/drain contact?  Only when
-    # their diffusions end at the same row edge (see plow)
-    set ta [lindex [anvil::_diff_y $row [dict get $da w] [anvil::_vt $da]] [expr {$row eq "n" ? 0 : 1}]]
-    set tb [lindex [anvil::_diff_y $row [dict get $db w] [anvil::_vt $db]] [expr {$row eq "n" ? 0 : 1}]]
-    return [expr {$ta == $tb}]
 }
 
 proc anvil::_vt {dev} { return [expr {[string match *_lvt [dict get $dev type]] ? "lvt" : "svt"}] }
@@ -212,7 +205,7 @@ proc anvil::_gap {a fa b fb} {
         set hlb [anvil::_hl $db]
         set r [anvil::_side $a $row right $fa]
         set l [anvil::_side $b $row left $fb]
-        if {$r eq $l && [anvil::_can_share $row $da $db]} {
+        if {$r eq $l} {
             set d [expr {$hla + 2 * $g2c + $hlb}]
             # a wider diffusion ends at the narrower device's gate: keep it
             # poly-to-diffusion spacing away from that gate's poly
@@ -230,13 +223,13 @@ proc anvil::_gap {a fa b fb} {
     return [list $gap {*}$share]
 }
 
-proc anvil::_diff_y {row w {vt svt}} {
+proc anvil::_diff_y {row w} {
     # diffusion bottom/top (du) of a device of width w in row n or p
     if {$row eq "n"} {
         set y0 [anvil::r ndiff_y0]
         return [list $y0 [expr {$y0 + [anvil::du $w]}]]
     }
-    set y1 [expr {$vt eq "lvt" || [anvil::plow] ? [anvil::pdiff_y1_lvt] : [anvil::r pdiff_y1]}]
+    set y1 [expr {[anvil::plow] ? [anvil::pdiff_y1_lvt] : [anvil::r pdiff_y1]}]
     return [list [expr {$y1 - [anvil::du $w]}] $y1]
 }
 
@@ -266,24 +259,24 @@ proc anvil::lvt_edge_clear {} {
     return [expr {[anvil::r lvtn_encl_gate] + [anvil::r lvtn_hvtp_s]}]
 }
 
-proc anvil::_contact_window {row w {vt svt}} {
+proc anvil::_contact_window {row w} {
     # y range (du) a contact's li should stay inside: clear of the li rail by
     # li spacing, and no further into the channel than its diffusion edge or
     # the channel limits that leave room for poly contacts and li between
     set rail [expr {[anvil::r li_rail_h] / 2 + [anvil::r li_s]}]
-    lassign [anvil::_diff_y $row $w $vt] y0 y1
+    lassign [anvil::_diff_y $row $w] y0 y1
     if {$row eq "n"} { return [list $rail [expr {min($y1, [anvil::r ncontact_li_top])}]] }
     return [list [expr {max($y0, [anvil::r pcontact_li_bot])}] [expr {[anvil::r row] - $rail}]]
 }
 
-proc anvil::diffcov {row w {vt svt}} {
+proc anvil::diffcov {row w} {
     # contact coverage (percent): as much of the diffusion as fits inside the
     # contact window, centred as the generator centres it
     set wd [anvil::du $w]
     set cdw [expr {$wd - 2 * [anvil::r diff_surround]}]
     set ms [anvil::r metal_surround]
-    lassign [anvil::_diff_y $row $w $vt] y0 y1
-    lassign [anvil::_contact_window $row $w $vt] lo hi
+    lassign [anvil::_diff_y $row $w] y0 y1
+    lassign [anvil::_contact_window $row $w] lo hi
     set c [expr {($y0 + $y1) / 2.0}]
     set half [expr {min($c - $lo, $hi - $c) - $ms}]
     set h [expr {2 * int(floor($half))}]
@@ -296,10 +289,10 @@ proc anvil::diffcov {row w {vt svt}} {
     return [expr {100.0 * $h / $cdw}]
 }
 
-proc anvil::_contact_li_y {row w {vt svt}} {
+proc anvil::_contact_li_y {row w} {
     # y extent (du) of the generator's contact li for a device of width w
-    lassign [anvil::_diff_y $row $w $vt] y0 y1
-    set cdw [expr {([anvil::du $w] - 2 * [anvil::r diff_surround]) * [anvil::diffcov $row $w $vt] / 100.0}]
+    lassign [anvil::_diff_y $row $w] y0 y1
+    set cdw [expr {([anvil::du $w] - 2 * [anvil::r diff_surround]) * [anvil::diffcov $row $w] / 100.0}]
     set cdw [expr {max($cdw, [anvil::r contact_size])}]
     set c [expr {($y0 + $y1) / 2.0}]
     set ms [anvil::r metal_surround]
@@ -343,8 +336,8 @@ proc anvil::_pad_window {k xs cols {pw {}}} {
             set hl [anvil::_hl $d]
             set dx0 [expr {$xj - $hl - [anvil::r diff_extension]}]
             set dx1 [expr {$xj + $hl + [anvil::r diff_extension]}]
-            lassign [anvil::_diff_y $row [dict get $d w] [anvil::_vt $d]] y0 y1
-            lassign [anvil::_contact_li_y $row [dict get $d w] [anvil::_vt $d]] ly0 ly1
+            lassign [anvil::_diff_y $row [dict get $d w]] y0 y1
+            lassign [anvil::_contact_li_y $row [dict get $d w]] ly0 ly1
             # horizontal distance from the licon to this diffusion
             set hx [expr {max(0, max($dx0 - ($x + $c), ($x - $c) - $dx1))}]
             set sp [expr {$row eq "n" ? [anvil::r pc_to_ndiff] : [anvil::r pc_to_pdiff]}]
