@@ -11,32 +11,32 @@ Regenerate: `make qcrit CELL=hah_1 CORNER=ss` (qcrit/qcrit.tcl; constants and th
 
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
-| nn | 43.4 (01) | >120 | 1/8 | 0.0623 | 8.0% | 0.1137 |
-| **n** (CCP) | 42.7 (10) | 41.1 (11) | 4/8 | 0.2227 | 28.7% | 0.4101 |
+| nn | 45.0 (01) | >120 | 1/8 | 0.0596 | 7.7% | 0.1137 |
+| **n** (CCP) | 44.2 (10) | 38.0 (11) | 4/8 | 0.2221 | 28.5% | 0.4101 |
 | q | 27.8 (00) | >120 | 1/8 | 0.0987 | 12.7% | 0.1344 |
-| **x** (CCP) | 27.8 (00) | 40.3 (01) | 4/8 | 0.3121 | 40.2% | 0.4614 |
-| r | 88.0 (00) | 41.9 (10) | 2/8 | 0.0806 | 10.4% | 0.2033 |
+| **x** (CCP) | 28.6 (00) | 37.2 (01) | 4/8 | 0.3143 | 40.4% | 0.4614 |
+| r | 93.4 (00) | 38.8 (10) | 2/8 | 0.0837 | 10.8% | 0.2033 |
 | x_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 | n_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.1553** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1408 if each node rests 80% of the time in its safer state, 0.2642 if in its weaker one.
+Total P(fail | strike) = **0.1557** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1435 if each node rests 80% of the time in its safer state, 0.2675 if in its weaker one.
 
-Most error-prone nodes (P share): x 40.2%, n 28.7%, q 12.7%, r 10.4%, nn 8.0%.
+Most error-prone nodes (P share): x 40.4%, n 28.5%, q 12.7%, r 10.8%, nn 7.7%.
 
 ## Qcrit, node x polarity x vector (fC)
 
 | node \ AB | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| nn -Q | n.s. | 43.4 | n.s. | n.s. |
+| nn -Q | n.s. | 45.0 | n.s. | n.s. |
 | nn +Q | >120 | >120 | >120 | >120 |
-| n -Q | 68.4 | 43.4 | 42.7 | n.s. |
-| n +Q | n.s. | n.s. | n.s. | 41.1 |
+| n -Q | 70.0 | 45.0 | 44.2 | n.s. |
+| n +Q | n.s. | n.s. | n.s. | 38.0 |
 | q -Q | 27.8 | n.s. | n.s. | n.s. |
 | q +Q | >120 | >120 | >120 | >120 |
-| x -Q | 27.8 | n.s. | n.s. | 35.6 |
-| x +Q | n.s. | 40.3 | 41.1 | n.s. |
-| r -Q | 88.0 | >120 | >120 | >120 |
-| r +Q | n.s. | n.s. | 41.9 | n.s. |
+| x -Q | 28.6 | n.s. | n.s. | 39.5 |
+| x +Q | n.s. | 37.2 | 38.0 | n.s. |
+| r -Q | 93.4 | >120 | >120 | >120 |
+| r +Q | n.s. | n.s. | 38.8 | n.s. |
 | x_k -Q | n.s. | >120 | >120 | n.s. |
 | x_k +Q | >120 | n.s. | n.s. | >120 |
 | n_k -Q | n.s. | n.s. | n.s. | >120 |
@@ -44,56 +44,56 @@ Most error-prone nodes (P share): x 40.2%, n 28.7%, q 12.7%, r 10.4%, nn 8.0%.
 
 ## Against the plain twin ha_1
 
-Total P(fail | strike): plain 0.2646, hardened 0.1553, ratio **0.587** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.2646, hardened 0.1557, ratio **0.588** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
-| n | -Q | 00 | 36.4 | 68.4 | +32.0 fC (+89%) |
-| x | -Q | 00 | <20 | 27.8 | >=+7.4 fC (+37%) |
-| n | -Q | 01 | 23.1 | 43.4 | +20.3 fC (+89%) |
-| x | +Q | 01 | 24.7 | 40.3 | +15.6 fC (+64%) |
-| n | -Q | 10 | 22.3 | 42.7 | +20.3 fC (+93%) |
-| x | +Q | 10 | 25.5 | 41.1 | +15.6 fC (+62%) |
-| n | +Q | 11 | 26.2 | 41.1 | +14.8 fC (+57%) |
-| x | -Q | 11 | 20.8 | 35.6 | +14.8 fC (+73%) |
+| n | -Q | 00 | 36.4 | 70.0 | +33.6 fC (+93%) |
+| x | -Q | 00 | <20 | 28.6 | >=+8.2 fC (+41%) |
+| n | -Q | 01 | 23.1 | 45.0 | +21.9 fC (+96%) |
+| x | +Q | 01 | 24.7 | 37.2 | +12.5 fC (+51%) |
+| n | -Q | 10 | 22.3 | 44.2 | +21.9 fC (+100%) |
+| x | +Q | 10 | 25.5 | 38.0 | +12.5 fC (+50%) |
+| n | +Q | 11 | 26.2 | 38.0 | +11.7 fC (+45%) |
+| x | -Q | 11 | 20.8 | 39.5 | +18.7 fC (+92%) |
 
-8 of 8 higher in the hardened cell; smallest margin +37% (target >= +25% at tt: met).
+8 of 8 higher in the hardened cell; smallest margin +41% (target >= +25% at tt: met).
 
 ### Delay and energy against the plain twin (input slew 0.1 ns, load 0.005 pF, every output)
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=1 | 256.3 | 402.4 | +57.0% |
-| A fall -> COUT fall, B=1 | 282.2 | 337.4 | +19.6% |
-| B rise -> COUT rise, A=1 | 241.8 | 395.9 | +63.7% |
-| B fall -> COUT fall, A=1 | 258.0 | 325.6 | +26.2% |
-| A rise -> SUM rise, B=0 | 257.7 | 358.8 | +39.2% |
-| A fall -> SUM fall, B=0 | 462.0 | 587.8 | +27.2% |
-| A rise -> SUM fall, B=1 | 395.7 | 678.8 | +71.6% |
-| A fall -> SUM rise, B=1 | 429.1 | 629.6 | +46.7% |
-| B rise -> SUM rise, A=0 | 246.0 | 333.7 | +35.7% |
-| B fall -> SUM fall, A=0 | 429.7 | 565.0 | +31.5% |
-| B rise -> SUM fall, A=1 | 380.5 | 672.0 | +76.6% |
-| B fall -> SUM rise, A=1 | 410.3 | 646.9 | +57.7% |
+| A rise -> COUT rise, B=1 | 256.3 | 408.8 | +59.5% |
+| A fall -> COUT fall, B=1 | 282.2 | 310.6 | +10.1% |
+| B rise -> COUT rise, A=1 | 241.8 | 398.9 | +64.9% |
+| B fall -> COUT fall, A=1 | 258.0 | 298.3 | +15.6% |
+| A rise -> SUM rise, B=0 | 257.7 | 344.7 | +33.8% |
+| A fall -> SUM fall, B=0 | 462.0 | 520.0 | +12.6% |
+| A rise -> SUM fall, B=1 | 395.7 | 596.0 | +50.6% |
+| A fall -> SUM rise, B=1 | 429.1 | 568.7 | +32.5% |
+| B rise -> SUM rise, A=0 | 246.0 | 317.5 | +29.1% |
+| B fall -> SUM fall, A=0 | 429.7 | 495.7 | +15.3% |
+| B rise -> SUM fall, A=1 | 380.5 | 585.9 | +54.0% |
+| B fall -> SUM rise, A=1 | 410.3 | 579.2 | +41.2% |
 
-Worst delay penalty +76.6% (B rise -> SUM fall, A=1); target <= 10%: missed.
+Worst delay penalty +64.9% (B rise -> COUT rise, A=1); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 | 15.0 | 50.8 | +237.6% |
-| A rise, B=0 | 19.9 | 67.7 | +239.3% |
-| A fall, B=1 | 37.3 | 116.4 | +211.5% |
-| A rise, B=1 | 28.2 | 110.0 | +290.4% |
-| B fall, A=0 | 14.5 | 51.2 | +254.3% |
-| B rise, A=0 | 20.0 | 65.2 | +225.4% |
-| B fall, A=1 | 35.7 | 117.6 | +229.8% |
-| B rise, A=1 | 28.6 | 110.7 | +286.7% |
+| A fall, B=0 | 15.0 | 46.1 | +206.3% |
+| A rise, B=0 | 19.9 | 64.1 | +221.4% |
+| A fall, B=1 | 37.3 | 113.0 | +202.4% |
+| A rise, B=1 | 28.2 | 102.7 | +264.7% |
+| B fall, A=0 | 14.5 | 46.1 | +218.5% |
+| B rise, A=0 | 20.0 | 61.9 | +209.2% |
+| B fall, A=1 | 35.7 | 114.1 | +219.9% |
+| B rise, A=1 | 28.6 | 103.1 | +260.2% |
 
-Worst energy penalty +290.4% (A rise, B=1).
+Worst energy penalty +264.7% (A rise, B=1).
 
 ## Sweep and benchmark
 
@@ -101,9 +101,9 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (hah_1) | 152 | 6.4 | 2 | 23.9 |
-| full sweep (hah_1) | 1204 | 26.6 | 2 | 45.3 |
-| bisection (plain twin) | 146 | 4.7 | 2 | 31.1 |
-| arc penalty (both cells) | 8 | 7.0 | 1 | 1.1 |
+| bisection (hah_1) | 152 | 15.8 | 2 | 9.6 |
+| full sweep (hah_1) | 1204 | 62.7 | 2 | 19.2 |
+| bisection (plain twin) | 146 | 13.5 | 2 | 10.8 |
+| arc penalty (both cells) | 8 | 11.4 | 1 | 0.7 |
 
-Wall time of the whole target 44.7 s (each session loads the models once, ~4 s); machine load average 2.01 at the start (8 shared cores).
+Wall time of the whole target 103.6 s (each session loads the models once, ~4 s); machine load average 14.05 at the start (8 shared cores).
