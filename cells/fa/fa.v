@@ -82,30 +82,30 @@ module anvil_sc_hd__fa_4 (COUT, SUM, A, B, CIN);
     // path delays in ns: anvil_sc_hd__fa_4__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (!B & CIN) (A => COUT) = (0.235, 0.563);
-        if (B & !CIN) (A => COUT) = (0.235, 0.563);
-        if (!A & CIN) (B => COUT) = (0.222, 0.560);
-        if (A & !CIN) (B => COUT) = (0.233, 0.517);
-        if (!A & B) (CIN => COUT) = (0.220, 0.542);
-        if (A & !B) (CIN => COUT) = (0.225, 0.515);
-        if (!B & !CIN) (A => SUM) = (0.217, 0.762);
-        if (!B & CIN) (A => SUM) = (0.891, 0.705);
-        if (B & !CIN) (A => SUM) = (0.900, 0.683);
-        if (B & CIN) (A => SUM) = (0.282, 0.527);
-        if (!A & !CIN) (B => SUM) = (0.215, 0.752);
-        if (!A & CIN) (B => SUM) = (0.887, 0.723);
-        if (A & !CIN) (B => SUM) = (0.867, 0.680);
-        if (A & CIN) (B => SUM) = (0.279, 0.503);
-        if (!A & !B) (CIN => SUM) = (0.210, 0.746);
-        if (!A & B) (CIN => SUM) = (0.877, 0.722);
-        if (A & !B) (CIN => SUM) = (0.862, 0.695);
-        if (A & B) (CIN => SUM) = (0.273, 0.462);
-        ifnone (A => COUT) = (0.235, 0.563);
-        ifnone (B => COUT) = (0.233, 0.560);
-        ifnone (CIN => COUT) = (0.225, 0.542);
-        ifnone (A => SUM) = (0.900, 0.762);
-        ifnone (B => SUM) = (0.887, 0.752);
-        ifnone (CIN => SUM) = (0.877, 0.746);
+        if (!B & CIN) (A => COUT) = (0.229, 0.552);
+        if (B & !CIN) (A => COUT) = (0.229, 0.552);
+        if (!A & CIN) (B => COUT) = (0.225, 0.567);
+        if (A & !CIN) (B => COUT) = (0.234, 0.524);
+        if (!A & B) (CIN => COUT) = (0.216, 0.529);
+        if (A & !B) (CIN => COUT) = (0.220, 0.503);
+        if (!B & !CIN) (A => SUM) = (0.217, 0.754);
+        if (!B & CIN) (A => SUM) = (0.878, 0.697);
+        if (B & !CIN) (A => SUM) = (0.883, 0.674);
+        if (B & CIN) (A => SUM) = (0.278, 0.521);
+        if (!A & !CIN) (B => SUM) = (0.208, 0.735);
+        if (!A & CIN) (B => SUM) = (0.892, 0.722);
+        if (A & !CIN) (B => SUM) = (0.872, 0.679);
+        if (A & CIN) (B => SUM) = (0.272, 0.489);
+        if (!A & !B) (CIN => SUM) = (0.209, 0.734);
+        if (!A & B) (CIN => SUM) = (0.860, 0.713);
+        if (A & !B) (CIN => SUM) = (0.846, 0.686);
+        if (A & B) (CIN => SUM) = (0.271, 0.459);
+        ifnone (A => COUT) = (0.229, 0.552);
+        ifnone (B => COUT) = (0.234, 0.567);
+        ifnone (CIN => COUT) = (0.220, 0.529);
+        ifnone (A => SUM) = (0.883, 0.754);
+        ifnone (B => SUM) = (0.892, 0.735);
+        ifnone (CIN => SUM) = (0.860, 0.734);
     endspecify
 endmodule
 `endcelldefine
@@ -118,30 +118,30 @@ module anvil_sc_hd__falvt_2 (COUT, SUM, A, B, CIN);
     // path delays in ns: anvil_sc_hd__falvt_2__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (!B & CIN) (A => COUT) = (0.214, 0.520);
-        if (B & !CIN) (A => COUT) = (0.214, 0.520);
-        if (!A & CIN) (B => COUT) = (0.204, 0.522);
-        if (A & !CIN) (B => COUT) = (0.212, 0.477);
-        if (!A & B) (CIN => COUT) = (0.202, 0.504);
-        if (A & !B) (CIN => COUT) = (0.207, 0.478);
-        if (!B & !CIN) (A => SUM) = (0.181, 0.688);
-        if (!B & CIN) (A => SUM) = (0.714, 0.613);
-        if (B & !CIN) (A => SUM) = (0.722, 0.592);
-        if (B & CIN) (A => SUM) = (0.248, 0.482);
-        if (!A & !CIN) (B => SUM) = (0.179, 0.681);
-        if (!A & CIN) (B => SUM) = (0.716, 0.632);
-        if (A & !CIN) (B => SUM) = (0.691, 0.589);
-        if (A & CIN) (B => SUM) = (0.242, 0.454);
-        if (!A & !B) (CIN => SUM) = (0.174, 0.668);
-        if (!A & B) (CIN => SUM) = (0.706, 0.632);
-        if (A & !B) (CIN => SUM) = (0.689, 0.606);
-        if (A & B) (CIN => SUM) = (0.238, 0.415);
-        ifnone (A => COUT) = (0.214, 0.520);
-        ifnone (B => COUT) = (0.212, 0.522);
-        ifnone (CIN => COUT) = (0.207, 0.504);
-        ifnone (A => SUM) = (0.722, 0.688);
-        ifnone (B => SUM) = (0.716, 0.681);
-        ifnone (CIN => SUM) = (0.706, 0.668);
+        if (!B & CIN) (A => COUT) = (0.202, 0.421);
+        if (B & !CIN) (A => COUT) = (0.198, 0.402);
+        if (!A & CIN) (B => COUT) = (0.191, 0.407);
+        if (A & !CIN) (B => COUT) = (0.192, 0.346);
+        if (!A & B) (CIN => COUT) = (0.188, 0.380);
+        if (A & !B) (CIN => COUT) = (0.190, 0.354);
+        if (!B & !CIN) (A => SUM) = (0.163, 0.503);
+        if (!B & CIN) (A => SUM) = (0.604, 0.476);
+        if (B & !CIN) (A => SUM) = (0.590, 0.446);
+        if (B & CIN) (A => SUM) = (0.222, 0.356);
+        if (!A & !CIN) (B => SUM) = (0.166, 0.506);
+        if (!A & CIN) (B => SUM) = (0.590, 0.491);
+        if (A & !CIN) (B => SUM) = (0.543, 0.439);
+        if (A & CIN) (B => SUM) = (0.221, 0.339);
+        if (!A & !B) (CIN => SUM) = (0.160, 0.490);
+        if (!A & B) (CIN => SUM) = (0.566, 0.488);
+        if (A & !B) (CIN => SUM) = (0.547, 0.463);
+        if (A & B) (CIN => SUM) = (0.217, 0.300);
+        ifnone (A => COUT) = (0.202, 0.421);
+        ifnone (B => COUT) = (0.192, 0.407);
+        ifnone (CIN => COUT) = (0.190, 0.380);
+        ifnone (A => SUM) = (0.604, 0.503);
+        ifnone (B => SUM) = (0.590, 0.506);
+        ifnone (CIN => SUM) = (0.566, 0.490);
     endspecify
 endmodule
 `endcelldefine

@@ -11,16 +11,16 @@ module anvil_sc_hd__hah_1 (COUT, SUM, A, B);
     // path delays in ns: anvil_sc_hd__hah_1__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (B) (A => COUT) = (0.262, 0.253);
-        if (A) (B => COUT) = (0.260, 0.244);
-        if (!B) (A => SUM) = (0.234, 0.444);
-        if (B) (A => SUM) = (0.446, 0.417);
-        if (!A) (B => SUM) = (0.221, 0.428);
-        if (A) (B => SUM) = (0.455, 0.415);
-        ifnone (A => COUT) = (0.262, 0.253);
-        ifnone (B => COUT) = (0.260, 0.244);
-        ifnone (A => SUM) = (0.446, 0.444);
-        ifnone (B => SUM) = (0.455, 0.428);
+        if (B) (A => COUT) = (0.264, 0.230);
+        if (A) (B => COUT) = (0.260, 0.220);
+        if (!B) (A => SUM) = (0.226, 0.388);
+        if (B) (A => SUM) = (0.398, 0.370);
+        if (!A) (B => SUM) = (0.211, 0.372);
+        if (A) (B => SUM) = (0.402, 0.366);
+        ifnone (A => COUT) = (0.264, 0.230);
+        ifnone (B => COUT) = (0.260, 0.220);
+        ifnone (A => SUM) = (0.398, 0.388);
+        ifnone (B => SUM) = (0.402, 0.372);
     endspecify
 endmodule
 `endcelldefine
