@@ -98,9 +98,9 @@ proc anvil::npc_hints {licons {keepout {}}} {
                 if {$cy0 > min($ay0, $by0) || $cy1 < max($ay1, $by1)} {
                     # the bounding box would cover a diffusion contact: bridge
                     # only the gap over the height (width) both boxes share,
-                    # when that is clear of every keepout
-                    # (across the gap as wide as npc must be); two boxes
-                    # corner to corner get a square over both corners
+                    # when that is at least npc's width and clear of every
+                    # keepout; two boxes corner to corner get a box over
+                    # both corners
                     set br {}
                     if {$gx >= 0 && $gy < 0} {
                         set br [list [expr {min($ax1, $bx1)}] [expr {max($ay0, $by0)}] [expr {max($ax0, $bx0)}] [expr {min($ay1, $by1)}]]

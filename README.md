@@ -135,29 +135,28 @@ the kit's Liberty, and `make char-report` writes `reports/char_bench.md`
 
 ## Status of the release
 
-Released (cells/release.txt, every check of `make test`): ccp_1, maj3_2, fa_1, fa_2,
-falvt_2 (`anvil::build fa -drive 2 -vt lvt`), ha_1, ha_2, xor3_2, cmp42_1, cmp42_2. Against
-the kit (`reports/kit_compare.md`) most speed and every area target is missed; the report says which.
-Every pin of every released cell has an access point for OpenROAD's detailed router
-(`make pinaccess`, also in `make test`).
+Released (cells/release.txt, every check of `make test`): ccp_1, maj3_2, fa_1, fa_2, fa_4,
+falvt_2 (`anvil::build fa -drive 2 -vt lvt`), ha_1, ha_2, xor3_2, cmp42_1, cmp42_2 and the
+hardened hah_1. Against the kit (`reports/kit_compare.md`) most speed and every area target
+is missed; the report says which. Every pin of every released cell has an access point for
+OpenROAD's detailed router (`make pinaccess`, also in `make test`).
 
-Hardened cells (built, not released): every protected node beats the plain twin and the same cell without its
-CCPs in every polarity and input state, and the failure probability is about half the plain
+Threshold choice: `-vt lvt` and the stage after a protected node of a hardened cell use
+nfet_01v8_lvt and keep pfet_01v8. A pfet_01v8_lvt must be drawn at L = 0.35 um, where it
+drives less per um than pfet_01v8 at 0.15 at tt (-11.5 %) and ss (-18.4 %) with 2.3x the
+gate area (`tclsh char/vtdrive.tcl tt`, tests vtdrive/tt, vtdrive/ss; at ff it drives 7.5 %
+more), and its LVTN must stay lvtn.9 away from the HVTP of kit cells around. The framework
+still draws one correctly (a cell with a low-Vt pFET gets its whole pFET row low, `plow`, at
+most 0.675 um per finger), but no released cell uses it.
+
+Hardened cells: every protected node beats the plain twin and the same cell without its CCPs
+in every polarity and input state, and the failure probability is about half the plain
 twin's (`reports/qcrit_<cell>_<corner>.md`), but the keepers' weak side (a long nFET that
-fights the mirror stacks' pull-ups) makes them slow: fah_1 is 2.4x fa_1's worst delay, and
-its smallest Qcrit margin over fa_1 is under the 25 % aimed for (see the reports).
-Not yet released: fa_4 (its first placement, after the pin-escape negotiation, leaves two poly
-contacts' npc corner to corner 0.2 um apart -- KLayout npc.2 -- that the npc closing cannot
-bridge; a check that re-places such a cell flagged fa_1's clean layout too, so it is not in),
-fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`: builds, LVS, function,
-both DRC decks between taps, pin access and Qcrit pass, but its low-Vt pFETs' LVTN comes within
-lvtn.9 of a kit cell's HVTP in the flipped row above, found by the abutment arrays; falvt_2's
-LVTN also reaches 0.055 um from its top edge (x 6.89-9.72 um): no kit cell sits above that part
-in the arrays, which therefore miss it, but a kit HVT cell placed there would violate lvtn.9 --
-open, as is making the arrays cover every x of every cell), hah_1 (the same, and Magic poly.4 inside it), fah_2 (builds and passes LVS and
-function, but its routing takes ~27 min) and cmp42h_1 (the router does not complete it). `make block` (`block/adder6/`) needs them, so
-it runs end to end only on a development netlist and its tests wait in
-`block/adder6/tests.tcl`, outside `make test`.
+fights the stacks' pull-ups) makes them slow (hah_1: worst arc +56 % over ha_1 at tt).
+Not yet released: fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`), fah_2 and cmp42h_1 (see
+the issue notes: the router does not converge on them in the build's time budget).
+`make block` (`block/adder6/`) needs them, so it runs end to end only on a development
+netlist and its tests wait in `block/adder6/tests.tcl`, outside `make test`.
 
 ## Tools (measured on this image)
 
