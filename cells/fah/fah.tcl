@@ -6,14 +6,18 @@
 # side) and a shorter pfet (it fights the nfet stacks).  The stage after a
 # protected node (every device gated by it: the sum stage's cob devices and
 # the COUT inverter after cob, the SUM inverter after sb) has low-Vt
-# nFETs (nfet_01v8_lvt); its pFETs stay pfet_01v8: pfet_01v8_lvt, which must be drawn at L = 0.35 um, was
-# measured slower on the extracted cells (tt, 10 fF: fah_1 1104 ps with
+# nFETs (nfet_01v8_lvt); its pFETs stay pfet_01v8: pfet_01v8_lvt, which
+# must be drawn at L = 0.35 um, was measured slower on the extracted cells (tt, 10 fF: fah_1 1104 ps with
 # it, 964 ps with pfet_01v8 at 0.15; hah_1 459 vs 410 ps) and its LVTN must
 # keep lvtn.9 from the HVTP of kit cells around.  Core stacks n 0.42 um
 # (fa's), p 0.55 um (fa: 0.42): with the wider stacks of the schematic
 # sweeps (n 0.5, p 0.8..0.9) or p 0.65 the router does not converge in 120
-# passes (100+ contested places); n 0.42 / p 0.55 completes at a pitch
-# spread of 0.08 um, so the family asks for that spread.  Measured on the
+# passes (100+ contested places); n 0.42 / p 0.55 completes: with the
+# low-Vt pFETs (L 0.35) at a pitch spread of 0.08 um, with pfet_01v8 in
+# the stage after cob/sb (tighter columns) not at 0.08 or 0.12 in 120
+# passes, at 0.16 without a pin escape for CIN (OpenROAD pin access
+# fails), at 0.20 with every pin escaped (pass 97, 49 sites), so the
+# family asks for 0.20.  Measured on the
 # extracted fah_1 (re-parameterised netlist, exploration only): the
 # keeper's long nfet (L 4.0) fighting the 0.42 um pull-up stacks made
 # every rising cob/sb ~2.5x slower than fa_1's (worst arc +268 %); p 0.55
@@ -26,7 +30,7 @@
 # failure probability).
 
 anvil::family fah -drives {1 2} -vts {svt} -ccp {cob sb} -plain fa -circuit anvil::cells::fah -kit fa \
-    -doc "hardened mirror full adder (CCP on cob, sb)" -spread 0.08
+    -doc "hardened mirror full adder (CCP on cob, sb)" -spread 0.20
 
 namespace eval anvil::cells {
     # sizes (um): nfet/pfet width of the carry stage (c), of the sum

@@ -11,30 +11,30 @@ module anvil_sc_hd__fah_1 (COUT, SUM, A, B, CIN);
     // path delays in ns: anvil_sc_hd__fah_1__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (!B & CIN) (A => COUT) = (0.285, 0.697);
-        if (B & !CIN) (A => COUT) = (0.283, 0.680);
-        if (!A & CIN) (B => COUT) = (0.277, 0.699);
-        if (A & !CIN) (B => COUT) = (0.287, 0.650);
-        if (!A & B) (CIN => COUT) = (0.270, 0.660);
-        if (A & !B) (CIN => COUT) = (0.276, 0.636);
-        if (!B & !CIN) (A => SUM) = (0.257, 1.099);
-        if (!B & CIN) (A => SUM) = (1.046, 0.798);
-        if (B & !CIN) (A => SUM) = (1.039, 0.776);
-        if (B & CIN) (A => SUM) = (0.374, 0.626);
-        if (!A & !CIN) (B => SUM) = (0.247, 1.075);
-        if (!A & CIN) (B => SUM) = (1.048, 0.816);
-        if (A & !CIN) (B => SUM) = (1.031, 0.780);
-        if (A & CIN) (B => SUM) = (0.369, 0.598);
-        if (!A & !B) (CIN => SUM) = (0.245, 1.070);
-        if (!A & B) (CIN => SUM) = (1.019, 0.808);
-        if (A & !B) (CIN => SUM) = (1.017, 0.787);
-        if (A & B) (CIN => SUM) = (0.367, 0.568);
-        ifnone (A => COUT) = (0.285, 0.697);
-        ifnone (B => COUT) = (0.287, 0.699);
-        ifnone (CIN => COUT) = (0.276, 0.660);
-        ifnone (A => SUM) = (1.046, 1.099);
-        ifnone (B => SUM) = (1.048, 1.075);
-        ifnone (CIN => SUM) = (1.019, 1.070);
+        if (!B & CIN) (A => COUT) = (0.282, 0.606);
+        if (B & !CIN) (A => COUT) = (0.280, 0.589);
+        if (!A & CIN) (B => COUT) = (0.270, 0.599);
+        if (A & !CIN) (B => COUT) = (0.276, 0.539);
+        if (!A & B) (CIN => COUT) = (0.266, 0.567);
+        if (A & !B) (CIN => COUT) = (0.271, 0.540);
+        if (!B & !CIN) (A => SUM) = (0.261, 0.991);
+        if (!B & CIN) (A => SUM) = (0.957, 0.791);
+        if (B & !CIN) (A => SUM) = (0.949, 0.763);
+        if (B & CIN) (A => SUM) = (0.368, 0.596);
+        if (!A & !CIN) (B => SUM) = (0.255, 0.977);
+        if (!A & CIN) (B => SUM) = (0.948, 0.808);
+        if (A & !CIN) (B => SUM) = (0.922, 0.759);
+        if (A & CIN) (B => SUM) = (0.363, 0.568);
+        if (!A & !B) (CIN => SUM) = (0.249, 0.957);
+        if (!A & B) (CIN => SUM) = (0.926, 0.804);
+        if (A & !B) (CIN => SUM) = (0.921, 0.778);
+        if (A & B) (CIN => SUM) = (0.359, 0.527);
+        ifnone (A => COUT) = (0.282, 0.606);
+        ifnone (B => COUT) = (0.276, 0.599);
+        ifnone (CIN => COUT) = (0.271, 0.567);
+        ifnone (A => SUM) = (0.957, 0.991);
+        ifnone (B => SUM) = (0.948, 0.977);
+        ifnone (CIN => SUM) = (0.926, 0.957);
     endspecify
 endmodule
 `endcelldefine

@@ -137,7 +137,7 @@ the kit's Liberty, and `make char-report` writes `reports/char_bench.md`
 
 Released (cells/release.txt, every check of `make test`): ccp_1, maj3_2, fa_1, fa_2, fa_4,
 falvt_2 (`anvil::build fa -drive 2 -vt lvt`), ha_1, ha_2, xor3_2, cmp42_1, cmp42_2 and the
-hardened hah_1. Against the kit (`reports/kit_compare.md`) most speed and every area target
+hardened fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`) and hah_1. Against the kit (`reports/kit_compare.md`) most speed and every area target
 is missed; the report says which. Every pin of every released cell has an access point for
 OpenROAD's detailed router (`make pinaccess`, also in `make test`).
 
@@ -152,9 +152,9 @@ most 0.675 um per finger), but no released cell uses it.
 Hardened cells: every protected node beats the plain twin and the same cell without its CCPs
 in every polarity and input state, and the failure probability is about half the plain
 twin's (`reports/qcrit_<cell>_<corner>.md`), but the keepers' weak side (a long nFET that
-fights the stacks' pull-ups) makes them slow (hah_1: worst arc +56 % over ha_1 at tt).
-Not yet released: fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`), fah_2 and cmp42h_1 (see
-the issue notes: the router does not converge on them in the build's time budget).
+fights the stacks' pull-ups) makes them slow (worst arc over the plain twin at tt: see the
+reports). Not yet released: fah_2 and cmp42h_1 (the router does not converge on them in the
+build's time budget).
 `make block` (`block/adder6/`) needs them, so it runs end to end only on a development
 netlist and its tests wait in `block/adder6/tests.tcl`, outside `make test`.
 
