@@ -6,7 +6,7 @@ COUT = MAJ(A, B, CIN), SUM = A ^ B ^ CIN.  Pins as sky130_fd_sc_hd__fa.
 
 ![layout of anvil_sc_hd__falvt_2](anvil_sc_hd__falvt_2.png)
 
-Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/render.py, 556 px wide).
+Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/render.py, 531 px wide).
 
 ## Function
 
@@ -30,9 +30,9 @@ Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/ren
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00700 | 0.00686 | 0.00710 |
-| B | input | 0.00640 | 0.00626 | 0.00649 |
-| CIN | input | 0.00512 | 0.00502 | 0.00519 |
+| A | input | 0.00682 | 0.00666 | 0.00692 |
+| B | input | 0.00644 | 0.00630 | 0.00652 |
+| CIN | input | 0.00499 | 0.00489 | 0.00504 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -40,7 +40,7 @@ Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/ren
 
 ## Size
 
-Width 10.120 um = 22 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 27.5264 um2.
+Width 9.660 um = 21 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 26.2752 um2.
 
 ## Delay, transition and energy
 
@@ -51,26 +51,26 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.2140 (0.2140) | 0.5197 (0.5197) | 0.0776 (0.0776) | 0.1023 (0.1023) | 0.0420 | 0.0282 |
-| A -> COUT | ss | 0.3533 (0.3460) | 0.7816 (0.7797) | 0.1254 (0.1240) | 0.1373 (0.1368) | 0.0315 | 0.0194 |
-| B -> COUT | tt | 0.2121 (0.2041) | 0.5219 (0.4768) | 0.0787 (0.0776) | 0.1023 (0.1011) | 0.0432 | 0.0272 |
-| B -> COUT | ss | 0.3469 (0.3306) | 0.7828 (0.7204) | 0.1264 (0.1254) | 0.1406 (0.1372) | 0.0322 | 0.0185 |
-| CIN -> COUT | tt | 0.2067 (0.2023) | 0.5045 (0.4776) | 0.0795 (0.0769) | 0.1016 (0.1013) | 0.0440 | 0.0270 |
-| CIN -> COUT | ss | 0.3368 (0.3258) | 0.7597 (0.7250) | 0.1285 (0.1240) | 0.1420 (0.1367) | 0.0326 | 0.0187 |
-| A -> SUM | tt | 0.7221 (0.1808) | 0.6877 (0.4821) | 0.0867 (0.0721) | 0.1279 (0.0906) | 0.0456 | 0.0258 |
-| A -> SUM | ss | 1.1042 (0.2907) | 1.0513 (0.7187) | 0.1386 (0.1141) | 0.1711 (0.1230) | 0.0347 | 0.0168 |
-| B -> SUM | tt | 0.7161 (0.1788) | 0.6808 (0.4542) | 0.0866 (0.0714) | 0.1279 (0.0904) | 0.0461 | 0.0246 |
-| B -> SUM | ss | 1.0892 (0.2868) | 1.0416 (0.6792) | 0.1388 (0.1130) | 0.1710 (0.1226) | 0.0351 | 0.0158 |
-| CIN -> SUM | tt | 0.7063 (0.1735) | 0.6680 (0.4154) | 0.0840 (0.0735) | 0.1279 (0.0905) | 0.0467 | 0.0242 |
-| CIN -> SUM | ss | 1.0821 (0.2756) | 1.0205 (0.6231) | 0.1386 (0.1161) | 0.1711 (0.1230) | 0.0357 | 0.0155 |
+| A -> COUT | tt | 0.2021 (0.1982) | 0.4207 (0.4019) | 0.0666 (0.0666) | 0.0858 (0.0829) | 0.0321 | 0.0145 |
+| A -> COUT | ss | 0.3308 (0.3259) | 0.6408 (0.6130) | 0.0998 (0.0997) | 0.1200 (0.1174) | 0.0254 | 0.0108 |
+| B -> COUT | tt | 0.1915 (0.1908) | 0.4074 (0.3462) | 0.0689 (0.0666) | 0.0857 (0.0819) | 0.0328 | 0.0135 |
+| B -> COUT | ss | 0.3107 (0.3068) | 0.6184 (0.5306) | 0.1035 (0.0998) | 0.1201 (0.1200) | 0.0258 | 0.0100 |
+| CIN -> COUT | tt | 0.1905 (0.1876) | 0.3804 (0.3539) | 0.0697 (0.0666) | 0.0828 (0.0823) | 0.0336 | 0.0130 |
+| CIN -> COUT | ss | 0.3084 (0.3002) | 0.5809 (0.5459) | 0.1060 (0.0997) | 0.1212 (0.1172) | 0.0264 | 0.0098 |
+| A -> SUM | tt | 0.6044 (0.1634) | 0.5028 (0.3558) | 0.0735 (0.0615) | 0.1000 (0.0722) | 0.0345 | 0.0120 |
+| A -> SUM | ss | 0.9265 (0.2595) | 0.7821 (0.5358) | 0.1110 (0.0900) | 0.1407 (0.1033) | 0.0272 | 0.0088 |
+| B -> SUM | tt | 0.5901 (0.1656) | 0.5063 (0.3390) | 0.0735 (0.0609) | 0.1000 (0.0719) | 0.0347 | 0.0112 |
+| B -> SUM | ss | 0.9026 (0.2637) | 0.7902 (0.5133) | 0.1111 (0.0893) | 0.1407 (0.1029) | 0.0274 | 0.0082 |
+| CIN -> SUM | tt | 0.5662 (0.1603) | 0.4895 (0.3002) | 0.0725 (0.0633) | 0.1000 (0.0717) | 0.0350 | 0.0109 |
+| CIN -> SUM | ss | 0.8747 (0.2521) | 0.7858 (0.4570) | 0.1110 (0.0934) | 0.1406 (0.1033) | 0.0276 | 0.0079 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 10.905 | 0.110 | 21.687 |
-| ss (ss_100C_1v60) | 31.629 | 0.770 | 62.422 |
-| ff (ff_n40C_1v95) | 3.660 | 0.057 | 7.265 |
+| tt (tt_025C_1v80) | 1.089 | 0.110 | 2.055 |
+| ss (ss_100C_1v60) | 6.080 | 0.770 | 11.323 |
+| ff (ff_n40C_1v95) | 0.276 | 0.057 | 0.497 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).

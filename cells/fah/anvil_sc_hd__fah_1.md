@@ -30,9 +30,9 @@ Layout from `build/gds/anvil_sc_hd__fah_1.gds` rendered by KLayout (checks/rende
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00775 | 0.00762 | 0.00784 |
-| B | input | 0.00743 | 0.00731 | 0.00749 |
-| CIN | input | 0.00527 | 0.00519 | 0.00533 |
+| A | input | 0.00786 | 0.00773 | 0.00795 |
+| B | input | 0.00729 | 0.00716 | 0.00737 |
+| CIN | input | 0.00542 | 0.00533 | 0.00548 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -40,7 +40,7 @@ Layout from `build/gds/anvil_sc_hd__fah_1.gds` rendered by KLayout (checks/rende
 
 ## Size
 
-Width 20.700 um = 45 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 56.3040 um2.
+Width 22.540 um = 49 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 61.3088 um2.
 
 ## Delay, transition and energy
 
@@ -51,26 +51,26 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.2850 (0.2830) | 0.6966 (0.6799) | 0.1261 (0.1260) | 0.1874 (0.1849) | 0.0856 | 0.0716 |
-| A -> COUT | ss | 0.4728 (0.4728) | 0.9708 (0.9708) | 0.2006 (0.2006) | 0.2287 (0.2287) | 0.0658 | 0.0515 |
-| B -> COUT | tt | 0.2873 (0.2773) | 0.6987 (0.6499) | 0.1283 (0.1260) | 0.1879 (0.1875) | 0.0864 | 0.0720 |
-| B -> COUT | ss | 0.4764 (0.4551) | 0.9723 (0.9135) | 0.2037 (0.2006) | 0.2349 (0.2288) | 0.0659 | 0.0519 |
-| CIN -> COUT | tt | 0.2759 (0.2697) | 0.6604 (0.6364) | 0.1289 (0.1261) | 0.1892 (0.1850) | 0.0877 | 0.0706 |
-| CIN -> COUT | ss | 0.4547 (0.4397) | 0.9200 (0.8962) | 0.2060 (0.2003) | 0.2368 (0.2266) | 0.0671 | 0.0512 |
-| A -> SUM | tt | 1.0460 (0.2572) | 1.0986 (0.6257) | 0.1481 (0.1214) | 0.2882 (0.1724) | 0.0899 | 0.0716 |
-| A -> SUM | ss | 1.4907 (0.4186) | 1.5052 (0.9178) | 0.2391 (0.1902) | 0.3356 (0.2269) | 0.0689 | 0.0515 |
-| B -> SUM | tt | 1.0475 (0.2470) | 1.0755 (0.5983) | 0.1481 (0.1202) | 0.2882 (0.1702) | 0.0899 | 0.0710 |
-| B -> SUM | ss | 1.4916 (0.4002) | 1.4702 (0.8791) | 0.2396 (0.1881) | 0.3356 (0.2252) | 0.0690 | 0.0509 |
-| CIN -> SUM | tt | 1.0195 (0.2450) | 1.0697 (0.5682) | 0.1458 (0.1227) | 0.2883 (0.1736) | 0.0910 | 0.0698 |
-| CIN -> SUM | ss | 1.4726 (0.3936) | 1.4609 (0.8420) | 0.2392 (0.1921) | 0.3356 (0.2333) | 0.0699 | 0.0500 |
+| A -> COUT | tt | 0.2818 (0.2797) | 0.6060 (0.5891) | 0.1146 (0.1145) | 0.1645 (0.1618) | 0.0777 | 0.0618 |
+| A -> COUT | ss | 0.4646 (0.4628) | 0.8605 (0.8381) | 0.1691 (0.1690) | 0.2091 (0.2069) | 0.0604 | 0.0468 |
+| B -> COUT | tt | 0.2763 (0.2701) | 0.5986 (0.5393) | 0.1173 (0.1145) | 0.1645 (0.1634) | 0.0787 | 0.0615 |
+| B -> COUT | ss | 0.4539 (0.4383) | 0.8482 (0.7734) | 0.1736 (0.1692) | 0.2145 (0.2091) | 0.0609 | 0.0464 |
+| CIN -> COUT | tt | 0.2708 (0.2657) | 0.5671 (0.5398) | 0.1179 (0.1146) | 0.1649 (0.1618) | 0.0795 | 0.0609 |
+| CIN -> COUT | ss | 0.4430 (0.4297) | 0.8058 (0.7772) | 0.1764 (0.1690) | 0.2171 (0.2069) | 0.0615 | 0.0464 |
+| A -> SUM | tt | 0.9566 (0.2606) | 0.9912 (0.5959) | 0.1367 (0.1131) | 0.2573 (0.1599) | 0.0828 | 0.0609 |
+| A -> SUM | ss | 1.3881 (0.4207) | 1.3938 (0.8437) | 0.2076 (0.1649) | 0.3112 (0.2049) | 0.0649 | 0.0451 |
+| B -> SUM | tt | 0.9484 (0.2555) | 0.9770 (0.5683) | 0.1367 (0.1120) | 0.2573 (0.1574) | 0.0832 | 0.0600 |
+| B -> SUM | ss | 1.3743 (0.4110) | 1.3731 (0.8081) | 0.2080 (0.1632) | 0.3112 (0.2032) | 0.0651 | 0.0444 |
+| CIN -> SUM | tt | 0.9261 (0.2488) | 0.9572 (0.5273) | 0.1354 (0.1148) | 0.2573 (0.1594) | 0.0837 | 0.0592 |
+| CIN -> SUM | ss | 1.3625 (0.3957) | 1.3418 (0.7554) | 0.2077 (0.1681) | 0.3112 (0.2113) | 0.0657 | 0.0437 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 7.154 | 0.291 | 10.914 |
-| ss (ss_100C_1v60) | 20.456 | 2.692 | 31.630 |
-| ff (ff_n40C_1v95) | 2.654 | 0.104 | 3.936 |
+| tt (tt_025C_1v80) | 0.732 | 0.249 | 1.098 |
+| ss (ss_100C_1v60) | 4.635 | 2.500 | 6.085 |
+| ff (ff_n40C_1v95) | 0.196 | 0.091 | 0.287 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).
@@ -83,7 +83,7 @@ Not available yet: reports/kit_compare.md (`make compare`) has no row for fah_1.
 
 A cross-coupled inverter pair (CCP) hangs on cob, sb: the default `-ccp` set of the family,
 the nodes the Qcrit flow finds most error-prone in the plain twin fa_1 at tt (reports/qcrit_fa_1_tt.md: sb 22.8%, cob 18.4%, p5 13.6%, n5 11.7%, p3 6.2%.)
-The stage after each protected node is nfet_01v8_lvt / pfet_01v8_lvt (pfet L = 0.35 um).
+The stage after each protected node pulls down through nfet_01v8_lvt; its pFETs stay pfet_01v8 (pfet_01v8_lvt, drawn at L = 0.35 um, measured slower on the extracted cells and its LVTN must keep lvtn.9 from kit HVTP).
 
 ## Qcrit at tt (reports/qcrit_fah_1_tt.md)
 
@@ -100,23 +100,23 @@ Regenerate: `make qcrit CELL=fah_1 CORNER=tt` (qcrit/qcrit.tcl; constants and th
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
 | n1 | 36.4 (010) | >120 | 1/16 | 0.0383 | 4.2% | 0.0834 |
-| **cob** (CCP) | 36.4 (010) | 63.0 (101) | 8/16 | 0.1914 | 21.2% | 0.3134 |
+| **cob** (CCP) | 36.4 (010) | 57.5 (101) | 8/16 | 0.2011 | 21.9% | 0.3134 |
 | n2 | 36.4 (001) | >120 | 1/16 | 0.0383 | 4.2% | 0.0628 |
-| p1 | 43.4 (100) | 63.8 (101) | 3/16 | 0.0508 | 5.6% | 0.1018 |
-| p2 | 110.6 (010) | 63.8 (110) | 3/16 | 0.0208 | 2.3% | 0.0640 |
-| n3 | 30.2 (000) | 112.2 (010) | 4/16 | 0.0505 | 5.6% | 0.0911 |
-| **sb** (CCP) | 30.9 (000) | 51.2 (111) | 8/16 | 0.2319 | 25.7% | 0.3879 |
+| p1 | 45.0 (100) | 58.3 (101) | 3/16 | 0.0515 | 5.6% | 0.1018 |
+| p2 | 114.5 (010) | 58.3 (110) | 3/16 | 0.0221 | 2.4% | 0.0640 |
+| n3 | 31.7 (000) | 98.1 (010) | 4/16 | 0.0582 | 6.3% | 0.0911 |
+| **sb** (CCP) | 32.5 (000) | 47.3 (111) | 8/16 | 0.2380 | 25.9% | 0.3879 |
 | n4 | 36.4 (011) | >120 | 1/16 | 0.0383 | 4.2% | 0.0625 |
-| n5 | 35.6 (101) | >120 | 2/16 | 0.0774 | 8.6% | 0.1982 |
-| p3 | 94.2 (101) | 52.8 (111) | 4/16 | 0.0404 | 4.5% | 0.1051 |
+| n5 | 35.6 (101) | 95.0 (111) | 3/16 | 0.0831 | 9.0% | 0.1982 |
+| p3 | 112.2 (101) | 48.1 (111) | 4/16 | 0.0312 | 3.4% | 0.1051 |
 | p4 | >120 | >120 | 0/16 | 0.0000 | 0.0% | 0.0000 |
-| p5 | 41.9 (110) | 66.1 (010) | 6/16 | 0.1236 | 13.7% | 0.2309 |
+| p5 | 42.7 (110) | 63.0 (010) | 6/16 | 0.1204 | 13.1% | 0.2309 |
 | cob_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 | sb_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.0751** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0761 if each node rests 80% of the time in its safer state, 0.1925 if in its weaker one.
+Total P(fail | strike) = **0.0767** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0790 if each node rests 80% of the time in its safer state, 0.1975 if in its weaker one.
 
-Most error-prone nodes (P share): sb 25.7%, cob 21.2%, p5 13.7%, n5 8.6%, p1 5.6%.
+Most error-prone nodes (P share): sb 25.9%, cob 21.9%, p5 13.1%, n5 9.0%, n3 6.3%.
 
 ### Qcrit, node x polarity x vector (fC)
 
@@ -125,27 +125,27 @@ Most error-prone nodes (P share): sb 25.7%, cob 21.2%, p5 13.7%, n5 8.6%, p1 5.6
 | n1 -Q | n.s. | n.s. | 36.4 | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n1 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
 | cob -Q | 55.2 | 37.2 | 36.4 | n.s. | 37.2 | n.s. | n.s. | n.s. |
-| cob +Q | n.s. | n.s. | n.s. | 63.8 | n.s. | 63.0 | 63.0 | 102.8 |
+| cob +Q | n.s. | n.s. | n.s. | 59.1 | n.s. | 57.5 | 57.5 | 98.9 |
 | n2 -Q | n.s. | 36.4 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n2 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p1 -Q | >120 | 108.3 | >120 | >120 | 43.4 | >120 | >120 | >120 |
-| p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 63.8 | n.s. | n.s. |
-| p2 -Q | >120 | >120 | 110.6 | >120 | 112.2 | >120 | >120 | >120 |
-| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 63.8 | n.s. |
-| n3 -Q | 30.2 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
-| n3 +Q | >120 | 113.8 | 112.2 | >120 | 112.2 | >120 | >120 | >120 |
-| sb -Q | 30.9 | n.s. | n.s. | 36.4 | n.s. | 36.4 | 37.2 | n.s. |
-| sb +Q | n.s. | 66.9 | 66.1 | n.s. | 65.3 | n.s. | n.s. | 51.2 |
+| p1 -Q | >120 | 113.0 | >120 | >120 | 45.0 | >120 | >120 | >120 |
+| p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 58.3 | n.s. | n.s. |
+| p2 -Q | >120 | >120 | 114.5 | >120 | 116.1 | >120 | >120 | >120 |
+| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 58.3 | n.s. |
+| n3 -Q | 31.7 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
+| n3 +Q | >120 | 99.7 | 98.1 | >120 | 98.1 | >120 | >120 | >120 |
+| sb -Q | 32.5 | n.s. | n.s. | 36.4 | n.s. | 36.4 | 37.2 | n.s. |
+| sb +Q | n.s. | 63.8 | 62.2 | n.s. | 62.2 | n.s. | n.s. | 47.3 |
 | n4 -Q | n.s. | n.s. | n.s. | 36.4 | n.s. | n.s. | n.s. | n.s. |
 | n4 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
 | n5 -Q | n.s. | n.s. | n.s. | 36.4 | n.s. | 35.6 | n.s. | n.s. |
-| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p3 -Q | >120 | >120 | >120 | 96.6 | >120 | 94.2 | 95.8 | >120 |
-| p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 52.8 |
+| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 95.0 |
+| p3 -Q | >120 | >120 | >120 | 114.5 | >120 | 112.2 | 113.8 | >120 |
+| p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 48.1 |
 | p4 -Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
 | p4 +Q | n.s. | n.s. | n.s. | n.s. | >120 | n.s. | n.s. | n.s. |
-| p5 -Q | 52.0 | >120 | >120 | 79.4 | >120 | 51.2 | 41.9 | >120 |
-| p5 +Q | n.s. | n.s. | 66.1 | n.s. | 67.7 | n.s. | n.s. | n.s. |
+| p5 -Q | 55.2 | >120 | >120 | 83.3 | >120 | 54.4 | 42.7 | >120 |
+| p5 +Q | n.s. | n.s. | 63.0 | n.s. | 64.5 | n.s. | n.s. | n.s. |
 | cob_k -Q | n.s. | n.s. | n.s. | >120 | n.s. | >120 | >120 | >120 |
 | cob_k +Q | >120 | >120 | >120 | n.s. | >120 | n.s. | n.s. | n.s. |
 | sb_k -Q | n.s. | >120 | >120 | n.s. | >120 | n.s. | n.s. | >120 |
@@ -153,104 +153,104 @@ Most error-prone nodes (P share): sb 25.7%, cob 21.2%, p5 13.7%, n5 8.6%, p1 5.6
 
 ### Against the plain twin fa_1
 
-Total P(fail | strike): plain 0.1417, hardened 0.0751, ratio **0.530** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.1417, hardened 0.0767, ratio **0.541** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
-| sb | -Q | 000 | <20 | 30.9 | >=+10.5 fC (+53%) |
-| sb | +Q | 001 | 43.4 | 66.9 | +23.4 fC (+54%) |
-| sb | +Q | 010 | 42.7 | 66.1 | +23.4 fC (+55%) |
+| sb | -Q | 000 | <20 | 32.5 | >=+12.1 fC (+61%) |
+| sb | +Q | 001 | 43.4 | 63.8 | +20.3 fC (+47%) |
+| sb | +Q | 010 | 42.7 | 62.2 | +19.5 fC (+46%) |
 | sb | -Q | 011 | <20 | 36.4 | >=+16.0 fC (+80%) |
-| sb | +Q | 100 | 42.7 | 65.3 | +22.7 fC (+54%) |
+| sb | +Q | 100 | 42.7 | 62.2 | +19.5 fC (+46%) |
 | sb | -Q | 101 | <20 | 36.4 | >=+16.0 fC (+80%) |
 | sb | -Q | 110 | <20 | 37.2 | >=+16.8 fC (+84%) |
-| sb | +Q | 111 | 32.5 | 51.2 | +18.8 fC (+58%) |
+| sb | +Q | 111 | 32.5 | 47.3 | +14.8 fC (+46%) |
 | cob | -Q | 000 | 35.6 | 55.2 | +19.5 fC (+55%) |
 | cob | -Q | 001 | 21.6 | 37.2 | +15.6 fC (+74%) |
 | cob | -Q | 010 | 21.6 | 36.4 | +14.8 fC (+70%) |
-| cob | +Q | 011 | 45.8 | 63.8 | +18.0 fC (+40%) |
+| cob | +Q | 011 | 45.8 | 59.1 | +13.3 fC (+29%) |
 | cob | -Q | 100 | 22.3 | 37.2 | +14.8 fC (+68%) |
-| cob | +Q | 101 | 45.0 | 63.0 | +18.0 fC (+40%) |
-| cob | +Q | 110 | 45.0 | 63.0 | +18.0 fC (+40%) |
-| cob | +Q | 111 | 86.4 | 102.8 | +16.4 fC (+19%) |
+| cob | +Q | 101 | 45.0 | 57.5 | +12.5 fC (+28%) |
+| cob | +Q | 110 | 45.0 | 57.5 | +12.5 fC (+28%) |
+| cob | +Q | 111 | 86.4 | 98.9 | +12.5 fC (+15%) |
 
-16 of 16 higher in the hardened cell; smallest margin +19% (target >= +25% at tt: missed).
+16 of 16 higher in the hardened cell; smallest margin +15% (target >= +25% at tt: missed).
 
 #### Delay and energy against the plain twin (input slew 0.1 ns, load 0.005 pF, every output)
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=0 CIN=1 | 189.6 | 266.9 | +40.8% |
-| A fall -> COUT fall, B=0 CIN=1 | 382.4 | 667.8 | +74.6% |
-| A rise -> COUT rise, B=1 CIN=0 | 190.1 | 264.6 | +39.1% |
-| A fall -> COUT fall, B=1 CIN=0 | 379.0 | 652.6 | +72.2% |
-| B rise -> COUT rise, A=0 CIN=1 | 182.2 | 258.0 | +41.5% |
-| B fall -> COUT fall, A=0 CIN=1 | 377.7 | 670.0 | +77.4% |
-| B rise -> COUT rise, A=1 CIN=0 | 190.3 | 271.3 | +42.5% |
-| B fall -> COUT fall, A=1 CIN=0 | 337.0 | 621.6 | +84.4% |
-| CIN rise -> COUT rise, A=0 B=1 | 179.6 | 253.1 | +41.0% |
-| CIN fall -> COUT fall, A=0 B=1 | 352.1 | 633.1 | +79.8% |
-| CIN rise -> COUT rise, A=1 B=0 | 181.5 | 260.3 | +43.4% |
-| CIN fall -> COUT fall, A=1 B=0 | 327.9 | 607.8 | +85.4% |
-| A rise -> SUM rise, B=0 CIN=0 | 170.0 | 242.6 | +42.7% |
-| A fall -> SUM fall, B=0 CIN=0 | 461.1 | 1056.9 | +129.2% |
-| A rise -> SUM fall, B=0 CIN=1 | 396.6 | 771.9 | +94.6% |
-| A fall -> SUM rise, B=0 CIN=1 | 504.8 | 1024.2 | +102.9% |
-| A rise -> SUM fall, B=1 CIN=0 | 375.6 | 747.9 | +99.1% |
-| A fall -> SUM rise, B=1 CIN=0 | 506.8 | 1020.3 | +101.3% |
-| A rise -> SUM rise, B=1 CIN=1 | 206.1 | 348.3 | +69.0% |
-| A fall -> SUM fall, B=1 CIN=1 | 342.3 | 603.4 | +76.3% |
-| B rise -> SUM rise, A=0 CIN=0 | 165.5 | 233.0 | +40.8% |
-| B fall -> SUM fall, A=0 CIN=0 | 444.4 | 1035.0 | +132.9% |
-| B rise -> SUM fall, A=0 CIN=1 | 413.4 | 790.0 | +91.1% |
-| B fall -> SUM rise, A=0 CIN=1 | 499.4 | 1026.0 | +105.5% |
-| B rise -> SUM fall, A=1 CIN=0 | 375.3 | 754.5 | +101.0% |
-| B fall -> SUM rise, A=1 CIN=0 | 474.3 | 1012.0 | +113.4% |
-| B rise -> SUM rise, A=1 CIN=1 | 199.9 | 345.6 | +72.9% |
-| B fall -> SUM fall, A=1 CIN=1 | 307.8 | 576.4 | +87.3% |
-| CIN rise -> SUM rise, A=0 B=0 | 162.7 | 229.2 | +40.8% |
-| CIN fall -> SUM fall, A=0 B=0 | 428.9 | 1027.8 | +139.6% |
-| CIN rise -> SUM fall, A=0 B=1 | 410.4 | 784.5 | +91.1% |
-| CIN fall -> SUM rise, A=0 B=1 | 477.8 | 1000.5 | +109.4% |
-| CIN rise -> SUM fall, A=1 B=0 | 386.0 | 763.3 | +97.7% |
-| CIN fall -> SUM rise, A=1 B=0 | 459.2 | 998.2 | +117.4% |
-| CIN rise -> SUM rise, A=1 B=1 | 196.9 | 345.6 | +75.6% |
-| CIN fall -> SUM fall, A=1 B=1 | 271.4 | 544.9 | +100.7% |
+| A rise -> COUT rise, B=0 CIN=1 | 189.6 | 265.6 | +40.1% |
+| A fall -> COUT fall, B=0 CIN=1 | 382.4 | 576.6 | +50.8% |
+| A rise -> COUT rise, B=1 CIN=0 | 190.1 | 263.2 | +38.4% |
+| A fall -> COUT fall, B=1 CIN=0 | 379.0 | 561.2 | +48.1% |
+| B rise -> COUT rise, A=0 CIN=1 | 182.2 | 253.0 | +38.9% |
+| B fall -> COUT fall, A=0 CIN=1 | 377.7 | 569.9 | +50.9% |
+| B rise -> COUT rise, A=1 CIN=0 | 190.3 | 262.5 | +37.9% |
+| B fall -> COUT fall, A=1 CIN=0 | 337.0 | 511.7 | +51.8% |
+| CIN rise -> COUT rise, A=0 B=1 | 179.6 | 250.9 | +39.7% |
+| CIN fall -> COUT fall, A=0 B=1 | 352.1 | 539.5 | +53.2% |
+| CIN rise -> COUT rise, A=1 B=0 | 181.5 | 257.1 | +41.6% |
+| CIN fall -> COUT fall, A=1 B=0 | 327.9 | 511.2 | +55.9% |
+| A rise -> SUM rise, B=0 CIN=0 | 170.0 | 247.7 | +45.7% |
+| A fall -> SUM fall, B=0 CIN=0 | 461.1 | 946.5 | +105.3% |
+| A rise -> SUM fall, B=0 CIN=1 | 396.6 | 763.3 | +92.4% |
+| A fall -> SUM rise, B=0 CIN=1 | 504.8 | 936.4 | +85.5% |
+| A rise -> SUM fall, B=1 CIN=0 | 375.6 | 733.3 | +95.2% |
+| A fall -> SUM rise, B=1 CIN=0 | 506.8 | 931.5 | +83.8% |
+| A rise -> SUM rise, B=1 CIN=1 | 206.1 | 344.4 | +67.1% |
+| A fall -> SUM fall, B=1 CIN=1 | 342.3 | 572.8 | +67.3% |
+| B rise -> SUM rise, A=0 CIN=0 | 165.5 | 242.6 | +46.5% |
+| B fall -> SUM fall, A=0 CIN=0 | 444.4 | 933.2 | +110.0% |
+| B rise -> SUM fall, A=0 CIN=1 | 413.4 | 780.6 | +88.8% |
+| B fall -> SUM rise, A=0 CIN=1 | 499.4 | 928.9 | +86.0% |
+| B rise -> SUM fall, A=1 CIN=0 | 375.3 | 732.2 | +95.1% |
+| B fall -> SUM rise, A=1 CIN=0 | 474.3 | 904.7 | +90.8% |
+| B rise -> SUM rise, A=1 CIN=1 | 199.9 | 341.9 | +71.1% |
+| B fall -> SUM fall, A=1 CIN=1 | 307.8 | 545.4 | +77.2% |
+| CIN rise -> SUM rise, A=0 B=0 | 162.7 | 234.4 | +44.1% |
+| CIN fall -> SUM fall, A=0 B=0 | 428.9 | 912.1 | +112.7% |
+| CIN rise -> SUM fall, A=0 B=1 | 410.4 | 778.7 | +89.7% |
+| CIN fall -> SUM rise, A=0 B=1 | 477.8 | 908.9 | +90.2% |
+| CIN rise -> SUM fall, A=1 B=0 | 386.0 | 752.9 | +95.0% |
+| CIN fall -> SUM rise, A=1 B=0 | 459.2 | 903.9 | +96.8% |
+| CIN rise -> SUM rise, A=1 B=1 | 196.9 | 339.4 | +72.4% |
+| CIN fall -> SUM fall, A=1 B=1 | 271.4 | 503.9 | +85.6% |
 
-Worst delay penalty +139.6% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
+Worst delay penalty +112.7% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 CIN=0 | 26.5 | 113.3 | +328.3% |
-| A rise, B=0 CIN=0 | 19.8 | 79.3 | +301.1% |
-| A fall, B=0 CIN=1 | 57.2 | 189.9 | +232.0% |
-| A rise, B=0 CIN=1 | 34.4 | 159.8 | +364.1% |
-| A fall, B=1 CIN=0 | 57.6 | 189.2 | +228.4% |
-| A rise, B=1 CIN=0 | 34.3 | 160.3 | +366.9% |
-| A fall, B=1 CIN=1 | 25.9 | 91.4 | +252.9% |
-| A rise, B=1 CIN=1 | 20.2 | 83.7 | +315.1% |
-| B fall, A=0 CIN=0 | 24.1 | 113.0 | +369.0% |
-| B rise, A=0 CIN=0 | 21.2 | 77.7 | +267.1% |
-| B fall, A=0 CIN=1 | 55.7 | 190.5 | +242.3% |
-| B rise, A=0 CIN=1 | 36.1 | 160.0 | +342.8% |
-| B fall, A=1 CIN=0 | 54.4 | 189.9 | +249.0% |
-| B rise, A=1 CIN=0 | 36.9 | 161.6 | +338.5% |
-| B fall, A=1 CIN=1 | 21.8 | 87.9 | +303.1% |
-| B rise, A=1 CIN=1 | 21.9 | 84.9 | +286.8% |
-| CIN fall, A=0 B=0 | 22.9 | 109.3 | +378.0% |
-| CIN rise, A=0 B=0 | 22.3 | 81.3 | +264.3% |
-| CIN fall, A=0 B=1 | 53.9 | 185.5 | +244.2% |
-| CIN rise, A=0 B=1 | 37.7 | 164.5 | +335.9% |
-| CIN fall, A=1 B=0 | 53.6 | 187.8 | +250.4% |
-| CIN rise, A=1 B=0 | 36.9 | 163.4 | +342.7% |
-| CIN fall, A=1 B=1 | 19.2 | 83.8 | +336.0% |
-| CIN rise, A=1 B=1 | 23.3 | 88.4 | +279.3% |
+| A fall, B=0 CIN=0 | 26.5 | 97.3 | +267.9% |
+| A rise, B=0 CIN=0 | 19.8 | 75.9 | +283.7% |
+| A fall, B=0 CIN=1 | 57.2 | 169.7 | +196.7% |
+| A rise, B=0 CIN=1 | 34.4 | 143.9 | +317.9% |
+| A fall, B=1 CIN=0 | 57.6 | 169.2 | +193.7% |
+| A rise, B=1 CIN=0 | 34.3 | 144.0 | +319.5% |
+| A fall, B=1 CIN=1 | 25.9 | 80.4 | +210.3% |
+| A rise, B=1 CIN=1 | 20.2 | 78.2 | +288.1% |
+| B fall, A=0 CIN=0 | 24.1 | 95.5 | +296.3% |
+| B rise, A=0 CIN=0 | 21.2 | 76.4 | +261.1% |
+| B fall, A=0 CIN=1 | 55.7 | 169.2 | +203.8% |
+| B rise, A=0 CIN=1 | 36.1 | 145.1 | +301.5% |
+| B fall, A=1 CIN=0 | 54.4 | 167.7 | +208.2% |
+| B rise, A=1 CIN=0 | 36.9 | 146.1 | +296.4% |
+| B fall, A=1 CIN=1 | 21.8 | 76.3 | +249.9% |
+| B rise, A=1 CIN=1 | 21.9 | 80.0 | +264.5% |
+| CIN fall, A=0 B=0 | 22.9 | 94.1 | +311.6% |
+| CIN rise, A=0 B=0 | 22.3 | 77.4 | +247.0% |
+| CIN fall, A=0 B=1 | 53.9 | 166.4 | +208.8% |
+| CIN rise, A=0 B=1 | 37.7 | 147.6 | +291.2% |
+| CIN fall, A=1 B=0 | 53.6 | 168.0 | +213.4% |
+| CIN rise, A=1 B=0 | 36.9 | 146.5 | +297.0% |
+| CIN fall, A=1 B=1 | 19.2 | 73.0 | +279.9% |
+| CIN rise, A=1 B=1 | 23.3 | 82.0 | +252.2% |
 
-Worst energy penalty +378.0% (CIN fall, A=0 B=0).
+Worst energy penalty +319.5% (A rise, B=1 CIN=0).
 
 ### Sweep and benchmark
 
@@ -258,12 +258,12 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (fah_1) | 552 | 25.2 | 2 | 21.9 |
-| full sweep (fah_1) | 2408 | 86.2 | 2 | 27.9 |
-| bisection (plain twin) | 520 | 22.3 | 2 | 23.3 |
-| arc penalty (both cells) | 36 | 19.5 | 1 | 1.8 |
+| bisection (fah_1) | 560 | 42.9 | 2 | 13.0 |
+| full sweep (fah_1) | 2408 | 117.5 | 2 | 20.5 |
+| bisection (plain twin) | 520 | 18.5 | 2 | 28.2 |
+| arc penalty (both cells) | 36 | 19.9 | 1 | 1.8 |
 
-Wall time of the whole target 153.4 s (each session loads the models once, ~4 s); machine load average 8.49 at the start (8 shared cores).
+Wall time of the whole target 198.9 s (each session loads the models once, ~4 s); machine load average 6.01 at the start (8 shared cores).
 
 ## Qcrit at ss (reports/qcrit_fah_1_ss.md)
 
@@ -280,23 +280,23 @@ Regenerate: `make qcrit CELL=fah_1 CORNER=ss` (qcrit/qcrit.tcl; constants and th
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
 | n1 | 27.0 (010) | >120 | 1/16 | 0.0505 | 3.7% | 0.0641 |
-| **cob** (CCP) | 27.0 (001) | 41.9 (110) | 8/16 | 0.2990 | 21.7% | 0.4134 |
-| n2 | 27.0 (001) | >120 | 1/16 | 0.0505 | 3.7% | 0.0625 |
-| p1 | 33.3 (100) | 42.7 (101) | 3/16 | 0.0847 | 6.1% | 0.1513 |
-| p2 | 83.3 (010) | 42.7 (110) | 3/16 | 0.0495 | 3.6% | 0.1027 |
-| n3 | 23.1 (000) | >120 | 1/16 | 0.0568 | 4.1% | 0.0925 |
-| **sb** (CCP) | 23.1 (000) | 34.8 (111) | 8/16 | 0.3437 | 25.0% | 0.4677 |
-| n4 | 26.2 (011) | >120 | 1/16 | 0.0517 | 3.8% | 0.0625 |
-| n5 | 26.2 (011) | 91.1 (111) | 3/16 | 0.1102 | 8.0% | 0.1798 |
-| p3 | 66.9 (011) | 36.4 (111) | 4/16 | 0.0842 | 6.1% | 0.1560 |
-| p4 | >120 | 95.0 (100) | 1/16 | 0.0057 | 0.4% | 0.0334 |
-| p5 | 31.7 (110) | 44.2 (010) | 6/16 | 0.1902 | 13.8% | 0.2989 |
+| **cob** (CCP) | 27.0 (001) | 38.8 (101) | 8/16 | 0.3099 | 22.8% | 0.4134 |
+| n2 | 27.8 (001) | >120 | 1/16 | 0.0494 | 3.6% | 0.0625 |
+| p1 | 34.8 (100) | 38.8 (101) | 3/16 | 0.0847 | 6.2% | 0.1513 |
+| p2 | 88.8 (010) | 39.5 (110) | 3/16 | 0.0494 | 3.6% | 0.1027 |
+| n3 | 23.9 (000) | >120 | 1/16 | 0.0555 | 4.1% | 0.0925 |
+| **sb** (CCP) | 23.9 (000) | 32.5 (111) | 8/16 | 0.3460 | 25.4% | 0.4677 |
+| n4 | 27.8 (011) | >120 | 1/16 | 0.0494 | 3.6% | 0.0625 |
+| n5 | 27.0 (101) | 83.3 (111) | 3/16 | 0.1091 | 8.0% | 0.1798 |
+| p3 | 85.6 (011) | 33.3 (111) | 4/16 | 0.0667 | 4.9% | 0.1560 |
+| p4 | >120 | 84.8 (100) | 1/16 | 0.0087 | 0.6% | 0.0334 |
+| p5 | 34.1 (110) | 41.9 (010) | 6/16 | 0.1812 | 13.3% | 0.2989 |
 | cob_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 | sb_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.1147** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1203 if each node rests 80% of the time in its safer state, 0.2792 if in its weaker one.
+Total P(fail | strike) = **0.1134** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1208 if each node rests 80% of the time in its safer state, 0.2830 if in its weaker one.
 
-Most error-prone nodes (P share): sb 25.0%, cob 21.7%, p5 13.8%, n5 8.0%, p1 6.1%.
+Most error-prone nodes (P share): sb 25.4%, cob 22.8%, p5 13.3%, n5 8.0%, p1 6.2%.
 
 ### Qcrit, node x polarity x vector (fC)
 
@@ -304,28 +304,28 @@ Most error-prone nodes (P share): sb 25.0%, cob 21.7%, p5 13.8%, n5 8.0%, p1 6.1
 |---|---|---|---|---|---|---|---|---|
 | n1 -Q | n.s. | n.s. | 27.0 | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n1 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| cob -Q | 39.5 | 27.0 | 27.0 | n.s. | 27.8 | n.s. | n.s. | n.s. |
-| cob +Q | n.s. | n.s. | n.s. | 42.7 | n.s. | 42.7 | 41.9 | 63.8 |
-| n2 -Q | n.s. | 27.0 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
+| cob -Q | 40.3 | 27.0 | 27.0 | n.s. | 27.8 | n.s. | n.s. | n.s. |
+| cob +Q | n.s. | n.s. | n.s. | 39.5 | n.s. | 38.8 | 38.8 | 60.6 |
+| n2 -Q | n.s. | 27.8 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n2 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p1 -Q | >120 | 78.6 | >120 | >120 | 33.3 | >120 | >120 | >120 |
-| p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 42.7 | n.s. | n.s. |
-| p2 -Q | >120 | >120 | 83.3 | >120 | 85.6 | >120 | >120 | >120 |
-| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 42.7 | n.s. |
-| n3 -Q | 23.1 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
+| p1 -Q | >120 | 84.1 | >120 | >120 | 34.8 | >120 | >120 | >120 |
+| p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 38.8 | n.s. | n.s. |
+| p2 -Q | >120 | >120 | 88.8 | >120 | 90.3 | >120 | >120 | >120 |
+| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 39.5 | n.s. |
+| n3 -Q | 23.9 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n3 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| sb -Q | 23.1 | n.s. | n.s. | 26.2 | n.s. | 26.2 | 27.0 | n.s. |
-| sb +Q | n.s. | 44.2 | 43.4 | n.s. | 43.4 | n.s. | n.s. | 34.8 |
-| n4 -Q | n.s. | n.s. | n.s. | 26.2 | n.s. | n.s. | n.s. | n.s. |
+| sb -Q | 23.9 | n.s. | n.s. | 27.0 | n.s. | 27.0 | 27.8 | n.s. |
+| sb +Q | n.s. | 42.7 | 41.9 | n.s. | 41.9 | n.s. | n.s. | 32.5 |
+| n4 -Q | n.s. | n.s. | n.s. | 27.8 | n.s. | n.s. | n.s. | n.s. |
 | n4 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| n5 -Q | n.s. | n.s. | n.s. | 26.2 | n.s. | 26.2 | n.s. | n.s. |
-| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 91.1 |
-| p3 -Q | >120 | >120 | >120 | 66.9 | >120 | 66.9 | 69.2 | >120 |
-| p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 36.4 |
+| n5 -Q | n.s. | n.s. | n.s. | 27.8 | n.s. | 27.0 | n.s. | n.s. |
+| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 83.3 |
+| p3 -Q | >120 | >120 | >120 | 85.6 | >120 | 85.6 | 87.2 | >120 |
+| p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 33.3 |
 | p4 -Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p4 +Q | n.s. | n.s. | n.s. | n.s. | 95.0 | n.s. | n.s. | n.s. |
-| p5 -Q | 39.5 | >120 | >120 | 61.4 | >120 | 41.9 | 31.7 | >120 |
-| p5 +Q | n.s. | n.s. | 44.2 | n.s. | 45.0 | n.s. | n.s. | n.s. |
+| p4 +Q | n.s. | n.s. | n.s. | n.s. | 84.8 | n.s. | n.s. | n.s. |
+| p5 -Q | 42.7 | >120 | >120 | 66.1 | >120 | 46.6 | 34.1 | >120 |
+| p5 +Q | n.s. | n.s. | 41.9 | n.s. | 43.4 | n.s. | n.s. | n.s. |
 | cob_k -Q | n.s. | n.s. | n.s. | >120 | n.s. | >120 | >120 | >120 |
 | cob_k +Q | >120 | >120 | >120 | n.s. | >120 | n.s. | n.s. | n.s. |
 | sb_k -Q | n.s. | >120 | >120 | n.s. | >120 | n.s. | n.s. | >120 |
@@ -333,104 +333,104 @@ Most error-prone nodes (P share): sb 25.0%, cob 21.7%, p5 13.8%, n5 8.0%, p1 6.1
 
 ### Against the plain twin fa_1
 
-Total P(fail | strike): plain 0.1737, hardened 0.1147, ratio **0.660** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.1737, hardened 0.1134, ratio **0.653** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
-| sb | -Q | 000 | <20 | 23.1 | >=+2.7 fC (+14%) |
-| sb | +Q | 001 | 26.2 | 44.2 | +18.0 fC (+69%) |
-| sb | +Q | 010 | 26.2 | 43.4 | +17.2 fC (+66%) |
-| sb | -Q | 011 | <20 | 26.2 | >=+5.9 fC (+29%) |
-| sb | +Q | 100 | 26.2 | 43.4 | +17.2 fC (+66%) |
-| sb | -Q | 101 | <20 | 26.2 | >=+5.9 fC (+29%) |
-| sb | -Q | 110 | <20 | 27.0 | >=+6.6 fC (+33%) |
-| sb | +Q | 111 | <20 | 34.8 | >=+14.5 fC (+72%) |
-| cob | -Q | 000 | 25.5 | 39.5 | +14.1 fC (+56%) |
+| sb | -Q | 000 | <20 | 23.9 | >=+3.5 fC (+18%) |
+| sb | +Q | 001 | 26.2 | 42.7 | +16.4 fC (+63%) |
+| sb | +Q | 010 | 26.2 | 41.9 | +15.6 fC (+60%) |
+| sb | -Q | 011 | <20 | 27.0 | >=+6.6 fC (+33%) |
+| sb | +Q | 100 | 26.2 | 41.9 | +15.6 fC (+60%) |
+| sb | -Q | 101 | <20 | 27.0 | >=+6.6 fC (+33%) |
+| sb | -Q | 110 | <20 | 27.8 | >=+7.4 fC (+37%) |
+| sb | +Q | 111 | <20 | 32.5 | >=+12.1 fC (+61%) |
+| cob | -Q | 000 | 25.5 | 40.3 | +14.8 fC (+59%) |
 | cob | -Q | 001 | <20 | 27.0 | >=+6.6 fC (+33%) |
 | cob | -Q | 010 | <20 | 27.0 | >=+6.6 fC (+33%) |
-| cob | +Q | 011 | 28.6 | 42.7 | +14.1 fC (+50%) |
+| cob | +Q | 011 | 28.6 | 39.5 | +10.9 fC (+39%) |
 | cob | -Q | 100 | <20 | 27.8 | >=+7.4 fC (+37%) |
-| cob | +Q | 101 | 27.8 | 42.7 | +14.8 fC (+54%) |
-| cob | +Q | 110 | 27.8 | 41.9 | +14.1 fC (+51%) |
-| cob | +Q | 111 | 49.7 | 63.8 | +14.1 fC (+29%) |
+| cob | +Q | 101 | 27.8 | 38.8 | +10.9 fC (+40%) |
+| cob | +Q | 110 | 27.8 | 38.8 | +10.9 fC (+40%) |
+| cob | +Q | 111 | 49.7 | 60.6 | +10.9 fC (+22%) |
 
-16 of 16 higher in the hardened cell; smallest margin +14% (target >= +25% at tt: missed).
+16 of 16 higher in the hardened cell; smallest margin +18% (target >= +25% at tt: missed).
 
 #### Delay and energy against the plain twin (input slew 0.1 ns, load 0.005 pF, every output)
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=0 CIN=1 | 304.2 | 443.5 | +45.8% |
-| A fall -> COUT fall, B=0 CIN=1 | 570.4 | 934.4 | +63.8% |
-| A rise -> COUT rise, B=1 CIN=0 | 305.9 | 440.6 | +44.0% |
-| A fall -> COUT fall, B=1 CIN=0 | 565.9 | 914.2 | +61.6% |
-| B rise -> COUT rise, A=0 CIN=1 | 288.0 | 424.1 | +47.3% |
-| B fall -> COUT fall, A=0 CIN=1 | 559.3 | 934.7 | +67.1% |
-| B rise -> COUT rise, A=1 CIN=0 | 299.5 | 446.5 | +49.1% |
-| B fall -> COUT fall, A=1 CIN=0 | 506.5 | 877.7 | +73.3% |
-| CIN rise -> COUT rise, A=0 B=1 | 277.1 | 408.6 | +47.4% |
-| CIN fall -> COUT fall, A=0 B=1 | 521.6 | 883.6 | +69.4% |
-| CIN rise -> COUT rise, A=1 B=0 | 282.9 | 425.4 | +50.4% |
-| CIN fall -> COUT fall, A=1 B=0 | 492.2 | 858.0 | +74.3% |
-| A rise -> SUM rise, B=0 CIN=0 | 269.1 | 394.1 | +46.5% |
-| A fall -> SUM fall, B=0 CIN=0 | 697.5 | 1453.8 | +108.4% |
-| A rise -> SUM fall, B=0 CIN=1 | 635.5 | 1232.9 | +94.0% |
-| A fall -> SUM rise, B=0 CIN=1 | 773.7 | 1455.1 | +88.1% |
-| A rise -> SUM fall, B=1 CIN=0 | 611.9 | 1208.1 | +97.4% |
-| A fall -> SUM rise, B=1 CIN=0 | 781.5 | 1459.4 | +86.7% |
-| A rise -> SUM rise, B=1 CIN=1 | 348.7 | 611.7 | +75.4% |
-| A fall -> SUM fall, B=1 CIN=1 | 503.3 | 883.1 | +75.5% |
-| B rise -> SUM rise, A=0 CIN=0 | 262.0 | 376.7 | +43.8% |
-| B fall -> SUM fall, A=0 CIN=0 | 668.5 | 1418.6 | +112.2% |
-| B rise -> SUM fall, A=0 CIN=1 | 654.5 | 1252.1 | +91.3% |
-| B fall -> SUM rise, A=0 CIN=1 | 761.1 | 1454.5 | +91.1% |
-| B rise -> SUM fall, A=1 CIN=0 | 604.1 | 1213.3 | +100.8% |
-| B fall -> SUM rise, A=1 CIN=0 | 739.6 | 1460.3 | +97.4% |
-| B rise -> SUM rise, A=1 CIN=1 | 330.9 | 601.3 | +81.7% |
-| B fall -> SUM fall, A=1 CIN=1 | 455.8 | 845.3 | +85.4% |
-| CIN rise -> SUM rise, A=0 B=0 | 256.4 | 368.0 | +43.5% |
-| CIN fall -> SUM fall, A=0 B=0 | 644.3 | 1406.8 | +118.3% |
-| CIN rise -> SUM fall, A=0 B=1 | 643.3 | 1237.4 | +92.3% |
-| CIN fall -> SUM rise, A=0 B=1 | 733.7 | 1428.0 | +94.6% |
-| CIN rise -> SUM fall, A=1 B=0 | 611.0 | 1211.8 | +98.3% |
-| CIN fall -> SUM rise, A=1 B=0 | 715.6 | 1439.4 | +101.2% |
-| CIN rise -> SUM rise, A=1 B=1 | 319.8 | 595.8 | +86.3% |
-| CIN fall -> SUM fall, A=1 B=1 | 405.6 | 805.7 | +98.7% |
+| A rise -> COUT rise, B=0 CIN=1 | 304.2 | 441.3 | +45.1% |
+| A fall -> COUT fall, B=0 CIN=1 | 570.4 | 823.9 | +44.4% |
+| A rise -> COUT rise, B=1 CIN=0 | 305.9 | 438.3 | +43.3% |
+| A fall -> COUT fall, B=1 CIN=0 | 565.9 | 803.5 | +42.0% |
+| B rise -> COUT rise, A=0 CIN=1 | 288.0 | 414.0 | +43.7% |
+| B fall -> COUT fall, A=0 CIN=1 | 559.3 | 810.7 | +44.9% |
+| B rise -> COUT rise, A=1 CIN=0 | 299.5 | 430.5 | +43.8% |
+| B fall -> COUT fall, A=1 CIN=0 | 506.5 | 737.9 | +45.7% |
+| CIN rise -> COUT rise, A=0 B=1 | 277.1 | 404.4 | +45.9% |
+| CIN fall -> COUT fall, A=0 B=1 | 521.6 | 769.2 | +47.5% |
+| CIN rise -> COUT rise, A=1 B=0 | 282.9 | 419.7 | +48.4% |
+| CIN fall -> COUT fall, A=1 B=0 | 492.2 | 738.1 | +50.0% |
+| A rise -> SUM rise, B=0 CIN=0 | 269.1 | 401.4 | +49.2% |
+| A fall -> SUM fall, B=0 CIN=0 | 697.5 | 1340.3 | +92.1% |
+| A rise -> SUM fall, B=0 CIN=1 | 635.5 | 1199.7 | +88.8% |
+| A fall -> SUM rise, B=0 CIN=1 | 773.7 | 1357.9 | +75.5% |
+| A rise -> SUM fall, B=1 CIN=0 | 611.9 | 1166.4 | +90.6% |
+| A fall -> SUM rise, B=1 CIN=0 | 781.5 | 1361.2 | +74.2% |
+| A rise -> SUM rise, B=1 CIN=1 | 348.7 | 608.2 | +74.4% |
+| A fall -> SUM fall, B=1 CIN=1 | 503.3 | 812.1 | +61.4% |
+| B rise -> SUM rise, A=0 CIN=0 | 262.0 | 392.2 | +49.7% |
+| B fall -> SUM fall, A=0 CIN=0 | 668.5 | 1318.4 | +97.2% |
+| B rise -> SUM fall, A=0 CIN=1 | 654.5 | 1213.9 | +85.5% |
+| B fall -> SUM rise, A=0 CIN=1 | 761.1 | 1343.1 | +76.5% |
+| B rise -> SUM fall, A=1 CIN=0 | 604.1 | 1157.6 | +91.6% |
+| B fall -> SUM rise, A=1 CIN=0 | 739.6 | 1335.6 | +80.6% |
+| B rise -> SUM rise, A=1 CIN=1 | 330.9 | 598.4 | +80.8% |
+| B fall -> SUM fall, A=1 CIN=1 | 455.8 | 776.4 | +70.3% |
+| CIN rise -> SUM rise, A=0 B=0 | 256.4 | 375.1 | +46.3% |
+| CIN fall -> SUM fall, A=0 B=0 | 644.3 | 1285.4 | +99.5% |
+| CIN rise -> SUM fall, A=0 B=1 | 643.3 | 1206.5 | +87.6% |
+| CIN fall -> SUM rise, A=0 B=1 | 733.7 | 1325.3 | +80.6% |
+| CIN rise -> SUM fall, A=1 B=0 | 611.0 | 1175.6 | +92.4% |
+| CIN fall -> SUM rise, A=1 B=0 | 715.6 | 1334.4 | +86.5% |
+| CIN rise -> SUM rise, A=1 B=1 | 319.8 | 588.0 | +83.9% |
+| CIN fall -> SUM fall, A=1 B=1 | 405.6 | 722.4 | +78.1% |
 
-Worst delay penalty +118.3% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
+Worst delay penalty +99.5% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 CIN=0 | 21.3 | 77.3 | +263.7% |
-| A rise, B=0 CIN=0 | 16.1 | 63.2 | +293.3% |
-| A fall, B=0 CIN=1 | 45.6 | 139.4 | +205.6% |
-| A rise, B=0 CIN=1 | 27.9 | 121.8 | +336.7% |
-| A fall, B=1 CIN=0 | 46.0 | 139.5 | +203.1% |
-| A rise, B=1 CIN=0 | 27.9 | 122.4 | +338.6% |
-| A fall, B=1 CIN=1 | 20.7 | 66.9 | +223.4% |
-| A rise, B=1 CIN=1 | 16.5 | 66.8 | +304.0% |
-| B fall, A=0 CIN=0 | 19.3 | 77.0 | +298.6% |
-| B rise, A=0 CIN=0 | 17.2 | 61.9 | +260.5% |
-| B fall, A=0 CIN=1 | 44.4 | 139.9 | +215.4% |
-| B rise, A=0 CIN=1 | 29.2 | 121.5 | +316.9% |
-| B fall, A=1 CIN=0 | 43.6 | 140.4 | +222.4% |
-| B rise, A=1 CIN=0 | 29.9 | 123.5 | +313.5% |
-| B fall, A=1 CIN=1 | 17.4 | 64.3 | +269.2% |
-| B rise, A=1 CIN=1 | 17.9 | 67.7 | +277.9% |
-| CIN fall, A=0 B=0 | 18.4 | 74.1 | +303.0% |
-| CIN rise, A=0 B=0 | 18.0 | 64.6 | +258.7% |
-| CIN fall, A=0 B=1 | 43.0 | 136.5 | +217.2% |
-| CIN rise, A=0 B=1 | 30.4 | 125.1 | +311.8% |
-| CIN fall, A=1 B=0 | 42.9 | 138.7 | +223.1% |
-| CIN rise, A=1 B=0 | 29.8 | 124.6 | +318.1% |
-| CIN fall, A=1 B=1 | 15.4 | 61.4 | +297.5% |
-| CIN rise, A=1 B=1 | 18.9 | 70.4 | +272.2% |
+| A fall, B=0 CIN=0 | 21.3 | 68.7 | +223.1% |
+| A rise, B=0 CIN=0 | 16.1 | 60.6 | +277.0% |
+| A fall, B=0 CIN=1 | 45.6 | 129.3 | +183.6% |
+| A rise, B=0 CIN=1 | 27.9 | 111.0 | +297.8% |
+| A fall, B=1 CIN=0 | 46.0 | 129.4 | +181.3% |
+| A rise, B=1 CIN=0 | 27.9 | 111.2 | +298.6% |
+| A fall, B=1 CIN=1 | 20.7 | 59.9 | +190.0% |
+| A rise, B=1 CIN=1 | 16.5 | 62.7 | +279.0% |
+| B fall, A=0 CIN=0 | 19.3 | 67.2 | +247.9% |
+| B rise, A=0 CIN=0 | 17.2 | 61.0 | +255.2% |
+| B fall, A=0 CIN=1 | 44.4 | 128.8 | +190.5% |
+| B rise, A=0 CIN=1 | 29.2 | 111.5 | +282.4% |
+| B fall, A=1 CIN=0 | 43.6 | 128.5 | +195.1% |
+| B rise, A=1 CIN=0 | 29.9 | 112.9 | +278.0% |
+| B fall, A=1 CIN=1 | 17.4 | 57.0 | +227.0% |
+| B rise, A=1 CIN=1 | 17.9 | 64.0 | +257.3% |
+| CIN fall, A=0 B=0 | 18.4 | 66.1 | +259.5% |
+| CIN rise, A=0 B=0 | 18.0 | 61.7 | +242.2% |
+| CIN fall, A=0 B=1 | 43.0 | 127.2 | +195.6% |
+| CIN rise, A=0 B=1 | 30.4 | 113.5 | +273.7% |
+| CIN fall, A=1 B=0 | 42.9 | 128.8 | +200.0% |
+| CIN rise, A=1 B=0 | 29.8 | 113.0 | +279.2% |
+| CIN fall, A=1 B=1 | 15.4 | 54.6 | +253.7% |
+| CIN rise, A=1 B=1 | 18.9 | 65.6 | +246.7% |
 
-Worst energy penalty +338.6% (A rise, B=1 CIN=0).
+Worst energy penalty +298.6% (A rise, B=1 CIN=0).
 
 ### Sweep and benchmark
 
@@ -438,10 +438,10 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (fah_1) | 544 | 25.4 | 2 | 21.4 |
-| full sweep (fah_1) | 2408 | 86.4 | 2 | 27.9 |
-| bisection (plain twin) | 463 | 662.4 | 2 | 0.7 |
-| arc penalty (both cells) | 33 | 12.8 | 1 | 2.6 |
+| bisection (fah_1) | 544 | 47.6 | 2 | 11.4 |
+| full sweep (fah_1) | 2408 | 123.3 | 2 | 19.5 |
+| bisection (plain twin) | 463 | 1325.2 | 2 | 0.3 |
+| arc penalty (both cells) | 33 | 16.6 | 1 | 2.0 |
 
-Wall time of the whole target 787.1 s (each session loads the models once, ~4 s); machine load average 6.88 at the start (8 shared cores).
+Wall time of the whole target 1512.9 s (each session loads the models once, ~4 s); machine load average 9.43 at the start (8 shared cores).
 

@@ -6,7 +6,7 @@
 
 ![layout of anvil_sc_hd__hah_1](anvil_sc_hd__hah_1.png)
 
-Layout from `build/gds/anvil_sc_hd__hah_1.gds` rendered by KLayout (checks/render.py, 936 px wide).
+Layout from `build/gds/anvil_sc_hd__hah_1.gds` rendered by KLayout (checks/render.py, 910 px wide).
 
 ## Function
 
@@ -26,8 +26,8 @@ Layout from `build/gds/anvil_sc_hd__hah_1.gds` rendered by KLayout (checks/rende
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00325 | 0.00317 | 0.00330 |
-| B | input | 0.00403 | 0.00395 | 0.00407 |
+| A | input | 0.00331 | 0.00324 | 0.00335 |
+| B | input | 0.00386 | 0.00380 | 0.00390 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -35,7 +35,7 @@ Layout from `build/gds/anvil_sc_hd__hah_1.gds` rendered by KLayout (checks/rende
 
 ## Size
 
-Width 17.020 um = 37 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 46.2944 um2.
+Width 16.560 um = 36 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 45.0432 um2.
 
 ## Delay, transition and energy
 
@@ -46,22 +46,22 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.2621 | 0.2534 | 0.1251 | 0.0791 | 0.0763 | 0.0523 |
-| A -> COUT | ss | 0.4317 | 0.3463 | 0.1977 | 0.1059 | 0.0599 | 0.0404 |
-| B -> COUT | tt | 0.2598 | 0.2441 | 0.1251 | 0.0778 | 0.0767 | 0.0531 |
-| B -> COUT | ss | 0.4254 | 0.3347 | 0.1977 | 0.1047 | 0.0603 | 0.0411 |
-| A -> SUM | tt | 0.4461 (0.2345) | 0.4436 (0.4170) | 0.1193 (0.1157) | 0.1260 (0.0814) | 0.0819 | 0.0510 |
-| A -> SUM | ss | 0.6532 (0.3817) | 0.6903 (0.6089) | 0.1851 (0.1799) | 0.1571 (0.1194) | 0.0646 | 0.0382 |
-| B -> SUM | tt | 0.4546 (0.2209) | 0.4279 (0.4146) | 0.1204 (0.1143) | 0.1260 (0.0814) | 0.0808 | 0.0515 |
-| B -> SUM | ss | 0.6709 (0.3558) | 0.6838 (0.5878) | 0.1878 (0.1769) | 0.1571 (0.1194) | 0.0637 | 0.0387 |
+| A -> COUT | tt | 0.2643 | 0.2298 | 0.1259 | 0.0822 | 0.0714 | 0.0493 |
+| A -> COUT | ss | 0.4299 | 0.3177 | 0.1832 | 0.1149 | 0.0564 | 0.0388 |
+| B -> COUT | tt | 0.2600 | 0.2200 | 0.1258 | 0.0807 | 0.0716 | 0.0499 |
+| B -> COUT | ss | 0.4200 | 0.3053 | 0.1831 | 0.1132 | 0.0566 | 0.0394 |
+| A -> SUM | tt | 0.3980 (0.2255) | 0.3883 (0.3701) | 0.1076 (0.1046) | 0.1146 (0.0729) | 0.0782 | 0.0442 |
+| A -> SUM | ss | 0.5855 (0.3619) | 0.6037 (0.5403) | 0.1543 (0.1501) | 0.1487 (0.1040) | 0.0621 | 0.0342 |
+| B -> SUM | tt | 0.4020 (0.2109) | 0.3718 (0.3657) | 0.1086 (0.1031) | 0.1146 (0.0729) | 0.0772 | 0.0443 |
+| B -> SUM | ss | 0.5966 (0.3341) | 0.5938 (0.5181) | 0.1567 (0.1472) | 0.1487 (0.1040) | 0.0613 | 0.0343 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 9.371 | 5.977 | 10.905 |
-| ss (ss_100C_1v60) | 27.223 | 19.238 | 31.619 |
-| ff (ff_n40C_1v95) | 3.271 | 1.944 | 3.757 |
+| tt (tt_025C_1v80) | 1.044 | 0.947 | 1.089 |
+| ss (ss_100C_1v60) | 6.226 | 5.904 | 6.464 |
+| ff (ff_n40C_1v95) | 0.252 | 0.223 | 0.276 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).
@@ -74,7 +74,7 @@ Not available yet: reports/kit_compare.md (`make compare`) has no row for hah_1.
 
 A cross-coupled inverter pair (CCP) hangs on n, x: the default `-ccp` set of the family,
 the nodes the Qcrit flow finds most error-prone in the plain twin ha_1 at tt (reports/qcrit_ha_1_tt.md: x 34.7%, n 28.5%, q 15.7%, r 11.3%, nn 9.8%.)
-The stage after each protected node is nfet_01v8_lvt / pfet_01v8_lvt (pfet L = 0.35 um).
+The stage after each protected node pulls down through nfet_01v8_lvt; its pFETs stay pfet_01v8 (pfet_01v8_lvt, drawn at L = 0.35 um, measured slower on the extracted cells and its LVTN must keep lvtn.9 from kit HVTP).
 
 ## Qcrit at tt (reports/qcrit_hah_1_tt.md)
 
@@ -90,32 +90,32 @@ Regenerate: `make qcrit CELL=hah_1 CORNER=tt` (qcrit/qcrit.tcl; constants and th
 
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
-| nn | 58.3 (01) | >120 | 1/8 | 0.0405 | 8.4% | 0.1001 |
-| **n** (CCP) | 58.3 (10) | 61.4 (11) | 4/8 | 0.1288 | 26.7% | 0.2902 |
-| q | 37.2 (00) | 109.1 (01) | 3/8 | 0.0829 | 17.2% | 0.1602 |
-| **x** (CCP) | 38.0 (00) | 62.2 (01) | 4/8 | 0.1941 | 40.3% | 0.3535 |
-| r | 116.9 (00) | 63.8 (10) | 2/8 | 0.0357 | 7.4% | 0.1149 |
+| nn | 59.8 (01) | >120 | 1/8 | 0.0387 | 7.6% | 0.1001 |
+| **n** (CCP) | 59.1 (10) | 57.5 (11) | 4/8 | 0.1293 | 25.5% | 0.2902 |
+| q | 37.2 (00) | 92.7 (01) | 3/8 | 0.0993 | 19.6% | 0.1602 |
+| **x** (CCP) | 38.0 (00) | 58.3 (01) | 4/8 | 0.1995 | 39.4% | 0.3535 |
+| r | >120 | 59.1 (10) | 1/8 | 0.0396 | 7.8% | 0.1149 |
 | x_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 | n_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.0964** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0841 if each node rests 80% of the time in its safer state, 0.1699 if in its weaker one.
+Total P(fail | strike) = **0.1013** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0905 if each node rests 80% of the time in its safer state, 0.1748 if in its weaker one.
 
-Most error-prone nodes (P share): x 40.3%, n 26.7%, q 17.2%, nn 8.4%, r 7.4%.
+Most error-prone nodes (P share): x 39.4%, n 25.5%, q 19.6%, r 7.8%, nn 7.6%.
 
 ### Qcrit, node x polarity x vector (fC)
 
 | node \ AB | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| nn -Q | n.s. | 58.3 | n.s. | n.s. |
+| nn -Q | n.s. | 59.8 | n.s. | n.s. |
 | nn +Q | >120 | >120 | >120 | >120 |
-| n -Q | 94.2 | 59.1 | 58.3 | n.s. |
-| n +Q | n.s. | n.s. | n.s. | 61.4 |
+| n -Q | 96.6 | 60.6 | 59.1 | n.s. |
+| n +Q | n.s. | n.s. | n.s. | 57.5 |
 | q -Q | 37.2 | n.s. | n.s. | n.s. |
-| q +Q | >120 | 109.1 | 111.4 | >120 |
-| x -Q | 38.0 | n.s. | n.s. | 51.2 |
-| x +Q | n.s. | 62.2 | 63.0 | n.s. |
-| r -Q | 116.9 | >120 | >120 | >120 |
-| r +Q | n.s. | n.s. | 63.8 | n.s. |
+| q +Q | >120 | 92.7 | 94.2 | >120 |
+| x -Q | 38.0 | n.s. | n.s. | 54.4 |
+| x +Q | n.s. | 58.3 | 58.3 | n.s. |
+| r -Q | >120 | >120 | >120 | >120 |
+| r +Q | n.s. | n.s. | 59.1 | n.s. |
 | x_k -Q | n.s. | >120 | >120 | n.s. |
 | x_k +Q | >120 | n.s. | n.s. | >120 |
 | n_k -Q | n.s. | n.s. | n.s. | >120 |
@@ -123,56 +123,56 @@ Most error-prone nodes (P share): x 40.3%, n 26.7%, q 17.2%, nn 8.4%, r 7.4%.
 
 ### Against the plain twin ha_1
 
-Total P(fail | strike): plain 0.2038, hardened 0.0964, ratio **0.473** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.2038, hardened 0.1013, ratio **0.497** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
-| n | -Q | 00 | 52.0 | 94.2 | +42.2 fC (+82%) |
+| n | -Q | 00 | 52.0 | 96.6 | +44.5 fC (+86%) |
 | x | -Q | 00 | <20 | 38.0 | >=+17.6 fC (+88%) |
-| n | -Q | 01 | 31.7 | 59.1 | +27.3 fC (+87%) |
-| x | +Q | 01 | 41.1 | 62.2 | +21.1 fC (+52%) |
-| n | -Q | 10 | 30.9 | 58.3 | +27.3 fC (+90%) |
-| x | +Q | 10 | 41.9 | 63.0 | +21.1 fC (+51%) |
-| n | +Q | 11 | 42.7 | 61.4 | +18.8 fC (+44%) |
-| x | -Q | 11 | 28.6 | 51.2 | +22.7 fC (+80%) |
+| n | -Q | 01 | 31.7 | 60.6 | +28.9 fC (+92%) |
+| x | +Q | 01 | 41.1 | 58.3 | +17.2 fC (+42%) |
+| n | -Q | 10 | 30.9 | 59.1 | +28.1 fC (+92%) |
+| x | +Q | 10 | 41.9 | 58.3 | +16.4 fC (+40%) |
+| n | +Q | 11 | 42.7 | 57.5 | +14.8 fC (+35%) |
+| x | -Q | 11 | 28.6 | 54.4 | +25.8 fC (+91%) |
 
-8 of 8 higher in the hardened cell; smallest margin +44% (target >= +25% at tt: met).
+8 of 8 higher in the hardened cell; smallest margin +35% (target >= +25% at tt: met).
 
 #### Delay and energy against the plain twin (input slew 0.1 ns, load 0.005 pF, every output)
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=1 | 163.0 | 244.1 | +49.8% |
-| A fall -> COUT fall, B=1 | 201.5 | 249.9 | +24.0% |
-| B rise -> COUT rise, A=1 | 158.9 | 244.2 | +53.7% |
-| B fall -> COUT fall, A=1 | 183.8 | 240.3 | +30.7% |
-| A rise -> SUM rise, B=0 | 163.2 | 220.9 | +35.4% |
-| A fall -> SUM fall, B=0 | 314.1 | 425.4 | +35.5% |
-| A rise -> SUM fall, B=1 | 245.4 | 409.5 | +66.9% |
-| A fall -> SUM rise, B=1 | 290.6 | 436.0 | +50.0% |
-| B rise -> SUM rise, A=0 | 155.9 | 207.5 | +33.1% |
-| B fall -> SUM fall, A=0 | 294.9 | 410.4 | +39.1% |
-| B rise -> SUM fall, A=1 | 240.8 | 409.5 | +70.0% |
-| B fall -> SUM rise, A=1 | 276.3 | 444.3 | +60.8% |
+| A rise -> COUT rise, B=1 | 163.0 | 249.9 | +53.3% |
+| A fall -> COUT fall, B=1 | 201.5 | 228.6 | +13.5% |
+| B rise -> COUT rise, A=1 | 158.9 | 248.2 | +56.2% |
+| B fall -> COUT fall, A=1 | 183.8 | 218.7 | +19.0% |
+| A rise -> SUM rise, B=0 | 163.2 | 213.9 | +31.1% |
+| A fall -> SUM fall, B=0 | 314.1 | 371.2 | +18.2% |
+| A rise -> SUM fall, B=1 | 245.4 | 364.1 | +48.4% |
+| A fall -> SUM rise, B=1 | 290.6 | 390.9 | +34.5% |
+| B rise -> SUM rise, A=0 | 155.9 | 199.3 | +27.8% |
+| B fall -> SUM fall, A=0 | 294.9 | 355.2 | +20.4% |
+| B rise -> SUM fall, A=1 | 240.8 | 362.3 | +50.4% |
+| B fall -> SUM rise, A=1 | 276.3 | 394.5 | +42.8% |
 
-Worst delay penalty +70.0% (B rise -> SUM fall, A=1); target <= 10%: missed.
+Worst delay penalty +56.2% (B rise -> COUT rise, A=1); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 | 18.6 | 69.5 | +273.7% |
-| A rise, B=0 | 24.7 | 84.3 | +240.7% |
-| A fall, B=1 | 46.7 | 150.1 | +221.4% |
-| A rise, B=1 | 35.0 | 140.5 | +301.4% |
-| B fall, A=0 | 17.9 | 70.0 | +290.5% |
-| B rise, A=0 | 24.8 | 81.3 | +227.7% |
-| B fall, A=1 | 44.5 | 151.5 | +240.2% |
-| B rise, A=1 | 35.5 | 141.3 | +297.7% |
+| A fall, B=0 | 18.6 | 60.6 | +225.8% |
+| A rise, B=0 | 24.7 | 79.8 | +222.8% |
+| A fall, B=1 | 46.7 | 143.6 | +207.5% |
+| A rise, B=1 | 35.0 | 130.1 | +271.9% |
+| B fall, A=0 | 17.9 | 60.6 | +237.9% |
+| B rise, A=0 | 24.8 | 77.2 | +211.3% |
+| B fall, A=1 | 44.5 | 144.8 | +225.3% |
+| B rise, A=1 | 35.5 | 130.6 | +267.4% |
 
-Worst energy penalty +301.4% (A rise, B=1).
+Worst energy penalty +271.9% (A rise, B=1).
 
 ### Sweep and benchmark
 
@@ -180,12 +180,12 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (hah_1) | 168 | 6.8 | 2 | 24.6 |
-| full sweep (hah_1) | 1204 | 25.4 | 2 | 47.4 |
-| bisection (plain twin) | 154 | 5.8 | 2 | 26.4 |
-| arc penalty (both cells) | 10 | 9.5 | 1 | 1.1 |
+| bisection (hah_1) | 160 | 22.8 | 2 | 7.0 |
+| full sweep (hah_1) | 1204 | 77.7 | 2 | 15.5 |
+| bisection (plain twin) | 154 | 12.2 | 2 | 12.6 |
+| arc penalty (both cells) | 10 | 13.6 | 1 | 0.7 |
 
-Wall time of the whole target 47.7 s (each session loads the models once, ~4 s); machine load average 8.21 at the start (8 shared cores).
+Wall time of the whole target 126.5 s (each session loads the models once, ~4 s); machine load average 12.38 at the start (8 shared cores).
 
 ## Qcrit at ss (reports/qcrit_hah_1_ss.md)
 
@@ -201,32 +201,32 @@ Regenerate: `make qcrit CELL=hah_1 CORNER=ss` (qcrit/qcrit.tcl; constants and th
 
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
-| nn | 43.4 (01) | >120 | 1/8 | 0.0623 | 8.0% | 0.1137 |
-| **n** (CCP) | 42.7 (10) | 41.1 (11) | 4/8 | 0.2227 | 28.7% | 0.4101 |
+| nn | 45.0 (01) | >120 | 1/8 | 0.0596 | 7.7% | 0.1137 |
+| **n** (CCP) | 44.2 (10) | 38.0 (11) | 4/8 | 0.2221 | 28.5% | 0.4101 |
 | q | 27.8 (00) | >120 | 1/8 | 0.0987 | 12.7% | 0.1344 |
-| **x** (CCP) | 27.8 (00) | 40.3 (01) | 4/8 | 0.3121 | 40.2% | 0.4614 |
-| r | 88.0 (00) | 41.9 (10) | 2/8 | 0.0806 | 10.4% | 0.2033 |
+| **x** (CCP) | 28.6 (00) | 37.2 (01) | 4/8 | 0.3143 | 40.4% | 0.4614 |
+| r | 93.4 (00) | 38.8 (10) | 2/8 | 0.0837 | 10.8% | 0.2033 |
 | x_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 | n_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.1553** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1408 if each node rests 80% of the time in its safer state, 0.2642 if in its weaker one.
+Total P(fail | strike) = **0.1557** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1435 if each node rests 80% of the time in its safer state, 0.2675 if in its weaker one.
 
-Most error-prone nodes (P share): x 40.2%, n 28.7%, q 12.7%, r 10.4%, nn 8.0%.
+Most error-prone nodes (P share): x 40.4%, n 28.5%, q 12.7%, r 10.8%, nn 7.7%.
 
 ### Qcrit, node x polarity x vector (fC)
 
 | node \ AB | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| nn -Q | n.s. | 43.4 | n.s. | n.s. |
+| nn -Q | n.s. | 45.0 | n.s. | n.s. |
 | nn +Q | >120 | >120 | >120 | >120 |
-| n -Q | 68.4 | 43.4 | 42.7 | n.s. |
-| n +Q | n.s. | n.s. | n.s. | 41.1 |
+| n -Q | 70.0 | 45.0 | 44.2 | n.s. |
+| n +Q | n.s. | n.s. | n.s. | 38.0 |
 | q -Q | 27.8 | n.s. | n.s. | n.s. |
 | q +Q | >120 | >120 | >120 | >120 |
-| x -Q | 27.8 | n.s. | n.s. | 35.6 |
-| x +Q | n.s. | 40.3 | 41.1 | n.s. |
-| r -Q | 88.0 | >120 | >120 | >120 |
-| r +Q | n.s. | n.s. | 41.9 | n.s. |
+| x -Q | 28.6 | n.s. | n.s. | 39.5 |
+| x +Q | n.s. | 37.2 | 38.0 | n.s. |
+| r -Q | 93.4 | >120 | >120 | >120 |
+| r +Q | n.s. | n.s. | 38.8 | n.s. |
 | x_k -Q | n.s. | >120 | >120 | n.s. |
 | x_k +Q | >120 | n.s. | n.s. | >120 |
 | n_k -Q | n.s. | n.s. | n.s. | >120 |
@@ -234,56 +234,56 @@ Most error-prone nodes (P share): x 40.2%, n 28.7%, q 12.7%, r 10.4%, nn 8.0%.
 
 ### Against the plain twin ha_1
 
-Total P(fail | strike): plain 0.2646, hardened 0.1553, ratio **0.587** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.2646, hardened 0.1557, ratio **0.588** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
-| n | -Q | 00 | 36.4 | 68.4 | +32.0 fC (+89%) |
-| x | -Q | 00 | <20 | 27.8 | >=+7.4 fC (+37%) |
-| n | -Q | 01 | 23.1 | 43.4 | +20.3 fC (+89%) |
-| x | +Q | 01 | 24.7 | 40.3 | +15.6 fC (+64%) |
-| n | -Q | 10 | 22.3 | 42.7 | +20.3 fC (+93%) |
-| x | +Q | 10 | 25.5 | 41.1 | +15.6 fC (+62%) |
-| n | +Q | 11 | 26.2 | 41.1 | +14.8 fC (+57%) |
-| x | -Q | 11 | 20.8 | 35.6 | +14.8 fC (+73%) |
+| n | -Q | 00 | 36.4 | 70.0 | +33.6 fC (+93%) |
+| x | -Q | 00 | <20 | 28.6 | >=+8.2 fC (+41%) |
+| n | -Q | 01 | 23.1 | 45.0 | +21.9 fC (+96%) |
+| x | +Q | 01 | 24.7 | 37.2 | +12.5 fC (+51%) |
+| n | -Q | 10 | 22.3 | 44.2 | +21.9 fC (+100%) |
+| x | +Q | 10 | 25.5 | 38.0 | +12.5 fC (+50%) |
+| n | +Q | 11 | 26.2 | 38.0 | +11.7 fC (+45%) |
+| x | -Q | 11 | 20.8 | 39.5 | +18.7 fC (+92%) |
 
-8 of 8 higher in the hardened cell; smallest margin +37% (target >= +25% at tt: met).
+8 of 8 higher in the hardened cell; smallest margin +41% (target >= +25% at tt: met).
 
 #### Delay and energy against the plain twin (input slew 0.1 ns, load 0.005 pF, every output)
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=1 | 256.3 | 402.4 | +57.0% |
-| A fall -> COUT fall, B=1 | 282.2 | 337.4 | +19.6% |
-| B rise -> COUT rise, A=1 | 241.8 | 395.9 | +63.7% |
-| B fall -> COUT fall, A=1 | 258.0 | 325.6 | +26.2% |
-| A rise -> SUM rise, B=0 | 257.7 | 358.8 | +39.2% |
-| A fall -> SUM fall, B=0 | 462.0 | 587.8 | +27.2% |
-| A rise -> SUM fall, B=1 | 395.7 | 678.8 | +71.6% |
-| A fall -> SUM rise, B=1 | 429.1 | 629.6 | +46.7% |
-| B rise -> SUM rise, A=0 | 246.0 | 333.7 | +35.7% |
-| B fall -> SUM fall, A=0 | 429.7 | 565.0 | +31.5% |
-| B rise -> SUM fall, A=1 | 380.5 | 672.0 | +76.6% |
-| B fall -> SUM rise, A=1 | 410.3 | 646.9 | +57.7% |
+| A rise -> COUT rise, B=1 | 256.3 | 408.8 | +59.5% |
+| A fall -> COUT fall, B=1 | 282.2 | 310.6 | +10.1% |
+| B rise -> COUT rise, A=1 | 241.8 | 398.9 | +64.9% |
+| B fall -> COUT fall, A=1 | 258.0 | 298.3 | +15.6% |
+| A rise -> SUM rise, B=0 | 257.7 | 344.7 | +33.8% |
+| A fall -> SUM fall, B=0 | 462.0 | 520.0 | +12.6% |
+| A rise -> SUM fall, B=1 | 395.7 | 596.0 | +50.6% |
+| A fall -> SUM rise, B=1 | 429.1 | 568.7 | +32.5% |
+| B rise -> SUM rise, A=0 | 246.0 | 317.5 | +29.1% |
+| B fall -> SUM fall, A=0 | 429.7 | 495.7 | +15.3% |
+| B rise -> SUM fall, A=1 | 380.5 | 585.9 | +54.0% |
+| B fall -> SUM rise, A=1 | 410.3 | 579.2 | +41.2% |
 
-Worst delay penalty +76.6% (B rise -> SUM fall, A=1); target <= 10%: missed.
+Worst delay penalty +64.9% (B rise -> COUT rise, A=1); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 | 15.0 | 50.8 | +237.6% |
-| A rise, B=0 | 19.9 | 67.7 | +239.3% |
-| A fall, B=1 | 37.3 | 116.4 | +211.5% |
-| A rise, B=1 | 28.2 | 110.0 | +290.4% |
-| B fall, A=0 | 14.5 | 51.2 | +254.3% |
-| B rise, A=0 | 20.0 | 65.2 | +225.4% |
-| B fall, A=1 | 35.7 | 117.6 | +229.8% |
-| B rise, A=1 | 28.6 | 110.7 | +286.7% |
+| A fall, B=0 | 15.0 | 46.1 | +206.3% |
+| A rise, B=0 | 19.9 | 64.1 | +221.4% |
+| A fall, B=1 | 37.3 | 113.0 | +202.4% |
+| A rise, B=1 | 28.2 | 102.7 | +264.7% |
+| B fall, A=0 | 14.5 | 46.1 | +218.5% |
+| B rise, A=0 | 20.0 | 61.9 | +209.2% |
+| B fall, A=1 | 35.7 | 114.1 | +219.9% |
+| B rise, A=1 | 28.6 | 103.1 | +260.2% |
 
-Worst energy penalty +290.4% (A rise, B=1).
+Worst energy penalty +264.7% (A rise, B=1).
 
 ### Sweep and benchmark
 
@@ -291,10 +291,10 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (hah_1) | 152 | 6.4 | 2 | 23.9 |
-| full sweep (hah_1) | 1204 | 26.6 | 2 | 45.3 |
-| bisection (plain twin) | 146 | 4.7 | 2 | 31.1 |
-| arc penalty (both cells) | 8 | 7.0 | 1 | 1.1 |
+| bisection (hah_1) | 152 | 15.8 | 2 | 9.6 |
+| full sweep (hah_1) | 1204 | 62.7 | 2 | 19.2 |
+| bisection (plain twin) | 146 | 13.5 | 2 | 10.8 |
+| arc penalty (both cells) | 8 | 11.4 | 1 | 0.7 |
 
-Wall time of the whole target 44.7 s (each session loads the models once, ~4 s); machine load average 2.01 at the start (8 shared cores).
+Wall time of the whole target 103.6 s (each session loads the models once, ~4 s); machine load average 14.05 at the start (8 shared cores).
 
