@@ -21,6 +21,18 @@ namespace eval anvil {
     # step against a layer's preferred direction
     variable RT
     array set RT {pgrow 1.5 hinc 40 pmax 100 wrong 3 all 1 iters 120}
+    # occupancy counters beside G(own,n) (see _occ_reset), so that _others
+    # needs no dict merge: the array ow.TOK (n) counts the marks of TOK at
+    # node n in own and cw, ov.TOK in own and cv; DW(n) and DV(n) count the
+    # tokens with a positive count there.  CM(n,tok) and DM(n) do the same
+    # for cm.  On li a shape crowds the same nodes as a wire and as an mcon
+    # landing (one half size), so own+cv equals own+cw there: ov and DV are
+    # kept for met1 and poly nodes only
+    # (DW, DV and DM are lists indexed by node)
+    variable DW {}; variable DV {}; variable CM; variable DM {}
+    array set CM {}
+    # history cost of every node (0 until contested), a list
+    variable HI {}
     if {[info exists ::env(ANVIL_RT)]} { array set RT $::env(ANVIL_RT) }
 }
 
@@ -234,11 +246,15 @@ proc anvil::grid_prepare {} {
         set G(tn,$net) {}
         foreach rect $G(tshape,$net) {
             set nodes {}
+            # _rect_inside $x $y $G(h,li) $rect, inline (x first)
+            lassign $rect x0 y0 x1 y1
+            set h $G(h,li)
             for {set i 0} {$i < $G(nx)} {incr i} {
                 set x [lindex $G(xs) $i]
+                if {!($x - $h >= $x0 && $x + $h <= $x1)} continue
                 for {set j 0} {$j < $G(ny)} {incr j} {
                     set y [lindex $G(ys) $j]
-                    if {[anvil::_rect_inside $x $y $G(h,li) $rect]} {
+                    if {$y - $h >= $y0 && $y + $h <= $y1} {
                         set n [anvil::_node 0 $i $j]
                         if {$G(allow,$n) eq $net} { lappend nodes $n }
                     }
@@ -284,17 +300,32 @@ proc anvil::grid_prepare {} {
 
 proc anvil::_occ_reset {} {
     variable G
+    variable DW; variable DV; variable CM; variable DM; variable HI
     foreach k {own cw cv cm hist} { array unset G $k,* }
-    foreach net $G(nets) { anvil::_net_clear $net }
+    foreach a [info vars ::anvil::ow.*] { unset $a }
+    foreach a [info vars ::anvil::ov.*] { unset $a }
+    array unset CM
+    array set CM {}
+    set nn [expr {3 * $G(nxy)}]
+    set DW [lrepeat $nn 0]; set DV [lrepeat $nn 0]; set DM [lrepeat $nn 0]; set HI [lrepeat $nn 0]
+    foreach net $G(nets) {
+        array unset G sz,$net,*
+        set G(szl,$net) {}
+        set G(claims,$net) {}
+        anvil::_net_clear $net
+    }
+    unset -nocomplain G(routing)
 }
 
 proc anvil::_net_clear {net} {
     variable G
     set G(nodes,$net) {}; set G(vias,$net) {}; set G(edges,$net) {}
     set G(access,$net) {}; set G(marks,$net) {}; set G(pads,$net) {}; set G(ppads,$net) {}
-    array unset G sz,$net,*
-    array unset G reserve,$net
-    array unset G resr,$net
+    set G(nclaims,$net) {}
+    # the sizes set for the net (G(szl,net) lists their nodes)
+    foreach n $G(szl,$net) { unset -nocomplain G(sz,$net,$n) }
+    set G(szl,$net) {}
+    unset -nocomplain G(reserve,$net) G(resr,$net)
 }
 
 proc anvil::_hard_ok {net n asvia} {
@@ -304,24 +335,42 @@ proc anvil::_hard_ok {net n asvia} {
 }
 
 proc anvil::_others {net n asvia} {
-    # how many other nets use or crowd node n; as an mcon landing every
-    # other mcon too close counts, whatever its net
+    # how many other nets use or crowd node n (own and cw, or own and cv
+    # as an mcon landing); as an mcon landing every other mcon too close
+    # counts, whatever its net
     variable G
-    set d {}
-    if {[info exists G(own,$n)]} { set d $G(own,$n) }
-    set key [expr {$asvia ? "cv" : "cw"}]
-    if {[info exists G($key,$n)]} { set d [dict merge $d $G($key,$n)] }
-    set k [dict size $d]
-    if {[dict exists $d $net]} { incr k -1 }
-    if {$asvia && [info exists G(cm,$n)]} { incr k [dict size $G(cm,$n)] }
+    if {$asvia} {
+        variable DM
+        if {$n >= $G(nxy)} {
+            variable DV
+            upvar #0 ::anvil::ov.$net A
+            set k [lindex $DV $n]
+        } else {
+            variable DW
+            upvar #0 ::anvil::ow.$net A
+            set k [lindex $DW $n]
+        }
+        if {[info exists A($n)] && $A($n) > 0} { incr k -1 }
+        return [expr {$k + [lindex $DM $n]}]
+    }
+    variable DW
+    upvar #0 ::anvil::ow.$net A
+    set k [lindex $DW $n]
+    if {[info exists A($n)] && $A($n) > 0} { incr k -1 }
     return $k
 }
 
-proc anvil::_mark {key m tok net} {
-    # count one crowding of node m by tok, remembered for rip-up
-    variable G
-    dict incr G($key,$m) $tok
-    lappend G(marks,$net) [list $key $m $tok]
+proc anvil::_mark_own {n tok net} {
+    # tok holds node n (counted in own+cw and own+cv), remembered for rip-up
+    variable G; variable DW; variable DV
+    dict incr G(own,$n) $tok
+    upvar #0 ::anvil::ow.$tok A
+    if {[incr A($n)] == 1} { lset DW $n [expr {[lindex $DW $n] + 1}] }
+    if {$n >= $G(nxy)} {
+        upvar #0 ::anvil::ov.$tok B
+        if {[incr B($n)] == 1} { lset DV $n [expr {[lindex $DV $n] + 1}] }
+    }
+    lappend G(marks,$net) o $n $tok
 }
 
 proc anvil::_near {n h} {
@@ -338,15 +387,27 @@ proc anvil::_near {n h} {
         set wx $G(h,m1); set wy $G(h,m1); set vx $G(h,m1via); set vy $G(hy,m1via); set s $G(m1_s)
     }
     set base [expr {$l * $G(nxy)}]
+    set ny $G(ny)
     set lw {}; set lv {}
+    set ss [expr {$s * $s}]
+    # a node this far in x or y keeps the spacing in both tests
+    set limx [expr {max($wx, $vx) + $hx + $s}]
+    set limy [expr {max($wy, $vy) + $hy + $s}]
     foreach ii $G(ncol,$i) {
-        set dx [expr {[lindex $G(xs) $ii] - $x}]
+        set adx [expr {abs([lindex $G(xs) $ii] - $x)}]
+        if {$adx >= $limx} continue
         foreach jj $G(nrow,$j) {
-            set m [expr {$base + $ii * $G(ny) + $jj}]
+            set m [expr {$base + $ii * $ny + $jj}]
             if {$m == $n} continue
-            set dy [expr {[lindex $G(ys) $jj] - $y}]
-            if {![anvil::_gap_ok $dx $dy $wx $hx $s $wy $hy]} { lappend lw $m }
-            if {![anvil::_gap_ok $dx $dy $vx $hx $s $vy $hy]} { lappend lv $m }
+            set ady [expr {abs([lindex $G(ys) $jj] - $y)}]
+            if {$ady >= $limy} continue
+            # _gap_ok, inline
+            set gx [expr {$adx - $wx - $hx}]
+            set gy [expr {$ady - $wy - $hy}]
+            if {!($gx >= $s || $gy >= $s || ($gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $ss))} { lappend lw $m }
+            set gx [expr {$adx - $vx - $hx}]
+            set gy [expr {$ady - $vy - $hy}]
+            if {!($gx >= $s || $gy >= $s || ($gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $ss))} { lappend lv $m }
         }
     }
     set G(near,$n,$h) [list $lw $lv]
@@ -354,12 +415,74 @@ proc anvil::_near {n h} {
 }
 
 proc anvil::_claim {n net h} {
-    # net holds node n with half size h: crowd the nodes around it
+    # net holds node n with half size h: crowd the nodes around it.
+    # The marks of a net's own token (own, cw, cv) are never read while
+    # that net is routed (_others and the landing checks leave the net
+    # out), so during its _route_net they wait in G(nclaims,net), and
+    # _flush_claims then applies only what changed against the claims of
+    # its previous route (G(claims,net)): the same counts as a rip-up
+    # followed by every claim
     variable G
-    anvil::_mark own $n $net $net
-    lassign [anvil::_near $n $h] lw lv
-    foreach m $lw { anvil::_mark cw $m $net $net }
-    foreach m $lv { anvil::_mark cv $m $net $net }
+    if {[info exists G(routing)] && $G(routing) eq $net} {
+        lappend G(nclaims,$net) $n $h
+        return
+    }
+    anvil::_apply_claim $n $net $h 1
+    lappend G(claims,$net) $n $h
+}
+
+proc anvil::_apply_claim {n net h d} {
+    # count (d 1) or take back (d -1) one claim of node n by net
+    variable G; variable DW; variable DV
+    if {[info exists G(near,$n,$h)]} {
+        lassign $G(near,$n,$h) lw lv
+    } else {
+        lassign [anvil::_near $n $h] lw lv
+    }
+    upvar #0 ::anvil::ow.$net A
+    if {$d > 0} {
+        dict incr G(own,$n) $net
+        if {[incr A($n)] == 1} { lset DW $n [expr {[lindex $DW $n] + 1}] }
+        foreach m $lw { if {[incr A($m)] == 1} { lset DW $m [expr {[lindex $DW $m] + 1}] } }
+        # li: lv is lw (see the namespace)
+        if {$n < $G(nxy)} return
+        upvar #0 ::anvil::ov.$net B
+        if {[incr B($n)] == 1} { lset DV $n [expr {[lindex $DV $n] + 1}] }
+        foreach m $lv { if {[incr B($m)] == 1} { lset DV $m [expr {[lindex $DV $m] + 1}] } }
+    } else {
+        set c [dict get $G(own,$n) $net]
+        if {$c <= 1} { dict unset G(own,$n) $net } else { dict set G(own,$n) $net [expr {$c - 1}] }
+        if {[incr A($n) -1] == 0} { lset DW $n [expr {[lindex $DW $n] - 1}] }
+        foreach m $lw { if {[incr A($m) -1] == 0} { lset DW $m [expr {[lindex $DW $m] - 1}] } }
+        if {$n < $G(nxy)} return
+        upvar #0 ::anvil::ov.$net B
+        if {[incr B($n) -1] == 0} { lset DV $n [expr {[lindex $DV $n] - 1}] }
+        foreach m $lv { if {[incr B($m) -1] == 0} { lset DV $m [expr {[lindex $DV $m] - 1}] } }
+    }
+}
+
+proc anvil::_flush_claims {net} {
+    # apply the claims of the net's new route (G(nclaims,net)) in place of
+    # those of its last one (G(claims,net)): new ones first, then the old
+    # ones taken back, claims in both left as they are
+    variable G
+    set d [dict create]
+    foreach {n h} $G(nclaims,$net) { dict incr d [list $n $h] }
+    foreach {n h} $G(claims,$net) { dict incr d [list $n $h] -1 }
+    dict for {k c} $d {
+        if {$c > 0} {
+            lassign $k n h
+            for {} {$c > 0} {incr c -1} { anvil::_apply_claim $n $net $h 1 }
+        }
+    }
+    dict for {k c} $d {
+        if {$c < 0} {
+            lassign $k n h
+            for {} {$c < 0} {incr c} { anvil::_apply_claim $n $net $h -1 }
+        }
+    }
+    set G(claims,$net) $G(nclaims,$net)
+    set G(nclaims,$net) {}
 }
 
 proc anvil::_claim_via {net i j} {
@@ -368,19 +491,30 @@ proc anvil::_claim_via {net i j} {
     if {![info exists G(nearm,$i,$j)]} {
         set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
         set hm $G(h,mcon)
+        set s $G(mcon_s); set ss [expr {$s * $s}]
+        set nxy $G(nxy); set ny $G(ny)
         set lst {}
         foreach ii $G(ncol,$i) {
-            set dx [expr {[lindex $G(xs) $ii] - $x}]
+            set adx [expr {abs([lindex $G(xs) $ii] - $x)}]
+            # _gap_ok $dx $dy $hm $hm $s, inline (a column this far keeps s)
+            set gx [expr {$adx - $hm - $hm}]
+            if {$gx >= $s} continue
             foreach jj $G(nrow,$j) {
                 if {$ii == $i && $jj == $j} continue
-                if {![anvil::_gap_ok $dx [expr {[lindex $G(ys) $jj] - $y}] $hm $hm $G(mcon_s)]} {
-                    lappend lst [anvil::_node 0 $ii $jj] [anvil::_node 1 $ii $jj]
+                set gy [expr {abs([lindex $G(ys) $jj] - $y) - $hm - $hm}]
+                if {!($gx >= $s || $gy >= $s || ($gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $ss))} {
+                    set n0 [expr {$ii * $ny + $jj}]
+                    lappend lst $n0 [expr {$nxy + $n0}]
                 }
             }
         }
         set G(nearm,$i,$j) $lst
     }
-    foreach m $G(nearm,$i,$j) { anvil::_mark cm $m "$net:$i:$j" $net }
+    variable CM; variable DM
+    set tok "$net:$i:$j"
+    set lst $G(nearm,$i,$j)
+    foreach m $lst { if {[incr CM($m,$tok)] == 1} { lset DM $m [expr {[lindex $DM $m] + 1}] } }
+    lappend G(marks,$net) m $lst $tok
 }
 
 proc anvil::_claim_pad {net i j} {
@@ -388,37 +522,60 @@ proc anvil::_claim_pad {net i j} {
     # pads of one net at one height merge, so they are exempt
     variable G
     set n [anvil::_node 2 $i $j]
-    anvil::_mark own $n "$net@$j" $net
+    anvil::_mark_own $n "$net@$j" $net
     set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
     set hx $G(padhx,$i)
+    set lw {}
     foreach ii $G(ncol,$i) {
         if {$ii == $i || ![info exists G(padhx,$ii)]} continue
         set dx [expr {[lindex $G(xs) $ii] - $x}]
         foreach jj $G(nrow,$j) {
             if {![anvil::_gap_ok $dx [expr {[lindex $G(ys) $jj] - $y}] $hx $G(padhx,$ii) $G(poly_s) $G(pad,phy) $G(pad,phy)]} {
-                anvil::_mark cw [anvil::_node 2 $ii $jj] "$net@$j" $net
+                lappend lw [anvil::_node 2 $ii $jj]
             }
         }
     }
+    variable DW
+    set tok "$net@$j"
+    upvar #0 ::anvil::ow.$tok A
+    foreach m $lw { if {[incr A($m)] == 1} { lset DW $m [expr {[lindex $DW $m] + 1}] } }
+    lappend G(marks,$net) w $lw $tok
 }
 
 proc anvil::_pad_others {net i j} {
-    variable G
-    set n [anvil::_node 2 $i $j]
-    set d {}
-    if {[info exists G(own,$n)]} { set d $G(own,$n) }
-    if {[info exists G(cw,$n)]} { set d [dict merge $d $G(cw,$n)] }
-    set k [dict size $d]
-    if {[dict exists $d "$net@$j"]} { incr k -1 }
+    variable G; variable DW
+    set n [expr {2 * $G(nxy) + $i * $G(ny) + $j}]
+    upvar #0 ::anvil::ow.$net@$j A
+    set k [lindex $DW $n]
+    if {[info exists A($n)] && $A($n) > 0} { incr k -1 }
     return $k
 }
 
 proc anvil::_ripup {net} {
-    variable G
-    foreach mk $G(marks,$net) {
-        lassign $mk key m tok
-        set c [dict get $G($key,$m) $tok]
-        if {$c <= 1} { dict unset G($key,$m) $tok } else { dict set G($key,$m) $tok [expr {$c - 1}] }
+    variable G; variable DW; variable DV; variable CM; variable DM
+    set nxy $G(nxy)
+    foreach {t x tok} $G(marks,$net) {
+        switch -- $t {
+            w {
+                upvar #0 ::anvil::ow.$tok A
+                foreach m $x { if {[incr A($m) -1] == 0} { lset DW $m [expr {[lindex $DW $m] - 1}] } }
+            }
+            v {
+                upvar #0 ::anvil::ov.$tok A
+                foreach m $x { if {[incr A($m) -1] == 0} { lset DV $m [expr {[lindex $DV $m] - 1}] } }
+            }
+            m { foreach m $x { if {[incr CM($m,$tok) -1] == 0} { lset DM $m [expr {[lindex $DM $m] - 1}] } } }
+            o {
+                set c [dict get $G(own,$x) $tok]
+                if {$c <= 1} { dict unset G(own,$x) $tok } else { dict set G(own,$x) $tok [expr {$c - 1}] }
+                upvar #0 ::anvil::ow.$tok A
+                if {[incr A($x) -1] == 0} { lset DW $x [expr {[lindex $DW $x] - 1}] }
+                if {$x >= $nxy} {
+                    upvar #0 ::anvil::ov.$tok A
+                    if {[incr A($x) -1] == 0} { lset DV $x [expr {[lindex $DV $x] - 1}] }
+                }
+            }
+        }
     }
     anvil::_net_clear $net
 }
@@ -429,23 +586,24 @@ proc anvil::_take {n net} {
     lappend G(nodes,$net) $n
     set h [expr {$n >= $G(nxy) ? $G(h,m1) : $G(h,li)}]
     set G(sz,$net,$n) [list $h $h]
+    lappend G(szl,$net) $n
     anvil::_claim $n $net [list $h $h]
 }
 
 proc anvil::_node_cost {net n asvia base} {
     # PathFinder cost of using node n: (base + history) scaled by the number
     # of other nets there; -1 when a hard limit forbids it
-    variable G
+    variable G; variable HI
     if {![anvil::_hard_ok $net $n $asvia]} { return -1 }
     set k [anvil::_others $net $n $asvia]
-    set h [expr {[info exists G(hist,$n)] ? $G(hist,$n) : 0}]
+    set h [lindex $HI $n]
     return [expr {($base + $h) * (1.0 + $k * $G(pres))}]
 }
 
 proc anvil::_pad_cost {net n} {
     # extra cost of a poly contact at li node n (its li pad above and below
     # and its poly pads); -1 when a hard limit forbids it
-    variable G
+    variable G; variable HI
     lassign [anvil::_nij $n] l i j
     set c 0
     foreach jj $G(padj,$i,$j) {
@@ -455,7 +613,7 @@ proc anvil::_pad_cost {net n} {
     }
     foreach ii $G(group,$i) {
         set p [anvil::_node 2 $ii $j]
-        set h [expr {[info exists G(hist,$p)] ? $G(hist,$p) : 0}]
+        set h [lindex $HI $p]
         set c [expr {$c + (20 + $h) * (1.0 + [anvil::_pad_others $net $ii $j] * $G(pres))}]
     }
     return $c
@@ -464,14 +622,14 @@ proc anvil::_pad_cost {net n} {
 proc anvil::_access_cost {net n} {
     # extra cost of a landing for the block router at li node n: its mcon
     # and the met1 the router stacks there (G(h,acc) square)
-    variable G
+    variable G; variable HI
     lassign [anvil::_nij $n] l i j
     set a [anvil::_node_cost $net $n 1 10]
     set m [anvil::_node 1 $i $j]
     if {$a < 0 || ![anvil::_hard_ok $net $m 1]} { return -1 }
     set k [anvil::_acc_others $net $m]
     if {$k >= 99} { return -1 }
-    set h [expr {[info exists G(hist,$m)] ? $G(hist,$m) : 0}]
+    set h [lindex $HI $m]
     return [expr {$a + (10 + $G(acost,$n) + $h) * (1.0 + $k * $G(pres))}]
 }
 
@@ -545,24 +703,44 @@ proc anvil::_landing_others {net m} {
     variable G
     lassign [anvil::_nij $m] l i j
     set x [lindex $G(xs) $i]; set y [lindex $G(ys) $j]
-    set seen {}
-    foreach ii $G(ncol,$i) {
-        set dx [expr {[lindex $G(xs) $ii] - $x}]
-        foreach jj $G(nrow,$j) {
-            set q [anvil::_node 1 $ii $jj]
-            if {![info exists G(own,$q)]} continue
-            foreach o [dict keys $G(own,$q)] {
-                if {$o eq $net || $o in $seen || ![info exists G(sz,$o,$q)]} continue
-                if {$G(noresv) && [anvil::_reserved_only $o $q]} continue
-                lassign $G(sz,$o,$q) hx hy
-                if {![anvil::_gap_ok $dx [expr {[lindex $G(ys) $jj] - $y}] $G(h,acc) $hx $G(m1_s) $G(h,acc) $hy]} { lappend seen $o }
+    if {![info exists G(lwin,$m)]} {
+        # the window's met1 nodes and their offsets {q |dx| |dy| ...}
+        # (static), without those that no half size a node of a net takes
+        # (G(sz,..), at most hmax) brings within spacing
+        set hmax [expr {max($G(h,li), $G(h,m1), $G(h,m1via), $G(hy,m1via), $G(h,acc))}]
+        set lim [expr {$G(h,acc) + $hmax + $G(m1_s)}]
+        set w {}
+        foreach ii $G(ncol,$i) {
+            set adx [expr {abs([lindex $G(xs) $ii] - $x)}]
+            if {$adx >= $lim} continue
+            foreach jj $G(nrow,$j) {
+                set ady [expr {abs([lindex $G(ys) $jj] - $y)}]
+                if {$ady >= $lim} continue
+                lappend w [anvil::_node 1 $ii $jj] $adx $ady
             }
+        }
+        set G(lwin,$m) $w
+    }
+    set seen {}
+    set ha $G(h,acc); set s $G(m1_s); set ss [expr {$s * $s}]
+    set noresv $G(noresv)
+    foreach {q adx ady} $G(lwin,$m) {
+        if {![info exists G(own,$q)]} continue
+        foreach o [dict keys $G(own,$q)] {
+            if {$o eq $net || $o in $seen || ![info exists G(sz,$o,$q)]} continue
+            if {$noresv && [anvil::_reserved_only $o $q]} continue
+            lassign $G(sz,$o,$q) hx hy
+            # _gap_ok, inline
+            set gx [expr {$adx - $ha - $hx}]
+            set gy [expr {$ady - $ha - $hy}]
+            if {!($gx >= $s || $gy >= $s || ($gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $ss))} { lappend seen $o }
         }
     }
     # reserved landings of other pins (pads and escapes) count too
+    if {$noresv} { return $seen }
     set pad [list [expr {$x - $G(h,acc)}] [expr {$y - $G(h,acc)}] [expr {$x + $G(h,acc)}] [expr {$y + $G(h,acc)}]]
     foreach o $G(nets) {
-        if {$G(noresv) || $o eq $net || $o in $seen || ![info exists G(resr,$o)]} continue
+        if {$o eq $net || $o in $seen || ![info exists G(resr,$o)]} continue
         foreach r $G(resr,$o) {
             if {![anvil::_rects_gap_ok $pad $r $G(m1_s)]} { lappend seen $o; break }
         }
@@ -640,19 +818,28 @@ proc anvil::_rect_others {net r} {
     set cx [expr {($x0 + $x1) / 2}]; set cy [expr {($y0 + $y1) / 2}]
     # the window of the grid node nearest the rectangle's centre
     set i [anvil::_nearest $G(xs) $cx]; set j [anvil::_nearest $G(ys) $cy]
-    lassign [anvil::_wide_window $i $j] cols rows
+    if {![info exists G(rwin,$i,$j)]} {
+        # the window's met1 nodes and their centres {q x y ...} (static)
+        lassign [anvil::_wide_window $i $j] cols rows
+        set w {}
+        foreach ii $cols {
+            foreach jj $rows { lappend w [anvil::_node 1 $ii $jj] [lindex $G(xs) $ii] [lindex $G(ys) $jj] }
+        }
+        set G(rwin,$i,$j) $w
+    }
     set seen {}
-    foreach ii $cols {
-        set x [lindex $G(xs) $ii]
-        foreach jj $rows {
-            set q [anvil::_node 1 $ii $jj]
-            if {![info exists G(own,$q)]} continue
-            foreach o [dict keys $G(own,$q)] {
-                if {$o eq $net || $o in $seen || ![info exists G(sz,$o,$q)]} continue
-                if {$G(noresv) && [anvil::_reserved_only $o $q]} continue
-                lassign $G(sz,$o,$q) hx hy
-                if {![anvil::_rect_gap_ok $x [lindex $G(ys) $jj] $hx $r $G(m1_s) $hy]} { lappend seen $o }
-            }
+    set s $G(m1_s); set ss [expr {$s * $s}]
+    set noresv $G(noresv)
+    foreach {q x y} $G(rwin,$i,$j) {
+        if {![info exists G(own,$q)]} continue
+        foreach o [dict keys $G(own,$q)] {
+            if {$o eq $net || $o in $seen || ![info exists G(sz,$o,$q)]} continue
+            if {$noresv && [anvil::_reserved_only $o $q]} continue
+            lassign $G(sz,$o,$q) h hy
+            # _rect_gap_ok $x $y $h $r $s $hy, inline
+            set gx [expr {max($x0 - ($x + $h), ($x - $h) - $x1)}]
+            set gy [expr {max($y0 - ($y + $hy), ($y - $hy) - $y1)}]
+            if {!($gx >= $s || $gy >= $s || ($gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $ss))} { lappend seen $o }
         }
     }
     foreach o $G(nets) {
@@ -676,48 +863,11 @@ proc anvil::_nearest {l v} {
 
 # --- Dijkstra with a binary heap ------------------------------------------
 
-proc anvil::_hpush {hvar cost n} {
-    upvar 1 $hvar h
-    lappend h [list $cost $n]
-    set k [expr {[llength $h] - 1}]
-    while {$k > 0} {
-        set p [expr {($k - 1) / 2}]
-        if {[lindex $h $p 0] <= $cost} break
-        set t [lindex $h $p]
-        lset h $p [lindex $h $k]
-        lset h $k $t
-        set k $p
-    }
-}
-
-proc anvil::_hpop {hvar} {
-    upvar 1 $hvar h
-    set top [lindex $h 0]
-    set last [lindex $h end]
-    set h [lreplace $h end end]
-    set n [llength $h]
-    if {$n == 0} { return $top }
-    lset h 0 $last
-    set k 0
-    set c [lindex $last 0]
-    while {1} {
-        set l [expr {2 * $k + 1}]
-        if {$l >= $n} break
-        set r [expr {$l + 1}]
-        set m $l
-        if {$r < $n && [lindex $h $r 0] < [lindex $h $l 0]} { set m $r }
-        if {[lindex $h $m 0] >= $c} break
-        set t [lindex $h $m]
-        lset h $m [lindex $h $k]
-        lset h $k $t
-        set k $m
-    }
-    return $top
-}
-
 proc anvil::_moves {u} {
-    # the steps from node u: {v length isvia ...}; a step against the
-    # layer's preferred direction (li vertical, met1 horizontal) costs more
+    # the steps from node u: {v length isvia allow x y ...}; a step against
+    # the layer's preferred direction (li vertical, met1 horizontal) costs
+    # more.  allow is the hard limit of v (G(allowv) for the met1 end of a
+    # via), x y its place (for _search)
     variable G
     lassign [anvil::_nij $u] l i j
     set out {}
@@ -728,9 +878,12 @@ proc anvil::_moves {u} {
         set dx [expr {abs([lindex $G(xs) $i2] - [lindex $G(xs) $i])}]
         set dy [expr {abs([lindex $G(ys) $j2] - [lindex $G(ys) $j])}]
         set len [expr {$l == 0 ? $dy + $dx * $w : $dx + $dy * $w}]
-        lappend out $v $len 0
+        lappend out $v $len 0 $G(allow,$v) $G(x,$v) $G(y,$v)
     }
-    if {$l < 2} { lappend out [anvil::_node [expr {1 - $l}] $i $j] 0 1 }
+    if {$l < 2} {
+        set v [anvil::_node [expr {1 - $l}] $i $j]
+        lappend out $v 0 1 [expr {$v >= $G(nxy) ? $G(allowv,$v) : $G(allow,$v)}] $G(x,$v) $G(y,$v)
+    }
     set G(mv,$u) $out
 }
 
@@ -738,83 +891,155 @@ proc anvil::_search {net sources targets {lionly 0}} {
     # cheapest path from sources (dict node -> start cost) to a target
     # (dict node -> kind: s shape, p poly contact, a pin access); the
     # target's own cost is added when it is reached.  Returns the node list.
+    #
+    # The open set is a binary heap, inlined (its exact push and pop
+    # comparisons decide the order of equal costs): parallel lists hc
+    # (costs) and hv (nodes; a reached target u as -1-u), hs entries in use
+    # (the lists are not shortened, entries past hs are stale).
     variable G
-    array set dist {}
-    array set prev {}
-    set heap {}
+    variable DW; variable DV; variable DM; variable HI
+    upvar #0 ::anvil::ow.$net OW ::anvil::ov.$net OV
+    # dist (-1: not reached), prev and done of every node, as lists
+    set nn [expr {3 * $G(nxy)}]
+    set dist [lrepeat $nn -1]
+    set prev [lrepeat $nn -1]
+    set done [lrepeat $nn 0]
+    set hc {}; set hv {}; set hs 0; set hcap 0
     set pres $G(pres)
     set nxy $G(nxy)
     # A*: the Manhattan distance to the targets' bounding box never exceeds
     # the remaining cost (every step costs at least its length)
     set tx0 1e9; set tx1 -1e9; set ty0 1e9; set ty1 -1e9
     foreach t [dict keys $targets] {
-        lassign [anvil::_nij $t] tl ti tj
-        set x [lindex $G(xs) $ti]; set y [lindex $G(ys) $tj]
+        set x $G(x,$t); set y $G(y,$t)
         if {$x < $tx0} { set tx0 $x }; if {$x > $tx1} { set tx1 $x }
         if {$y < $ty0} { set ty0 $y }; if {$y > $ty1} { set ty1 $y }
     }
     dict for {s c} $sources {
-        set dist($s) $c
-        set prev($s) -1
-        lassign [anvil::_nij $s] sl si sj
-        set x [lindex $G(xs) $si]; set y [lindex $G(ys) $sj]
+        lset dist $s $c
+        lset prev $s -1
+        set x $G(x,$s); set y $G(y,$s)
         set h [expr {max(0, $tx0 - $x, $x - $tx1) + max(0, $ty0 - $y, $y - $ty1)}]
-        anvil::_hpush heap [expr {$c + $h}] $s
+        # push
+        set cost [expr {$c + $h}]
+        if {$hs < $hcap} { lset hc $hs $cost; lset hv $hs $s } else { lappend hc $cost; lappend hv $s; incr hcap }
+        set k $hs
+        incr hs
+        while {$k > 0} {
+            set p [expr {($k - 1) / 2}]
+            set pc [lindex $hc $p]
+            if {$pc <= $cost} break
+            lset hc $k $pc; lset hv $k [lindex $hv $p]
+            set k $p
+        }
+        lset hc $k $cost; lset hv $k $s
     }
-    array set done {}
     set found -1
-    while {[llength $heap]} {
-        lassign [anvil::_hpop heap] f u
-        if {[string index $u 0] eq "T"} { set found [string range $u 1 end]; break }
-        if {[info exists done($u)]} continue
-        set done($u) 1
-        incr ::anvil::G(pops)
-        set d $dist($u)
+    set pops 0
+    while {$hs} {
+        # pop
+        set u [lindex $hv 0]
+        incr hs -1
+        if {$hs} {
+            set c [lindex $hc $hs]; set lv [lindex $hv $hs]
+            # sift down: the smaller child (the right one only when
+            # strictly smaller) moves up while it is below c
+            set k 0
+            while {[set l [expr {2 * $k + 1}]] < $hs} {
+                set mc [lindex $hc $l]
+                if {[set r [expr {$l + 1}]] < $hs && [set rc [lindex $hc $r]] < $mc} { set l $r; set mc $rc }
+                if {$mc >= $c} break
+                lset hc $k $mc; lset hv $k [lindex $hv $l]
+                set k $l
+            }
+            lset hc $k $c; lset hv $k $lv
+        }
+        if {$u < 0} { set found [expr {-1 - $u}]; break }
+        if {[lindex $done $u]} continue
+        lset done $u 1
+        incr pops
+        set d [lindex $dist $u]
         if {[dict exists $targets $u]} {
             switch -- [dict get $targets $u] {
                 s { set extra 0 }
                 p { set extra [anvil::_pad_cost $net $u] }
                 a { set extra [anvil::_access_cost $net $u] }
             }
-            if {$extra >= 0} { anvil::_hpush heap [expr {$d + $extra}] "T$u" }
+            if {$extra >= 0} {
+                # push
+                set cost [expr {$d + $extra}]; set s [expr {-1 - $u}]
+                if {$hs < $hcap} { lset hc $hs $cost; lset hv $hs $s } else { lappend hc $cost; lappend hv $s; incr hcap }
+                set k $hs
+                incr hs
+                while {$k > 0} {
+                    set p [expr {($k - 1) / 2}]
+                    set pc [lindex $hc $p]
+                    if {$pc <= $cost} break
+                    lset hc $k $pc; lset hv $k [lindex $hv $p]
+                    set k $p
+                }
+                lset hc $k $cost; lset hv $k $s
+            }
         }
         if {![info exists G(mv,$u)]} { anvil::_moves $u }
-        foreach {v len via} $G(mv,$u) {
-            if {[info exists done($v)]} continue
-            if {$via} {
-                if {$lionly} continue
-                # a via: both landings must take an mcon
-                set c 0
-                foreach w [list $u $v] {
-                    if {$w >= $nxy} { set a $G(allowv,$w) } else { set a $G(allow,$w) }
-                    if {$a ne "" && $a ne $net} { set c -1; break }
-                    set k [anvil::_others $net $w 1]
-                    set h [expr {[info exists G(hist,$w)] ? $G(hist,$w) : 0}]
-                    set c [expr {$c + (40 + $h) * (1.0 + $k * $pres)}]
-                }
-                if {$c < 0} continue
-            } else {
-                set a $G(allow,$v)
+        foreach {v len via a x y} $G(mv,$u) {
+            if {[lindex $done $v]} continue
+            if {!$via} {
                 if {$a ne "" && $a ne $net} continue
-                set k 0
-                if {([info exists G(own,$v)] && [dict size $G(own,$v)]) || ([info exists G(cw,$v)] && [dict size $G(cw,$v)])} {
-                    set k [anvil::_others $net $v 0]
+                # _others $net $v 0, inline
+                set k [lindex $DW $v]
+                if {$k && [info exists OW($v)] && $OW($v) > 0} { incr k -1 }
+                set nd [expr {$d + ($len + [lindex $HI $v]) * (1.0 + $k * $pres)}]
+            } else {
+                if {$lionly} continue
+                # a via: both landings must take an mcon (u first)
+                if {$u >= $nxy} { set au $G(allowv,$u) } else { set au $G(allow,$u) }
+                if {$au ne "" && $au ne $net} continue
+                # _others $net $u 1, inline
+                if {$u >= $nxy} {
+                    set k [lindex $DV $u]
+                    if {$k && [info exists OV($u)] && $OV($u) > 0} { incr k -1 }
+                } else {
+                    set k [lindex $DW $u]
+                    if {$k && [info exists OW($u)] && $OW($u) > 0} { incr k -1 }
                 }
-                set h [expr {[info exists G(hist,$v)] ? $G(hist,$v) : 0}]
-                set c [expr {($len + $h) * (1.0 + $k * $pres)}]
+                set c [expr {0 + (40 + [lindex $HI $u]) * (1.0 + ($k + [lindex $DM $u]) * $pres)}]
+                if {$a ne "" && $a ne $net} continue
+                if {$v >= $nxy} {
+                    set k [lindex $DV $v]
+                    if {$k && [info exists OV($v)] && $OV($v) > 0} { incr k -1 }
+                } else {
+                    set k [lindex $DW $v]
+                    if {$k && [info exists OW($v)] && $OW($v) > 0} { incr k -1 }
+                }
+                set c [expr {$c + (40 + [lindex $HI $v]) * (1.0 + ($k + [lindex $DM $v]) * $pres)}]
+                set nd [expr {$d + $c}]
             }
-            set nd [expr {$d + $c}]
-            if {![info exists dist($v)] || $nd < $dist($v)} {
-                set dist($v) $nd
-                set prev($v) $u
-                set x $G(x,$v); set y $G(y,$v)
-                anvil::_hpush heap [expr {$nd + max(0, $tx0 - $x, $x - $tx1) + max(0, $ty0 - $y, $y - $ty1)}] $v
+            set od [lindex $dist $v]
+            if {$od < 0 || $nd < $od} {
+                lset dist $v $nd
+                lset prev $v $u
+                # push, with the A* bound (max(0, tx0 - x, x - tx1) + the same
+                # in y: tx0 <= tx1 and ty0 <= ty1)
+                set cost [expr {$nd + ($x < $tx0 ? $tx0 - $x : ($x > $tx1 ? $x - $tx1 : 0)) + ($y < $ty0 ? $ty0 - $y : ($y > $ty1 ? $y - $ty1 : 0))}]
+                if {$hs < $hcap} { lset hc $hs $cost; lset hv $hs $v } else { lappend hc $cost; lappend hv $v; incr hcap }
+                set k $hs
+                incr hs
+                while {$k > 0} {
+                    set p [expr {($k - 1) / 2}]
+                    set pc [lindex $hc $p]
+                    if {$pc <= $cost} break
+                    lset hc $k $pc; lset hv $k [lindex $hv $p]
+                    set k $p
+                }
+                lset hc $k $cost; lset hv $k $v
             }
         }
     }
+    incr G(pops) $pops
     if {$found < 0} { return {} }
     set path {}
-    for {set u $found} {$u >= 0} {set u $prev($u)} { set path [linsert $path 0 $u] }
+    for {set u $found} {$u >= 0} {set u [lindex $prev $u]} { set path [linsert $path 0 $u] }
     return $path
 }
 
@@ -845,6 +1070,7 @@ proc anvil::_add_via {net i j} {
     anvil::_take $m $net
     anvil::_take [anvil::_node 0 $i $j] $net
     set G(sz,$net,$m) [list $G(h,m1via) $G(hy,m1via)]
+    lappend G(szl,$net) $m
     anvil::_claim $m $net [list $G(h,m1via) $G(hy,m1via)]
     anvil::_claim_via $net $i $j
 }
@@ -875,6 +1101,7 @@ proc anvil::_reserve_access {net n} {
     set G(reserve,$net) $m
     anvil::_claim $m $net [list $G(h,acc) $G(h,acc)]
     set G(sz,$net,$m) [list $G(h,acc) $G(h,acc)]
+    lappend G(szl,$net) $m
     anvil::_claim_via $net $i $j
     lappend G(access,$net) $n
     anvil::_keep_escape $net $m
@@ -1043,6 +1270,9 @@ proc anvil::_access_candidates {net} {
     # take the room (fa_4 B: DRT-0073); so only those places are offered,
     # half-tracks at a cost, and off-grid places only when a net has none
     variable G
+    # (the same for every call: the hard limits never change after
+    # grid_prepare)
+    if {[info exists G(acand,$net)]} { return $G(acand,$net) }
     set out {}
     set off {}
     foreach {i j c} [anvil::_access_grid] {
@@ -1051,7 +1281,8 @@ proc anvil::_access_candidates {net} {
         if {![anvil::_hard_ok $net [anvil::_node 1 $i $j] 1]} continue
         if {$c < 0} { lappend off $n $G(offgrid) } else { lappend out $n $c }
     }
-    return [expr {[llength $out] ? $out : $off}]
+    set G(acand,$net) [expr {[llength $out] ? $out : $off}]
+    return $G(acand,$net)
 }
 
 proc anvil::_access_grid {} {
@@ -1113,7 +1344,7 @@ proc anvil::_net_conflicts {net} {
 proc anvil::route_all {cell {iters {}}} {
     if {$iters eq {}} { set iters $::anvil::RT(iters) }
     # negotiated routing of every net; pins first
-    variable G
+    variable G; variable HI
     set order {}
     foreach net $G(nets) { if {[info exists G(pin,$net)]} { lappend order $net } }
     foreach net $G(nets) { if {![info exists G(pin,$net)]} { lappend order $net } }
@@ -1123,7 +1354,12 @@ proc anvil::route_all {cell {iters {}}} {
     for {set it 0} {$it < $iters} {incr it} {
         foreach net $redo {
             anvil::_ripup $net
-            if {![anvil::_route_net $net]} {
+            set G(routing) $net
+            set rc [catch {anvil::_route_net $net} ok opts]
+            unset G(routing)
+            anvil::_flush_claims $net
+            if {$rc} { return -options $opts $ok }
+            if {!$ok} {
                 error "anvil: $cell: net $net has no path at all (blocked by fixed shapes)"
             }
         }
@@ -1135,7 +1371,7 @@ proc anvil::route_all {cell {iters {}}} {
             if {[llength $bad]} {
                 lappend redo $net
                 incr nbad [llength $bad]
-                foreach n $bad { set G(hist,$n) [expr {([info exists G(hist,$n)] ? $G(hist,$n) : 0) + $::anvil::RT(hinc)}] }
+                foreach n $bad { lset HI $n [expr {[lindex $HI $n] + $::anvil::RT(hinc)}] }
             }
         }
         if {[info exists ::env(ANVIL_TRACE_ROUTE)]} {
@@ -1160,7 +1396,7 @@ proc anvil::route_all {cell {iters {}}} {
                 set G(wantesc,$net) 1
                 if {[info exists G(reserve,$net)]} {
                     set m $G(reserve,$net)
-                    set G(hist,$m) [expr {([info exists G(hist,$m)] ? $G(hist,$m) : 0) + $::anvil::RT(hinc)}]
+                    lset HI $m [expr {[lindex $HI $m] + $::anvil::RT(hinc)}]
                 }
             }
             set redo $order
@@ -1207,6 +1443,8 @@ proc anvil::_restore {snap} {
         foreach k {reserve resr} { if {[dict exists $d $k]} { set G($k,$net) [dict get $d $k] } }
         array unset G sz,$net,*
         array set G [dict get $d sz]
+        set G(szl,$net) {}
+        foreach {k v} [dict get $d sz] { lappend G(szl,$net) [lindex [split $k ,] end] }
     }
 }
 
@@ -1289,8 +1527,12 @@ proc anvil::_covered {r rects} {
         }
         return 0
     }
+    # a rect apart from r (no overlap) leaves every piece of r as it is:
+    # only those that overlap r are taken away, in their order
     set left [list $r]
     foreach q $rects {
+        lassign $q cx0 cy0 cx1 cy1
+        if {$cx0 >= $x1 || $cx1 <= $x0 || $cy0 >= $y1 || $cy1 <= $y0} continue
         set next {}
         foreach p $left { lappend next {*}[anvil::_rect_minus $p $q] }
         set left $next
@@ -1419,20 +1661,35 @@ proc anvil::route_selfcheck {cell shapes} {
     foreach layer {li m1 poly mcon} s [list $G(li_s) $G(m1_s) $G(poly_s) $G(mcon_s)] {
         set rs {}
         foreach r $all { if {[lindex $r 0] eq $layer} { lappend rs $r } }
+        # every pair a < b closer than s in x (a sweep over the shapes in
+        # order of x0: a pair farther apart in x keeps the spacing), each
+        # checked as before; the faults in the order of a, then b
         set n [llength $rs]
-        for {set a 0} {$a < $n} {incr a} {
-            lassign [lindex $rs $a] - na ax0 ay0 ax1 ay1
-            for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
+        set keyed {}
+        for {set a 0} {$a < $n} {incr a} { lappend keyed [list $a [lindex $rs $a 2]] }
+        set order [lmap e [lsort -real -index 1 $keyed] {lindex $e 0}]
+        set faults {}
+        for {set p 0} {$p < $n} {incr p} {
+            set ia [lindex $order $p]
+            set ex1 [lindex $rs $ia 4]
+            for {set t [expr {$p + 1}]} {$t < $n} {incr t} {
+                set ib [lindex $order $t]
+                if {[lindex $rs $ib 2] - $ex1 >= $s} break
+                if {$ia < $ib} { set a $ia; set b $ib } else { set a $ib; set b $ia }
+                lassign [lindex $rs $a] - na ax0 ay0 ax1 ay1
                 lassign [lindex $rs $b] - nb bx0 by0 bx1 by1
                 if {$na eq $nb && $layer ne "mcon"} continue
                 set gx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
                 set gy [expr {max($by0 - $ay1, $ay0 - $by1)}]
                 if {$layer eq "mcon" && $gx < 0 && $gy < 0} continue
                 set ok [expr {$gx >= $s || $gy >= $s || ($gx > 0 && $gy > 0 && $gx * $gx + $gy * $gy >= $s * $s)}]
-                if {!$ok} {
-                    lappend bad "$layer $na {[lmap v [lrange [lindex $rs $a] 2 5] {anvil::um $v}]} / $nb {[lmap v [lrange [lindex $rs $b] 2 5] {anvil::um $v}]}"
-                }
+                if {!$ok} { lappend faults [list $a $b] }
             }
+        }
+        foreach f [lsort -integer -index 0 [lsort -integer -index 1 $faults]] {
+            lassign $f a b
+            set na [lindex $rs $a 1]; set nb [lindex $rs $b 1]
+            lappend bad "$layer $na {[lmap v [lrange [lindex $rs $a] 2 5] {anvil::um $v}]} / $nb {[lmap v [lrange [lindex $rs $b] 2 5] {anvil::um $v}]}"
         }
     }
     if {[llength $bad]} {
