@@ -16,15 +16,15 @@ cmp42 against the fastest of the nine kit fa_A + fa_B compositions (s1 on fa_B's
 | maj3_2 | maj3_2 | 12.51 / 11.26 | 264.6 / 352.6 | 34.45 / 34.60 | 0.640 / 0.026 |
 | fa_1 | fa_1 | 23.77 / 20.02 | 515.8 / 632.0 | 29.25 / 28.15 | 0.572 / 0.037 |
 | fa_2 | fa_2 | 27.53 / 22.52 | 647.4 / 597.8 | 36.90 / 34.37 | 1.083 / 0.044 |
-| fa_4 | fa_4 | 33.78 / 27.53 | 901.3 / 824.1 | 55.68 / 46.64 | 2.105 / 0.063 |
-| falvt_2 | fa_2 | 27.53 / 22.52 | 723.9 / 597.8 | 49.69 / 34.37 | 10.905 / 0.044 |
+| fa_4 | fa_4 | 32.53 / 27.53 | 893.7 / 824.1 | 55.02 / 46.64 | 2.105 / 0.063 |
+| falvt_2 | fa_2 | 26.28 / 22.52 | 606.1 / 597.8 | 37.45 / 34.37 | 1.089 / 0.044 |
 | ha_1 | ha_1 | 17.52 / 12.51 | 323.7 / 333.6 | 27.23 / 25.66 | 0.683 / 0.028 |
 | ha_2 | ha_2 | 21.27 / 15.01 | 371.5 / 333.9 | 33.20 / 31.43 | 1.320 / 0.037 |
 | xor3_2 | xor3_2 | 22.52 / 25.02 | 469.5 / 441.7 | 41.02 / 54.63 | 0.691 / 0.075 |
 | cmp42_1 | fa_2 + fa_2 (s1 on CIN) | 51.30 / 45.04 | 900.2 / 1027.2 | 39.54 / 43.71 | 1.232 / 0.089 |
 | cmp42_2 | fa_2 + fa_2 (s1 on CIN) | 51.30 / 45.04 | 1091.5 / 1027.2 | 47.04 / 43.71 | 1.998 / 0.089 |
 
-Values: ours / kit. Worst arcs: maj3_2 A->X fall (101->001); fa_1 A->SUM rise (101->001); fa_2 A->SUM rise (110->010); fa_4 A->SUM rise (110->010); falvt_2 A->SUM rise (110->010); ha_1 A->SUM fall (10->00); ha_2 A->SUM fall (10->00); xor3_2 A->X fall (100->000); cmp42_1 X1->SUM rise (10001->00001); cmp42_2 X1->SUM fall (10101->00101).
+Values: ours / kit. Worst arcs: maj3_2 A->X fall (101->001); fa_1 A->SUM rise (101->001); fa_2 A->SUM rise (110->010); fa_4 B->SUM rise (011->001); falvt_2 A->SUM rise (101->001); ha_1 A->SUM fall (10->00); ha_2 A->SUM fall (10->00); xor3_2 A->X fall (100->000); cmp42_1 X1->SUM rise (10001->00001); cmp42_2 X1->SUM fall (10101->00101).
 
 Kit two-fa compositions (tt): fa_1+fa_1 1089.9 ps 40.04 um2; fa_1+fa_2 1081.8 ps 42.54 um2; fa_1+fa_4 1301.3 ps 47.55 um2; fa_2+fa_1 1031.8 ps 42.54 um2; fa_2+fa_2 1027.2 ps 45.04 um2; fa_2+fa_4 1237.1 ps 50.05 um2; fa_4+fa_1 1263.0 ps 47.55 um2; fa_4+fa_2 1257.3 ps 50.05 um2; fa_4+fa_4 1429.2 ps 55.05 um2.
 
@@ -35,15 +35,15 @@ Kit two-fa compositions (tt): fa_1+fa_1 1089.9 ps 40.04 um2; fa_1+fa_2 1081.8 ps
 | maj3_2 | maj3_2 | 12.51 / 11.26 | 380.8 / 543.6 | 27.74 / 27.59 | 3.842 / 0.027 |
 | fa_1 | fa_1 | 23.77 / 20.02 | 796.4 / 1086.7 | 23.42 / 22.37 | 3.216 / 0.039 |
 | fa_2 | fa_2 | 27.53 / 22.52 | 1005.8 / 956.8 | 29.42 / 27.30 | 6.046 / 0.049 |
-| fa_4 | fa_4 | 33.78 / 27.53 | 1398.5 / 1316.6 | 43.31 / 36.70 | 11.712 / 0.073 |
-| falvt_2 | fa_2 | 27.53 / 22.52 | 1109.3 / 956.8 | 36.84 / 27.30 | 31.629 / 0.049 |
+| fa_4 | fa_4 | 32.53 / 27.53 | 1391.4 / 1316.6 | 42.76 / 36.70 | 11.710 / 0.073 |
+| falvt_2 | fa_2 | 26.28 / 22.52 | 931.1 / 956.8 | 29.29 / 27.30 | 6.080 / 0.049 |
 | ha_1 | ha_1 | 17.52 / 12.51 | 481.2 / 543.9 | 21.81 / 20.42 | 3.837 / 0.031 |
 | ha_2 | ha_2 | 21.27 / 15.01 | 554.4 / 525.3 | 26.54 / 24.98 | 7.370 / 0.038 |
 | xor3_2 | xor3_2 | 22.52 / 25.02 | 694.8 / 738.7 | 32.93 / 43.99 | 4.401 / 0.104 |
 | cmp42_1 | fa_2 + fa_2 (s1 on CIN) | 51.30 / 45.04 | 1384.3 / 1665.6 | 31.67 / 34.66 | 8.124 / 0.098 |
 | cmp42_2 | fa_2 + fa_2 (s1 on CIN) | 51.30 / 45.04 | 1707.9 / 1665.6 | 37.55 / 34.66 | 12.368 / 0.098 |
 
-Values: ours / kit. Worst arcs: maj3_2 A->X fall (101->001); fa_1 A->SUM rise (110->010); fa_2 A->SUM rise (110->010); fa_4 A->SUM rise (110->010); falvt_2 A->SUM rise (110->010); ha_1 A->SUM fall (10->00); ha_2 A->SUM fall (10->00); xor3_2 A->X fall (100->000); cmp42_1 X2->SUM fall (11001->10001); cmp42_2 X1->SUM fall (10101->00101).
+Values: ours / kit. Worst arcs: maj3_2 A->X fall (101->001); fa_1 A->SUM rise (110->010); fa_2 A->SUM rise (110->010); fa_4 B->SUM rise (110->100); falvt_2 A->SUM rise (101->001); ha_1 A->SUM fall (10->00); ha_2 A->SUM fall (10->00); xor3_2 A->X fall (100->000); cmp42_1 X2->SUM fall (11001->10001); cmp42_2 X1->SUM fall (10101->00101).
 
 Kit two-fa compositions (ss): fa_1+fa_1 1890.7 ps 40.04 um2; fa_1+fa_2 1814.9 ps 42.54 um2; fa_1+fa_4 2165.5 ps 47.55 um2; fa_2+fa_1 1712.0 ps 42.54 um2; fa_2+fa_2 1665.6 ps 45.04 um2; fa_2+fa_4 1973.2 ps 50.05 um2; fa_4+fa_1 2079.9 ps 47.55 um2; fa_4+fa_2 2032.0 ps 50.05 um2; fa_4+fa_4 2320.7 ps 55.05 um2.
 
@@ -52,8 +52,8 @@ Kit two-fa compositions (ss): fa_1+fa_1 1890.7 ps 40.04 um2; fa_1+fa_2 1814.9 ps
 - maj3_2: MISSED -- no slower tt MET (264.6 vs 352.6 ps); no larger tt MISSED (12.51 vs 11.26 um2); no slower ss MET (380.8 vs 543.6 ps); no larger ss MISSED (12.51 vs 11.26 um2)
 - fa_1: MISSED -- delay >=20% below tt MISSED (18.4% below); area no larger tt MISSED (23.77 vs 20.02 um2); energy no larger tt MISSED (29.25 vs 28.15 fJ); delay >=20% below ss MET (26.7% below); area no larger ss MISSED (23.77 vs 20.02 um2); energy no larger ss MISSED (23.42 vs 22.37 fJ)
 - fa_2: MISSED -- delay >=20% below tt MISSED (8.3% slower); area no larger tt MISSED (27.53 vs 22.52 um2); energy no larger tt MISSED (36.90 vs 34.37 fJ); delay >=20% below ss MISSED (5.1% slower); area no larger ss MISSED (27.53 vs 22.52 um2); energy no larger ss MISSED (29.42 vs 27.30 fJ)
-- fa_4: MISSED -- delay >=20% below tt MISSED (9.4% slower); area no larger tt MISSED (33.78 vs 27.53 um2); energy no larger tt MISSED (55.68 vs 46.64 fJ); delay >=20% below ss MISSED (6.2% slower); area no larger ss MISSED (33.78 vs 27.53 um2); energy no larger ss MISSED (43.31 vs 36.70 fJ)
-- falvt_2: MISSED -- delay >=20% below tt MISSED (21.1% slower); area no larger tt MISSED (27.53 vs 22.52 um2); energy no larger tt MISSED (49.69 vs 34.37 fJ); delay >=20% below ss MISSED (15.9% slower); area no larger ss MISSED (27.53 vs 22.52 um2); energy no larger ss MISSED (36.84 vs 27.30 fJ)
+- fa_4: MISSED -- delay >=20% below tt MISSED (8.5% slower); area no larger tt MISSED (32.53 vs 27.53 um2); energy no larger tt MISSED (55.02 vs 46.64 fJ); delay >=20% below ss MISSED (5.7% slower); area no larger ss MISSED (32.53 vs 27.53 um2); energy no larger ss MISSED (42.76 vs 36.70 fJ)
+- falvt_2: MISSED -- delay >=20% below tt MISSED (1.4% slower); area no larger tt MISSED (26.28 vs 22.52 um2); energy no larger tt MISSED (37.45 vs 34.37 fJ); delay >=20% below ss MISSED (2.7% below); area no larger ss MISSED (26.28 vs 22.52 um2); energy no larger ss MISSED (29.29 vs 27.30 fJ)
 - ha_1: MISSED -- no slower tt MET (323.7 vs 333.6 ps); no larger tt MISSED (17.52 vs 12.51 um2); no slower ss MET (481.2 vs 543.9 ps); no larger ss MISSED (17.52 vs 12.51 um2)
 - ha_2: MISSED -- no slower tt MISSED (371.5 vs 333.9 ps); no larger tt MISSED (21.27 vs 15.01 um2); no slower ss MISSED (554.4 vs 525.3 ps); no larger ss MISSED (21.27 vs 15.01 um2)
 - xor3_2: MISSED -- no slower tt MISSED (469.5 vs 441.7 ps); no larger tt MET (22.52 vs 25.02 um2); no slower ss MET (694.8 vs 738.7 ps); no larger ss MET (22.52 vs 25.02 um2)
