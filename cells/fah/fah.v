@@ -44,5 +44,33 @@ module anvil_sc_hd__fah_2 (COUT, SUM, A, B, CIN);
     input A, B, CIN;
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
     assign SUM = A ^ B ^ CIN;
+    // path delays in ns: anvil_sc_hd__fah_2__tt_025C_1v80.lib at a slew of 0.0531329 ns
+    // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
+    specify
+        if (!B & CIN) (A => COUT) = (0.285, 0.640);
+        if (B & !CIN) (A => COUT) = (0.279, 0.612);
+        if (!A & CIN) (B => COUT) = (0.270, 0.628);
+        if (A & !CIN) (B => COUT) = (0.280, 0.567);
+        if (!A & B) (CIN => COUT) = (0.263, 0.589);
+        if (A & !B) (CIN => COUT) = (0.270, 0.560);
+        if (!B & !CIN) (A => SUM) = (0.226, 0.951);
+        if (!B & CIN) (A => SUM) = (1.032, 0.815);
+        if (B & !CIN) (A => SUM) = (1.014, 0.779);
+        if (B & CIN) (A => SUM) = (0.332, 0.560);
+        if (!A & !CIN) (B => SUM) = (0.221, 0.941);
+        if (!A & CIN) (B => SUM) = (1.018, 0.832);
+        if (A & !CIN) (B => SUM) = (0.992, 0.779);
+        if (A & CIN) (B => SUM) = (0.332, 0.539);
+        if (!A & !B) (CIN => SUM) = (0.215, 0.928);
+        if (!A & B) (CIN => SUM) = (0.990, 0.824);
+        if (A & !B) (CIN => SUM) = (0.986, 0.797);
+        if (A & B) (CIN => SUM) = (0.325, 0.492);
+        ifnone (A => COUT) = (0.285, 0.640);
+        ifnone (B => COUT) = (0.280, 0.628);
+        ifnone (CIN => COUT) = (0.270, 0.589);
+        ifnone (A => SUM) = (1.032, 0.951);
+        ifnone (B => SUM) = (1.018, 0.941);
+        ifnone (CIN => SUM) = (0.990, 0.928);
+    endspecify
 endmodule
 `endcelldefine
