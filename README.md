@@ -90,7 +90,8 @@ nFET and a pFET on one gate), then the named nets, then the pins. From it:
    changes rows), and spaces them;
 2. `tcl/devices.tcl` places one generator cell per FET and joins shared contacts;
 3. `tcl/route.tcl` routes li1 and met1 by negotiated congestion (PathFinder) on a
-   non-uniform grid, choosing where each gate takes its poly contact, and gives
+   non-uniform grid (per-net occupancy counters, an array heap; the whole release
+   builds in about 15 CPU-minutes), choosing where each gate takes its poly contact, and gives
    every pin a landing for the block router: on its tracks or half-tracks
    (li1 x, met1 y; OpenROAD's pin access generates points there first), with
    its met1 pad clear and, checked on the final routing, a planar escape (a
@@ -137,7 +138,7 @@ the kit's Liberty, and `make char-report` writes `reports/char_bench.md`
 
 Released (cells/release.txt, every check of `make test`): ccp_1, maj3_2, fa_1, fa_2, fa_4,
 falvt_2 (`anvil::build fa -drive 2 -vt lvt`), ha_1, ha_2, xor3_2, cmp42_1, cmp42_2 and the
-hardened fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`) and hah_1. Against the kit (`reports/kit_compare.md`) most speed and every area target
+hardened fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`), fah_2 and hah_1. Against the kit (`reports/kit_compare.md`) most speed and every area target
 is missed; the report says which. Every pin of every released cell has an access point for
 OpenROAD's detailed router (`make pinaccess`, also in `make test`).
 
@@ -153,8 +154,11 @@ Hardened cells: every protected node beats the plain twin and the same cell with
 in every polarity and input state, and the failure probability is about half the plain
 twin's (`reports/qcrit_<cell>_<corner>.md`), but the keepers' weak side (a long nFET that
 fights the stacks' pull-ups) makes them slow (worst arc over the plain twin at tt: see the
-reports). Not yet released: fah_2 and cmp42h_1 (the router does not converge on them in the
-build's time budget).
+reports). Not yet released: cmp42h_1. It routes with n 0.42 / p 0.55 stacks, a searched
+declaration order and spread 0.12, but is 92 sites (42.3 um) wide: four keepers with a
+4 um nFET make it wider than the 28 um between two taps of an OpenROAD sky130hd row
+(`tapcell -distance 14`, checkerboard), and Magic reports LU.2/LU.3 in the middle of it.
+A narrower keeper is the open work.
 `make block` (`block/adder6/`) needs them, so it runs end to end only on a development
 netlist and its tests wait in `block/adder6/tests.tcl`, outside `make test`.
 
