@@ -109,6 +109,8 @@ written from the intended circuit, never from the layout.
 | Magic DRC | `drc(full)` on each cell between two kit taps (normal and row-flipped row), between kit `inv_1`s under and over rows of kit HVT cells (`inv_1`, `nand3_1`) that cover every x of it on both of its edges, and in an abutment array with itself, the other cells and kit `inv_1`, `nand2_1`, `dfxtp_1` (every side pairing, three rows with taps in columns) |
 | KLayout DRC | the kit deck `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1` on the same layouts |
 | lvtn.9 | `checks/lvtn.drc` (KLayout): LVTN at least 0.38 µm from HVTP and never over it, on the same layouts; the kit deck has no lvtn.9 and Magic's version measures gate to gate only. Planted: an LVTN box 0.10 µm under a kit HVT row must be reported |
+| low pFET row | `tests/cases/lvtpinv.tcl`, a test family with a pfet_01v8_lvt: it builds and is clean (Magic, kit deck, lvtn.9) between kit HVT rows; a 1.0 um low-Vt pFET is refused |
+| threshold premise | `char/vtdrive.tcl` at tt and ss: pfet_01v8_lvt at L 0.35 drives less per um than pfet_01v8 at 0.15, nfet_01v8_lvt more than nfet_01v8 |
 | LVS | netgen with the kit's `sky130A_setup.tcl`; a pass needs "Circuits match uniquely" and no property errors |
 | function | ngspice on the extracted netlist at tt (1.80 V, 25 °C) and ss (1.60 V, 100 °C): every input combination and every single-input transition against the Verilog model, outputs within 10 % of a rail; `ccp_1` has its own hold, flip and pulse bench |
 | XOR | diff, poly, li1, met1 of each cell against every kit cell of its width, as drawn and mirrored: none equal |
@@ -159,8 +161,8 @@ declaration order and spread 0.12, but is 92 sites (42.3 um) wide: four keepers 
 4 um nFET make it wider than the 28 um between two taps of an OpenROAD sky130hd row
 (`tapcell -distance 14`, checkerboard), and Magic reports LU.2/LU.3 in the middle of it.
 A narrower keeper is the open work.
-`make block` (`block/adder6/`) needs them, so it runs end to end only on a development
-netlist and its tests wait in `block/adder6/tests.tcl`, outside `make test`.
+`make block` (`block/adder6/`) needs every cell, cmp42h_1 too, so it runs end to end only on
+a development netlist and its tests wait in `block/adder6/tests.tcl`, outside `make test`.
 
 ## Tools (measured on this image)
 
