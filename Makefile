@@ -15,6 +15,9 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# one thread per ngspice: the jobs are already one per core (checks/lib.tcl)
+OMP_NUM_THREADS ?= 1
+export OMP_NUM_THREADS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LIB := anvil_sc_hd
