@@ -17,7 +17,11 @@ make test       # everything CI runs; ends with "N passed, N failed"
 ```
 
 `make test` builds what `make cells` builds first, so on a clean clone the
-second command alone is enough. `.ci/run` calls exactly `make test`.
+second command alone is enough. `.ci/run` calls exactly `make test`. Measured on a
+clean clone: 19 min on 8 cores (13 cells then; the build is about 15 CPU-minutes,
+the tests about 40). Scripts run one single-threaded ngspice per job
+(`OMP_NUM_THREADS=1`): ngspice's own OpenMP threads on top of the jobs stall a small
+machine.
 
 Other targets (one per deliverable):
 
