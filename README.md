@@ -18,8 +18,9 @@ make test       # everything CI runs; ends with "N passed, N failed"
 
 `make test` builds what `make cells` builds first, so on a clean clone the
 second command alone is enough. `.ci/run` calls exactly `make test`. Measured on a
-clean clone: 19 min on 8 cores (13 cells then; the build is about 15 CPU-minutes,
-the tests about 40). Scripts run one single-threaded ngspice per job
+clean clone of the 14-cell release under `taskset -c 0,1` (two cores): 311 passed,
+0 failed in 47 min; on 8 cores 19 min (13 cells then). The build is about 15
+CPU-minutes, the tests about 40. Scripts run one single-threaded ngspice per job
 (`OMP_NUM_THREADS=1`): ngspice's own OpenMP threads on top of the jobs stall a small
 machine.
 
