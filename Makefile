@@ -8,6 +8,7 @@
 #   make test         everything CI runs (needs make cells)
 #   make compare      our cells beside the kit's (tt, ss) -> reports/kit_compare.md
 #   make lib CORNER=tt|ss|ff   Liberty of every cell (ngspice), merged into build/lib/
+#   make libs         merge the committed per-cell Liberty into build/lib/ (tt ss ff)
 #   make lib-update   re-characterize only cells/corners whose netlist changed
 #   make validate / verilog / datasheets / char-report   (char/, issue 4)
 #
@@ -118,6 +119,12 @@ datasheets:
 char-report:
 	@tclsh char/report.tcl $(CELLS)
 
+# reports/lefview.md: mcon cuts and met1 of each cell's LEF and layout beside
+# the kit twin's (checks/lefreport.tcl, checks/lefview.py; needs build/)
+.PHONY: lefview-report
+lefview-report:
+	@tclsh checks/lefreport.tcl $(CELLS)
+
 # Qcrit (SEU injection, issue 5) of one built cell at one corner:
 # make qcrit CELL=fah_1 CORNER=tt -> reports/qcrit_<cell>_<corner>.md and
 # build/qcrit/<cell>_<corner>/ (CSV, sweep plot); QCRIT_JOBS ngspice sessions
@@ -127,8 +134,14 @@ qcrit:
 	@test -n "$(CELL)" || { echo "usage: make qcrit CELL=<cell> [CORNER=tt|ss|ff]"; exit 2; }
 	@tclsh qcrit/qcrit.tcl run $(CELL) $(CORNER) -jobs $(QCRIT_JOBS)
 
-# the merged library from the committed per-cell files (no simulation)
-build/lib/$(LIB)__%.lib: $(wildcard cells/*/$(LIB)__*__*.lib) char/merge.tcl
+# the merged library of each corner from the committed per-cell files, in
+# seconds (no simulation): what a block flow reads (README, "Using the cells")
+MERGED_LIBS := $(foreach c,tt ss ff,build/lib/$(LIB)__$(CORNER_NAME_$(c)).lib)
+.PHONY: libs
+libs: $(MERGED_LIBS)
+	@ls -l $(MERGED_LIBS) | awk '{print $$5, $$NF}'
+
+build/lib/$(LIB)__%.lib: $(wildcard cells/*/$(LIB)__*__*.lib) char/merge.tcl cells/release.txt
 	@tclsh char/merge.tcl -partial $(patsubst tt_%,tt,$(patsubst ss_%,ss,$(patsubst ff_%,ff,$*))) $(CELLS)
 
 # the small routed check: fa_1, maj3_2 and ccp_1 with kit flops through ORFS

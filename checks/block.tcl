@@ -27,6 +27,7 @@
 # them to build/block/results.txt; exit 0 only when all pass.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join [file dirname [file normalize [info script]]] signoff.tcl]
 source [file join $chk::root block adder6 variant.tcl]
 
 namespace eval block {
@@ -127,55 +128,9 @@ proc block::netlists {variant} {
     return $cells
 }
 
-# --- a small job runner: at most 3 processes at once ---------------------------
+# --- jobs run by signoff::run_jobs (checks/signoff.tcl) -----------------------
 
-proc block::run_jobs {jobs {max 3}} {
-    # jobs: list of {name cmd env logfile}; returns dict name -> {rc seconds}
-    set ::block::pending $jobs
-    set ::block::running 0
-    set ::block::done_jobs {}
-    set ::block::max $max
-    block::launch
-    if {$::block::running} { vwait ::block::all_done }
-    return $::block::done_jobs
-}
-
-proc block::launch {} {
-    while {$::block::running < $::block::max && [llength $::block::pending]} {
-        set job [lindex $::block::pending 0]
-        set ::block::pending [lrange $::block::pending 1 end]
-        lassign $job name cmd env log
-        set saved {}
-        dict for {k v} $env {
-            if {[info exists ::env($k)]} { dict set saved $k $::env($k) }
-            set ::env($k) $v
-        }
-        file mkdir [file dirname $log]
-        # sh keeps the pipe open until the command ends, then prints its exit code
-        set fh [open "|[list sh -c {log=$1; shift; "$@" > "$log" 2>&1 < /dev/null; echo "RC $?"} sh $log {*}$cmd]" r]
-        dict for {k v} $env {
-            if {[dict exists $saved $k]} { set ::env($k) [dict get $saved $k] } else { unset ::env($k) }
-        }
-        fconfigure $fh -blocking 0
-        set ::block::out($fh) ""
-        fileevent $fh readable [list block::reap $fh $name [clock milliseconds]]
-        incr ::block::running
-    }
-}
-
-proc block::reap {fh name t0} {
-    append ::block::out($fh) [read $fh]
-    if {![eof $fh]} return
-    fconfigure $fh -blocking 1
-    catch {close $fh}
-    set rc 1
-    regexp {RC (\d+)} $::block::out($fh) -> rc
-    unset ::block::out($fh)
-    dict set ::block::done_jobs $name [list $rc [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    incr ::block::running -1
-    block::launch
-    if {$::block::running == 0 && ![llength $::block::pending]} { set ::block::all_done 1 }
-}
+proc block::run_jobs {jobs {max 3}} { return [signoff::run_jobs $jobs $max] }
 
 # --- ORFS ---------------------------------------------------------------------
 
@@ -215,7 +170,7 @@ proc block::metrics_job {variant} {
     set tt [list $kitv/lib/sky130_fd_sc_hd__tt_025C_1v80.lib]
     set ss [list $kitv/lib/sky130_fd_sc_hd__ss_100C_1v60.lib]
     if {$variant ne "kit"} { lappend tt [block::libfile tt]; lappend ss [block::libfile ss] }
-    set env [dict create ANVIL_RESULTS [dict get $p res] ANVIL_OUT $out \
+    set env [dict create ANVIL_ROOT $root ANVIL_RESULTS [dict get $p res] ANVIL_OUT $out \
         ANVIL_LIBS_TT $tt ANVIL_LIBS_SS $ss ANVIL_ACTIVITY $activity]
     return [list metrics-$variant [list openroad -exit -no_init [file join $root block adder6 metrics.tcl]] \
         $env [file join $out metrics.log]]
@@ -243,56 +198,17 @@ proc block::read_metrics {variant} {
 # --- sign-off -------------------------------------------------------------------
 
 proc block::magic_job {variant} {
-    variable root; variable top
+    variable top
     set p [block::paths $variant]
-    set out [file join [dict get $p dir] signoff]
-    file mkdir $out
-    set script [file join $out magic.tcl]
-    chk::writefile $script [string map [list @GDS@ [file join [dict get $p res] 6_final.gds] @TOP@ $top @OUT@ $out] {
-# Magic: full DRC and LVS extraction of the finished block
-crashbackups stop
-drc off
-gds readonly true
-gds read @GDS@
-load @TOP@
-select top cell
-expand
-cd @OUT@
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set n 0
-set fh [open @OUT@/magic_drc.txt w]
-foreach {why boxes} [drc listall why] {
-    incr n [llength $boxes]
-    puts $fh "[llength $boxes] $why"
-    foreach b [lrange $boxes 0 9] { puts $fh "    $b" }
-}
-close $fh
-puts "MAGICDRC $n"
-drc off
-extract do local
-extract all
-ext2spice lvs
-ext2spice -o @OUT@/@TOP@.lvs.spice
-puts "EXTRACTED @OUT@/@TOP@.lvs.spice"
-quit -noprompt
-}]
-    set cmd [list magic -dnull -noconsole -rcfile $chk::pdk/libs.tech/magic/sky130A.magicrc $script]
-    return [list magic-$variant $cmd {} [file join $out magic.log]]
+    set job [signoff::magic_job [file join [dict get $p res] 6_final.gds] $top [file join [dict get $p dir] signoff]]
+    return [lreplace $job 0 0 magic-$variant]
 }
 
 proc block::klayout_job {variant} {
     variable top
     set p [block::paths $variant]
-    set out [file join [dict get $p dir] signoff]
-    file mkdir $out
-    file delete [file join $out klayout.lyrdb]
-    set deck $chk::pdk/libs.tech/klayout/drc/sky130A_mr.drc
-    set cmd [list klayout -b -r $deck -rd input=[file join [dict get $p res] 6_final.gds] -rd top_cell=$top \
-        -rd report=[file join $out klayout.lyrdb] -rd feol=1 -rd beol=1 -rd offgrid=1]
-    return [list klayout-$variant $cmd {} [file join $out klayout.log]]
+    set job [signoff::klayout_job [file join [dict get $p res] 6_final.gds] $top [file join [dict get $p dir] signoff]]
+    return [lreplace $job 0 0 klayout-$variant]
 }
 
 proc block::func_job {variant n seed {netlist {}} {out {}}} {
@@ -310,50 +226,11 @@ proc block::func_job {variant n seed {netlist {}} {out {}}} {
 
 proc block::lvs_run {variant} {
     # netgen: extracted layout against the routed netlist with power pins,
-    # expanded with the kit's spice and our hand-written CDL
-    variable root; variable top
+    # expanded with the kit's netlist and our hand-written CDL
+    variable top
     set p [block::paths $variant]
     set out [file join [dict get $p dir] signoff]
-    set lay [file join $out $top.lvs.spice]
-    set ver [file join [dict get $p dir] metrics final_pwr.v]
-    foreach f [list $lay $ver] { if {![file exists $f]} { return [list 0 "missing $f"] } }
-    set cdls [lsort [glob [file join $root cells * anvil_sc_hd__*.cdl]]]
-    set kitsp $chk::pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-    set setup $chk::pdk/libs.tech/netgen/sky130A_setup.tcl
-    set rpt [file join $out lvs.rpt]
-    file delete $rpt
-    set script [file join $out lvs.tcl]
-    set body "set lay \[readnet spice [list $lay]\]\n"
-    append body "set sch \[readnet verilog [list $ver]\]\n"
-    append body "readnet spice [list $kitsp] \$sch\n"
-    foreach c $cdls { append body "readnet spice [list $c] \$sch\n" }
-    append body "lvs \"\$lay $top\" \"\$sch $top\" [list $setup] [list $rpt] -json\nquit\n"
-    chk::writefile $script $body
-    set t0 [clock milliseconds]
-    catch {exec netgen -batch source $script >& [file join $out lvs.log]}
-    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    if {![file exists $rpt]} {
-        return [list 0 "netgen wrote no report (see [file join $out lvs.log])"]
-    }
-    set text [chk::readfile $rpt]
-    set match [regexp {Final result: Circuits match uniquely\.} $text]
-    set prop [regexp {Property errors were found} $text]
-    set ncells [llength [lsearch -all [split [chk::readfile $ver] \n] "* anvil_sc_hd__*"]]
-    if {$match && !$prop} {
-        return [list 1 "extracted layout vs routed netlist + [llength $cdls] CDL + kit spice: circuits match uniquely, no property errors ($dt s)"]
-    }
-    set why {}
-    if {!$match} {
-        lappend why "no unique match"
-        foreach l [split $text \n] {
-            if {[regexp {(Final result: \S|has no match|no matching net|Number of (devices|nets):.*Mismatch)} $l]} {
-                lappend why [string trim $l]
-                if {[llength $why] > 4} break
-            }
-        }
-    }
-    if {$prop} { lappend why "property errors were found" }
-    return [list 0 "[join $why {; }] (see $rpt)"]
+    return [signoff::lvs [file join $out $top.lvs.spice] [file join [dict get $p dir] metrics final_pwr.v] $top $out]
 }
 
 # --- planted faults: the LVS and the simulation must catch a swapped pair ----
@@ -546,25 +423,11 @@ proc block::main {argv} {
     set have [expr {[dict exists $ours wns_tt] && [dict exists $ours wns_ss] && [dict exists $kit wns_ss]}]
     block::say timing $have [expr {$have ? "OpenSTA worst reg-to-reg path tt [block::fmt $ours r2r_tt %.3f] ns, ss [block::fmt $ours r2r_ss %.3f] ns (kit tree [block::fmt $kit r2r_tt %.3f] / [block::fmt $kit r2r_ss %.3f] ns); slack tt [block::fmt $ours wns_tt %.3f] ns, ss [block::fmt $ours wns_ss %.3f] ns" : "metrics.tcl gave no timing (see build/block/*/metrics/metrics.log)"}]
 
-    # Magic DRC
+    # Magic DRC, KLayout
     set p [block::paths $variant]
-    set mlog [file join [dict get $p dir] signoff magic.log]
-    set mt [expr {[file exists $mlog] ? [chk::readfile $mlog] : ""}]
-    if {[regexp {MAGICDRC (\d+)} $mt -> nd]} {
-        block::say drc-magic [expr {$nd == 0}] "Magic drc(full) on 6_final.gds: $nd errors[expr {$nd ? " (see [file join [dict get $p dir] signoff magic_drc.txt])" : ""}]"
-    } else {
-        block::say drc-magic 0 "Magic gave no DRC count (see $mlog)"
-    }
-    # KLayout
-    set rdb [file join [dict get $p dir] signoff klayout.lyrdb]
-    if {[file exists $rdb]} {
-        set t [chk::readfile $rdb]
-        set nk [regexp -all {<item>} $t]
-        set cats [lsort -unique [lmap c [regexp -all -inline {<category>'[^<]*'</category>} $t] {regsub -all {<[^>]*>|'} $c {}}]]
-        block::say drc-klayout [expr {$nk == 0}] "KLayout sky130A_mr.drc (feol beol offgrid) on 6_final.gds: $nk errors [join $cats { }]"
-    } else {
-        block::say drc-klayout 0 "KLayout wrote no report (see [file join [dict get $p dir] signoff klayout.log])"
-    }
+    set so [file join [dict get $p dir] signoff]
+    block::say drc-magic {*}[signoff::magic_drc $so 6_final.gds]
+    block::say drc-klayout {*}[signoff::klayout_drc $so 6_final.gds]
     # LVS (needs the extraction and the power-pin netlist)
     set t2 [clock milliseconds]
     lassign [block::lvs_run $variant] ok msg

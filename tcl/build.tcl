@@ -127,7 +127,12 @@ proc anvil::build {family args} {
         if {![string match "*routing did not converge*" $err] || $k == 2} { return -options $opts $err }
         lappend tries $err
     }
+    # the GDS (the library's layout view) carries text for the pins only: in
+    # a routed block every text of a cell becomes a port of it when the block
+    # is extracted hierarchically; the .mag then gets the internal node
+    # names too, for the cell's own netlists and the Qcrit flow
     set gds [anvil::write_gds $cell]
+    anvil::node_labels
     set mag [anvil::save_mag $cell]
     return $cell
 }
@@ -344,8 +349,7 @@ proc anvil::route_cell {W} {
 }
 
 proc anvil::ports {W} {
-    # pins in the kit's order: inputs, VGND VNB VPB VPWR, outputs; internal
-    # nodes get plain labels so extracted netlists carry their names
+    # pins in the kit's order: inputs, VGND VNB VPB VPWR, outputs
     variable C
     variable G
     set idx 1
@@ -357,6 +361,12 @@ proc anvil::ports {W} {
     anvil::body_ports $W $vnb $vpb
     anvil::make_port VPWR [lindex $rails 1 2] metal1 $idx bidirectional power; incr idx
     foreach p $C(outputs) { anvil::_pin_label $p $idx output; incr idx }
+}
+
+proc anvil::node_labels {} {
+    # plain labels on the internal nodes so that extracted netlists carry
+    # their names (cob, sb, ...); added after the GDS is written
+    variable C
     foreach nd $C(nodes) {
         if {$nd in $C(inputs) || $nd in $C(outputs)} continue
         lassign [anvil::_net_rect $nd] layer r

@@ -183,13 +183,15 @@ proc anvil::stdcell_fets {gates} {
 }
 
 proc anvil::make_port {name rect layer idx class use {dir ""}} {
-    # a labelled port; idx is the position in the subckt pin list
+    # a labelled port; idx is the position in the subckt pin list.  Class and
+    # use name the port: addressed through the box they would land on the
+    # first label under it (VPB's sits inside the VPWR rail)
     box values {*}[lmap v $rect {string cat $v i}]
     label $name c $layer
     port make $idx
-    port class $class
-    port use $use
-    if {$dir ne ""} { port $dir }
+    port $name class $class
+    port $name use $use
+    if {$dir ne ""} { port $name $dir }
 }
 
 proc anvil::body_ports {W idx_vnb idx_vpb} {

@@ -286,6 +286,11 @@ foreach c $cells {
 
 # --- 5. a small block through OpenROAD ------------------------------------------
 
+# every released cell (and y = a + b + c through block/adder_map.v) in a
+# block through ORFS with the README's recipe, signed off like a user's chip
+# (checks/route.tcl): each item is reported as its own test, route/tiny/<item>
+set routeres [file join $root build route tiny results.txt]
+file delete $routeres
 add "route/tiny" [list tclsh [file join $root checks route.tcl] tiny]
 # the detailed router finds an access point for every pin of every cell in
 # both orientations (what stops a block's routing with DRT-0073 otherwise)
@@ -297,6 +302,15 @@ proc pa_plant_check {rc text} {
 }
 add "pinaccess-plant/fa_1" [list tclsh [file join $root checks pinaccess.tcl] -plant fa_1] pa_plant_check
 run_all
+if {[string match $only route/tiny] && [file exists $routeres]} {
+    # the run's own line stays (it fails when route.tcl could not finish);
+    # then one line per sign-off item and planted fault
+    foreach line [split [string trim [chk::readfile $routeres]] \n] {
+        if {![regexp {^ROUTE tiny (\S+) (PASS|FAIL): (.*)$} $line -> item r msg]} continue
+        lappend results [list "route/tiny/$item" [expr {$r eq "PASS"}] $msg]
+        puts [format "%-4s %-34s %s" $r "route/tiny/$item" $msg]
+    }
+}
 
 # --- the other areas: one file each in tests/parts/ (char, qcrit, block, ...)
 # Each part queues its tests with `add` (and may run them with run_all) and

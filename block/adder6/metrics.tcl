@@ -13,16 +13,10 @@ read_sdc $res/6_final.sdc
 read_spef $res/6_final.spef
 set_propagated_clock [all_clocks]
 
-# the netlist with power pins and every instance, for LVS.  The ccp_1 keeper
-# is dont_touch (block/keep.tcl, so that floorplan keeps a cell that drives
-# nothing), and global_connect skips dont_touch instances: its supply pins
-# sit on the rails by abutment in the layout but are unconnected in the
-# database.  Connect them the way the flow connects every other cell.
-foreach inst [get_cells *] {
-    if {[string match anvil_sc_hd__ccp_* [get_property $inst ref_name]]} { unset_dont_touch $inst }
-}
-global_connect
-write_verilog -include_pwr_gnd $out/final_pwr.v
+# the netlist with power pins and every instance, for LVS
+set ::anvil_pwr_sourced 1
+source [file join $::env(ANVIL_ROOT) checks pwrnet.tcl]
+anvil_pwr_netlist $out/final_pwr.v
 
 set block [ord::get_db_block]
 set core [$block getCoreArea]

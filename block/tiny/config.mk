@@ -1,15 +1,22 @@
-# ORFS configuration of the small routed check (make route-tiny).
-# ANVIL_ROOT is the project folder; the anvil views come from build/.
+# ORFS configuration of the routed check (make route-tiny, make test).
+# ANVIL is the project folder; the anvil views are added exactly as the
+# README tells a user to (after `make cells` and `make libs`).
+# ANVIL_VIEWS (development only, checks/route.tcl -views) points the flow
+# at another folder holding lef/ and gds/.
+ANVIL ?= $(ANVIL_ROOT)
+ANVIL_VIEWS ?= $(ANVIL)/build
 export DESIGN_NAME = anvil_tiny
 export DESIGN_NICKNAME = anvil_tiny
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(ANVIL_ROOT)/block/tiny/tiny.v
-export SDC_FILE = $(ANVIL_ROOT)/block/tiny/constraint.sdc
+export VERILOG_FILES = $(ANVIL)/block/tiny/tiny.v
+export SDC_FILE = $(ANVIL)/block/tiny/constraint.sdc
 
-export ADDITIONAL_LEFS = $(wildcard $(ANVIL_ROOT)/build/lef/anvil_sc_hd__*.lef)
-export ADDITIONAL_LIBS = $(ANVIL_ROOT)/build/lib/anvil_sc_hd__tt_025C_1v80.lib
-export ADDITIONAL_GDS = $(wildcard $(ANVIL_ROOT)/build/gds/anvil_sc_hd__*.gds)
+export ADDITIONAL_LEFS = $(wildcard $(ANVIL_VIEWS)/lef/anvil_sc_hd__*.lef)
+export ADDITIONAL_LIBS = $(ANVIL)/build/lib/anvil_sc_hd__tt_025C_1v80.lib
+export ADDITIONAL_GDS  = $(wildcard $(ANVIL_VIEWS)/gds/anvil_sc_hd__*.gds)
+# y = a + b + c of tiny.v reaches anvil fa_1/ha_1 through this map
+export ADDER_MAP_FILE  = $(ANVIL)/block/adder_map.v
 
 # a 40 um die failed power grid generation (PDN-0185); 100 um works
 export DIE_AREA = 0 0 100 100
@@ -17,4 +24,4 @@ export CORE_AREA = 10 10 90 90
 export PLACE_DENSITY = 0.40
 export SYNTH_HIERARCHICAL = 0
 # keepers drive nothing: keep them through floorplan's dead-logic removal
-export PRE_FLOORPLAN_TCL = $(ANVIL_ROOT)/block/keep.tcl
+export PRE_FLOORPLAN_TCL = $(ANVIL)/block/keep.tcl

@@ -1,10 +1,7 @@
 # char.tcl -- characterization checks (issue 4), sourced by tests/run.tcl.
 #
-#   char/lef/<cell>      committed LEF byte-equal to the one built from source,
-#                        and every LEF pin rectangle on its net's layout shapes
-#                        (build/gds, KLayout: char/lefpins.py)
-#   char/plant-lef       a copy of fa_1's LEF with pin B moved one track up
-#                        must fail the pin check
+#   (the LEF checks, committed = built and the abstract against the
+#   layout, are lefview/<cell> and lefview/plant-* in tests/parts/lefview.tcl)
 #   char/lib/<cell>      committed Liberty at tt, ss, ff: made from the built
 #                        netlist (sha256), every sensitizing arc of the model,
 #                        every state in exactly one timing and one
@@ -53,26 +50,6 @@ proc char_groups {cell} {
     return $g
 }
 
-proc char_lef {cell} {
-    # the committed LEF equals the built one, then the pin check
-    global root
-    set c [chk::full $cell]
-    set built [file join $root build lef $c.lef]
-    set comm [file join $root cells [chk::family $c] $c.lef]
-    if {![file exists $comm]} { return [list 0 "no committed LEF cells/[chk::family $c]/$c.lef (make lefs)"] }
-    if {[chk::readfile $built] ne [chk::readfile $comm]} {
-        return [list 0 "cells/[chk::family $c]/$c.lef differs from build/lef/$c.lef (make lefs)"]
-    }
-    return [list 1 ""]
-}
-
-proc char_lef_check {cell rc text} {
-    lassign [char_lef $cell] ok msg
-    if {!$ok} { return [list 0 $msg] }
-    set line [lindex [lsearch -all -inline -regexp [split $text \n] {^LEF }] end]
-    return [list [expr {$rc == 0 && [string match "* PASS:*" $line]}] "committed LEF = built; $line"]
-}
-
 proc char_expect_fail {what want rc text} {
     # a check on damaged data must fail for the planted reason
     set line [lindex [lsearch -all -inline -regexp [split $text \n] {^(LEF|LIB) }] end]
@@ -91,16 +68,8 @@ proc char_lines {prefix rc text} {
 
 foreach cell $cells {
     set c [chk::full $cell]
-    add "char/lef/$cell" [list klayout -b -r [file join $chdir lefpins.py] -rd gds=[file join $root build gds $c.gds] \
-        -rd lef=[file join $root cells [chk::family $c] $c.lef] -rd cell=$c] [list char_lef_check $cell]
     add "char/lib/$cell" [list tclsh [file join $chdir libcheck.tcl] $cell]
 }
-# planted: pin B of fa_1 one li1 track (0.34 um) up, in a copy
-set plantdir [file join $root build char plant]
-file mkdir $plantdir
-add "char/plant-lef" [list sh -c "tclsh [file join $chdir plantlef.tcl] [file join $root build lef anvil_sc_hd__fa_1.lef] B 0 0.34 [file join $plantdir anvil_sc_hd__fa_1.moved.lef] && \
-    klayout -b -r [file join $chdir lefpins.py] -rd gds=[file join $root build gds anvil_sc_hd__fa_1.gds] -rd lef=[file join $plantdir anvil_sc_hd__fa_1.moved.lef] -rd cell=anvil_sc_hd__fa_1"] \
-    [list char_expect_fail "LEF pin B of fa_1 moved 0.34 um" {FAIL: pin B RECT .* is not on the pin's}]
 
 set mid {}
 foreach cell $cells {
