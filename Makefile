@@ -10,6 +10,7 @@
 #   make lib CORNER=tt|ss|ff   Liberty of every cell (ngspice), merged into build/lib/
 #   make libs         merge the committed per-cell Liberty into build/lib/ (tt ss ff)
 #   make lib-update   re-characterize only cells/corners whose netlist changed
+#   make signoff RESULTS=<ORFS results> TOP=<design>   sign off a routed block
 #   make validate / verilog / datasheets / char-report   (char/, issue 4)
 #
 # Generated files live in build/ (ignored).  PDK_ROOT must point at the kit.
@@ -22,7 +23,8 @@ export OMP_NUM_THREADS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LIB := anvil_sc_hd
-JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+# the machine's cores (GNU nproc alone honours the OMP_NUM_THREADS=1 above)
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc 2>/dev/null || getconf _NPROCESSORS_ONLN 2>/dev/null || echo 2)
 
 CELLS := $(shell sed -e 's/\#.*//' cells/release.txt)
 # a cell is rebuilt when the framework or its own family changes (a
@@ -144,7 +146,16 @@ libs: $(MERGED_LIBS)
 build/lib/$(LIB)__%.lib: $(wildcard cells/*/$(LIB)__*__*.lib) char/merge.tcl cells/release.txt
 	@tclsh char/merge.tcl -partial $(patsubst tt_%,tt,$(patsubst ss_%,ss,$(patsubst ff_%,ff,$*))) $(CELLS)
 
-# the small routed check: fa_1, maj3_2 and ccp_1 with kit flops through ORFS
+# sign-off of a user's routed block: make signoff RESULTS=<ORFS results
+# folder with 6_final.gds and 6_final.odb> TOP=<design name> (Magic DRC on
+# the flattened block, the kit's KLayout deck, netgen LVS against the routed
+# netlist with our CDL and the kit's netlist)
+.PHONY: signoff
+signoff:
+	@test -n "$(RESULTS)" -a -n "$(TOP)" || { echo "usage: make signoff RESULTS=<ORFS results folder> TOP=<design>"; exit 2; }
+	@tclsh checks/signoff.tcl $(RESULTS) $(TOP)
+
+# the small routed check: every released cell with kit flops through ORFS
 route-tiny: cells build/lib/$(LIB)__tt_025C_1v80.lib
 	@tclsh checks/route.tcl tiny
 

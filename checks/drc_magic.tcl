@@ -10,7 +10,14 @@
 #                  the cell between kit inv_1s, with rows of kit HVT cells
 #                  over every x of it on both sides (kit hd cells draw HVTP
 #                  over their whole pFET half up to their edges: what a
-#                  low-Vt device's LVTN must keep lvtn.9 from)
+#                  low-Vt device's LVTN must keep lvtn.9 from); then five
+#                  rows of a checkerboard of the cell and kit cells of its
+#                  width (checker_rows): a kit cell's HVTP meets another's
+#                  diagonally at each top corner of the cell (hvtp.1, hvtp.2
+#                  unless the cell's HVTP strip joins them), the cell starts
+#                  a row, stands over itself across a shared VGND rail
+#                  (lvtn.2 between two low-Vt cells), and has the layout's
+#                  top edge as its top edge, as at a core edge
 #   abut__<cell>   the cell abutted left and right to itself, to every other
 #                  cell under test and to kit cells, plain and mirrored (MY),
 #                  in three rows (normal, row-flipped MX, normal) with the
@@ -94,6 +101,9 @@ proc check {layout} {
     puts $fh [join $placed \n]
     close $fh
     set placed {}
+    # the layout as a block flow hands it on: each cell its own GDS, no
+    # implant fix-ups of Magic's own in the parent where cells interact
+    cif *hier write disable
     gds write [file join $out $layout.gds]
     puts "DRC $layout $n"
 }
@@ -217,6 +227,27 @@ proc hvt_rows {c r0} {
     }
 }
 
+proc checker_rows {c r0} {
+    # from row r0 (a normal row): K C K / C K C / K C K / K C K / K C K,
+    # where K is a kit tap, fill and a tap as wide as the cell C.  Rows r0
+    # and r0+1 share the VPWR edge: at each top corner of C a kit cell
+    # beside it in its row meets, corner to corner, a kit cell over it in
+    # the flipped row.  Row r0+1 starts with C (no neighbour on its left),
+    # and K of row r0+2 gives it its taps across the shared VGND rail.  Rows
+    # r0+3 and r0+4 share the VGND edge: C stands over C.  The last row's
+    # VPWR edge is the layout's top edge, as a core's is: there C's HVTP
+    # strip stands alone beside the kit's HVTP, which ends at the edge.
+    global tap H
+    set w [width_of $c]
+    set k [concat [list [list $tap ""]] [fill_to [expr {$w - 2 * [width_of $tap]}]] [list [list $tap ""]]]
+    set kck [concat $k [list [list $c ""]] $k]
+    set ckc [concat [list [list $c ""]] $k [list [list $c ""]]]
+    foreach rw [list $kck $ckc $kck $kck $kck] j {0 1 2 3 4} {
+        set r [expr {$r0 + $j}]
+        row $rw [expr {$r * $H}] [expr {$r % 2}]
+    }
+}
+
 set H 544
 set inst 0
 set placed {}
@@ -231,6 +262,7 @@ foreach c $cells {
     row $seq 0 0
     row $seq $H 1
     hvt_rows $c 2
+    checker_rows $c 6
     check $layout
     # abutment with itself, the other cells and kit cells
     set layout abut__[string map [list ${lib}__ {}] $c]

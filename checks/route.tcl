@@ -30,6 +30,8 @@
 #                label: LVS must report a port error
 #   plant-lvs    COUT and SUM of one hand-placed fa_1 swapped in the routed
 #                power netlist: LVS must fail
+#   plant-prop   one device of fa_1's CDL 0.01 um narrower: LVS must report
+#                property errors (netgen reports them per subcircuit)
 #   plant-func   the same swap in 6_final.v: the simulation must fail
 # -views DIR (development only: lines then say DEV-VIEWS) runs the flow on
 # the LEF and GDS in DIR/lef and DIR/gds instead of build/.
@@ -248,6 +250,24 @@ proc route::main {argv} {
         route::say plant-lvs [expr {!$lok}] "$inst COUT/SUM swapped in the routed netlist: LVS [expr {$lok ? "still matches (NOT caught)" : "fails (caught)"}]"
     } else {
         route::say plant-lvs 0 "no routed power netlist $ver"
+    }
+    #  one device of fa_1's CDL 0.01 um narrower (beyond netgen's 1 %
+    #  tolerance): LVS must report property errors in that subcircuit
+    set pc [file join $pl prop]
+    file mkdir $pc
+    set cdls [lsort [glob [file join $chk::root cells * anvil_sc_hd__*.cdl]]]
+    set k [lsearch -exact $cdls [file join $chk::root cells fa anvil_sc_hd__fa_1.cdl]]
+    set t [chk::readfile [lindex $cdls $k]]
+    if {$k < 0 || ![regexp -indices -line {^XM\S+ .* w=([0-9.]+) } $t -> wi]} {
+        route::say plant-prop 0 "no fa_1 CDL device to change"
+    } else {
+        set w [string range $t {*}$wi]
+        set w2 [format %.2f [expr {$w - 0.01}]]
+        set bad [file join $pc anvil_sc_hd__fa_1.cdl]
+        chk::writefile $bad [string replace $t {*}$wi $w2]
+        lassign [signoff::lvs [file join $so $top.lvs.spice] $ver $top $pc [lreplace $cdls $k $k $bad]] lok lmsg
+        set hit [expr {!$lok && [regexp {property errors} $lmsg]}]
+        route::say plant-prop $hit "one fa_1 device W $w -> $w2 in its CDL: LVS [expr {$hit ? "reports property errors (caught)" : "NOT caught"}] ($lmsg)"
     }
     set fv [file join $pl 6_final_swapped.v]
     chk::writefile $fv [route::swap_outputs [chk::readfile [file join $res 6_final.v]] $inst]

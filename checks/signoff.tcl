@@ -147,7 +147,10 @@ proc signoff::lvs_verdict {text ncdl dt rpt} {
     # pin list matched as it stands (netgen otherwise reports the pins it
     # could not pair, or says it altered a pin list to make it match)
     set match [regexp {Final result: Circuits match uniquely\.} $text]
-    set prop [regexp {Property errors were found} $text]
+    # netgen says so for the top ("Property errors were found") and for
+    # each subcircuit ("match uniquely with property errors", and the list
+    # of such cells at the end)
+    set prop [regexp {Property errors were found|with property errors|cells had property errors} $text]
     set ports {}
     foreach l [split $text \n] {
         if {[regexp {with port errors|altered to match|failed pin matching|no matching pin|\(no pin, node is|[Pp]ort errors|[Pp]in .* mismatch} $l]} {
@@ -168,7 +171,11 @@ proc signoff::lvs_verdict {text ncdl dt rpt} {
             }
         }
     }
-    if {$prop} { lappend why "property errors were found" }
+    if {$prop} {
+        set pc {}
+        if {[regexp {cells had property errors:\n((?: \S+\n?)+)} $text -> l]} { set pc [string trim $l] }
+        lappend why "property errors were found[expr {[llength $pc] ? " in [join [lrange $pc 0 5] {, }]" : ""}]"
+    }
     if {$npe} {
         set cells [lsort -unique [lmap {- c} [regexp -all -inline {Cell pin lists for (\S+) and \S+ altered} $text] {set c}]]
         set nopin [llength [regexp -all -inline {\(no pin, node is} $text]]
@@ -226,4 +233,38 @@ proc signoff::reap {fh name t0} {
     incr running -1
     signoff::launch
     if {$running == 0 && ![llength $pending]} { set ::signoff::all_done 1 }
+}
+
+# --- a user's block -----------------------------------------------------------------
+
+proc signoff::main {argv} {
+    # tclsh checks/signoff.tcl RESULTS TOP ?OUT?: sign off an ORFS run's
+    # results folder (6_final.gds, 6_final.odb): Magic DRC, the kit deck,
+    # netgen LVS with our CDL and the kit's netlist.  One line per item,
+    # "SIGNOFF <item> PASS|FAIL: ..."; exit 0 only when all pass.
+    lassign $argv res top out
+    if {$res eq {} || $top eq {}} { error "usage: tclsh checks/signoff.tcl RESULTS TOP ?OUT?" }
+    set res [file normalize $res]
+    set gds [file join $res 6_final.gds]
+    foreach f [list $gds [file join $res 6_final.odb]] {
+        if {![file exists $f]} { error "no $f (an ORFS results folder holds 6_final.gds and 6_final.odb)" }
+    }
+    if {$out eq {}} { set out [file join $res signoff] }
+    set out [file normalize $out]
+    file mkdir $out
+    signoff::run_jobs [list [signoff::pwr_job $res $out] [signoff::magic_job $gds $top $out] \
+        [signoff::klayout_job $gds $top $out]] 3
+    set bad 0
+    foreach {item r} [list drc-magic [signoff::magic_drc $out 6_final.gds] drc-klayout [signoff::klayout_drc $out 6_final.gds] \
+            lvs [signoff::lvs [file join $out $top.lvs.spice] [file join $out final_pwr.v] $top $out]] {
+        lassign $r ok msg
+        if {!$ok} { incr bad }
+        puts "SIGNOFF $item [expr {$ok ? "PASS" : "FAIL"}]: $msg"
+    }
+    return [expr {$bad ? 1 : 0}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {signoff::main $argv} rc]} { puts stderr "signoff: $rc"; exit 2 }
+    exit $rc
 }

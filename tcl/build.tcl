@@ -118,13 +118,17 @@ proc anvil::build {family args} {
     [dict get $f circuit] $drive $vt $ccp
     anvil::circuit_check
     # the family's pitch hint first; when the router cannot finish, the
-    # columns are spread a little more (whole cell a site wider at most)
+    # columns are spread a little more, spread_tries times at most
     set spread [anvil::du [dict get $f spread]]
     set tries {}
-    for {set k 0} {$k < 3} {incr k} {
+    set last [expr {int([anvil::rule spread_tries]) - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
         anvil::place [expr {$spread + $k * [anvil::r spread_step]}]
-        if {![catch {anvil::assemble $cell} err opts]} break
-        if {![string match "*routing did not converge*" $err] || $k == 2} { return -options $opts $err }
+        if {![catch {anvil::assemble $cell} err opts]} {
+            puts "anvil: $cell: $::anvil::P(sites) sites, column spread [anvil::um $::anvil::P(spread)] um (placement [expr {$k + 1}] of [expr {$last + 1}])"
+            break
+        }
+        if {![string match "*routing did not converge*" $err] || $k == $last} { return -options $opts $err }
         lappend tries $err
     }
     # the GDS (the library's layout view) carries text for the pins only: in

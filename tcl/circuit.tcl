@@ -90,6 +90,21 @@ proc anvil::cmos {name gate args} {
     anvil::_add_columns $name $gate $n $p [dict get $o m]
 }
 
+proc anvil::order {names} {
+    # the placer's column search starts from the declaration order; a family
+    # may name another (device names; devices it leaves out follow, as
+    # declared)
+    variable C
+    set cols {}
+    foreach b $names {
+        set hit 0
+        foreach col $C(columns) { if {[dict get $col base] eq $b} { lappend cols $col; set hit 1 } }
+        if {!$hit} { error "anvil: $C(cell): anvil::order names no device '$b'" }
+    }
+    foreach col $C(columns) { if {[dict get $col base] ni $names} { lappend cols $col } }
+    set C(columns) $cols
+}
+
 proc anvil::nmos {name gate nets args} {
     variable C
     set o [anvil::_opts "device $name" {w 0.42 vt svt l 0.15 m 1} $args]
@@ -163,19 +178,33 @@ proc anvil::circuit_check {} {
             error "anvil: $C(cell): pFET [dict get $col name] touches VGND; not supported by the row template"
         }
     }
-    # a cell with a low-Vt pFET draws its whole pFET row lower (plow): the
-    # LVTN keeps lvtn.9 from a kit cell's HVTP in the row above, and every
-    # pFET keeps sharing contacts with its neighbours
-    set C(plow) 0
+    # no pfet_01v8_lvt: its LVTN keeps lvtn.9 from the HVTP strip on the top
+    # edge, which leaves a pFET below 0.5 um (and at the L = 0.35 um it
+    # needs, it drives less than pfet_01v8: char/vtdrive.tcl)
     foreach col $C(columns) {
         set d [dict get $col p]
-        if {$d ne {} && [dict get $d type] eq "pfet_lvt"} { set C(plow) 1 }
+        if {$d ne {} && [dict get $d type] eq "pfet_lvt"} {
+            error "anvil: $C(cell): pFET [dict get $d name] is pfet_01v8_lvt, which the row template does not draw: its LVTN would keep lvtn.9 = [anvil::rule lvtn_hvtp_s] um from the HVTP strip on the cell's top edge ([anvil::rule hvtp_y0] um), leaving no finger of the minimum width; use pfet_01v8"
+        }
     }
-    if {$C(plow)} {
-        foreach col $C(columns) {
-            set d [dict get $col p]
-            if {$d ne {} && [dict get $d w] > [anvil::lvt_pfet_wmax] + 1e-9} {
-                error "anvil: $C(cell): pFET [dict get $d name] W=[dict get $d w] um is wider than [anvil::lvt_pfet_wmax] um, the widest pFET finger of a cell with low-Vt pFETs (their LVTN keeps lvtn.9 = [anvil::rule lvtn_hvtp_s] um from a kit cell's HVTP in the row above): use more fingers (-m)"
+    # a cell with a low-Vt nFET draws its whole nFET row high (nhigh)
+    set C(nhigh) 0
+    foreach col $C(columns) {
+        set d [dict get $col n]
+        if {$d ne {} && [dict get $d type] eq "nfet_lvt"} { set C(nhigh) 1 }
+    }
+    foreach col $C(columns) {
+        foreach row {n p} {
+            set d [dict get $col $row]
+            if {$d eq {}} continue
+            set wmax [anvil::fet_wmax $row]
+            if {[dict get $d w] > $wmax + 1e-9} {
+                if {$row eq "p"} {
+                    set why "pFET gates stay hvtp.4 = [anvil::rule hvtp_pfet_s] um below the HVTP strip on the top edge"
+                } else {
+                    set why [expr {$C(nhigh) ? "a cell with low-Vt nFETs starts its nFET row at [anvil::rule ndiff_y0_lvt] um, lvtn.2 to a neighbour across the VGND rail" : "nsdm ends at [anvil::rule nsdm_y1] um"}]
+                }
+                error "anvil: $C(cell): [expr {$row eq "p" ? "pFET" : "nFET"}] [dict get $d name] W=[dict get $d w] um is wider than [anvil::um [anvil::du $wmax]] um, the widest finger of the row ($why): use more fingers (-m)"
             }
         }
     }

@@ -224,33 +224,35 @@ proc anvil::_gap {a fa b fb} {
 }
 
 proc anvil::_diff_y {row w} {
-    # diffusion bottom/top (du) of a device of width w in row n or p
+    # diffusion bottom/top (du) of a device of width w in row n or p: nFETs
+    # up from the row's bottom (higher in a cell with low-Vt nFETs), pFETs
+    # down from the row's top (hvtp.4 under the HVTP strip)
     if {$row eq "n"} {
-        set y0 [anvil::r ndiff_y0]
+        set y0 [anvil::r [expr {[anvil::nhigh] ? "ndiff_y0_lvt" : "ndiff_y0"}]]
         return [list $y0 [expr {$y0 + [anvil::du $w]}]]
     }
-    set y1 [expr {[anvil::plow] ? [anvil::pdiff_y1_lvt] : [anvil::r pdiff_y1]}]
+    set y1 [anvil::r pdiff_y1]
     return [list [expr {$y1 - [anvil::du $w]}] $y1]
 }
 
-proc anvil::plow {} {
-    # does the cell being built draw its pFET row low (a low-Vt pFET in it)?
+proc anvil::nhigh {} {
+    # does the cell being built draw its nFET row high (a low-Vt nFET in it)?
     variable C
-    return [expr {[info exists C(plow)] && $C(plow)}]
+    return [expr {[info exists C(nhigh)] && $C(nhigh)}]
 }
 
-proc anvil::pdiff_y1_lvt {} {
-    # top of a low-Vt pFET's diffusion (du), and of every pFET in its cell:
-    # its LVTN (the gate grown by lvtn.4b) keeps lvtn.9 from the cell's top
-    # edge, where a kit hd cell in the flipped row above draws HVTP up to its
-    # own edge
-    return [expr {[anvil::r row] - [anvil::r lvtn_hvtp_s] - [anvil::r lvtn_encl_gate]}]
-}
-
-proc anvil::lvt_pfet_wmax {} {
-    # widest low-Vt pFET finger (um) between pdiff_y1_lvt and the nwell
-    # enclosure of pdiff above the nwell's bottom edge
-    return [anvil::um [expr {[anvil::pdiff_y1_lvt] - [anvil::r nwell_y0] - [anvil::r nwell_encl_pdiff]}]]
+proc anvil::fet_wmax {row} {
+    # widest finger (um) of a row: pFETs between the row's top and the
+    # nwell enclosure of pdiff above the nwell's bottom edge; nFETs between
+    # the row's bottom and nsdm's enclosure of ndiff under nsdm's top edge
+    # (an even number of grid steps: the generator centres the device)
+    if {$row eq "p"} {
+        set w [expr {[anvil::r pdiff_y1] - [anvil::r nwell_y0] - [anvil::r nwell_encl_pdiff]}]
+    } else {
+        set y0 [anvil::r [expr {[anvil::nhigh] ? "ndiff_y0_lvt" : "ndiff_y0"}]]
+        set w [expr {[anvil::r nsdm_y1] - [anvil::r nsdm_encl_ndiff] - $y0}]
+    }
+    return [anvil::um [expr {$w - $w % 2}]]
 }
 
 proc anvil::lvt_edge_clear {} {
@@ -323,7 +325,10 @@ proc anvil::_pad_window {k xs cols {pw {}}} {
     # (default: as wide as the column's widest gate, as the router draws it)
     lassign [anvil::pad_size] phx phy lhx lhy
     set c [expr {[anvil::r licon] / 2}]
-    set lo -1e9; set hi 1e9
+    # the li pad keeps li spacing from the li rails (a column with one
+    # device has no diffusion on the other side to bound it)
+    set lo [expr {[anvil::r li_rail_h] / 2 + [anvil::r li_s] + $lhy}]
+    set hi [expr {[anvil::r row] - $lo}]
     set x [lindex $xs $k]
     if {$pw eq {}} { set pw [expr {max($phx, [anvil::_col_hl [lindex $cols $k]])}] }
     set n [llength $cols]
@@ -432,13 +437,18 @@ proc anvil::place {{spread 0}} {
     set first [lindex $oc 0]; set last [lindex $oc end]
     set lm [expr {[anvil::_col_hl $first] + [anvil::r diff_extension] + [anvil::r diff_to_edge]}]
     set rm [expr {[anvil::_col_hl $last] + [anvil::r diff_extension] + [anvil::r diff_to_edge]}]
-    # low-Vt gates keep their LVTN lvtn.9 away from a kit neighbour's HVTP
+    # low-Vt gates keep their LVTN lvtn.9 away from a kit neighbour's HVTP;
+    # pFET gates keep hvtp.4 from the ends of the cell's HVTP strip
     for {set k 0} {$k < $n} {incr k} {
         set col [lindex $oc $k]
         foreach row {n p} {
             set d [dict get $col $row]
-            if {$d eq {} || [anvil::_vt $d] ne "lvt"} continue
-            set e [expr {[anvil::_hl $d] + [anvil::lvt_edge_clear]}]
+            if {$d eq {}} continue
+            if {[anvil::_vt $d] eq "lvt"} {
+                set e [expr {[anvil::_hl $d] + [anvil::lvt_edge_clear]}]
+            } elseif {$row eq "p"} {
+                set e [expr {[anvil::_hl $d] + [anvil::r hvtp_end_w] + [anvil::r hvtp_pfet_s]}]
+            } else continue
             set lm [expr {max($lm, $e - [lindex $xs $k])}]
             set rm [expr {max($rm, $e - ([lindex $xs end] - [lindex $xs $k]))}]
         }

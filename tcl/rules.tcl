@@ -52,7 +52,7 @@ proc anvil::load_rules {} {
         ncontact_li_top 0.71 \
         pcontact_li_bot 1.70 \
         spread_step     0.04 \
-        pdiff_y1        2.485 \
+        spread_tries    6 \
         diff_to_edge    0.135 \
         poly_to_edge    0.105 \
         li_w            0.17 \
@@ -86,10 +86,37 @@ proc anvil::load_rules {} {
         lvt_pfet_l      0.35 \
         lvtn_encl_gate  0.18 \
         lvtn_hvtp_s     0.38 \
+        lvtn_s          0.38 \
+        hvtp_w          0.38 \
+        hvtp_pfet_s     0.18 \
+        nsdm_encl_ndiff 0.125 \
         nwell_encl_pdiff 0.18 \
         min_nfet_w      0.42 \
         min_pfet_w      0.42 \
     ]
+    # HVTP: kit hd cells draw it over their whole pFET half up to the row
+    # edge (y 1.25..2.72), and the flipped row above continues it.  A cell
+    # without it would let two kit cells' HVTP meet corner to corner at its
+    # top corners (hvtp.1, hvtp.2).  Every cell of ours draws an HVTP strip
+    # as tall as hvtp.1 centred on its top edge, as the nwell and psdm cross
+    # that edge: the strips of the rows on both sides coincide, and a kit
+    # cell's HVTP on either side overlaps it.  At a core edge (no row
+    # beyond) a kit neighbour's HVTP ends at the edge while the strip goes
+    # on past it: there the kit's top edge and the strip's bottom edge would
+    # face each other hvtp_w/2 apart (hvtp.1), so at each end the strip
+    # reaches down as far as the kit's does, over hvtp_end_w = hvtp_w (wide
+    # enough at the start or end of a row with no neighbour, and the
+    # diagonal to the kit's edge is then longer than hvtp_w).  pFET gates
+    # (pfet_01v8, not HVT) stay hvtp.4 from all of it.
+    set R(hvtp_y0) [expr {$R(row) - $R(hvtp_w) / 2}]
+    set R(hvtp_y1) [expr {$R(row) + $R(hvtp_w) / 2}]
+    set R(hvtp_end_y0) [expr {$R(row) - $R(hvtp_w)}]
+    set R(hvtp_end_w) $R(hvtp_w)
+    set R(pdiff_y1) [expr {$R(hvtp_y0) - $R(hvtp_pfet_s)}]
+    # a cell with low-Vt nFETs draws its nFET row high: their LVTN (the gate
+    # grown by lvtn_encl_gate) stays half of lvtn.2 above the bottom edge,
+    # so two such cells stacked across a shared VGND rail keep lvtn.2
+    set R(ndiff_y0_lvt) [expr {$R(lvtn_s) / 2 + $R(lvtn_encl_gate)}]
     # values the generator draws with
     set R(gate_to_diffcont) [anvil::gen_rule gate_to_diffcont]
     set R(diff_extension)   [anvil::gen_rule diff_extension]

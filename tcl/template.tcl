@@ -56,11 +56,17 @@ proc anvil::wells {W} {
 }
 
 proc anvil::implants {W} {
-    # nsdm and psdm across the full width as kit cells draw them (mask hints,
+    # nsdm and psdm across the full width as kit cells draw them, and the
+    # HVTP strip (mask hints,
     # written to GDS in this session; Magic 8.3.629 saves them without values)
     variable maskhints
     set maskhints(MASKHINTS_NSDM) "0 [anvil::r nsdm_y0] $W [anvil::r nsdm_y1]"
     set maskhints(MASKHINTS_PSDM) "0 [anvil::r psdm_y0] $W [anvil::r psdm_y1]"
+    # the HVTP strip centred on the top edge, reaching down at both ends
+    # (rules.tcl: hvtp_y0)
+    set e [anvil::r hvtp_end_w]
+    set y0 [anvil::r hvtp_end_y0]; set y1 [anvil::r hvtp_y1]
+    set maskhints(MASKHINTS_HVTP) [list 0 [anvil::r hvtp_y0] $W $y1 0 $y0 $e $y1 [expr {$W - $e}] $y0 $W $y1]
     foreach k [array names maskhints] { property $k $maskhints($k) }
 }
 

@@ -88,7 +88,7 @@ proc collect {fh name check log} {
     chk::writefile $log $text
     if {$check eq {}} {
         set ok [expr {$code == 0}]
-        set lines [lsearch -all -inline -regexp [split $text \n] {^(FUNC|LVS|CCP|XOR|DRC|ROUTE|PINACCESS|PLANT|LEF|LIB)}]
+        set lines [lsearch -all -inline -regexp [split $text \n] {^(FUNC|LVS|CCP|XOR|DRC|ROUTE|PINACCESS|PLANT|LEF|LIB|RECIPE)}]
         set msg [expr {[llength $lines] ? [lindex $lines end] : ($ok ? "ok" : "exit code $code; see $log")}]
     } else {
         lassign [{*}$check $code $text] ok msg
@@ -174,36 +174,60 @@ foreach c $cells {
     }
 }
 
-# lvtn.9 (LVTN to HVTP), which the kit deck does not check, on the same
-# layouts (the taps layouts hold rows of kit HVT cells over every x of the
-# cell); planted: an LVTN box 0.10 um under a kit HVT row must be reported
-set lvtndeck [file join $root checks lvtn.drc]
-proc lvtn_count {rdb want rc text} {
+# lvtn.9 (LVTN to HVTP) and hvtp.4 (HVTP to a pFET gate outside it), which
+# the kit deck does not check, on the same layouts (the taps layouts hold
+# rows of kit HVT cells over every x of the cell, and a checkerboard)
+set vtdeck [file join $root checks vt.drc]
+proc rdb_cats {rdb} {
+    # items and their categories in a KLayout report
+    set t [chk::readfile $rdb]
+    set cats [lsort -unique [regexp -all -inline {<category>'[^<]*'</category>} $t]]
+    return [list [regexp -all {<item>} $t] [lmap c $cats {regsub -all {<[^>]*>|'} $c {}}]]
+}
+proc vt_count {rdb rc text} {
     if {![file exists $rdb]} { return [list 0 "KLayout wrote no report (rc $rc)"] }
-    set n [regexp -all {<item>} [chk::readfile $rdb]]
-    if {$want eq "zero"} { return [list [expr {$n == 0}] "checks/lvtn.drc (lvtn.9, LVTN to kit HVTP): $n errors"] }
-    return [list [expr {$n > 0}] "planted LVTN 0.10 um from a kit HVTP: [expr {$n > 0 ? "caught ($n)" : "NOT caught"}]"]
+    lassign [rdb_cats $rdb] n cats
+    return [list [expr {$n == 0}] "checks/vt.drc (lvtn.9, hvtp.4): $n errors [join $cats { }]"]
 }
 foreach c $cells {
     foreach kind {taps abut} {
         set layout ${kind}__$c
-        set rdb [file join $drcdir $layout.lvtn.lyrdb]
+        set rdb [file join $drcdir $layout.vt.lyrdb]
         file delete $rdb
-        add "drc-lvtn/$layout" [list klayout -b -r $lvtndeck -rd input=[file join $drcdir $layout.gds] \
-            -rd top_cell=$layout -rd report=$rdb] [list lvtn_count $rdb zero]
+        add "drc-vt/$layout" [list klayout -b -r $vtdeck -rd input=[file join $drcdir $layout.gds] \
+            -rd top_cell=$layout -rd report=$rdb] [list vt_count $rdb]
     }
 }
-set pgds [file join $root build plant lvtn.gds]
-set prdb [file join $root build plant lvtn.lyrdb]
-file delete $pgds $prdb
-if {[string match $only plant-lvtn]} {
-    set pc [lindex $cells 0]
-    if {[catch {exec klayout -zz -r [file join $root checks plant_lvtn.py] -rd cell=$pc -rd out=$pgds} err]} {
-        puts "plant_lvtn.py: $err"
-    }
+# planted, each on a copy of a taps layout whose cell is changed one grid
+# step past the rule (checks/plant_vt.py); the unchanged layouts above are
+# the cases just inside (gates at hvtp.4 from the strip, the deep ends'
+# diagonal 0.381 um, low-Vt cells' LVTN at lvtn.2 across the VGND rail).
+# Each must be reported by the deck named, with the rule named.
+proc plant_rule {want rc text} {
+    set rdb [lindex $text end]
+    if {![regexp {PLANTED (\S+)} $text -> rdb] || ![file exists $rdb]} { return [list 0 "no report (rc $rc): [string range $text 0 200]"] }
+    lassign [rdb_cats $rdb] n cats
+    set hit 0
+    foreach w $want { if {$w in $cats} { set hit 1 } }
+    return [list $hit "[regexp -inline {PLANT \S+ \S+: [^-]*} $text]-> [expr {$hit ? "caught" : "NOT caught"}]: $n errors [join $cats { }] (want [join $want /])"]
 }
-add "plant-lvtn" [list klayout -b -r $lvtndeck -rd input=$pgds -rd top_cell=taps__[lindex $cells 0] -rd report=$prdb] \
-    [list lvtn_count $prdb planted]
+set lvtcell [lindex [lsearch -all -inline -regexp $cells {^(falvt|fah|hah)_}] 0]
+foreach {mode pc deck want} [list \
+        lvtn9 [lindex $cells 0] vt lvtn.9 \
+        hvtp4 fa_1 vt hvtp.4 \
+        hvtp-none fa_1 kit {hvtp.1 hvtp.2} \
+        hvtp-band fa_1 kit hvtp.1 \
+        hvtp-end fa_1 kit hvtp.1 \
+        lvtn2 $lvtcell kit lvtn.2] {
+    set pgds [file join $root build plant vt $mode.gds]
+    set prdb [file join $root build plant vt $mode.lyrdb]
+    set top taps__$pc
+    set dk [expr {$deck eq "vt" ? [list klayout -b -r $vtdeck] : [list klayout -b -r $deck -rd feol=1 -rd beol=1 -rd offgrid=1]}]
+    # plant, run the deck, name the report (one shell job: the copy is made
+    # after the taps layouts exist)
+    set sh "rm -f $pgds $prdb && klayout -zz -r [file join $root checks plant_vt.py] -rd cell=$pc -rd mode=$mode -rd out=$pgds && [join $dk { }] -rd input=$pgds -rd top_cell=$top -rd report=$prdb >/dev/null && echo PLANTED $prdb"
+    add "plant-vt/$mode" [list sh -c $sh] [list plant_rule $want]
+}
 
 # --- 3. LVS, 4. function after extraction -------------------------------------
 

@@ -33,9 +33,9 @@ XMPS6_1 b5 X2 b4 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS7_1 sb1 X3 b5 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * COUT and s1
 XMNOC0 COUT cob1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPOC0 COUT cob1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPOC0 COUT cob1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 XMNOC1 COUT cob1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPOC1 COUT cob1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPOC1 COUT cob1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 XMNIS s1 sb1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPIS s1 sb1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 * second adder
@@ -67,11 +67,11 @@ XMPS6_2 d5 X4 d4 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS7_2 sb2 CIN d5 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * CARRY and SUM
 XMNOY0 CARRY cob2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPOY0 CARRY cob2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPOY0 CARRY cob2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 XMNOY1 CARRY cob2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPOY1 CARRY cob2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPOY1 CARRY cob2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 XMNOS0 SUM sb2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPOS0 SUM sb2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPOS0 SUM sb2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 XMNOS1 SUM sb2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPOS1 SUM sb2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPOS1 SUM sb2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 .ENDS

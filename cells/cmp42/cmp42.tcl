@@ -9,7 +9,10 @@ anvil::family cmp42 -drives {1 2} -vts {svt lvt} -circuit anvil::cells::cmp42 -k
 namespace eval anvil::cells {}
 proc anvil::cells::cmp42 {drive vt ccp} {
     set wn 0.42; set wp 0.55
-    set won 0.65; set wop 1.0
+    # output inverters: the pull-up one finger as tall as the pFET row
+    # allows (hvtp.4 below the HVTP strip), the pull-down 0.52 where the
+    # nFET row starts high (low-Vt nFETs, lvtn.2 across the VGND rail)
+    set won [expr {$vt eq "lvt" ? 0.52 : 0.65}]; set wop 0.86
     # devices: first adder, carry stage (cob1 = !MAJ(X1,X2,X3))
     anvil::cmos fc1 X1 -n {VGND a1}  -p {VPWR b1}  -wn $wn -wp $wp
     anvil::cmos fc2 X2 -n {a1 cob1}  -p {b1 cob1}  -wn $wn -wp $wp

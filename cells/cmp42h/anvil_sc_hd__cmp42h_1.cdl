@@ -40,10 +40,10 @@ XMPS5_1 b4 X1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS6_1 b5 X2 b4 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS7_1 sb1 X3 b5 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * COUT and s1 (low Vt)
-XMNOC0 COUT cob1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMNOC0 COUT cob1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XMPOC0 COUT cob1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
 XMNIS s1 sb1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-XMPIS s1 sb1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.9 l=0.15
+XMPIS s1 sb1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 * second adder, carry pull-down
 XMNC1_2 c1 s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMNC2_2 cob2 X4 c1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -73,9 +73,9 @@ XMPS5_2 d4 s1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS6_2 d5 X4 d4 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS7_2 sb2 CIN d5 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * CARRY and SUM (low Vt)
-XMNOY0 CARRY cob2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMNOY0 CARRY cob2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XMPOY0 CARRY cob2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
-XMNOS0 SUM sb2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
+XMNOS0 SUM sb2 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
 XMPOS0 SUM sb2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
 * CCP on sb1, sb2, cob1, cob2: inverter A X -> X_k, inverter B X_k -> X
 XMNKA1 sb1_k sb1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

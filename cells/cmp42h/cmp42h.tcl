@@ -27,8 +27,8 @@ namespace eval anvil::cells {
     # inverters per finger; the s1 inverter; keeper inverter A (width,
     # length) and B (width, nfet and pfet length)
     variable cmp42h_size [dict create \
-        wnc 0.42 wpc 0.55 wnsa 0.42 wpsa 0.55 wnsb 0.42 wpsb 0.55 won 0.65 wop 0.75 \
-        wisn 0.5 wisp 0.9 mis 1 \
+        wnc 0.42 wpc 0.55 wnsa 0.42 wpsa 0.55 wnsb 0.42 wpsb 0.55 won 0.52 wop 0.75 \
+        wisn 0.5 wisp 0.86 mis 1 \
         kaw 0.42 kal 0.15 kbw 0.42 kbln 4.0 kblp 1.0]
     # declaration order of the devices per drive: the placer's column
     # search starts from it.  Drive 1: each adder's carry stage, its

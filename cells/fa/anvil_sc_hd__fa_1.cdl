@@ -34,7 +34,7 @@ XMPS6 p5 B p4 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMPS7 sb CIN p5 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * output inverters
 XMNO1 COUT cob VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPO1 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPO1 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 XMNO2 SUM sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPO2 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPO2 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 .ENDS

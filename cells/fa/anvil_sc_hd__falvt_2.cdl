@@ -31,12 +31,12 @@ XMPS5 p4 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMPS6 p5 B p4 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMPS7 sb CIN p5 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * output inverters
-XMNO10 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO10 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMNO11 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO11 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMNO20 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO20 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMNO21 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO21 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMNO10 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMPO10 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMNO11 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMPO11 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMNO20 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMPO20 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMNO21 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMPO21 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 .ENDS

@@ -10,7 +10,10 @@ namespace eval anvil::cells {}
 proc anvil::cells::fa {drive vt ccp} {
     # sizes (um): core stacks, output inverters per finger
     set wn 0.42; set wp 0.42
-    set won 0.65; set wop 1.0
+    # output inverters: the pull-up one finger as tall as the pFET row
+    # allows (hvtp.4 below the HVTP strip), the pull-down 0.52 where the
+    # nFET row starts high (low-Vt nFETs, lvtn.2 across the VGND rail)
+    set won [expr {$vt eq "lvt" ? 0.52 : 0.65}]; set wop 0.86
     set m $drive
     # speed-critical devices take low Vt with -vt lvt: the nFETs gated by
     # cob and sb.  Their pFETs stay pfet_01v8: at the L = 0.35 um a
@@ -38,4 +41,7 @@ proc anvil::cells::fa {drive vt ccp} {
     anvil::nodes cob sb n1 n2 n3 n4 n5 p1 p2 p3 p4 p5
     # pins
     anvil::pins -in {A B CIN} -out {COUT SUM}
+    # drive 1 is placed from this order (found by a search over orders: 20
+    # sites at the second spread; the schematic order needs the fifth, 24)
+    if {$drive == 1} { anvil::order {cb3 cb1 sa1 cb2 sa4 sb1 sb2 ca1 sb3 sa3 ca2 oc os sa2} }
 }

@@ -4,7 +4,7 @@
 *   sb  = !(A B CIN + cob (A + B + CIN))  sum stage, mirrored pull-up
 *   COUT = !cob, SUM = !sb                output inverters (low Vt)
 * Widths: every core stack n 0.42 / p 0.55 (fa: 0.42 / 0.42); output inverters
-* n 0.65 / p 1.0 per finger as fa_2.
+* n 0.52 (low Vt: the nFET row of a low-Vt cell starts 0.37 um up) / p 0.86 per finger.
 * The stage after cob (the sum stage's cob devices, COUT inverter) and
 * after sb (SUM inverter) has nfet_01v8_lvt pull-downs; its pFETs stay pfet_01v8
 * (pfet_01v8_lvt at its L = 0.35 measured slower).
@@ -40,14 +40,14 @@ XMPS5 p4 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS6 p5 B p4 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS7 sb CIN p5 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * output inverters (low Vt), two fingers each
-XMNO10 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO10 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMNO11 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO11 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMNO20 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO20 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMNO21 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPO21 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMNO10 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMPO10 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMNO11 COUT cob VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMPO11 COUT cob VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMNO20 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMPO20 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMNO21 SUM sb VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMPO21 SUM sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 * CCP on cob: inverter A cob -> cob_k, inverter B cob_k -> cob
 XMNKA1 cob_k cob VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPKA1 cob_k cob VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

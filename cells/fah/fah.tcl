@@ -35,16 +35,15 @@ anvil::family fah -drives {1 2} -vts {svt} -ccp {cob sb} -plain fa -circuit anvi
 namespace eval anvil::cells {
     # sizes (um): nfet/pfet width of the carry stage (c), of the sum
     # stage's parallel part (sa) and of its A-B-CIN series part (sb);
-    # output inverter per finger; keeper inverter A (width, length) and
-    # B (width; nfet and pfet length per protected node)
+    # output inverter per finger (the pFET as tall as the row allows, the
+    # low-Vt nFET as tall as a low-Vt nFET row allows); keeper inverter A
+    # (width, length) and B (width; nfet and pfet length per protected node)
     variable fah_size [dict create \
-        wnc 0.42 wpc 0.55 wnsa 0.42 wpsa 0.55 wnsb 0.42 wpsb 0.55 won 0.65 wop 1.0 \
+        wnc 0.42 wpc 0.55 wnsa 0.42 wpsa 0.55 wnsb 0.42 wpsb 0.55 won 0.52 wop 0.86 \
         kaw 0.42 kal 0.15 kbw 0.42 kbl,cob {4.0 1.0} kbl,sb {4.0 1.0}]
     # declaration order of the devices per drive: the placer's column
-    # search starts from it.  fah_1: this order (49 sites at the family's
-    # -spread 0.20); fah_2: the cob keeper first (with fah_1's order the
-    # placer puts sb's series stack first); it completes at the second
-    # spread the build tries (0.24, 54 sites, every pin escaped)
+    # search starts from it.  fah_2 declares the cob keeper first (with
+    # fah_1's order the placer puts sb's series stack first)
     variable fah_order [dict create \
         1 {oc ca1 ca2 cb3 cb1 cb2 sa1 sa2 sa3 sa4 sb3 sb2 sb1 os ka_cob kb_cob ka_sb kb_sb} \
         2 {kb_cob ka_cob oc ca1 ca2 cb3 cb1 cb2 sa1 sa2 sa3 sa4 sb3 sb2 sb1 os ka_sb kb_sb}]

@@ -16,7 +16,7 @@ XMPXB x B r VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMPXN x n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * output inverters
 XMNC0 COUT n VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPC0 COUT n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPC0 COUT n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 XMNS0 SUM x VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPS0 SUM x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPS0 SUM x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 .ENDS

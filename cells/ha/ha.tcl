@@ -9,7 +9,10 @@ anvil::family ha -drives {1 2} -vts {svt lvt} -circuit anvil::cells::ha -kit ha 
 namespace eval anvil::cells {}
 proc anvil::cells::ha {drive vt ccp} {
     set wn 0.42; set wp 0.42
-    set won 0.65; set wop 1.0
+    # output inverters: the pull-up one finger as tall as the pFET row
+    # allows (hvtp.4 below the HVTP strip), the pull-down 0.52 where the
+    # nFET row starts high (low-Vt nFETs, lvtn.2 across the VGND rail)
+    set won [expr {$vt eq "lvt" ? 0.52 : 0.65}]; set wop 0.86
     # devices: NAND2 (n = !(A B))
     anvil::cmos na A -n {VGND nn} -p {VPWR n}  -wn $wn -wp $wp
     anvil::cmos nb B -n {nn n}    -p {VPWR n}  -wn $wn -wp $wp

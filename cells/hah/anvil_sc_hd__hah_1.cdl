@@ -21,10 +21,10 @@ XMPXA r A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
 XMPXB x B r VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
 XMPXN x n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
 * output inverters (low Vt)
-XMNC0 COUT n VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPC0 COUT n VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMNS0 SUM x VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMPS0 SUM x VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMNC0 COUT n VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMPC0 COUT n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMNS0 SUM x VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15
+XMPS0 SUM x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 * CCP on x: inverter A x -> x_k, inverter B x_k -> x
 XMNKA1 x_k x VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPKA1 x_k x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

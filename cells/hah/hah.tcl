@@ -19,9 +19,10 @@ anvil::family hah -drives {1} -vts {svt} -ccp {x n} -plain ha -circuit anvil::ce
 
 namespace eval anvil::cells {
     # sizes (um): core nfet/pfet width and fingers, output inverter per
-    # finger, keeper inverter A (width, length) and B (width, nfet and
-    # pfet length)
-    variable hah_size [dict create wn 0.42 wp 0.7 mcore 1 won 0.65 wop 1.0 \
+    # finger (the pFET as tall as the row allows, the low-Vt nFET as tall as
+    # a low-Vt nFET row allows), keeper inverter A (width, length) and B
+    # (width, nfet and pfet length)
+    variable hah_size [dict create wn 0.42 wp 0.7 mcore 1 won 0.52 wop 0.86 \
         kaw 0.42 kal 0.15 kbw 0.42 kbln 4.0 kblp 1.0]
 }
 

@@ -18,6 +18,6 @@ XMPC2 xb C p2 VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 * output inverter, two fingers
 XMNX0 X xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMNX1 X xb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPX0 X xb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XMPX1 X xb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPX0 X xb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMPX1 X xb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 .ENDS

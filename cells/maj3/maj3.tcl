@@ -8,7 +8,10 @@ anvil::family maj3 -drives {2} -vts {svt lvt} -circuit anvil::cells::maj3 -kit m
 namespace eval anvil::cells {}
 proc anvil::cells::maj3 {drive vt ccp} {
     set wn 0.42; set wp 0.65
-    set won 0.65; set wop 1.0
+    # output inverters: the pull-up one finger as tall as the pFET row
+    # allows (hvtp.4 below the HVTP strip), the pull-down 0.52 where the
+    # nFET row starts high (low-Vt nFETs, lvtn.2 across the VGND rail)
+    set won [expr {$vt eq "lvt" ? 0.52 : 0.65}]; set wop 0.86
     # devices: mirror majority (xb = !MAJ)
     anvil::cmos ma1 A -n {VGND n1} -p {VPWR p1} -wn $wn -wp $wp
     anvil::cmos ma2 B -n {n1 xb}   -p {p1 xb}   -wn $wn -wp $wp

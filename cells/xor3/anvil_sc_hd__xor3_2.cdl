@@ -30,7 +30,7 @@ XMPS6 p5 B p4 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMPS7 sb C p5 VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * output inverter
 XMNX0 X sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPX0 X sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPX0 X sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 XMNX1 X sb VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMPX1 X sb VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XMPX1 X sb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 .ENDS

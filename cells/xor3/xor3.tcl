@@ -9,7 +9,10 @@ anvil::family xor3 -drives {2} -vts {svt lvt} -circuit anvil::cells::xor3 -kit x
 namespace eval anvil::cells {}
 proc anvil::cells::xor3 {drive vt ccp} {
     set wn 0.42; set wp 0.55
-    set won 0.65; set wop 1.0
+    # output inverters: the pull-up one finger as tall as the pFET row
+    # allows (hvtp.4 below the HVTP strip), the pull-down 0.52 where the
+    # nFET row starts high (low-Vt nFETs, lvtn.2 across the VGND rail)
+    set won [expr {$vt eq "lvt" ? 0.52 : 0.65}]; set wop 0.86
     # devices: carry stage (cob = !MAJ)
     anvil::cmos ca1 A -n {VGND n1}  -p {VPWR p1}  -wn $wn -wp $wp
     anvil::cmos ca2 B -n {n1 cob}   -p {p1 cob}   -wn $wn -wp $wp

@@ -54,17 +54,68 @@ name (`fa_1`). Pins and their order follow the kit's cell of the same function
 (`fa`: A B CIN → COUT SUM; `maj3`: A B C → X; power VGND VNB VPB VPWR), so a
 netlist written for `sky130_fd_sc_hd__fa_1` takes `anvil_sc_hd__fa_1` unchanged.
 
-In an OpenROAD-flow-scripts or LibreLane design, add the views as extra
-libraries (paths after `make cells` and `make lib CORNER=tt`):
+### In a block
+
+After `make cells` (every view into `build/`) and `make libs` (the committed
+per-cell Liberty merged into `build/lib/anvil_sc_hd__<corner>.lib` for tt, ss
+and ff, in seconds; `make lib CORNER=...` re-characterizes instead, for half an
+hour and more), an OpenROAD-flow-scripts design adds the views as extra libraries:
 
 ```
 export ADDITIONAL_LEFS = $(wildcard $(ANVIL)/build/lef/anvil_sc_hd__*.lef)
 export ADDITIONAL_LIBS = $(ANVIL)/build/lib/anvil_sc_hd__tt_025C_1v80.lib
 export ADDITIONAL_GDS  = $(wildcard $(ANVIL)/build/gds/anvil_sc_hd__*.gds)
+export ADDER_MAP_FILE  = $(ANVIL)/block/adder_map.v
 ```
 
 (LibreLane: the same files under `EXTRA_LEFS`, `EXTRA_LIBS`, `EXTRA_GDS_FILES`.)
-`block/tiny/config.mk` is a working ORFS example.
+The committed LEF of each cell is also in `cells/<family>/`. A LEF lists every
+mcon cut of the cell in the port of its net or in OBS, and li1 and met1 as
+drawn, so the router keeps its vias clear of them; the GDS carries text for
+the pins only, so a block's hierarchical extraction gives each cell exactly
+its pins as ports.
+
+Synthesis: Yosys `abc` never maps a multi-output cell, so arithmetic reaches
+the adders through `extract_fa` and the project's techmap `block/adder_map.v`
+(a bit with a constant-0 input becomes `ha_1`, every other one `fa_1`). A
+Yosys script, run from this folder (`$KITLIB` is the kit's
+`libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib`; `make test`
+runs it as written on an 8-bit a + b + c, `checks/recipe.tcl`):
+
+```
+read_verilog my_design.v
+synth -top my_top -noabc
+extract_fa
+techmap -map block/adder_map.v
+techmap
+opt -fast -purge
+dfflibmap -liberty $KITLIB
+abc -liberty $KITLIB
+write_verilog -noattr my_design_mapped.v
+```
+
+In ORFS the same map is `ADDER_MAP_FILE` (above). Other cells (maj3, xor3,
+cmp42, the hardened twins, ccp_1) are instantiated by hand, as in
+`block/tiny/tiny.v`. `block/tiny/config.mk` is a working ORFS design with every
+released cell.
+
+Simulation models: `cells/<family>/<family>.v`, one module per cell with a
+`specify` block from the tt Liberty; read them with the kit's
+`libs.ref/sky130_fd_sc_hd/verilog/primitives.v` and `sky130_fd_sc_hd.v`
+(`-DFUNCTIONAL` for zero delay). Hand-written CDL for LVS: `cells/<family>/anvil_sc_hd__<cell>.cdl`.
+
+Sign-off of a routed block, as `make test` signs off its own:
+
+```
+make signoff RESULTS=<ORFS results folder with 6_final.gds and 6_final.odb> TOP=<design>
+```
+
+It writes the routed netlist with power pins (OpenROAD), runs Magic `drc(full)`
+on the flattened GDS and the kit's KLayout deck (feol, beol, offgrid), and
+netgen LVS of Magic's hierarchical extraction against that netlist read with
+our CDL and the kit's netlist: a pass needs a unique match, no property errors
+in any subcircuit and no port errors. One line per item, `SIGNOFF <item>
+PASS|FAIL`, into `<RESULTS>/signoff/`.
 
 ## The template
 
@@ -73,15 +124,30 @@ with an li1 rail and mcons on every li1 track, nwell −0.19…W+0.19 × 1.305�
 nsdm and psdm across the full width as the kit draws them, areaid.standardc from
 the standard-cell FET types over the whole cell, no taps inside cells (rows use
 `sky130_fd_sc_hd__tapvpwrvgnd_1`), poly ending ≥0.105 µm inside the row edges.
-Pull-ups are `pfet_01v8` (never hvt); a `pfet_01v8_lvt` is drawn at L = 0.35 µm.
-Low-Vt devices keep their LVTN (the gate grown by lvtn.4b, 0.18 µm) lvtn.9
-(0.38 µm) away from every HVTP a kit neighbour can bring: kit hd cells draw HVTP
-over their whole pFET half up to their cell edges (x 0..W, y 1.25..2.72), so a
-low-Vt pFET's diffusion ends at 2.16 µm (not 2.485), which makes 0.675 µm the
-widest low-Vt pFET finger, and a low-Vt gate stands at least 0.56 µm plus half
-its length inside the left and right edges. Magic checks lvtn.9 only between
-gates and the kit's KLayout deck not at all, so `checks/lvtn.drc` checks it on
-the test layouts (see Checks).
+Pull-ups are `pfet_01v8` (never hvt).
+
+Threshold implants. Kit hd cells draw HVTP over their whole pFET half up to
+their edges (x 0..W, y 1.25..2.72), and the flipped row above continues it; a
+cell without HVTP lets two kit cells' HVTP meet corner to corner at its top
+corners (hvtp.1, hvtp.2: the first routed block showed it). Every cell draws an
+HVTP strip 0.38 µm tall (hvtp.1) centred on its top edge, y 2.53..2.91 as the
+nwell and psdm cross that edge, so the strips of two rows coincide and a kit
+neighbour's HVTP overlaps it; at each end it reaches down to 2.34 over
+0.38 µm, so that at a core edge (nothing beyond) the kit's HVTP, which ends at
+the edge, and the strip never face each other closer than hvtp.1. pFET gates
+keep hvtp.4 (0.18 µm) from it: pFET diffusions end at 2.35 µm (the kit's at
+2.465), which makes 0.86 µm the widest pFET finger, and a pFET gate stands
+0.56 µm inside the left and right edges. Low-Vt nFETs keep their LVTN (the gate
+grown by lvtn.4b, 0.18 µm) lvtn.9 (0.38 µm) from every HVTP a kit neighbour can
+bring, so a low-Vt gate stands at least 0.56 µm plus half its length inside the
+left and right edges, and a cell with low-Vt nFETs starts its nFET row at
+0.37 µm (0.235 otherwise) so that two such cells stacked across a VGND rail keep
+lvtn.2 (0.38 µm): 0.52 µm is its widest nFET finger. A `pfet_01v8_lvt` is
+refused: its LVTN would have to stay lvtn.9 below the strip, which leaves no
+finger of the minimum width (and at the L = 0.35 µm it needs it drives less than
+`pfet_01v8`, see Status). The kit's KLayout deck checks hvtp.1/2 and lvtn.1/2 but
+neither lvtn.9 nor hvtp.4, and Magic checks both only between gates, so
+`checks/vt.drc` checks those two on the test layouts (see Checks).
 Geometry comes from named constants in `tcl/rules.tcl`, the generator's own
 values read from its ruleset.
 
@@ -111,16 +177,19 @@ written from the intended circuit, never from the layout.
 
 | check | what it does |
 |---|---|
-| Magic DRC | `drc(full)` on each cell between two kit taps (normal and row-flipped row), between kit `inv_1`s under and over rows of kit HVT cells (`inv_1`, `nand3_1`) that cover every x of it on both of its edges, and in an abutment array with itself, the other cells and kit `inv_1`, `nand2_1`, `dfxtp_1` (every side pairing, three rows with taps in columns) |
+| Magic DRC | `drc(full)` on each cell between two kit taps (normal and row-flipped row), between kit `inv_1`s under and over rows of kit HVT cells (`inv_1`, `nand3_1`) that cover every x of it on both of its edges, in five checkerboard rows of the cell and kit tap+fill of its width (kit HVTP meeting corner to corner at each top corner of the cell, the cell starting a row, the cell over itself across a VGND rail, and its top edge the layout's, as at a core edge), and in an abutment array with itself, the other cells and kit `inv_1`, `nand2_1`, `dfxtp_1` (every side pairing, three rows with taps in columns) |
 | KLayout DRC | the kit deck `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1` on the same layouts |
-| lvtn.9 | `checks/lvtn.drc` (KLayout): LVTN at least 0.38 µm from HVTP and never over it, on the same layouts; the kit deck has no lvtn.9 and Magic's version measures gate to gate only. Planted: an LVTN box 0.10 µm under a kit HVT row must be reported |
-| low pFET row | `tests/cases/lvtpinv.tcl`, a test family with a pfet_01v8_lvt: it builds and is clean (Magic, kit deck, lvtn.9) between kit HVT rows; a 1.0 um low-Vt pFET is refused |
+| lvtn.9, hvtp.4 | `checks/vt.drc` (KLayout) on the same layouts: LVTN at least 0.38 µm from HVTP and never over it; HVTP at least 0.18 µm from a pFET gate outside it and no gate partly under it. The kit deck checks neither, and Magic measures both gate to gate only. Planted, one 5 nm step past each rule on a copy of a taps layout (`checks/plant_vt.py`): the strip 5 nm lower (hvtp.4), no strip (kit deck: hvtp.1/2 at the checkerboard corners), the strip 5 nm thinner and its deep ends 5 nm narrower (kit deck: hvtp.1), a low-Vt cell's LVTN 5 nm lower (kit deck: lvtn.2 across the VGND rail), an LVTN box 0.10 µm under a kit HVT row (lvtn.9); the unchanged layouts are the cases just inside (gates exactly 0.18 µm from the strip, LVTN exactly 0.38 µm apart) |
+| low-Vt pFET | `tests/cases/lvtpinv.tcl`, a test family with a pfet_01v8_lvt, is refused with an error naming the device and lvtn.9 |
 | threshold premise | `char/vtdrive.tcl` at tt and ss: pfet_01v8_lvt at L 0.35 drives less per um than pfet_01v8 at 0.15, nfet_01v8_lvt more than nfet_01v8 |
 | LVS | netgen with the kit's `sky130A_setup.tcl`; a pass needs "Circuits match uniquely" and no property errors |
 | function | ngspice on the extracted netlist at tt (1.80 V, 25 °C) and ss (1.60 V, 100 °C): every input combination and every single-input transition against the Verilog model, outputs within 10 % of a rail; `ccp_1` has its own hold, flip and pulse bench |
 | XOR | diff, poly, li1, met1 of each cell against every kit cell of its width, as drawn and mirrored: none equal |
 | pin access | OpenROAD's `pin_access` (sky130hd tracks) on each cell placed at the 17 met1 x offsets in R0 and MX: every pin has an access point (what stops a block's routing with DRT-0073); planted: a met1 obstruction over fa_1's first pin must be reported |
 | GDS ports | `checks/gdsports.tcl` (Magic): each cell's GDS in a wrapper cell, extracted hierarchically as a block's sign-off does, read as written and after a KLayout rewrite (as a block's GDS merge hands it on): the cell's .subckt ports must be exactly its CDL pins (extra and missing named; `tests/parts/gdsports.tcl`). Planted on fa_1 and fah_1: an internal label written as Magic writes one (text and box on li1 67/5) must give that extra port, a pin's text removed that missing port; a second label of a pin's own name on its own li1 must change nothing |
+| LEF views | `checks/lefview.py` (KLayout, `tests/parts/lefview.tcl`): every li1, mcon and met1 shape of the layout lies in a port of its own net or in OBS of the committed LEF, exactly, and nothing more; planted: one mcon removed, an OBS 5 nm past the drawn met1. `reports/lefview.md`: mcon cuts in LEF and layout and in-cell met1 beside the kit twin's |
+| routed block | `checks/route.tcl tiny`: `block/tiny` (every released cell, kit flops, `y = a + b + c` through `block/adder_map.v`) through ORFS sky130hd with the recipe above, signed off as `make signoff` does: the detailed router ends with 0 violations (its first-pass count reported), Magic `drc(full)` on the flattened block and the kit deck 0 errors, netgen LVS a unique match with no property or port errors, Icarus on the routed netlist against arithmetic. Planted: an mcon 0.09 µm from a cell's own (both decks), an internal label in a cell (a port error), COUT/SUM of one fa_1 swapped (LVS, simulation), one fa_1 device 0.01 µm narrower in its CDL (property errors) |
+| Yosys recipe | `checks/recipe.tcl`: the script under "In a block" run as written on an 8-bit a + b + c: fa_1 and ha_1 in the netlist, Icarus against arithmetic; planted: the map's fa_1 COUT/SUM swapped |
 | planted faults | a li1 spacing fault (both DRC decks must flag li.3), an erased poly contact (LVS must fail), a copy of a kit cell (XOR must flag it) |
 
 ## Characterization (`char/`)
@@ -154,9 +223,8 @@ Threshold choice: `-vt lvt` and the stage after a protected node of a hardened c
 nfet_01v8_lvt and keep pfet_01v8. A pfet_01v8_lvt must be drawn at L = 0.35 um, where it
 drives less per um than pfet_01v8 at 0.15 at tt (-11.5 %) and ss (-18.4 %) with 2.3x the
 gate area (`tclsh char/vtdrive.tcl tt`, tests vtdrive/tt, vtdrive/ss; at ff it drives 7.5 %
-more), and its LVTN must stay lvtn.9 away from the HVTP of kit cells around. The framework
-still draws one correctly (a cell with a low-Vt pFET gets its whole pFET row low, `plow`, at
-most 0.675 um per finger), but no released cell uses it.
+more), and its LVTN would have to stay lvtn.9 below the HVTP strip on the top edge, which
+leaves no finger of the minimum width: the framework refuses it (test lvtpfet/refused).
 
 Hardened cells: every protected node beats the plain twin and the same cell without its CCPs
 in every polarity and input state, and the failure probability is about half the plain
