@@ -30,7 +30,7 @@
 #                label: LVS must report a port error
 #   plant-lvs    COUT and SUM of one hand-placed fa_1 swapped in the routed
 #                power netlist: LVS must fail
-#   plant-prop   one device of fa_1's CDL 0.01 um narrower: LVS must report
+#   plant-prop   one device of fa_1's CDL 5 nm narrower: LVS must report
 #                property errors (netgen reports them per subcircuit)
 #   plant-func   the same swap in 6_final.v: the simulation must fail
 # -views DIR (development only: lines then say DEV-VIEWS) runs the flow on
@@ -251,8 +251,9 @@ proc route::main {argv} {
     } else {
         route::say plant-lvs 0 "no routed power netlist $ver"
     }
-    #  one device of fa_1's CDL 0.01 um narrower (beyond netgen's 1 %
-    #  tolerance): LVS must report property errors in that subcircuit
+    #  one device of fa_1's CDL one grid step (5 nm) narrower, past
+    #  netgen's 1 % tolerance: LVS must report property errors in that
+    #  subcircuit
     set pc [file join $pl prop]
     file mkdir $pc
     set cdls [lsort [glob [file join $chk::root cells * anvil_sc_hd__*.cdl]]]
@@ -262,7 +263,7 @@ proc route::main {argv} {
         route::say plant-prop 0 "no fa_1 CDL device to change"
     } else {
         set w [string range $t {*}$wi]
-        set w2 [format %.2f [expr {$w - 0.01}]]
+        set w2 [format %.3f [expr {$w - 0.005}]]
         set bad [file join $pc anvil_sc_hd__fa_1.cdl]
         chk::writefile $bad [string replace $t {*}$wi $w2]
         lassign [signoff::lvs [file join $so $top.lvs.spice] $ver $top $pc [lreplace $cdls $k $k $bad]] lok lmsg

@@ -26,6 +26,13 @@ namespace eval qc {
     variable t_after_k 4.0
     variable ss_stretch 1.5
     variable tmax 5e-12
+    # integration method: gear.  With ngspice's default (trapezoidal) a
+    # 120 fC strike removing charge from fa_1's p5 at ss (inputs 010) went
+    # on in steps of about 1e-16 s at 332 ps and had not finished after
+    # 2 min; with gear it takes under a second.  fah_1 at tt both ways:
+    # every Qcrit the same or one bisection step apart (0.8 fC), P(fail)
+    # within 0.001.
+    variable method gear
 
     # --- failure criterion and load --------------------------------------------
     # "a soft error occurs when the output height reaches a value of VDD/2"

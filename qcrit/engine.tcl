@@ -85,11 +85,11 @@ proc qc::src {k} { return iq$k }
 
 proc qc::deck_head {ctx nodes} {
     # DUT, supplies, DC inputs, loads, one strike source per node (0 A)
-    variable load; variable t_strike; variable tau_rise; variable tau_fall
+    variable load; variable t_strike; variable tau_rise; variable tau_fall; variable method
     set c [dict get $ctx c]
     set d "* Qcrit [dict get $ctx label] [dict get $ctx corner]\n"
     append d ".lib \"[file join $chk::pdk libs.tech combined sky130.lib.spice]\" [dict get $c lib]\n"
-    append d ".include \"[dict get $ctx pex]\"\n.temp [dict get $c temp]\n.option noinit\n"
+    append d ".include \"[dict get $ctx pex]\"\n.temp [dict get $c temp]\n.option noinit method=$method\n"
     append d "Vpwr VPWR 0 [dict get $ctx vdd]\nVgnd VGND 0 0\n"
     set conn [lmap p [dict get $ctx pins] {expr {$p eq "VPB" ? "VPWR" : ($p eq "VNB" ? "VGND" : $p)}}]
     append d "Xdut [join $conn] [dict get $ctx subckt]\n"

@@ -209,10 +209,10 @@ proc plant_rule {want rc text} {
     lassign [rdb_cats $rdb] n cats
     set hit 0
     foreach w $want { if {$w in $cats} { set hit 1 } }
-    return [list $hit "[regexp -inline {PLANT \S+ \S+: [^-]*} $text]-> [expr {$hit ? "caught" : "NOT caught"}]: $n errors [join $cats { }] (want [join $want /])"]
+    return [list $hit "[string trim [lindex [regexp -inline {PLANT \S+ \S+: [^-]*} $text] 0]] -> [expr {$hit ? "caught" : "NOT caught"}]: $n errors [join $cats { }] (want [join $want /])"]
 }
 set lvtcell [lindex [lsearch -all -inline -regexp $cells {^(falvt|fah|hah)_}] 0]
-foreach {mode pc deck want} [list \
+foreach {mode pc which want} [list \
         lvtn9 [lindex $cells 0] vt lvtn.9 \
         hvtp4 fa_1 vt hvtp.4 \
         hvtp-none fa_1 kit {hvtp.1 hvtp.2} \
@@ -222,7 +222,7 @@ foreach {mode pc deck want} [list \
     set pgds [file join $root build plant vt $mode.gds]
     set prdb [file join $root build plant vt $mode.lyrdb]
     set top taps__$pc
-    set dk [expr {$deck eq "vt" ? [list klayout -b -r $vtdeck] : [list klayout -b -r $deck -rd feol=1 -rd beol=1 -rd offgrid=1]}]
+    set dk [expr {$which eq "vt" ? [list klayout -b -r $vtdeck] : [list klayout -b -r $deck -rd feol=1 -rd beol=1 -rd offgrid=1]}]
     # plant, run the deck, name the report (one shell job: the copy is made
     # after the taps layouts exist)
     set sh "rm -f $pgds $prdb && klayout -zz -r [file join $root checks plant_vt.py] -rd cell=$pc -rd mode=$mode -rd out=$pgds && [join $dk { }] -rd input=$pgds -rd top_cell=$top -rd report=$prdb >/dev/null && echo PLANTED $prdb"

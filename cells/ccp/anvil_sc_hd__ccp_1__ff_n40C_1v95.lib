@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ccp_1, corner ff_n40C_1v95: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__inv_1.
-   netlist sha256 6e9b55ba700a284e */
+   netlist sha256 a1f5ec091fafe2d5 */
 library ("anvil_sc_hd__ff_n40C_1v95") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -52,7 +52,7 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
     voltage_map ("VPB", 1.95);
     voltage_map ("VPWR", 1.95);
     cell ("anvil_sc_hd__ccp_1") {
-        area : 6.2560;
+        area : 7.5072;
         leakage_power () {
             value : 0.0110293;
             when : "!A";
@@ -81,13 +81,13 @@ library ("anvil_sc_hd__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0096828;
+            capacitance : 0.0095238;
             direction : "input";
-            fall_capacitance : 0.0053697;
+            fall_capacitance : 0.0052867;
             max_transition : 1.5000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0139958;
+            rise_capacitance : 0.0137609;
         }
     }
 }

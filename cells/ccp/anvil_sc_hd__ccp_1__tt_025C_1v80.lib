@@ -1,6 +1,6 @@
 /* anvil_sc_hd anvil_sc_hd__ccp_1, corner tt_025C_1v80: characterized by char/char.tcl with ngspice
    from the Magic-extracted netlist with parasitics; index grid of sky130_fd_sc_hd__inv_1.
-   netlist sha256 6e9b55ba700a284e */
+   netlist sha256 a1f5ec091fafe2d5 */
 library ("anvil_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
@@ -52,7 +52,7 @@ library ("anvil_sc_hd__tt_025C_1v80") {
     voltage_map ("VPB", 1.80);
     voltage_map ("VPWR", 1.80);
     cell ("anvil_sc_hd__ccp_1") {
-        area : 6.2560;
+        area : 7.5072;
         leakage_power () {
             value : 0.0081544;
             when : "!A";
@@ -81,13 +81,13 @@ library ("anvil_sc_hd__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0090304;
+            capacitance : 0.0088252;
             direction : "input";
-            fall_capacitance : 0.0061384;
+            fall_capacitance : 0.0059456;
             max_transition : 1.5000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0119225;
+            rise_capacitance : 0.0117048;
         }
     }
 }

@@ -10,30 +10,30 @@ module anvil_sc_hd__fa_1 (COUT, SUM, A, B, CIN);
     // path delays in ns: anvil_sc_hd__fa_1__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (!B & CIN) (A => COUT) = (0.201, 0.399);
-        if (B & !CIN) (A => COUT) = (0.201, 0.399);
-        if (!A & CIN) (B => COUT) = (0.194, 0.393);
-        if (A & !CIN) (B => COUT) = (0.199, 0.352);
-        if (!A & B) (CIN => COUT) = (0.189, 0.366);
-        if (A & !B) (CIN => COUT) = (0.190, 0.343);
-        if (!B & !CIN) (A => SUM) = (0.178, 0.481);
-        if (!B & CIN) (A => SUM) = (0.515, 0.407);
-        if (B & !CIN) (A => SUM) = (0.515, 0.389);
-        if (B & CIN) (A => SUM) = (0.221, 0.351);
-        if (!A & !CIN) (B => SUM) = (0.174, 0.462);
-        if (!A & CIN) (B => SUM) = (0.509, 0.425);
-        if (A & !CIN) (B => SUM) = (0.481, 0.385);
-        if (A & CIN) (B => SUM) = (0.212, 0.317);
-        if (!A & !B) (CIN => SUM) = (0.173, 0.448);
-        if (!A & B) (CIN => SUM) = (0.484, 0.419);
-        if (A & !B) (CIN => SUM) = (0.466, 0.394);
-        if (A & B) (CIN => SUM) = (0.207, 0.281);
-        ifnone (A => COUT) = (0.201, 0.399);
-        ifnone (B => COUT) = (0.199, 0.393);
-        ifnone (CIN => COUT) = (0.190, 0.366);
-        ifnone (A => SUM) = (0.515, 0.481);
-        ifnone (B => SUM) = (0.509, 0.462);
-        ifnone (CIN => SUM) = (0.484, 0.448);
+        if (!B & CIN) (A => COUT) = (0.203, 0.382);
+        if (B & !CIN) (A => COUT) = (0.200, 0.365);
+        if (!A & CIN) (B => COUT) = (0.203, 0.392);
+        if (A & !CIN) (B => COUT) = (0.204, 0.339);
+        if (!A & B) (CIN => COUT) = (0.202, 0.371);
+        if (A & !B) (CIN => COUT) = (0.203, 0.346);
+        if (!B & !CIN) (A => SUM) = (0.191, 0.485);
+        if (!B & CIN) (A => SUM) = (0.504, 0.394);
+        if (B & !CIN) (A => SUM) = (0.491, 0.371);
+        if (B & CIN) (A => SUM) = (0.226, 0.344);
+        if (!A & !CIN) (B => SUM) = (0.180, 0.452);
+        if (!A & CIN) (B => SUM) = (0.513, 0.419);
+        if (A & !CIN) (B => SUM) = (0.473, 0.374);
+        if (A & CIN) (B => SUM) = (0.218, 0.309);
+        if (!A & !B) (CIN => SUM) = (0.177, 0.441);
+        if (!A & B) (CIN => SUM) = (0.495, 0.418);
+        if (A & !B) (CIN => SUM) = (0.475, 0.393);
+        if (A & B) (CIN => SUM) = (0.213, 0.272);
+        ifnone (A => COUT) = (0.203, 0.382);
+        ifnone (B => COUT) = (0.204, 0.392);
+        ifnone (CIN => COUT) = (0.203, 0.371);
+        ifnone (A => SUM) = (0.504, 0.485);
+        ifnone (B => SUM) = (0.513, 0.452);
+        ifnone (CIN => SUM) = (0.495, 0.441);
     endspecify
 endmodule
 `endcelldefine
@@ -46,30 +46,30 @@ module anvil_sc_hd__fa_2 (COUT, SUM, A, B, CIN);
     // path delays in ns: anvil_sc_hd__fa_2__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (!B & CIN) (A => COUT) = (0.202, 0.444);
-        if (B & !CIN) (A => COUT) = (0.202, 0.444);
-        if (!A & CIN) (B => COUT) = (0.192, 0.441);
-        if (A & !CIN) (B => COUT) = (0.201, 0.400);
-        if (!A & B) (CIN => COUT) = (0.190, 0.424);
-        if (A & !B) (CIN => COUT) = (0.193, 0.398);
-        if (!B & !CIN) (A => SUM) = (0.184, 0.578);
-        if (!B & CIN) (A => SUM) = (0.641, 0.510);
-        if (B & !CIN) (A => SUM) = (0.645, 0.488);
-        if (B & CIN) (A => SUM) = (0.230, 0.402);
-        if (!A & !CIN) (B => SUM) = (0.180, 0.559);
-        if (!A & CIN) (B => SUM) = (0.637, 0.530);
-        if (A & !CIN) (B => SUM) = (0.616, 0.487);
-        if (A & CIN) (B => SUM) = (0.227, 0.378);
-        if (!A & !B) (CIN => SUM) = (0.175, 0.547);
-        if (!A & B) (CIN => SUM) = (0.626, 0.528);
-        if (A & !B) (CIN => SUM) = (0.610, 0.501);
-        if (A & B) (CIN => SUM) = (0.223, 0.339);
-        ifnone (A => COUT) = (0.202, 0.444);
-        ifnone (B => COUT) = (0.201, 0.441);
-        ifnone (CIN => COUT) = (0.193, 0.424);
-        ifnone (A => SUM) = (0.645, 0.578);
-        ifnone (B => SUM) = (0.637, 0.559);
-        ifnone (CIN => SUM) = (0.626, 0.547);
+        if (!B & CIN) (A => COUT) = (0.203, 0.423);
+        if (B & !CIN) (A => COUT) = (0.203, 0.423);
+        if (!A & CIN) (B => COUT) = (0.201, 0.445);
+        if (A & !CIN) (B => COUT) = (0.210, 0.404);
+        if (!A & B) (CIN => COUT) = (0.195, 0.417);
+        if (A & !B) (CIN => COUT) = (0.198, 0.391);
+        if (!B & !CIN) (A => SUM) = (0.191, 0.562);
+        if (!B & CIN) (A => SUM) = (0.628, 0.500);
+        if (B & !CIN) (A => SUM) = (0.635, 0.479);
+        if (B & CIN) (A => SUM) = (0.238, 0.401);
+        if (!A & !CIN) (B => SUM) = (0.181, 0.543);
+        if (!A & CIN) (B => SUM) = (0.650, 0.529);
+        if (A & !CIN) (B => SUM) = (0.629, 0.486);
+        if (A & CIN) (B => SUM) = (0.230, 0.366);
+        if (!A & !B) (CIN => SUM) = (0.182, 0.541);
+        if (!A & B) (CIN => SUM) = (0.626, 0.522);
+        if (A & !B) (CIN => SUM) = (0.610, 0.496);
+        if (A & B) (CIN => SUM) = (0.228, 0.333);
+        ifnone (A => COUT) = (0.203, 0.423);
+        ifnone (B => COUT) = (0.210, 0.445);
+        ifnone (CIN => COUT) = (0.198, 0.417);
+        ifnone (A => SUM) = (0.635, 0.562);
+        ifnone (B => SUM) = (0.650, 0.543);
+        ifnone (CIN => SUM) = (0.626, 0.541);
     endspecify
 endmodule
 `endcelldefine
@@ -82,30 +82,30 @@ module anvil_sc_hd__fa_4 (COUT, SUM, A, B, CIN);
     // path delays in ns: anvil_sc_hd__fa_4__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (!B & CIN) (A => COUT) = (0.229, 0.552);
-        if (B & !CIN) (A => COUT) = (0.229, 0.552);
-        if (!A & CIN) (B => COUT) = (0.225, 0.567);
-        if (A & !CIN) (B => COUT) = (0.234, 0.524);
-        if (!A & B) (CIN => COUT) = (0.216, 0.529);
-        if (A & !B) (CIN => COUT) = (0.220, 0.503);
-        if (!B & !CIN) (A => SUM) = (0.217, 0.754);
-        if (!B & CIN) (A => SUM) = (0.878, 0.697);
-        if (B & !CIN) (A => SUM) = (0.883, 0.674);
-        if (B & CIN) (A => SUM) = (0.278, 0.521);
-        if (!A & !CIN) (B => SUM) = (0.208, 0.735);
-        if (!A & CIN) (B => SUM) = (0.892, 0.722);
-        if (A & !CIN) (B => SUM) = (0.872, 0.679);
-        if (A & CIN) (B => SUM) = (0.272, 0.489);
-        if (!A & !B) (CIN => SUM) = (0.209, 0.734);
-        if (!A & B) (CIN => SUM) = (0.860, 0.713);
-        if (A & !B) (CIN => SUM) = (0.846, 0.686);
-        if (A & B) (CIN => SUM) = (0.271, 0.459);
-        ifnone (A => COUT) = (0.229, 0.552);
-        ifnone (B => COUT) = (0.234, 0.567);
-        ifnone (CIN => COUT) = (0.220, 0.529);
-        ifnone (A => SUM) = (0.883, 0.754);
-        ifnone (B => SUM) = (0.892, 0.735);
-        ifnone (CIN => SUM) = (0.860, 0.734);
+        if (!B & CIN) (A => COUT) = (0.230, 0.535);
+        if (B & !CIN) (A => COUT) = (0.230, 0.535);
+        if (!A & CIN) (B => COUT) = (0.220, 0.530);
+        if (A & !CIN) (B => COUT) = (0.228, 0.485);
+        if (!A & B) (CIN => COUT) = (0.220, 0.519);
+        if (A & !B) (CIN => COUT) = (0.224, 0.493);
+        if (!B & !CIN) (A => SUM) = (0.213, 0.722);
+        if (!B & CIN) (A => SUM) = (0.851, 0.657);
+        if (B & !CIN) (A => SUM) = (0.853, 0.633);
+        if (B & CIN) (A => SUM) = (0.275, 0.494);
+        if (!A & !CIN) (B => SUM) = (0.207, 0.698);
+        if (!A & CIN) (B => SUM) = (0.845, 0.675);
+        if (A & !CIN) (B => SUM) = (0.822, 0.631);
+        if (A & CIN) (B => SUM) = (0.269, 0.467);
+        if (!A & !B) (CIN => SUM) = (0.202, 0.694);
+        if (!A & B) (CIN => SUM) = (0.840, 0.676);
+        if (A & !B) (CIN => SUM) = (0.826, 0.650);
+        if (A & B) (CIN => SUM) = (0.269, 0.434);
+        ifnone (A => COUT) = (0.230, 0.535);
+        ifnone (B => COUT) = (0.228, 0.530);
+        ifnone (CIN => COUT) = (0.224, 0.519);
+        ifnone (A => SUM) = (0.853, 0.722);
+        ifnone (B => SUM) = (0.845, 0.698);
+        ifnone (CIN => SUM) = (0.840, 0.694);
     endspecify
 endmodule
 `endcelldefine
@@ -118,30 +118,30 @@ module anvil_sc_hd__falvt_2 (COUT, SUM, A, B, CIN);
     // path delays in ns: anvil_sc_hd__falvt_2__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (!B & CIN) (A => COUT) = (0.202, 0.421);
-        if (B & !CIN) (A => COUT) = (0.198, 0.402);
-        if (!A & CIN) (B => COUT) = (0.191, 0.407);
-        if (A & !CIN) (B => COUT) = (0.192, 0.346);
-        if (!A & B) (CIN => COUT) = (0.188, 0.380);
-        if (A & !B) (CIN => COUT) = (0.190, 0.354);
-        if (!B & !CIN) (A => SUM) = (0.163, 0.503);
-        if (!B & CIN) (A => SUM) = (0.604, 0.476);
-        if (B & !CIN) (A => SUM) = (0.590, 0.446);
-        if (B & CIN) (A => SUM) = (0.222, 0.356);
-        if (!A & !CIN) (B => SUM) = (0.166, 0.506);
-        if (!A & CIN) (B => SUM) = (0.590, 0.491);
+        if (!B & CIN) (A => COUT) = (0.192, 0.389);
+        if (B & !CIN) (A => COUT) = (0.192, 0.389);
+        if (!A & CIN) (B => COUT) = (0.191, 0.409);
+        if (A & !CIN) (B => COUT) = (0.198, 0.365);
+        if (!A & B) (CIN => COUT) = (0.185, 0.378);
+        if (A & !B) (CIN => COUT) = (0.188, 0.352);
+        if (!B & !CIN) (A => SUM) = (0.167, 0.502);
+        if (!B & CIN) (A => SUM) = (0.551, 0.456);
+        if (B & !CIN) (A => SUM) = (0.553, 0.433);
+        if (B & CIN) (A => SUM) = (0.223, 0.362);
+        if (!A & !CIN) (B => SUM) = (0.159, 0.483);
+        if (!A & CIN) (B => SUM) = (0.571, 0.484);
         if (A & !CIN) (B => SUM) = (0.543, 0.439);
-        if (A & CIN) (B => SUM) = (0.221, 0.339);
-        if (!A & !B) (CIN => SUM) = (0.160, 0.490);
-        if (!A & B) (CIN => SUM) = (0.566, 0.488);
-        if (A & !B) (CIN => SUM) = (0.547, 0.463);
-        if (A & B) (CIN => SUM) = (0.217, 0.300);
-        ifnone (A => COUT) = (0.202, 0.421);
-        ifnone (B => COUT) = (0.192, 0.407);
-        ifnone (CIN => COUT) = (0.190, 0.380);
-        ifnone (A => SUM) = (0.604, 0.503);
-        ifnone (B => SUM) = (0.590, 0.506);
-        ifnone (CIN => SUM) = (0.566, 0.490);
+        if (A & CIN) (B => SUM) = (0.214, 0.328);
+        if (!A & !B) (CIN => SUM) = (0.160, 0.482);
+        if (!A & B) (CIN => SUM) = (0.544, 0.477);
+        if (A & !B) (CIN => SUM) = (0.526, 0.452);
+        if (A & B) (CIN => SUM) = (0.213, 0.297);
+        ifnone (A => COUT) = (0.192, 0.389);
+        ifnone (B => COUT) = (0.198, 0.409);
+        ifnone (CIN => COUT) = (0.188, 0.378);
+        ifnone (A => SUM) = (0.553, 0.502);
+        ifnone (B => SUM) = (0.571, 0.484);
+        ifnone (CIN => SUM) = (0.544, 0.482);
     endspecify
 endmodule
 `endcelldefine

@@ -11,30 +11,30 @@ module anvil_sc_hd__fah_1 (COUT, SUM, A, B, CIN);
     // path delays in ns: anvil_sc_hd__fah_1__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (!B & CIN) (A => COUT) = (0.282, 0.606);
-        if (B & !CIN) (A => COUT) = (0.280, 0.589);
-        if (!A & CIN) (B => COUT) = (0.270, 0.599);
-        if (A & !CIN) (B => COUT) = (0.276, 0.539);
-        if (!A & B) (CIN => COUT) = (0.266, 0.567);
-        if (A & !B) (CIN => COUT) = (0.271, 0.540);
-        if (!B & !CIN) (A => SUM) = (0.261, 0.991);
-        if (!B & CIN) (A => SUM) = (0.957, 0.791);
-        if (B & !CIN) (A => SUM) = (0.949, 0.763);
-        if (B & CIN) (A => SUM) = (0.368, 0.596);
-        if (!A & !CIN) (B => SUM) = (0.255, 0.977);
-        if (!A & CIN) (B => SUM) = (0.948, 0.808);
-        if (A & !CIN) (B => SUM) = (0.922, 0.759);
-        if (A & CIN) (B => SUM) = (0.363, 0.568);
-        if (!A & !B) (CIN => SUM) = (0.249, 0.957);
-        if (!A & B) (CIN => SUM) = (0.926, 0.804);
-        if (A & !B) (CIN => SUM) = (0.921, 0.778);
-        if (A & B) (CIN => SUM) = (0.359, 0.527);
-        ifnone (A => COUT) = (0.282, 0.606);
-        ifnone (B => COUT) = (0.276, 0.599);
-        ifnone (CIN => COUT) = (0.271, 0.567);
-        ifnone (A => SUM) = (0.957, 0.991);
-        ifnone (B => SUM) = (0.948, 0.977);
-        ifnone (CIN => SUM) = (0.926, 0.957);
+        if (!B & CIN) (A => COUT) = (0.300, 0.654);
+        if (B & !CIN) (A => COUT) = (0.297, 0.634);
+        if (!A & CIN) (B => COUT) = (0.292, 0.654);
+        if (A & !CIN) (B => COUT) = (0.302, 0.600);
+        if (!A & B) (CIN => COUT) = (0.281, 0.605);
+        if (A & !B) (CIN => COUT) = (0.286, 0.578);
+        if (!B & !CIN) (A => SUM) = (0.269, 1.030);
+        if (!B & CIN) (A => SUM) = (0.980, 0.817);
+        if (B & !CIN) (A => SUM) = (0.970, 0.788);
+        if (B & CIN) (A => SUM) = (0.374, 0.616);
+        if (!A & !CIN) (B => SUM) = (0.256, 0.999);
+        if (!A & CIN) (B => SUM) = (0.980, 0.842);
+        if (A & !CIN) (B => SUM) = (0.958, 0.793);
+        if (A & CIN) (B => SUM) = (0.365, 0.581);
+        if (!A & !B) (CIN => SUM) = (0.256, 0.993);
+        if (!A & B) (CIN => SUM) = (0.940, 0.830);
+        if (A & !B) (CIN => SUM) = (0.935, 0.801);
+        if (A & B) (CIN => SUM) = (0.364, 0.545);
+        ifnone (A => COUT) = (0.300, 0.654);
+        ifnone (B => COUT) = (0.302, 0.654);
+        ifnone (CIN => COUT) = (0.286, 0.605);
+        ifnone (A => SUM) = (0.980, 1.030);
+        ifnone (B => SUM) = (0.980, 0.999);
+        ifnone (CIN => SUM) = (0.940, 0.993);
     endspecify
 endmodule
 `endcelldefine
@@ -47,30 +47,30 @@ module anvil_sc_hd__fah_2 (COUT, SUM, A, B, CIN);
     // path delays in ns: anvil_sc_hd__fah_2__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (!B & CIN) (A => COUT) = (0.285, 0.640);
-        if (B & !CIN) (A => COUT) = (0.279, 0.612);
-        if (!A & CIN) (B => COUT) = (0.270, 0.628);
-        if (A & !CIN) (B => COUT) = (0.280, 0.567);
-        if (!A & B) (CIN => COUT) = (0.263, 0.589);
-        if (A & !B) (CIN => COUT) = (0.270, 0.560);
-        if (!B & !CIN) (A => SUM) = (0.226, 0.951);
-        if (!B & CIN) (A => SUM) = (1.032, 0.815);
-        if (B & !CIN) (A => SUM) = (1.014, 0.779);
-        if (B & CIN) (A => SUM) = (0.332, 0.560);
-        if (!A & !CIN) (B => SUM) = (0.221, 0.941);
-        if (!A & CIN) (B => SUM) = (1.018, 0.832);
-        if (A & !CIN) (B => SUM) = (0.992, 0.779);
-        if (A & CIN) (B => SUM) = (0.332, 0.539);
-        if (!A & !B) (CIN => SUM) = (0.215, 0.928);
-        if (!A & B) (CIN => SUM) = (0.990, 0.824);
-        if (A & !B) (CIN => SUM) = (0.986, 0.797);
-        if (A & B) (CIN => SUM) = (0.325, 0.492);
-        ifnone (A => COUT) = (0.285, 0.640);
-        ifnone (B => COUT) = (0.280, 0.628);
-        ifnone (CIN => COUT) = (0.270, 0.589);
-        ifnone (A => SUM) = (1.032, 0.951);
-        ifnone (B => SUM) = (1.018, 0.941);
-        ifnone (CIN => SUM) = (0.990, 0.928);
+        if (!B & CIN) (A => COUT) = (0.278, 0.631);
+        if (B & !CIN) (A => COUT) = (0.272, 0.604);
+        if (!A & CIN) (B => COUT) = (0.271, 0.637);
+        if (A & !CIN) (B => COUT) = (0.279, 0.575);
+        if (!A & B) (CIN => COUT) = (0.262, 0.596);
+        if (A & !B) (CIN => COUT) = (0.269, 0.566);
+        if (!B & !CIN) (A => SUM) = (0.237, 0.995);
+        if (!B & CIN) (A => SUM) = (0.995, 0.812);
+        if (B & !CIN) (A => SUM) = (0.979, 0.777);
+        if (B & CIN) (A => SUM) = (0.341, 0.584);
+        if (!A & !CIN) (B => SUM) = (0.223, 0.965);
+        if (!A & CIN) (B => SUM) = (1.000, 0.839);
+        if (A & !CIN) (B => SUM) = (0.975, 0.785);
+        if (A & CIN) (B => SUM) = (0.333, 0.549);
+        if (!A & !B) (CIN => SUM) = (0.218, 0.945);
+        if (!A & B) (CIN => SUM) = (0.971, 0.831);
+        if (A & !B) (CIN => SUM) = (0.966, 0.802);
+        if (A & B) (CIN => SUM) = (0.326, 0.502);
+        ifnone (A => COUT) = (0.278, 0.631);
+        ifnone (B => COUT) = (0.279, 0.637);
+        ifnone (CIN => COUT) = (0.269, 0.596);
+        ifnone (A => SUM) = (0.995, 0.995);
+        ifnone (B => SUM) = (1.000, 0.965);
+        ifnone (CIN => SUM) = (0.971, 0.945);
     endspecify
 endmodule
 `endcelldefine

@@ -11,16 +11,16 @@ module anvil_sc_hd__hah_1 (COUT, SUM, A, B);
     // path delays in ns: anvil_sc_hd__hah_1__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (B) (A => COUT) = (0.264, 0.230);
-        if (A) (B => COUT) = (0.260, 0.220);
-        if (!B) (A => SUM) = (0.226, 0.388);
-        if (B) (A => SUM) = (0.398, 0.370);
-        if (!A) (B => SUM) = (0.211, 0.372);
-        if (A) (B => SUM) = (0.402, 0.366);
-        ifnone (A => COUT) = (0.264, 0.230);
-        ifnone (B => COUT) = (0.260, 0.220);
-        ifnone (A => SUM) = (0.398, 0.388);
-        ifnone (B => SUM) = (0.402, 0.372);
+        if (B) (A => COUT) = (0.252, 0.227);
+        if (A) (B => COUT) = (0.250, 0.218);
+        if (!B) (A => SUM) = (0.230, 0.402);
+        if (B) (A => SUM) = (0.392, 0.368);
+        if (!A) (B => SUM) = (0.216, 0.386);
+        if (A) (B => SUM) = (0.399, 0.366);
+        ifnone (A => COUT) = (0.252, 0.227);
+        ifnone (B => COUT) = (0.250, 0.218);
+        ifnone (A => SUM) = (0.392, 0.402);
+        ifnone (B => SUM) = (0.399, 0.386);
     endspecify
 endmodule
 `endcelldefine

@@ -9,15 +9,15 @@ module anvil_sc_hd__maj3_2 (X, A, B, C);
     // path delays in ns: anvil_sc_hd__maj3_2__tt_025C_1v80.lib at a slew of 0.0531329 ns
     // and a load of 0.0088477 pF; written by char/specify.tcl (make verilog)
     specify
-        if (!B & C) (A => X) = (0.177, 0.263);
-        if (B & !C) (A => X) = (0.176, 0.257);
-        if (!A & C) (B => X) = (0.164, 0.252);
-        if (A & !C) (B => X) = (0.175, 0.228);
-        if (!A & B) (C => X) = (0.157, 0.231);
-        if (A & !B) (C => X) = (0.164, 0.218);
-        ifnone (A => X) = (0.177, 0.263);
-        ifnone (B => X) = (0.175, 0.252);
-        ifnone (C => X) = (0.164, 0.231);
+        if (!B & C) (A => X) = (0.178, 0.255);
+        if (B & !C) (A => X) = (0.178, 0.248);
+        if (!A & C) (B => X) = (0.166, 0.244);
+        if (A & !C) (B => X) = (0.177, 0.219);
+        if (!A & B) (C => X) = (0.159, 0.222);
+        if (A & !B) (C => X) = (0.165, 0.209);
+        ifnone (A => X) = (0.178, 0.255);
+        ifnone (B => X) = (0.177, 0.244);
+        ifnone (C => X) = (0.165, 0.222);
     endspecify
 endmodule
 `endcelldefine

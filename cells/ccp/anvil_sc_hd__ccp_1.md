@@ -16,13 +16,13 @@ No logic function: the cell is a load on its pin.
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00903 | 0.01089 | 0.00968 |
+| A | input | 0.00883 | 0.01074 | 0.00952 |
 | VPWR, VGND | power, ground (met1 rails) | | | |
 | VPB, VNB | nwell, pwell (body) | | | |
 
 ## Size
 
-Width 2.300 um = 5 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 6.2560 um2.
+Width 2.760 um = 6 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 7.5072 um2.
 
 ## Leakage
 

@@ -6,7 +6,7 @@ COUT = MAJ(A, B, CIN), SUM = A ^ B ^ CIN.  Pins as sky130_fd_sc_hd__fa.
 
 ![layout of anvil_sc_hd__fa_1](anvil_sc_hd__fa_1.png)
 
-Layout from `build/gds/anvil_sc_hd__fa_1.gds` rendered by KLayout (checks/render.py, 480 px wide).
+Layout from `build/gds/anvil_sc_hd__fa_1.gds` rendered by KLayout (checks/render.py, 505 px wide).
 
 ## Function
 
@@ -30,9 +30,9 @@ Layout from `build/gds/anvil_sc_hd__fa_1.gds` rendered by KLayout (checks/render
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00735 | 0.00720 | 0.00745 |
-| B | input | 0.00648 | 0.00635 | 0.00657 |
-| CIN | input | 0.00484 | 0.00474 | 0.00491 |
+| A | input | 0.00636 | 0.00620 | 0.00646 |
+| B | input | 0.00612 | 0.00599 | 0.00621 |
+| CIN | input | 0.00517 | 0.00507 | 0.00524 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -40,7 +40,7 @@ Layout from `build/gds/anvil_sc_hd__fa_1.gds` rendered by KLayout (checks/render
 
 ## Size
 
-Width 8.740 um = 19 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 23.7728 um2.
+Width 9.200 um = 20 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 25.0240 um2.
 
 ## Delay, transition and energy
 
@@ -51,26 +51,26 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.2014 (0.2014) | 0.3986 (0.3986) | 0.0949 (0.0949) | 0.0986 (0.0986) | 0.0237 | 0.0065 |
-| A -> COUT | ss | 0.3211 (0.3211) | 0.5933 (0.5933) | 0.1323 (0.1323) | 0.1423 (0.1423) | 0.0190 | 0.0054 |
-| B -> COUT | tt | 0.1987 (0.1939) | 0.3928 (0.3520) | 0.0965 (0.0949) | 0.1023 (0.0986) | 0.0247 | 0.0052 |
-| B -> COUT | ss | 0.3133 (0.3027) | 0.5827 (0.5280) | 0.1356 (0.1324) | 0.1495 (0.1423) | 0.0198 | 0.0043 |
-| CIN -> COUT | tt | 0.1896 (0.1886) | 0.3657 (0.3429) | 0.0969 (0.0942) | 0.1030 (0.0981) | 0.0253 | 0.0046 |
-| CIN -> COUT | ss | 0.2961 (0.2920) | 0.5440 (0.5168) | 0.1373 (0.1312) | 0.1506 (0.1421) | 0.0202 | 0.0039 |
-| A -> SUM | tt | 0.5153 (0.1785) | 0.4808 (0.3512) | 0.0985 (0.0917) | 0.1070 (0.0844) | 0.0268 | 0.0035 |
-| A -> SUM | ss | 0.7932 (0.2790) | 0.7237 (0.5159) | 0.1390 (0.1258) | 0.1552 (0.1238) | 0.0215 | 0.0030 |
-| B -> SUM | tt | 0.5088 (0.1741) | 0.4621 (0.3166) | 0.0986 (0.0906) | 0.1070 (0.0841) | 0.0269 | 0.0024 |
-| B -> SUM | ss | 0.7774 (0.2714) | 0.6945 (0.4681) | 0.1392 (0.1243) | 0.1551 (0.1234) | 0.0216 | 0.0021 |
-| CIN -> SUM | tt | 0.4844 (0.1733) | 0.4481 (0.2810) | 0.0985 (0.0932) | 0.1070 (0.0844) | 0.0272 | 0.0017 |
-| CIN -> SUM | ss | 0.7471 (0.2681) | 0.6732 (0.4193) | 0.1390 (0.1295) | 0.1552 (0.1238) | 0.0218 | 0.0016 |
+| A -> COUT | tt | 0.2034 (0.1998) | 0.3822 (0.3649) | 0.1054 (0.1054) | 0.0991 (0.0973) | 0.0247 | 0.0043 |
+| A -> COUT | ss | 0.3203 (0.3161) | 0.5655 (0.5407) | 0.1467 (0.1466) | 0.1429 (0.1410) | 0.0198 | 0.0035 |
+| B -> COUT | tt | 0.2036 (0.2029) | 0.3917 (0.3392) | 0.1076 (0.1054) | 0.1015 (0.0991) | 0.0248 | 0.0042 |
+| B -> COUT | ss | 0.3202 (0.3164) | 0.5796 (0.5081) | 0.1510 (0.1467) | 0.1485 (0.1430) | 0.0199 | 0.0035 |
+| CIN -> COUT | tt | 0.2028 (0.2022) | 0.3705 (0.3458) | 0.1079 (0.1054) | 0.1023 (0.0972) | 0.0262 | 0.0036 |
+| CIN -> COUT | ss | 0.3182 (0.3148) | 0.5526 (0.5229) | 0.1527 (0.1466) | 0.1499 (0.1409) | 0.0209 | 0.0031 |
+| A -> SUM | tt | 0.5044 (0.1910) | 0.4852 (0.3440) | 0.1083 (0.1024) | 0.1054 (0.0832) | 0.0261 | 0.0032 |
+| A -> SUM | ss | 0.7707 (0.3000) | 0.7311 (0.5071) | 0.1527 (0.1407) | 0.1529 (0.1221) | 0.0209 | 0.0028 |
+| B -> SUM | tt | 0.5135 (0.1797) | 0.4517 (0.3089) | 0.1085 (0.1011) | 0.1054 (0.0828) | 0.0258 | 0.0026 |
+| B -> SUM | ss | 0.7838 (0.2793) | 0.6778 (0.4565) | 0.1529 (0.1387) | 0.1529 (0.1216) | 0.0207 | 0.0022 |
+| CIN -> SUM | tt | 0.4948 (0.1767) | 0.4415 (0.2723) | 0.1084 (0.1031) | 0.1054 (0.0831) | 0.0265 | 0.0021 |
+| CIN -> SUM | ss | 0.7645 (0.2712) | 0.6635 (0.4064) | 0.1528 (0.1431) | 0.1529 (0.1221) | 0.0212 | 0.0019 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 0.572 | 0.092 | 1.038 |
-| ss (ss_100C_1v60) | 3.216 | 0.692 | 5.677 |
-| ff (ff_n40C_1v95) | 0.154 | 0.048 | 0.261 |
+| tt (tt_025C_1v80) | 0.464 | 0.092 | 0.823 |
+| ss (ss_100C_1v60) | 2.687 | 0.693 | 4.619 |
+| ff (ff_n40C_1v95) | 0.124 | 0.048 | 0.200 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).
@@ -92,7 +92,7 @@ Values: ours / kit.
 Regenerate: `make qcrit CELL=fa_1 CORNER=tt` (qcrit/qcrit.tcl; constants and their sources in qcrit/config.tcl).
 
 - netlist: `build/pex/anvil_sc_hd__fa_1.spice` (parasitic C), corner tt (1.80 V, 25 C); every output loaded with 5.0 fF
-- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it
+- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it; ngspice Gear integration, maximum step 5.0 ps
 - fail: any output crosses VDD/2; Qcrit by bisection in 20..120 fC to 1 fC (the smallest charge seen to upset); >120: no upset at 120 fC; n.s.: not sensitive (the polarity pushes the node toward the rail it sits at, and 120 fC does not upset)
 - charge model (paper, section 2): flux fit A exp(-E/t) + f0 over 1..6 MeV to the JESD89A reference spectrum: t = 1.394 MeV, f0/A = 0.04139, R^2 = 0.9997; 20 fC/MeV; normalised over 20..120 fC; nodes weighted equally (keeper nodes X_k of a CCP listed but not counted), both polarities and all input vectors equally likely
 
@@ -100,51 +100,51 @@ Regenerate: `make qcrit CELL=fa_1 CORNER=tt` (qcrit/qcrit.tcl; constants and the
 
 | node | -Q | +Q | upsets/combos | P(fail) | share |
 |---|---|---|---|---|---|
-| n1 | 21.6 (010) | 109.8 (110) | 3/16 | 0.0834 | 4.9% |
-| cob | 21.6 (001) | 45.0 (101) | 8/16 | 0.3134 | 18.4% |
-| n2 | 21.6 (001) | 112.2 (011) | 3/16 | 0.0628 | 3.7% |
-| p1 | 26.2 (100) | 45.0 (101) | 4/16 | 0.1018 | 6.0% |
-| p2 | 63.0 (010) | 45.8 (110) | 3/16 | 0.0640 | 3.8% |
-| n3 | <20 (000) | 81.7 (010) | 4/16 | 0.0911 | 5.4% |
-| sb | <20 (000) | 32.5 (111) | 8/16 | 0.3879 | 22.8% |
+| n1 | 21.6 (010) | 105.2 (110) | 3/16 | 0.0821 | 4.9% |
+| cob | 21.6 (010) | 44.2 (110) | 8/16 | 0.3130 | 18.5% |
+| n2 | 21.6 (001) | 109.1 (011) | 3/16 | 0.0642 | 3.8% |
+| p1 | 27.0 (100) | 44.2 (101) | 4/16 | 0.0993 | 5.9% |
+| p2 | 67.7 (010) | 45.0 (110) | 3/16 | 0.0600 | 3.5% |
+| n3 | <20 (000) | 83.3 (010) | 4/16 | 0.0895 | 5.3% |
+| sb | <20 (000) | 31.7 (111) | 8/16 | 0.3889 | 23.0% |
 | n4 | <20 (011) | >120 | 1/16 | 0.0625 | 3.7% |
-| n5 | <20 (011) | 58.3 (111) | 4/16 | 0.1982 | 11.7% |
-| p3 | 56.7 (101) | 32.5 (111) | 4/16 | 0.1051 | 6.2% |
+| n5 | <20 (011) | 56.7 (111) | 4/16 | 0.1992 | 11.8% |
+| p3 | 57.5 (101) | 32.5 (111) | 4/16 | 0.1037 | 6.1% |
 | p4 | >120 | >120 | 0/16 | 0.0000 | 0.0% |
-| p5 | 23.9 (110) | 42.7 (010) | 6/16 | 0.2309 | 13.6% |
+| p5 | 24.7 (110) | 42.7 (010) | 6/16 | 0.2288 | 13.5% |
 
-Total P(fail | strike) = **0.1417** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1441 if each node rests 80% of the time in its safer state, 0.3142 if in its weaker one.
+Total P(fail | strike) = **0.1409** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1435 if each node rests 80% of the time in its safer state, 0.3147 if in its weaker one.
 
-Most error-prone nodes (P share): sb 22.8%, cob 18.4%, p5 13.6%, n5 11.7%, p3 6.2%.
+Most error-prone nodes (P share): sb 23.0%, cob 18.5%, p5 13.5%, n5 11.8%, p3 6.1%.
 
 ### Qcrit, node x polarity x vector (fC)
 
 | node \ ABCIN | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| n1 -Q | n.s. | 55.9 | 21.6 | n.s. | n.s. | n.s. | n.s. | n.s. |
-| n1 +Q | >120 | >120 | >120 | >120 | >120 | >120 | 109.8 | >120 |
-| cob -Q | 35.6 | 21.6 | 21.6 | n.s. | 22.3 | n.s. | n.s. | n.s. |
-| cob +Q | n.s. | n.s. | n.s. | 45.8 | n.s. | 45.0 | 45.0 | 86.4 |
+| n1 -Q | n.s. | 59.8 | 21.6 | n.s. | n.s. | n.s. | n.s. | n.s. |
+| n1 +Q | >120 | >120 | >120 | >120 | >120 | >120 | 105.2 | >120 |
+| cob -Q | 35.6 | 22.3 | 21.6 | n.s. | 22.3 | n.s. | n.s. | n.s. |
+| cob +Q | n.s. | n.s. | n.s. | 45.8 | n.s. | 45.0 | 44.2 | 85.6 |
 | n2 -Q | n.s. | 21.6 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
-| n2 +Q | >120 | >120 | >120 | 112.2 | >120 | 112.2 | >120 | >120 |
-| p1 -Q | 111.4 | 61.4 | >120 | >120 | 26.2 | >120 | >120 | >120 |
-| p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 45.0 | n.s. | n.s. |
-| p2 -Q | >120 | >120 | 63.0 | >120 | 63.8 | >120 | >120 | >120 |
-| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 45.8 | n.s. |
+| n2 +Q | >120 | >120 | >120 | 109.1 | >120 | 109.1 | >120 | >120 |
+| p1 -Q | 114.5 | 63.8 | >120 | >120 | 27.0 | >120 | >120 | >120 |
+| p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 44.2 | n.s. | n.s. |
+| p2 -Q | >120 | >120 | 67.7 | >120 | 68.4 | >120 | >120 | >120 |
+| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 45.0 | n.s. |
 | n3 -Q | <20 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
-| n3 +Q | >120 | 82.5 | 81.7 | >120 | 82.5 | >120 | >120 | >120 |
+| n3 +Q | >120 | 84.1 | 83.3 | >120 | 84.1 | >120 | >120 | >120 |
 | sb -Q | <20 | n.s. | n.s. | <20 | n.s. | <20 | <20 | n.s. |
-| sb +Q | n.s. | 43.4 | 42.7 | n.s. | 42.7 | n.s. | n.s. | 32.5 |
+| sb +Q | n.s. | 43.4 | 42.7 | n.s. | 42.7 | n.s. | n.s. | 31.7 |
 | n4 -Q | n.s. | n.s. | n.s. | <20 | n.s. | n.s. | n.s. | n.s. |
 | n4 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
 | n5 -Q | 25.5 | n.s. | n.s. | <20 | n.s. | <20 | n.s. | n.s. |
-| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 58.3 |
-| p3 -Q | >120 | >120 | >120 | 59.1 | >120 | 56.7 | 56.7 | >120 |
+| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 56.7 |
+| p3 -Q | >120 | >120 | >120 | 59.8 | >120 | 57.5 | 57.5 | >120 |
 | p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 32.5 |
 | p4 -Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
 | p4 +Q | n.s. | n.s. | n.s. | n.s. | >120 | n.s. | n.s. | n.s. |
-| p5 -Q | 28.6 | >120 | >120 | 52.8 | >120 | 34.1 | 23.9 | >120 |
-| p5 +Q | n.s. | n.s. | 42.7 | n.s. | 44.2 | n.s. | n.s. | n.s. |
+| p5 -Q | 28.6 | >120 | >120 | 53.6 | >120 | 34.8 | 24.7 | >120 |
+| p5 +Q | n.s. | n.s. | 42.7 | n.s. | 43.4 | n.s. | n.s. | n.s. |
 
 ### Sweep and benchmark
 
@@ -152,8 +152,8 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (fa_1) | 520 | 25.4 | 2 | 20.5 |
-| full sweep (fa_1) | 2064 | 69.2 | 2 | 29.8 |
+| bisection (fa_1) | 520 | 16.9 | 3 | 30.7 |
+| full sweep (fa_1) | 2064 | 33.2 | 3 | 62.1 |
 
-Wall time of the whole target 94.6 s (each session loads the models once, ~4 s); machine load average 5.00 at the start (8 shared cores).
+Wall time of the whole target 50.3 s (each session loads the models once, ~4 s); machine load average 6.51 at the start (8 shared cores).
 

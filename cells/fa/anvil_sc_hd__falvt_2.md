@@ -6,7 +6,7 @@ COUT = MAJ(A, B, CIN), SUM = A ^ B ^ CIN.  Pins as sky130_fd_sc_hd__fa.
 
 ![layout of anvil_sc_hd__falvt_2](anvil_sc_hd__falvt_2.png)
 
-Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/render.py, 531 px wide).
+Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/render.py, 556 px wide).
 
 ## Function
 
@@ -30,9 +30,9 @@ Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/ren
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00682 | 0.00666 | 0.00692 |
-| B | input | 0.00644 | 0.00630 | 0.00652 |
-| CIN | input | 0.00499 | 0.00489 | 0.00504 |
+| A | input | 0.00638 | 0.00623 | 0.00649 |
+| B | input | 0.00660 | 0.00647 | 0.00670 |
+| CIN | input | 0.00507 | 0.00497 | 0.00514 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -40,7 +40,7 @@ Layout from `build/gds/anvil_sc_hd__falvt_2.gds` rendered by KLayout (checks/ren
 
 ## Size
 
-Width 9.660 um = 21 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 26.2752 um2.
+Width 10.120 um = 22 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 27.5264 um2.
 
 ## Delay, transition and energy
 
@@ -51,26 +51,26 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.2021 (0.1982) | 0.4207 (0.4019) | 0.0666 (0.0666) | 0.0858 (0.0829) | 0.0321 | 0.0145 |
-| A -> COUT | ss | 0.3308 (0.3259) | 0.6408 (0.6130) | 0.0998 (0.0997) | 0.1200 (0.1174) | 0.0254 | 0.0108 |
-| B -> COUT | tt | 0.1915 (0.1908) | 0.4074 (0.3462) | 0.0689 (0.0666) | 0.0857 (0.0819) | 0.0328 | 0.0135 |
-| B -> COUT | ss | 0.3107 (0.3068) | 0.6184 (0.5306) | 0.1035 (0.0998) | 0.1201 (0.1200) | 0.0258 | 0.0100 |
-| CIN -> COUT | tt | 0.1905 (0.1876) | 0.3804 (0.3539) | 0.0697 (0.0666) | 0.0828 (0.0823) | 0.0336 | 0.0130 |
-| CIN -> COUT | ss | 0.3084 (0.3002) | 0.5809 (0.5459) | 0.1060 (0.0997) | 0.1212 (0.1172) | 0.0264 | 0.0098 |
-| A -> SUM | tt | 0.6044 (0.1634) | 0.5028 (0.3558) | 0.0735 (0.0615) | 0.1000 (0.0722) | 0.0345 | 0.0120 |
-| A -> SUM | ss | 0.9265 (0.2595) | 0.7821 (0.5358) | 0.1110 (0.0900) | 0.1407 (0.1033) | 0.0272 | 0.0088 |
-| B -> SUM | tt | 0.5901 (0.1656) | 0.5063 (0.3390) | 0.0735 (0.0609) | 0.1000 (0.0719) | 0.0347 | 0.0112 |
-| B -> SUM | ss | 0.9026 (0.2637) | 0.7902 (0.5133) | 0.1111 (0.0893) | 0.1407 (0.1029) | 0.0274 | 0.0082 |
-| CIN -> SUM | tt | 0.5662 (0.1603) | 0.4895 (0.3002) | 0.0725 (0.0633) | 0.1000 (0.0717) | 0.0350 | 0.0109 |
-| CIN -> SUM | ss | 0.8747 (0.2521) | 0.7858 (0.4570) | 0.1110 (0.0934) | 0.1406 (0.1033) | 0.0276 | 0.0079 |
+| A -> COUT | tt | 0.1917 (0.1917) | 0.3886 (0.3886) | 0.0705 (0.0705) | 0.0883 (0.0883) | 0.0289 | 0.0125 |
+| A -> COUT | ss | 0.3140 (0.3140) | 0.5929 (0.5929) | 0.1051 (0.1051) | 0.1267 (0.1267) | 0.0230 | 0.0095 |
+| B -> COUT | tt | 0.1983 (0.1915) | 0.4088 (0.3651) | 0.0721 (0.0705) | 0.0883 (0.0867) | 0.0300 | 0.0120 |
+| B -> COUT | ss | 0.3230 (0.3085) | 0.6232 (0.5627) | 0.1075 (0.1051) | 0.1294 (0.1267) | 0.0238 | 0.0091 |
+| CIN -> COUT | tt | 0.1877 (0.1850) | 0.3778 (0.3522) | 0.0727 (0.0698) | 0.0872 (0.0868) | 0.0309 | 0.0113 |
+| CIN -> COUT | ss | 0.3032 (0.2956) | 0.5787 (0.5459) | 0.1099 (0.1037) | 0.1306 (0.1255) | 0.0243 | 0.0087 |
+| A -> SUM | tt | 0.5532 (0.1674) | 0.5024 (0.3618) | 0.0763 (0.0654) | 0.1017 (0.0744) | 0.0328 | 0.0089 |
+| A -> SUM | ss | 0.8527 (0.2675) | 0.7826 (0.5464) | 0.1146 (0.0954) | 0.1451 (0.1090) | 0.0260 | 0.0066 |
+| B -> SUM | tt | 0.5711 (0.1595) | 0.4844 (0.3284) | 0.0763 (0.0642) | 0.1016 (0.0742) | 0.0329 | 0.0082 |
+| B -> SUM | ss | 0.8753 (0.2527) | 0.7805 (0.4975) | 0.1147 (0.0935) | 0.1452 (0.1086) | 0.0261 | 0.0061 |
+| CIN -> SUM | tt | 0.5441 (0.1602) | 0.4815 (0.2966) | 0.0755 (0.0670) | 0.1016 (0.0745) | 0.0334 | 0.0077 |
+| CIN -> SUM | ss | 0.8414 (0.2521) | 0.7676 (0.4534) | 0.1145 (0.0984) | 0.1452 (0.1089) | 0.0265 | 0.0057 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 1.089 | 0.110 | 2.055 |
-| ss (ss_100C_1v60) | 6.080 | 0.770 | 11.323 |
-| ff (ff_n40C_1v95) | 0.276 | 0.057 | 0.497 |
+| tt (tt_025C_1v80) | 0.872 | 0.106 | 1.624 |
+| ss (ss_100C_1v60) | 5.008 | 0.743 | 9.207 |
+| ff (ff_n40C_1v95) | 0.215 | 0.056 | 0.375 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).
@@ -83,6 +83,6 @@ Values: ours / kit.
 
 | corner | kit cell | area (um2) | worst delay (ps) | energy (fJ per output transition) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | fa_2 | 27.53 / 22.52 | 723.9 / 597.8 | 49.69 / 34.37 | 10.905 / 0.044 |
-| ss | fa_2 | 27.53 / 22.52 | 1109.3 / 956.8 | 36.84 / 27.30 | 31.629 / 0.049 |
+| tt | fa_2 | 26.28 / 22.52 | 606.1 / 597.8 | 37.45 / 34.37 | 1.089 / 0.044 |
+| ss | fa_2 | 26.28 / 22.52 | 931.1 / 956.8 | 29.29 / 27.30 | 6.080 / 0.049 |
 

@@ -30,9 +30,9 @@ Layout from `build/gds/anvil_sc_hd__fah_1.gds` rendered by KLayout (checks/rende
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00786 | 0.00773 | 0.00795 |
-| B | input | 0.00729 | 0.00716 | 0.00737 |
-| CIN | input | 0.00542 | 0.00533 | 0.00548 |
+| A | input | 0.00852 | 0.00838 | 0.00860 |
+| B | input | 0.00762 | 0.00751 | 0.00770 |
+| CIN | input | 0.00541 | 0.00533 | 0.00546 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -40,7 +40,7 @@ Layout from `build/gds/anvil_sc_hd__fah_1.gds` rendered by KLayout (checks/rende
 
 ## Size
 
-Width 22.540 um = 49 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 61.3088 um2.
+Width 23.460 um = 51 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 63.8112 um2.
 
 ## Delay, transition and energy
 
@@ -51,26 +51,26 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.2818 (0.2797) | 0.6060 (0.5891) | 0.1146 (0.1145) | 0.1645 (0.1618) | 0.0777 | 0.0618 |
-| A -> COUT | ss | 0.4646 (0.4628) | 0.8605 (0.8381) | 0.1691 (0.1690) | 0.2091 (0.2069) | 0.0604 | 0.0468 |
-| B -> COUT | tt | 0.2763 (0.2701) | 0.5986 (0.5393) | 0.1173 (0.1145) | 0.1645 (0.1634) | 0.0787 | 0.0615 |
-| B -> COUT | ss | 0.4539 (0.4383) | 0.8482 (0.7734) | 0.1736 (0.1692) | 0.2145 (0.2091) | 0.0609 | 0.0464 |
-| CIN -> COUT | tt | 0.2708 (0.2657) | 0.5671 (0.5398) | 0.1179 (0.1146) | 0.1649 (0.1618) | 0.0795 | 0.0609 |
-| CIN -> COUT | ss | 0.4430 (0.4297) | 0.8058 (0.7772) | 0.1764 (0.1690) | 0.2171 (0.2069) | 0.0615 | 0.0464 |
-| A -> SUM | tt | 0.9566 (0.2606) | 0.9912 (0.5959) | 0.1367 (0.1131) | 0.2573 (0.1599) | 0.0828 | 0.0609 |
-| A -> SUM | ss | 1.3881 (0.4207) | 1.3938 (0.8437) | 0.2076 (0.1649) | 0.3112 (0.2049) | 0.0649 | 0.0451 |
-| B -> SUM | tt | 0.9484 (0.2555) | 0.9770 (0.5683) | 0.1367 (0.1120) | 0.2573 (0.1574) | 0.0832 | 0.0600 |
-| B -> SUM | ss | 1.3743 (0.4110) | 1.3731 (0.8081) | 0.2080 (0.1632) | 0.3112 (0.2032) | 0.0651 | 0.0444 |
-| CIN -> SUM | tt | 0.9261 (0.2488) | 0.9572 (0.5273) | 0.1354 (0.1148) | 0.2573 (0.1594) | 0.0837 | 0.0592 |
-| CIN -> SUM | ss | 1.3625 (0.3957) | 1.3418 (0.7554) | 0.2077 (0.1681) | 0.3112 (0.2113) | 0.0657 | 0.0437 |
+| A -> COUT | tt | 0.3001 (0.2972) | 0.6538 (0.6340) | 0.1268 (0.1266) | 0.1844 (0.1815) | 0.0762 | 0.0604 |
+| A -> COUT | ss | 0.4958 (0.4929) | 0.9331 (0.9064) | 0.1876 (0.1874) | 0.2429 (0.2403) | 0.0594 | 0.0459 |
+| B -> COUT | tt | 0.3016 (0.2921) | 0.6540 (0.5997) | 0.1294 (0.1266) | 0.1844 (0.1840) | 0.0768 | 0.0605 |
+| B -> COUT | ss | 0.4983 (0.4767) | 0.9319 (0.8655) | 0.1922 (0.1875) | 0.2486 (0.2430) | 0.0600 | 0.0461 |
+| CIN -> COUT | tt | 0.2862 (0.2812) | 0.6053 (0.5780) | 0.1300 (0.1268) | 0.1854 (0.1815) | 0.0786 | 0.0587 |
+| CIN -> COUT | ss | 0.4691 (0.4561) | 0.8640 (0.8361) | 0.1948 (0.1876) | 0.2507 (0.2403) | 0.0611 | 0.0448 |
+| A -> SUM | tt | 0.9803 (0.2691) | 1.0297 (0.6165) | 0.1462 (0.1228) | 0.2723 (0.1729) | 0.0812 | 0.0586 |
+| A -> SUM | ss | 1.4250 (0.4346) | 1.4516 (0.8767) | 0.2215 (0.1790) | 0.3395 (0.2297) | 0.0637 | 0.0438 |
+| B -> SUM | tt | 0.9798 (0.2564) | 0.9992 (0.5810) | 0.1462 (0.1214) | 0.2722 (0.1705) | 0.0812 | 0.0578 |
+| B -> SUM | ss | 1.4226 (0.4119) | 1.4058 (0.8283) | 0.2219 (0.1768) | 0.3394 (0.2279) | 0.0637 | 0.0433 |
+| CIN -> SUM | tt | 0.9400 (0.2562) | 0.9927 (0.5454) | 0.1450 (0.1244) | 0.2722 (0.1738) | 0.0822 | 0.0566 |
+| CIN -> SUM | ss | 1.3843 (0.4077) | 1.3949 (0.7860) | 0.2216 (0.1822) | 0.3395 (0.2355) | 0.0645 | 0.0422 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 0.732 | 0.249 | 1.098 |
-| ss (ss_100C_1v60) | 4.635 | 2.500 | 6.085 |
-| ff (ff_n40C_1v95) | 0.196 | 0.091 | 0.287 |
+| tt (tt_025C_1v80) | 0.623 | 0.248 | 0.883 |
+| ss (ss_100C_1v60) | 4.099 | 2.487 | 5.027 |
+| ff (ff_n40C_1v95) | 0.165 | 0.091 | 0.226 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).
@@ -82,7 +82,7 @@ Not available yet: reports/kit_compare.md (`make compare`) has no row for fah_1.
 ## Hardening
 
 A cross-coupled inverter pair (CCP) hangs on cob, sb: the default `-ccp` set of the family,
-the nodes the Qcrit flow finds most error-prone in the plain twin fa_1 at tt (reports/qcrit_fa_1_tt.md: sb 22.8%, cob 18.4%, p5 13.6%, n5 11.7%, p3 6.2%.)
+the nodes the Qcrit flow finds most error-prone in the plain twin fa_1 at tt (reports/qcrit_fa_1_tt.md: sb 23.0%, cob 18.5%, p5 13.5%, n5 11.8%, p3 6.1%.)
 The stage after each protected node pulls down through nfet_01v8_lvt; its pFETs stay pfet_01v8 (pfet_01v8_lvt, drawn at L = 0.35 um, measured slower on the extracted cells and its LVTN must keep lvtn.9 from kit HVTP).
 
 ## Qcrit at tt (reports/qcrit_fah_1_tt.md)
@@ -91,7 +91,7 @@ The stage after each protected node pulls down through nfet_01v8_lvt; its pFETs 
 Regenerate: `make qcrit CELL=fah_1 CORNER=tt` (qcrit/qcrit.tcl; constants and their sources in qcrit/config.tcl).
 
 - netlist: `build/pex/anvil_sc_hd__fah_1.spice` (parasitic C), corner tt (1.80 V, 25 C); every output loaded with 5.0 fF
-- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it
+- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it; ngspice Gear integration, maximum step 5.0 ps
 - fail: any output crosses VDD/2; Qcrit by bisection in 20..120 fC to 1 fC (the smallest charge seen to upset); >120: no upset at 120 fC; n.s.: not sensitive (the polarity pushes the node toward the rail it sits at, and 120 fC does not upset)
 - charge model (paper, section 2): flux fit A exp(-E/t) + f0 over 1..6 MeV to the JESD89A reference spectrum: t = 1.394 MeV, f0/A = 0.04139, R^2 = 0.9997; 20 fC/MeV; normalised over 20..120 fC; nodes weighted equally (keeper nodes X_k of a CCP listed but not counted), both polarities and all input vectors equally likely
 
@@ -99,53 +99,53 @@ Regenerate: `make qcrit CELL=fah_1 CORNER=tt` (qcrit/qcrit.tcl; constants and th
 
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
-| n1 | 36.4 (010) | >120 | 1/16 | 0.0383 | 4.2% | 0.0834 |
-| **cob** (CCP) | 36.4 (010) | 57.5 (101) | 8/16 | 0.2011 | 21.9% | 0.3134 |
-| n2 | 36.4 (001) | >120 | 1/16 | 0.0383 | 4.2% | 0.0628 |
-| p1 | 45.0 (100) | 58.3 (101) | 3/16 | 0.0515 | 5.6% | 0.1018 |
-| p2 | 114.5 (010) | 58.3 (110) | 3/16 | 0.0221 | 2.4% | 0.0640 |
-| n3 | 31.7 (000) | 98.1 (010) | 4/16 | 0.0582 | 6.3% | 0.0911 |
-| **sb** (CCP) | 32.5 (000) | 47.3 (111) | 8/16 | 0.2380 | 25.9% | 0.3879 |
+| n1 | 37.2 (010) | >120 | 1/16 | 0.0374 | 4.1% | 0.0821 |
+| **cob** (CCP) | 37.2 (010) | 59.8 (101) | 8/16 | 0.1939 | 21.5% | 0.3130 |
+| n2 | 37.2 (001) | >120 | 1/16 | 0.0374 | 4.1% | 0.0642 |
+| p1 | 45.8 (100) | 59.8 (101) | 3/16 | 0.0494 | 5.5% | 0.0993 |
+| p2 | 117.7 (010) | 60.6 (110) | 3/16 | 0.0195 | 2.2% | 0.0600 |
+| n3 | 30.9 (000) | 101.2 (010) | 4/16 | 0.0565 | 6.3% | 0.0895 |
+| **sb** (CCP) | 31.7 (000) | 47.3 (111) | 8/16 | 0.2396 | 26.6% | 0.3889 |
 | n4 | 36.4 (011) | >120 | 1/16 | 0.0383 | 4.2% | 0.0625 |
-| n5 | 35.6 (101) | 95.0 (111) | 3/16 | 0.0831 | 9.0% | 0.1982 |
-| p3 | 112.2 (101) | 48.1 (111) | 4/16 | 0.0312 | 3.4% | 0.1051 |
+| n5 | 35.6 (101) | 107.5 (111) | 3/16 | 0.0801 | 8.9% | 0.1992 |
+| p3 | 112.2 (101) | 48.9 (111) | 4/16 | 0.0307 | 3.4% | 0.1037 |
 | p4 | >120 | >120 | 0/16 | 0.0000 | 0.0% | 0.0000 |
-| p5 | 42.7 (110) | 63.0 (010) | 6/16 | 0.1204 | 13.1% | 0.2309 |
+| p5 | 42.7 (110) | 63.8 (010) | 6/16 | 0.1188 | 13.2% | 0.2288 |
 | cob_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 | sb_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.0767** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0790 if each node rests 80% of the time in its safer state, 0.1975 if in its weaker one.
+Total P(fail | strike) = **0.0751** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0771 if each node rests 80% of the time in its safer state, 0.1950 if in its weaker one.
 
-Most error-prone nodes (P share): sb 25.9%, cob 21.9%, p5 13.1%, n5 9.0%, n3 6.3%.
+Most error-prone nodes (P share): sb 26.6%, cob 21.5%, p5 13.2%, n5 8.9%, n3 6.3%.
 
 ### Qcrit, node x polarity x vector (fC)
 
 | node \ ABCIN | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| n1 -Q | n.s. | n.s. | 36.4 | n.s. | n.s. | n.s. | n.s. | n.s. |
+| n1 -Q | n.s. | n.s. | 37.2 | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n1 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| cob -Q | 55.2 | 37.2 | 36.4 | n.s. | 37.2 | n.s. | n.s. | n.s. |
-| cob +Q | n.s. | n.s. | n.s. | 59.1 | n.s. | 57.5 | 57.5 | 98.9 |
-| n2 -Q | n.s. | 36.4 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
+| cob -Q | 55.9 | 38.0 | 37.2 | n.s. | 38.0 | n.s. | n.s. | n.s. |
+| cob +Q | n.s. | n.s. | n.s. | 60.6 | n.s. | 59.8 | 59.8 | 101.2 |
+| n2 -Q | n.s. | 37.2 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n2 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p1 -Q | >120 | 113.0 | >120 | >120 | 45.0 | >120 | >120 | >120 |
-| p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 58.3 | n.s. | n.s. |
-| p2 -Q | >120 | >120 | 114.5 | >120 | 116.1 | >120 | >120 | >120 |
-| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 58.3 | n.s. |
-| n3 -Q | 31.7 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
-| n3 +Q | >120 | 99.7 | 98.1 | >120 | 98.1 | >120 | >120 | >120 |
-| sb -Q | 32.5 | n.s. | n.s. | 36.4 | n.s. | 36.4 | 37.2 | n.s. |
-| sb +Q | n.s. | 63.8 | 62.2 | n.s. | 62.2 | n.s. | n.s. | 47.3 |
+| p1 -Q | >120 | 115.3 | >120 | >120 | 45.8 | >120 | >120 | >120 |
+| p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 59.8 | n.s. | n.s. |
+| p2 -Q | >120 | >120 | 117.7 | >120 | 119.2 | >120 | >120 | >120 |
+| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 60.6 | n.s. |
+| n3 -Q | 30.9 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
+| n3 +Q | >120 | 103.6 | 101.2 | >120 | 102.0 | >120 | >120 | >120 |
+| sb -Q | 31.7 | n.s. | n.s. | 36.4 | n.s. | 35.6 | 36.4 | n.s. |
+| sb +Q | n.s. | 64.5 | 63.0 | n.s. | 63.0 | n.s. | n.s. | 47.3 |
 | n4 -Q | n.s. | n.s. | n.s. | 36.4 | n.s. | n.s. | n.s. | n.s. |
 | n4 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
 | n5 -Q | n.s. | n.s. | n.s. | 36.4 | n.s. | 35.6 | n.s. | n.s. |
-| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 95.0 |
-| p3 -Q | >120 | >120 | >120 | 114.5 | >120 | 112.2 | 113.8 | >120 |
-| p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 48.1 |
+| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 107.5 |
+| p3 -Q | >120 | >120 | >120 | 114.5 | >120 | 112.2 | 113.0 | >120 |
+| p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 48.9 |
 | p4 -Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
 | p4 +Q | n.s. | n.s. | n.s. | n.s. | >120 | n.s. | n.s. | n.s. |
-| p5 -Q | 55.2 | >120 | >120 | 83.3 | >120 | 54.4 | 42.7 | >120 |
-| p5 +Q | n.s. | n.s. | 63.0 | n.s. | 64.5 | n.s. | n.s. | n.s. |
+| p5 -Q | 55.2 | >120 | >120 | 84.1 | >120 | 55.2 | 42.7 | >120 |
+| p5 +Q | n.s. | n.s. | 63.8 | n.s. | 65.3 | n.s. | n.s. | n.s. |
 | cob_k -Q | n.s. | n.s. | n.s. | >120 | n.s. | >120 | >120 | >120 |
 | cob_k +Q | >120 | >120 | >120 | n.s. | >120 | n.s. | n.s. | n.s. |
 | sb_k -Q | n.s. | >120 | >120 | n.s. | >120 | n.s. | n.s. | >120 |
@@ -153,208 +153,28 @@ Most error-prone nodes (P share): sb 25.9%, cob 21.9%, p5 13.1%, n5 9.0%, n3 6.3
 
 ### Against the plain twin fa_1
 
-Total P(fail | strike): plain 0.1417, hardened 0.0767, ratio **0.541** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.1409, hardened 0.0751, ratio **0.533** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
-| sb | -Q | 000 | <20 | 32.5 | >=+12.1 fC (+61%) |
-| sb | +Q | 001 | 43.4 | 63.8 | +20.3 fC (+47%) |
-| sb | +Q | 010 | 42.7 | 62.2 | +19.5 fC (+46%) |
+| sb | -Q | 000 | <20 | 31.7 | >=+11.3 fC (+57%) |
+| sb | +Q | 001 | 43.4 | 64.5 | +21.1 fC (+49%) |
+| sb | +Q | 010 | 42.7 | 63.0 | +20.3 fC (+48%) |
 | sb | -Q | 011 | <20 | 36.4 | >=+16.0 fC (+80%) |
-| sb | +Q | 100 | 42.7 | 62.2 | +19.5 fC (+46%) |
-| sb | -Q | 101 | <20 | 36.4 | >=+16.0 fC (+80%) |
-| sb | -Q | 110 | <20 | 37.2 | >=+16.8 fC (+84%) |
-| sb | +Q | 111 | 32.5 | 47.3 | +14.8 fC (+46%) |
-| cob | -Q | 000 | 35.6 | 55.2 | +19.5 fC (+55%) |
-| cob | -Q | 001 | 21.6 | 37.2 | +15.6 fC (+74%) |
-| cob | -Q | 010 | 21.6 | 36.4 | +14.8 fC (+70%) |
-| cob | +Q | 011 | 45.8 | 59.1 | +13.3 fC (+29%) |
-| cob | -Q | 100 | 22.3 | 37.2 | +14.8 fC (+68%) |
-| cob | +Q | 101 | 45.0 | 57.5 | +12.5 fC (+28%) |
-| cob | +Q | 110 | 45.0 | 57.5 | +12.5 fC (+28%) |
-| cob | +Q | 111 | 86.4 | 98.9 | +12.5 fC (+15%) |
-
-16 of 16 higher in the hardened cell; smallest margin +15% (target >= +25% at tt: missed).
-
-#### Delay and energy against the plain twin (input slew 0.1 ns, load 0.005 pF, every output)
-
-| arc | plain ps | hardened ps | penalty |
-|---|---|---|---|
-| A rise -> COUT rise, B=0 CIN=1 | 189.6 | 265.6 | +40.1% |
-| A fall -> COUT fall, B=0 CIN=1 | 382.4 | 576.6 | +50.8% |
-| A rise -> COUT rise, B=1 CIN=0 | 190.1 | 263.2 | +38.4% |
-| A fall -> COUT fall, B=1 CIN=0 | 379.0 | 561.2 | +48.1% |
-| B rise -> COUT rise, A=0 CIN=1 | 182.2 | 253.0 | +38.9% |
-| B fall -> COUT fall, A=0 CIN=1 | 377.7 | 569.9 | +50.9% |
-| B rise -> COUT rise, A=1 CIN=0 | 190.3 | 262.5 | +37.9% |
-| B fall -> COUT fall, A=1 CIN=0 | 337.0 | 511.7 | +51.8% |
-| CIN rise -> COUT rise, A=0 B=1 | 179.6 | 250.9 | +39.7% |
-| CIN fall -> COUT fall, A=0 B=1 | 352.1 | 539.5 | +53.2% |
-| CIN rise -> COUT rise, A=1 B=0 | 181.5 | 257.1 | +41.6% |
-| CIN fall -> COUT fall, A=1 B=0 | 327.9 | 511.2 | +55.9% |
-| A rise -> SUM rise, B=0 CIN=0 | 170.0 | 247.7 | +45.7% |
-| A fall -> SUM fall, B=0 CIN=0 | 461.1 | 946.5 | +105.3% |
-| A rise -> SUM fall, B=0 CIN=1 | 396.6 | 763.3 | +92.4% |
-| A fall -> SUM rise, B=0 CIN=1 | 504.8 | 936.4 | +85.5% |
-| A rise -> SUM fall, B=1 CIN=0 | 375.6 | 733.3 | +95.2% |
-| A fall -> SUM rise, B=1 CIN=0 | 506.8 | 931.5 | +83.8% |
-| A rise -> SUM rise, B=1 CIN=1 | 206.1 | 344.4 | +67.1% |
-| A fall -> SUM fall, B=1 CIN=1 | 342.3 | 572.8 | +67.3% |
-| B rise -> SUM rise, A=0 CIN=0 | 165.5 | 242.6 | +46.5% |
-| B fall -> SUM fall, A=0 CIN=0 | 444.4 | 933.2 | +110.0% |
-| B rise -> SUM fall, A=0 CIN=1 | 413.4 | 780.6 | +88.8% |
-| B fall -> SUM rise, A=0 CIN=1 | 499.4 | 928.9 | +86.0% |
-| B rise -> SUM fall, A=1 CIN=0 | 375.3 | 732.2 | +95.1% |
-| B fall -> SUM rise, A=1 CIN=0 | 474.3 | 904.7 | +90.8% |
-| B rise -> SUM rise, A=1 CIN=1 | 199.9 | 341.9 | +71.1% |
-| B fall -> SUM fall, A=1 CIN=1 | 307.8 | 545.4 | +77.2% |
-| CIN rise -> SUM rise, A=0 B=0 | 162.7 | 234.4 | +44.1% |
-| CIN fall -> SUM fall, A=0 B=0 | 428.9 | 912.1 | +112.7% |
-| CIN rise -> SUM fall, A=0 B=1 | 410.4 | 778.7 | +89.7% |
-| CIN fall -> SUM rise, A=0 B=1 | 477.8 | 908.9 | +90.2% |
-| CIN rise -> SUM fall, A=1 B=0 | 386.0 | 752.9 | +95.0% |
-| CIN fall -> SUM rise, A=1 B=0 | 459.2 | 903.9 | +96.8% |
-| CIN rise -> SUM rise, A=1 B=1 | 196.9 | 339.4 | +72.4% |
-| CIN fall -> SUM fall, A=1 B=1 | 271.4 | 503.9 | +85.6% |
-
-Worst delay penalty +112.7% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
-
-Supply energy per input edge (load charge included):
-
-| input edge, side inputs | plain fJ | hardened fJ | penalty |
-|---|---|---|---|
-| A fall, B=0 CIN=0 | 26.5 | 97.3 | +267.9% |
-| A rise, B=0 CIN=0 | 19.8 | 75.9 | +283.7% |
-| A fall, B=0 CIN=1 | 57.2 | 169.7 | +196.7% |
-| A rise, B=0 CIN=1 | 34.4 | 143.9 | +317.9% |
-| A fall, B=1 CIN=0 | 57.6 | 169.2 | +193.7% |
-| A rise, B=1 CIN=0 | 34.3 | 144.0 | +319.5% |
-| A fall, B=1 CIN=1 | 25.9 | 80.4 | +210.3% |
-| A rise, B=1 CIN=1 | 20.2 | 78.2 | +288.1% |
-| B fall, A=0 CIN=0 | 24.1 | 95.5 | +296.3% |
-| B rise, A=0 CIN=0 | 21.2 | 76.4 | +261.1% |
-| B fall, A=0 CIN=1 | 55.7 | 169.2 | +203.8% |
-| B rise, A=0 CIN=1 | 36.1 | 145.1 | +301.5% |
-| B fall, A=1 CIN=0 | 54.4 | 167.7 | +208.2% |
-| B rise, A=1 CIN=0 | 36.9 | 146.1 | +296.4% |
-| B fall, A=1 CIN=1 | 21.8 | 76.3 | +249.9% |
-| B rise, A=1 CIN=1 | 21.9 | 80.0 | +264.5% |
-| CIN fall, A=0 B=0 | 22.9 | 94.1 | +311.6% |
-| CIN rise, A=0 B=0 | 22.3 | 77.4 | +247.0% |
-| CIN fall, A=0 B=1 | 53.9 | 166.4 | +208.8% |
-| CIN rise, A=0 B=1 | 37.7 | 147.6 | +291.2% |
-| CIN fall, A=1 B=0 | 53.6 | 168.0 | +213.4% |
-| CIN rise, A=1 B=0 | 36.9 | 146.5 | +297.0% |
-| CIN fall, A=1 B=1 | 19.2 | 73.0 | +279.9% |
-| CIN rise, A=1 B=1 | 23.3 | 82.0 | +252.2% |
-
-Worst energy penalty +319.5% (A rise, B=1 CIN=0).
-
-### Sweep and benchmark
-
-Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarity at its worst vector: `build/qcrit/fah_1_tt/sweep.csv`, plot `build/qcrit/fah_1_tt/sweep.svg`.
-
-| step | transient runs | wall s | ngspice sessions | runs/s |
-|---|---|---|---|---|
-| bisection (fah_1) | 560 | 42.9 | 2 | 13.0 |
-| full sweep (fah_1) | 2408 | 117.5 | 2 | 20.5 |
-| bisection (plain twin) | 520 | 18.5 | 2 | 28.2 |
-| arc penalty (both cells) | 36 | 19.9 | 1 | 1.8 |
-
-Wall time of the whole target 198.9 s (each session loads the models once, ~4 s); machine load average 6.01 at the start (8 shared cores).
-
-## Qcrit at ss (reports/qcrit_fah_1_ss.md)
-
-
-Regenerate: `make qcrit CELL=fah_1 CORNER=ss` (qcrit/qcrit.tcl; constants and their sources in qcrit/config.tcl).
-
-- netlist: `build/pex/anvil_sc_hd__fah_1.spice` (parasitic C), corner ss (1.60 V, 100 C); every output loaded with 5.0 fF
-- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it
-- fail: any output crosses VDD/2; Qcrit by bisection in 20..120 fC to 1 fC (the smallest charge seen to upset); >120: no upset at 120 fC; n.s.: not sensitive (the polarity pushes the node toward the rail it sits at, and 120 fC does not upset)
-- charge model (paper, section 2): flux fit A exp(-E/t) + f0 over 1..6 MeV to the JESD89A reference spectrum: t = 1.394 MeV, f0/A = 0.04139, R^2 = 0.9997; 20 fC/MeV; normalised over 20..120 fC; nodes weighted equally (keeper nodes X_k of a CCP listed but not counted), both polarities and all input vectors equally likely
-
-### Worst Qcrit per node and polarity (fC, input vector ABCIN)
-
-| node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
-|---|---|---|---|---|---|---|
-| n1 | 27.0 (010) | >120 | 1/16 | 0.0505 | 3.7% | 0.0641 |
-| **cob** (CCP) | 27.0 (001) | 38.8 (101) | 8/16 | 0.3099 | 22.8% | 0.4134 |
-| n2 | 27.8 (001) | >120 | 1/16 | 0.0494 | 3.6% | 0.0625 |
-| p1 | 34.8 (100) | 38.8 (101) | 3/16 | 0.0847 | 6.2% | 0.1513 |
-| p2 | 88.8 (010) | 39.5 (110) | 3/16 | 0.0494 | 3.6% | 0.1027 |
-| n3 | 23.9 (000) | >120 | 1/16 | 0.0555 | 4.1% | 0.0925 |
-| **sb** (CCP) | 23.9 (000) | 32.5 (111) | 8/16 | 0.3460 | 25.4% | 0.4677 |
-| n4 | 27.8 (011) | >120 | 1/16 | 0.0494 | 3.6% | 0.0625 |
-| n5 | 27.0 (101) | 83.3 (111) | 3/16 | 0.1091 | 8.0% | 0.1798 |
-| p3 | 85.6 (011) | 33.3 (111) | 4/16 | 0.0667 | 4.9% | 0.1560 |
-| p4 | >120 | 84.8 (100) | 1/16 | 0.0087 | 0.6% | 0.0334 |
-| p5 | 34.1 (110) | 41.9 (010) | 6/16 | 0.1812 | 13.3% | 0.2989 |
-| cob_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
-| sb_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
-
-Total P(fail | strike) = **0.1134** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1208 if each node rests 80% of the time in its safer state, 0.2830 if in its weaker one.
-
-Most error-prone nodes (P share): sb 25.4%, cob 22.8%, p5 13.3%, n5 8.0%, p1 6.2%.
-
-### Qcrit, node x polarity x vector (fC)
-
-| node \ ABCIN | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
-|---|---|---|---|---|---|---|---|---|
-| n1 -Q | n.s. | n.s. | 27.0 | n.s. | n.s. | n.s. | n.s. | n.s. |
-| n1 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| cob -Q | 40.3 | 27.0 | 27.0 | n.s. | 27.8 | n.s. | n.s. | n.s. |
-| cob +Q | n.s. | n.s. | n.s. | 39.5 | n.s. | 38.8 | 38.8 | 60.6 |
-| n2 -Q | n.s. | 27.8 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
-| n2 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p1 -Q | >120 | 84.1 | >120 | >120 | 34.8 | >120 | >120 | >120 |
-| p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 38.8 | n.s. | n.s. |
-| p2 -Q | >120 | >120 | 88.8 | >120 | 90.3 | >120 | >120 | >120 |
-| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 39.5 | n.s. |
-| n3 -Q | 23.9 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
-| n3 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| sb -Q | 23.9 | n.s. | n.s. | 27.0 | n.s. | 27.0 | 27.8 | n.s. |
-| sb +Q | n.s. | 42.7 | 41.9 | n.s. | 41.9 | n.s. | n.s. | 32.5 |
-| n4 -Q | n.s. | n.s. | n.s. | 27.8 | n.s. | n.s. | n.s. | n.s. |
-| n4 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| n5 -Q | n.s. | n.s. | n.s. | 27.8 | n.s. | 27.0 | n.s. | n.s. |
-| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 83.3 |
-| p3 -Q | >120 | >120 | >120 | 85.6 | >120 | 85.6 | 87.2 | >120 |
-| p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 33.3 |
-| p4 -Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p4 +Q | n.s. | n.s. | n.s. | n.s. | 84.8 | n.s. | n.s. | n.s. |
-| p5 -Q | 42.7 | >120 | >120 | 66.1 | >120 | 46.6 | 34.1 | >120 |
-| p5 +Q | n.s. | n.s. | 41.9 | n.s. | 43.4 | n.s. | n.s. | n.s. |
-| cob_k -Q | n.s. | n.s. | n.s. | >120 | n.s. | >120 | >120 | >120 |
-| cob_k +Q | >120 | >120 | >120 | n.s. | >120 | n.s. | n.s. | n.s. |
-| sb_k -Q | n.s. | >120 | >120 | n.s. | >120 | n.s. | n.s. | >120 |
-| sb_k +Q | >120 | n.s. | n.s. | >120 | n.s. | >120 | >120 | n.s. |
-
-### Against the plain twin fa_1
-
-Total P(fail | strike): plain 0.1737, hardened 0.1134, ratio **0.653** (target <= 0.7 at tt: met).
-
-Protected nodes, every polarity and vector where the plain node can be upset:
-
-| node | pol | vector | plain | hardened | margin |
-|---|---|---|---|---|---|
-| sb | -Q | 000 | <20 | 23.9 | >=+3.5 fC (+18%) |
-| sb | +Q | 001 | 26.2 | 42.7 | +16.4 fC (+63%) |
-| sb | +Q | 010 | 26.2 | 41.9 | +15.6 fC (+60%) |
-| sb | -Q | 011 | <20 | 27.0 | >=+6.6 fC (+33%) |
-| sb | +Q | 100 | 26.2 | 41.9 | +15.6 fC (+60%) |
-| sb | -Q | 101 | <20 | 27.0 | >=+6.6 fC (+33%) |
-| sb | -Q | 110 | <20 | 27.8 | >=+7.4 fC (+37%) |
-| sb | +Q | 111 | <20 | 32.5 | >=+12.1 fC (+61%) |
-| cob | -Q | 000 | 25.5 | 40.3 | +14.8 fC (+59%) |
-| cob | -Q | 001 | <20 | 27.0 | >=+6.6 fC (+33%) |
-| cob | -Q | 010 | <20 | 27.0 | >=+6.6 fC (+33%) |
-| cob | +Q | 011 | 28.6 | 39.5 | +10.9 fC (+39%) |
-| cob | -Q | 100 | <20 | 27.8 | >=+7.4 fC (+37%) |
-| cob | +Q | 101 | 27.8 | 38.8 | +10.9 fC (+40%) |
-| cob | +Q | 110 | 27.8 | 38.8 | +10.9 fC (+40%) |
-| cob | +Q | 111 | 49.7 | 60.6 | +10.9 fC (+22%) |
+| sb | +Q | 100 | 42.7 | 63.0 | +20.3 fC (+48%) |
+| sb | -Q | 101 | <20 | 35.6 | >=+15.2 fC (+76%) |
+| sb | -Q | 110 | <20 | 36.4 | >=+16.0 fC (+80%) |
+| sb | +Q | 111 | 31.7 | 47.3 | +15.6 fC (+50%) |
+| cob | -Q | 000 | 35.6 | 55.9 | +20.3 fC (+58%) |
+| cob | -Q | 001 | 22.3 | 38.0 | +15.6 fC (+71%) |
+| cob | -Q | 010 | 21.6 | 37.2 | +15.6 fC (+74%) |
+| cob | +Q | 011 | 45.8 | 60.6 | +14.8 fC (+33%) |
+| cob | -Q | 100 | 22.3 | 38.0 | +15.6 fC (+71%) |
+| cob | +Q | 101 | 45.0 | 59.8 | +14.8 fC (+33%) |
+| cob | +Q | 110 | 44.2 | 59.8 | +15.6 fC (+36%) |
+| cob | +Q | 111 | 85.6 | 101.2 | +15.6 fC (+18%) |
 
 16 of 16 higher in the hardened cell; smallest margin +18% (target >= +25% at tt: missed).
 
@@ -362,75 +182,255 @@ Protected nodes, every polarity and vector where the plain node can be upset:
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=0 CIN=1 | 304.2 | 441.3 | +45.1% |
-| A fall -> COUT fall, B=0 CIN=1 | 570.4 | 823.9 | +44.4% |
-| A rise -> COUT rise, B=1 CIN=0 | 305.9 | 438.3 | +43.3% |
-| A fall -> COUT fall, B=1 CIN=0 | 565.9 | 803.5 | +42.0% |
-| B rise -> COUT rise, A=0 CIN=1 | 288.0 | 414.0 | +43.7% |
-| B fall -> COUT fall, A=0 CIN=1 | 559.3 | 810.7 | +44.9% |
-| B rise -> COUT rise, A=1 CIN=0 | 299.5 | 430.5 | +43.8% |
-| B fall -> COUT fall, A=1 CIN=0 | 506.5 | 737.9 | +45.7% |
-| CIN rise -> COUT rise, A=0 B=1 | 277.1 | 404.4 | +45.9% |
-| CIN fall -> COUT fall, A=0 B=1 | 521.6 | 769.2 | +47.5% |
-| CIN rise -> COUT rise, A=1 B=0 | 282.9 | 419.7 | +48.4% |
-| CIN fall -> COUT fall, A=1 B=0 | 492.2 | 738.1 | +50.0% |
-| A rise -> SUM rise, B=0 CIN=0 | 269.1 | 401.4 | +49.2% |
-| A fall -> SUM fall, B=0 CIN=0 | 697.5 | 1340.3 | +92.1% |
-| A rise -> SUM fall, B=0 CIN=1 | 635.5 | 1199.7 | +88.8% |
-| A fall -> SUM rise, B=0 CIN=1 | 773.7 | 1357.9 | +75.5% |
-| A rise -> SUM fall, B=1 CIN=0 | 611.9 | 1166.4 | +90.6% |
-| A fall -> SUM rise, B=1 CIN=0 | 781.5 | 1361.2 | +74.2% |
-| A rise -> SUM rise, B=1 CIN=1 | 348.7 | 608.2 | +74.4% |
-| A fall -> SUM fall, B=1 CIN=1 | 503.3 | 812.1 | +61.4% |
-| B rise -> SUM rise, A=0 CIN=0 | 262.0 | 392.2 | +49.7% |
-| B fall -> SUM fall, A=0 CIN=0 | 668.5 | 1318.4 | +97.2% |
-| B rise -> SUM fall, A=0 CIN=1 | 654.5 | 1213.9 | +85.5% |
-| B fall -> SUM rise, A=0 CIN=1 | 761.1 | 1343.1 | +76.5% |
-| B rise -> SUM fall, A=1 CIN=0 | 604.1 | 1157.6 | +91.6% |
-| B fall -> SUM rise, A=1 CIN=0 | 739.6 | 1335.6 | +80.6% |
-| B rise -> SUM rise, A=1 CIN=1 | 330.9 | 598.4 | +80.8% |
-| B fall -> SUM fall, A=1 CIN=1 | 455.8 | 776.4 | +70.3% |
-| CIN rise -> SUM rise, A=0 B=0 | 256.4 | 375.1 | +46.3% |
-| CIN fall -> SUM fall, A=0 B=0 | 644.3 | 1285.4 | +99.5% |
-| CIN rise -> SUM fall, A=0 B=1 | 643.3 | 1206.5 | +87.6% |
-| CIN fall -> SUM rise, A=0 B=1 | 733.7 | 1325.3 | +80.6% |
-| CIN rise -> SUM fall, A=1 B=0 | 611.0 | 1175.6 | +92.4% |
-| CIN fall -> SUM rise, A=1 B=0 | 715.6 | 1334.4 | +86.5% |
-| CIN rise -> SUM rise, A=1 B=1 | 319.8 | 588.0 | +83.9% |
-| CIN fall -> SUM fall, A=1 B=1 | 405.6 | 722.4 | +78.1% |
+| A rise -> COUT rise, B=0 CIN=1 | 190.4 | 280.1 | +47.1% |
+| A fall -> COUT fall, B=0 CIN=1 | 368.1 | 616.8 | +67.6% |
+| A rise -> COUT rise, B=1 CIN=0 | 186.3 | 276.8 | +48.6% |
+| A fall -> COUT fall, B=1 CIN=0 | 353.2 | 599.0 | +69.6% |
+| B rise -> COUT rise, A=0 CIN=1 | 188.8 | 270.7 | +43.4% |
+| B fall -> COUT fall, A=0 CIN=1 | 376.8 | 617.0 | +63.7% |
+| B rise -> COUT rise, A=1 CIN=0 | 192.7 | 283.6 | +47.1% |
+| B fall -> COUT fall, A=1 CIN=0 | 325.2 | 564.0 | +73.4% |
+| CIN rise -> COUT rise, A=0 B=1 | 190.2 | 262.7 | +38.1% |
+| CIN fall -> COUT fall, A=0 B=1 | 356.1 | 570.7 | +60.3% |
+| CIN rise -> COUT rise, A=1 B=0 | 191.8 | 268.8 | +40.1% |
+| CIN fall -> COUT fall, A=1 B=0 | 329.8 | 542.0 | +64.3% |
+| A rise -> SUM rise, B=0 CIN=0 | 179.1 | 253.0 | +41.2% |
+| A fall -> SUM fall, B=0 CIN=0 | 464.7 | 976.0 | +110.0% |
+| A rise -> SUM fall, B=0 CIN=1 | 384.5 | 783.2 | +103.7% |
+| A fall -> SUM rise, B=0 CIN=1 | 494.0 | 957.1 | +93.7% |
+| A rise -> SUM fall, B=1 CIN=0 | 357.8 | 751.5 | +110.0% |
+| A fall -> SUM rise, B=1 CIN=0 | 483.6 | 949.3 | +96.3% |
+| A rise -> SUM rise, B=1 CIN=1 | 208.7 | 346.9 | +66.2% |
+| A fall -> SUM fall, B=1 CIN=1 | 334.5 | 587.4 | +75.6% |
+| B rise -> SUM rise, A=0 CIN=0 | 168.6 | 241.1 | +43.0% |
+| B fall -> SUM fall, A=0 CIN=0 | 434.7 | 947.4 | +118.0% |
+| B rise -> SUM fall, A=0 CIN=1 | 407.8 | 807.5 | +98.0% |
+| B fall -> SUM rise, A=0 CIN=1 | 502.2 | 956.5 | +90.5% |
+| B rise -> SUM fall, A=1 CIN=0 | 364.4 | 758.4 | +108.1% |
+| B fall -> SUM rise, A=1 CIN=0 | 465.2 | 938.0 | +101.6% |
+| B rise -> SUM rise, A=1 CIN=1 | 203.0 | 340.7 | +67.9% |
+| B fall -> SUM fall, A=1 CIN=1 | 300.8 | 552.9 | +83.8% |
+| CIN rise -> SUM rise, A=0 B=0 | 164.4 | 238.6 | +45.1% |
+| CIN fall -> SUM fall, A=0 B=0 | 422.2 | 938.8 | +122.4% |
+| CIN rise -> SUM fall, A=0 B=1 | 409.3 | 798.4 | +95.1% |
+| CIN fall -> SUM rise, A=0 B=1 | 484.8 | 920.3 | +89.8% |
+| CIN rise -> SUM fall, A=1 B=0 | 384.5 | 770.2 | +100.3% |
+| CIN fall -> SUM rise, A=1 B=0 | 464.6 | 914.9 | +96.9% |
+| CIN rise -> SUM rise, A=1 B=1 | 200.3 | 340.6 | +70.0% |
+| CIN fall -> SUM fall, A=1 B=1 | 262.9 | 515.6 | +96.1% |
 
-Worst delay penalty +99.5% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
+Worst delay penalty +122.4% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 CIN=0 | 21.3 | 68.7 | +223.1% |
-| A rise, B=0 CIN=0 | 16.1 | 60.6 | +277.0% |
-| A fall, B=0 CIN=1 | 45.6 | 129.3 | +183.6% |
-| A rise, B=0 CIN=1 | 27.9 | 111.0 | +297.8% |
-| A fall, B=1 CIN=0 | 46.0 | 129.4 | +181.3% |
-| A rise, B=1 CIN=0 | 27.9 | 111.2 | +298.6% |
-| A fall, B=1 CIN=1 | 20.7 | 59.9 | +190.0% |
-| A rise, B=1 CIN=1 | 16.5 | 62.7 | +279.0% |
-| B fall, A=0 CIN=0 | 19.3 | 67.2 | +247.9% |
-| B rise, A=0 CIN=0 | 17.2 | 61.0 | +255.2% |
-| B fall, A=0 CIN=1 | 44.4 | 128.8 | +190.5% |
-| B rise, A=0 CIN=1 | 29.2 | 111.5 | +282.4% |
-| B fall, A=1 CIN=0 | 43.6 | 128.5 | +195.1% |
-| B rise, A=1 CIN=0 | 29.9 | 112.9 | +278.0% |
-| B fall, A=1 CIN=1 | 17.4 | 57.0 | +227.0% |
-| B rise, A=1 CIN=1 | 17.9 | 64.0 | +257.3% |
-| CIN fall, A=0 B=0 | 18.4 | 66.1 | +259.5% |
-| CIN rise, A=0 B=0 | 18.0 | 61.7 | +242.2% |
-| CIN fall, A=0 B=1 | 43.0 | 127.2 | +195.6% |
-| CIN rise, A=0 B=1 | 30.4 | 113.5 | +273.7% |
-| CIN fall, A=1 B=0 | 42.9 | 128.8 | +200.0% |
-| CIN rise, A=1 B=0 | 29.8 | 113.0 | +279.2% |
-| CIN fall, A=1 B=1 | 15.4 | 54.6 | +253.7% |
-| CIN rise, A=1 B=1 | 18.9 | 65.6 | +246.7% |
+| A fall, B=0 CIN=0 | 24.6 | 93.0 | +278.6% |
+| A rise, B=0 CIN=0 | 21.3 | 74.3 | +248.9% |
+| A fall, B=0 CIN=1 | 53.4 | 166.7 | +212.3% |
+| A rise, B=0 CIN=1 | 36.6 | 140.7 | +284.6% |
+| A fall, B=1 CIN=0 | 53.1 | 166.2 | +212.8% |
+| A rise, B=1 CIN=0 | 35.9 | 140.3 | +290.5% |
+| A fall, B=1 CIN=1 | 24.8 | 78.0 | +215.1% |
+| A rise, B=1 CIN=1 | 20.3 | 76.3 | +275.7% |
+| B fall, A=0 CIN=0 | 24.5 | 92.4 | +277.3% |
+| B rise, A=0 CIN=0 | 19.9 | 72.7 | +265.6% |
+| B fall, A=0 CIN=1 | 53.9 | 166.8 | +209.6% |
+| B rise, A=0 CIN=1 | 36.7 | 141.2 | +284.9% |
+| B fall, A=1 CIN=0 | 52.0 | 166.1 | +219.4% |
+| B rise, A=1 CIN=0 | 37.0 | 142.0 | +284.0% |
+| B fall, A=1 CIN=1 | 21.9 | 74.0 | +238.8% |
+| B rise, A=1 CIN=1 | 21.0 | 77.5 | +268.4% |
+| CIN fall, A=0 B=0 | 23.3 | 88.1 | +278.3% |
+| CIN rise, A=0 B=0 | 21.3 | 76.8 | +261.3% |
+| CIN fall, A=0 B=1 | 51.7 | 161.7 | +212.8% |
+| CIN rise, A=0 B=1 | 39.5 | 145.7 | +268.6% |
+| CIN fall, A=1 B=0 | 51.3 | 163.4 | +218.4% |
+| CIN rise, A=1 B=0 | 38.8 | 144.4 | +272.3% |
+| CIN fall, A=1 B=1 | 18.2 | 69.6 | +282.3% |
+| CIN rise, A=1 B=1 | 23.4 | 80.9 | +245.7% |
 
-Worst energy penalty +298.6% (A rise, B=1 CIN=0).
+Worst energy penalty +290.5% (A rise, B=1 CIN=0).
+
+### Sweep and benchmark
+
+Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarity at its worst vector: `build/qcrit/fah_1_tt/sweep.csv`, plot `build/qcrit/fah_1_tt/sweep.svg`.
+
+| step | transient runs | wall s | ngspice sessions | runs/s |
+|---|---|---|---|---|
+| bisection (fah_1) | 560 | 12.8 | 3 | 43.7 |
+| full sweep (fah_1) | 2408 | 59.0 | 3 | 40.8 |
+| bisection (plain twin) | 520 | 9.9 | 3 | 52.7 |
+| arc penalty (both cells) | 36 | 15.0 | 1 | 2.4 |
+
+Wall time of the whole target 96.8 s (each session loads the models once, ~4 s); machine load average 2.43 at the start (8 shared cores).
+
+## Qcrit at ss (reports/qcrit_fah_1_ss.md)
+
+
+Regenerate: `make qcrit CELL=fah_1 CORNER=ss` (qcrit/qcrit.tcl; constants and their sources in qcrit/config.tcl).
+
+- netlist: `build/pex/anvil_sc_hd__fah_1.spice` (parasitic C), corner ss (1.60 V, 100 C); every output loaded with 5.0 fF
+- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it; ngspice Gear integration, maximum step 5.0 ps
+- fail: any output crosses VDD/2; Qcrit by bisection in 20..120 fC to 1 fC (the smallest charge seen to upset); >120: no upset at 120 fC; n.s.: not sensitive (the polarity pushes the node toward the rail it sits at, and 120 fC does not upset)
+- charge model (paper, section 2): flux fit A exp(-E/t) + f0 over 1..6 MeV to the JESD89A reference spectrum: t = 1.394 MeV, f0/A = 0.04139, R^2 = 0.9997; 20 fC/MeV; normalised over 20..120 fC; nodes weighted equally (keeper nodes X_k of a CCP listed but not counted), both polarities and all input vectors equally likely
+
+### Worst Qcrit per node and polarity (fC, input vector ABCIN)
+
+| node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
+|---|---|---|---|---|---|---|
+| n1 | 27.8 (010) | >120 | 1/16 | 0.0494 | 3.7% | 0.0630 |
+| **cob** (CCP) | 27.8 (010) | 40.3 (101) | 8/16 | 0.2989 | 22.5% | 0.4122 |
+| n2 | 28.6 (001) | >120 | 1/16 | 0.0482 | 3.6% | 0.0625 |
+| p1 | 36.4 (100) | 40.3 (101) | 3/16 | 0.0801 | 6.0% | 0.1491 |
+| p2 | 91.9 (010) | 41.1 (110) | 3/16 | 0.0458 | 3.4% | 0.0980 |
+| n3 | 23.9 (000) | >120 | 1/16 | 0.0555 | 4.2% | 0.0739 |
+| **sb** (CCP) | 23.9 (000) | 32.5 (111) | 8/16 | 0.3446 | 25.9% | 0.4702 |
+| n4 | 27.8 (011) | >120 | 1/16 | 0.0494 | 3.7% | 0.0625 |
+| n5 | 27.0 (101) | 88.8 (111) | 3/16 | 0.1074 | 8.1% | 0.1758 |
+| p3 | 85.6 (101) | 34.1 (111) | 4/16 | 0.0655 | 4.9% | 0.1553 |
+| p4 | >120 | 91.1 (100) | 1/16 | 0.0068 | 0.5% | 0.0341 |
+| p5 | 34.1 (110) | 42.7 (010) | 6/16 | 0.1788 | 13.4% | 0.2964 |
+| cob_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
+| sb_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
+
+Total P(fail | strike) = **0.1109** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1178 if each node rests 80% of the time in its safer state, 0.2771 if in its weaker one.
+
+Most error-prone nodes (P share): sb 25.9%, cob 22.5%, p5 13.4%, n5 8.1%, p1 6.0%.
+
+### Qcrit, node x polarity x vector (fC)
+
+| node \ ABCIN | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
+|---|---|---|---|---|---|---|---|---|
+| n1 -Q | n.s. | n.s. | 27.8 | n.s. | n.s. | n.s. | n.s. | n.s. |
+| n1 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
+| cob -Q | 41.1 | 28.6 | 27.8 | n.s. | 28.6 | n.s. | n.s. | n.s. |
+| cob +Q | n.s. | n.s. | n.s. | 41.1 | n.s. | 40.3 | 40.3 | 62.2 |
+| n2 -Q | n.s. | 28.6 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
+| n2 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
+| p1 -Q | >120 | 88.0 | >120 | >120 | 36.4 | >120 | >120 | >120 |
+| p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 40.3 | n.s. | n.s. |
+| p2 -Q | >120 | >120 | 91.9 | >120 | 94.2 | >120 | >120 | >120 |
+| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 41.1 | n.s. |
+| n3 -Q | 23.9 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
+| n3 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
+| sb -Q | 23.9 | n.s. | n.s. | 27.0 | n.s. | 27.0 | 27.8 | n.s. |
+| sb +Q | n.s. | 42.7 | 42.7 | n.s. | 42.7 | n.s. | n.s. | 32.5 |
+| n4 -Q | n.s. | n.s. | n.s. | 27.8 | n.s. | n.s. | n.s. | n.s. |
+| n4 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
+| n5 -Q | n.s. | n.s. | n.s. | 27.8 | n.s. | 27.0 | n.s. | n.s. |
+| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 88.8 |
+| p3 -Q | >120 | >120 | >120 | 86.4 | >120 | 85.6 | 87.2 | >120 |
+| p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 34.1 |
+| p4 -Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
+| p4 +Q | n.s. | n.s. | n.s. | n.s. | 91.1 | n.s. | n.s. | n.s. |
+| p5 -Q | 42.7 | >120 | >120 | 66.9 | >120 | 47.3 | 34.1 | >120 |
+| p5 +Q | n.s. | n.s. | 42.7 | n.s. | 44.2 | n.s. | n.s. | n.s. |
+| cob_k -Q | n.s. | n.s. | n.s. | >120 | n.s. | >120 | >120 | >120 |
+| cob_k +Q | >120 | >120 | >120 | n.s. | >120 | n.s. | n.s. | n.s. |
+| sb_k -Q | n.s. | >120 | >120 | n.s. | >120 | n.s. | n.s. | >120 |
+| sb_k +Q | >120 | n.s. | n.s. | >120 | n.s. | >120 | >120 | n.s. |
+
+### Against the plain twin fa_1
+
+Total P(fail | strike): plain 0.1711, hardened 0.1109, ratio **0.648** (target <= 0.7 at tt: met).
+
+Protected nodes, every polarity and vector where the plain node can be upset:
+
+| node | pol | vector | plain | hardened | margin |
+|---|---|---|---|---|---|
+| sb | -Q | 000 | <20 | 23.9 | >=+3.5 fC (+18%) |
+| sb | +Q | 001 | 26.2 | 42.7 | +16.4 fC (+63%) |
+| sb | +Q | 010 | 25.5 | 42.7 | +17.2 fC (+69%) |
+| sb | -Q | 011 | <20 | 27.0 | >=+6.6 fC (+33%) |
+| sb | +Q | 100 | 25.5 | 42.7 | +17.2 fC (+69%) |
+| sb | -Q | 101 | <20 | 27.0 | >=+6.6 fC (+33%) |
+| sb | -Q | 110 | <20 | 27.8 | >=+7.4 fC (+37%) |
+| sb | +Q | 111 | <20 | 32.5 | >=+12.1 fC (+61%) |
+| cob | -Q | 000 | 26.2 | 41.1 | +14.8 fC (+57%) |
+| cob | -Q | 001 | <20 | 28.6 | >=+8.2 fC (+41%) |
+| cob | -Q | 010 | <20 | 27.8 | >=+7.4 fC (+37%) |
+| cob | +Q | 011 | 28.6 | 41.1 | +12.5 fC (+44%) |
+| cob | -Q | 100 | <20 | 28.6 | >=+8.2 fC (+41%) |
+| cob | +Q | 101 | 27.8 | 40.3 | +12.5 fC (+46%) |
+| cob | +Q | 110 | 27.8 | 40.3 | +12.5 fC (+46%) |
+| cob | +Q | 111 | 49.7 | 62.2 | +12.5 fC (+25%) |
+
+16 of 16 higher in the hardened cell; smallest margin +18% (target >= +25% at tt: missed).
+
+#### Delay and energy against the plain twin (input slew 0.1 ns, load 0.005 pF, every output)
+
+| arc | plain ps | hardened ps | penalty |
+|---|---|---|---|
+| A rise -> COUT rise, B=0 CIN=1 | 303.7 | 466.9 | +53.7% |
+| A fall -> COUT fall, B=0 CIN=1 | 545.1 | 885.5 | +62.4% |
+| A rise -> COUT rise, B=1 CIN=0 | 297.8 | 462.6 | +55.3% |
+| A fall -> COUT fall, B=1 CIN=0 | 523.3 | 861.1 | +64.6% |
+| B rise -> COUT rise, A=0 CIN=1 | 298.1 | 445.9 | +49.6% |
+| B fall -> COUT fall, A=0 CIN=1 | 556.6 | 882.7 | +58.6% |
+| B rise -> COUT rise, A=1 CIN=0 | 302.8 | 468.4 | +54.7% |
+| B fall -> COUT fall, A=1 CIN=0 | 487.5 | 818.4 | +67.9% |
+| CIN rise -> COUT rise, A=0 B=1 | 295.4 | 425.3 | +44.0% |
+| CIN fall -> COUT fall, A=0 B=1 | 529.4 | 817.1 | +54.4% |
+| CIN rise -> COUT rise, A=1 B=0 | 300.5 | 440.2 | +46.5% |
+| CIN fall -> COUT fall, A=1 B=0 | 497.0 | 786.8 | +58.3% |
+| A rise -> SUM rise, B=0 CIN=0 | 285.4 | 410.7 | +43.9% |
+| A fall -> SUM fall, B=0 CIN=0 | 703.9 | 1385.7 | +96.9% |
+| A rise -> SUM fall, B=0 CIN=1 | 614.7 | 1234.5 | +100.8% |
+| A fall -> SUM rise, B=0 CIN=1 | 754.4 | 1390.5 | +84.3% |
+| A rise -> SUM fall, B=1 CIN=0 | 582.1 | 1200.9 | +106.3% |
+| A fall -> SUM rise, B=1 CIN=0 | 743.1 | 1389.5 | +87.0% |
+| A rise -> SUM rise, B=1 CIN=1 | 352.3 | 613.2 | +74.1% |
+| A fall -> SUM fall, B=1 CIN=1 | 493.6 | 835.5 | +69.2% |
+| B rise -> SUM rise, A=0 CIN=0 | 266.2 | 389.2 | +46.2% |
+| B fall -> SUM fall, A=0 CIN=0 | 652.7 | 1340.1 | +105.3% |
+| B rise -> SUM fall, A=0 CIN=1 | 645.3 | 1260.3 | +95.3% |
+| B fall -> SUM rise, A=0 CIN=1 | 764.6 | 1386.4 | +81.3% |
+| B rise -> SUM fall, A=1 CIN=0 | 586.4 | 1206.6 | +105.8% |
+| B fall -> SUM rise, A=1 CIN=0 | 725.2 | 1387.1 | +91.3% |
+| B rise -> SUM rise, A=1 CIN=1 | 335.7 | 596.6 | +77.7% |
+| B fall -> SUM fall, A=1 CIN=1 | 444.9 | 788.5 | +77.2% |
+| CIN rise -> SUM rise, A=0 B=0 | 256.7 | 382.5 | +49.0% |
+| CIN fall -> SUM fall, A=0 B=0 | 634.4 | 1326.3 | +109.1% |
+| CIN rise -> SUM fall, A=0 B=1 | 642.9 | 1239.5 | +92.8% |
+| CIN fall -> SUM rise, A=0 B=1 | 746.6 | 1344.0 | +80.0% |
+| CIN rise -> SUM fall, A=1 B=0 | 609.9 | 1205.4 | +97.6% |
+| CIN fall -> SUM rise, A=1 B=0 | 726.8 | 1352.6 | +86.1% |
+| CIN rise -> SUM rise, A=1 B=1 | 325.1 | 590.6 | +81.7% |
+| CIN fall -> SUM fall, A=1 B=1 | 392.9 | 743.4 | +89.2% |
+
+Worst delay penalty +109.1% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
+
+Supply energy per input edge (load charge included):
+
+| input edge, side inputs | plain fJ | hardened fJ | penalty |
+|---|---|---|---|
+| A fall, B=0 CIN=0 | 19.8 | 66.6 | +236.6% |
+| A rise, B=0 CIN=0 | 17.3 | 59.4 | +243.5% |
+| A fall, B=0 CIN=1 | 42.4 | 127.4 | +200.3% |
+| A rise, B=0 CIN=1 | 29.6 | 109.1 | +269.0% |
+| A fall, B=1 CIN=0 | 42.3 | 127.6 | +201.3% |
+| A rise, B=1 CIN=0 | 29.2 | 108.9 | +273.5% |
+| A fall, B=1 CIN=1 | 19.8 | 58.6 | +196.9% |
+| A rise, B=1 CIN=1 | 16.6 | 61.1 | +267.1% |
+| B fall, A=0 CIN=0 | 19.6 | 66.0 | +237.1% |
+| B rise, A=0 CIN=0 | 16.2 | 58.1 | +259.0% |
+| B fall, A=0 CIN=1 | 42.9 | 127.5 | +197.2% |
+| B rise, A=0 CIN=1 | 29.6 | 109.1 | +268.8% |
+| B fall, A=1 CIN=0 | 41.6 | 127.9 | +207.2% |
+| B rise, A=1 CIN=0 | 30.0 | 110.2 | +268.0% |
+| B fall, A=1 CIN=1 | 17.4 | 55.8 | +220.0% |
+| B rise, A=1 CIN=1 | 17.2 | 62.0 | +260.7% |
+| CIN fall, A=0 B=0 | 18.7 | 62.7 | +235.0% |
+| CIN rise, A=0 B=0 | 17.2 | 61.2 | +256.1% |
+| CIN fall, A=0 B=1 | 41.4 | 123.9 | +199.2% |
+| CIN rise, A=0 B=1 | 31.8 | 112.5 | +253.9% |
+| CIN fall, A=1 B=0 | 41.2 | 125.5 | +204.4% |
+| CIN rise, A=1 B=0 | 31.3 | 111.9 | +257.5% |
+| CIN fall, A=1 B=1 | 14.6 | 52.5 | +258.8% |
+| CIN rise, A=1 B=1 | 19.0 | 64.7 | +240.1% |
+
+Worst energy penalty +273.5% (A rise, B=1 CIN=0).
 
 ### Sweep and benchmark
 
@@ -438,10 +438,10 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (fah_1) | 544 | 47.6 | 2 | 11.4 |
-| full sweep (fah_1) | 2408 | 123.3 | 2 | 19.5 |
-| bisection (plain twin) | 463 | 1325.2 | 2 | 0.3 |
-| arc penalty (both cells) | 33 | 16.6 | 1 | 2.0 |
+| bisection (fah_1) | 544 | 19.0 | 3 | 28.7 |
+| full sweep (fah_1) | 2408 | 68.9 | 3 | 34.9 |
+| bisection (plain twin) | 464 | 82.7 | 3 | 5.6 |
+| arc penalty (both cells) | 33 | 14.6 | 1 | 2.3 |
 
-Wall time of the whole target 1512.9 s (each session loads the models once, ~4 s); machine load average 9.43 at the start (8 shared cores).
+Wall time of the whole target 185.3 s (each session loads the models once, ~4 s); machine load average 2.43 at the start (8 shared cores).
 

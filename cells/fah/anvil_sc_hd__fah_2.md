@@ -30,9 +30,9 @@ Layout from `build/gds/anvil_sc_hd__fah_2.gds` rendered by KLayout (checks/rende
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00844 | 0.00831 | 0.00854 |
-| B | input | 0.00793 | 0.00783 | 0.00802 |
-| CIN | input | 0.00685 | 0.00677 | 0.00691 |
+| A | input | 0.00815 | 0.00799 | 0.00824 |
+| B | input | 0.00792 | 0.00779 | 0.00800 |
+| CIN | input | 0.00561 | 0.00552 | 0.00566 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -40,7 +40,7 @@ Layout from `build/gds/anvil_sc_hd__fah_2.gds` rendered by KLayout (checks/rende
 
 ## Size
 
-Width 24.840 um = 54 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 67.5648 um2.
+Width 26.680 um = 58 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 72.5696 um2.
 
 ## Delay, transition and energy
 
@@ -51,26 +51,26 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.2853 (0.2793) | 0.6405 (0.6123) | 0.0843 (0.0843) | 0.1417 (0.1387) | 0.0884 | 0.0757 |
-| A -> COUT | ss | 0.4805 (0.4731) | 0.9228 (0.8838) | 0.1329 (0.1327) | 0.1781 (0.1761) | 0.0673 | 0.0552 |
-| B -> COUT | tt | 0.2796 (0.2705) | 0.6276 (0.5666) | 0.0867 (0.0843) | 0.1415 (0.1378) | 0.0887 | 0.0765 |
-| B -> COUT | ss | 0.4708 (0.4496) | 0.9025 (0.8241) | 0.1363 (0.1330) | 0.1815 (0.1778) | 0.0671 | 0.0558 |
-| CIN -> COUT | tt | 0.2698 (0.2627) | 0.5889 (0.5603) | 0.0878 (0.0843) | 0.1389 (0.1386) | 0.0906 | 0.0741 |
-| CIN -> COUT | ss | 0.4522 (0.4342) | 0.8490 (0.8158) | 0.1396 (0.1327) | 0.1840 (0.1761) | 0.0685 | 0.0546 |
-| A -> SUM | tt | 1.0320 (0.2263) | 0.9508 (0.5596) | 0.1040 (0.0765) | 0.2227 (0.1310) | 0.0927 | 0.0732 |
-| A -> SUM | ss | 1.4980 (0.3712) | 1.3421 (0.7952) | 0.1599 (0.1169) | 0.2648 (0.1642) | 0.0715 | 0.0513 |
-| B -> SUM | tt | 1.0181 (0.2207) | 0.9406 (0.5389) | 0.1039 (0.0753) | 0.2227 (0.1281) | 0.0926 | 0.0730 |
-| B -> SUM | ss | 1.4761 (0.3607) | 1.3275 (0.7685) | 0.1593 (0.1151) | 0.2648 (0.1625) | 0.0714 | 0.0510 |
-| CIN -> SUM | tt | 0.9899 (0.2152) | 0.9282 (0.4924) | 0.0991 (0.0781) | 0.2228 (0.1276) | 0.0935 | 0.0714 |
-| CIN -> SUM | ss | 1.4599 (0.3468) | 1.3074 (0.7079) | 0.1563 (0.1194) | 0.2648 (0.1682) | 0.0723 | 0.0498 |
+| A -> COUT | tt | 0.2777 (0.2715) | 0.6312 (0.6039) | 0.0887 (0.0885) | 0.1475 (0.1448) | 0.0862 | 0.0710 |
+| A -> COUT | ss | 0.4678 (0.4597) | 0.9117 (0.8734) | 0.1390 (0.1389) | 0.1913 (0.1892) | 0.0661 | 0.0524 |
+| B -> COUT | tt | 0.2794 (0.2706) | 0.6368 (0.5748) | 0.0914 (0.0885) | 0.1476 (0.1450) | 0.0866 | 0.0716 |
+| B -> COUT | ss | 0.4713 (0.4507) | 0.9181 (0.8391) | 0.1432 (0.1390) | 0.1962 (0.1914) | 0.0660 | 0.0529 |
+| CIN -> COUT | tt | 0.2686 (0.2619) | 0.5957 (0.5658) | 0.0924 (0.0887) | 0.1461 (0.1449) | 0.0883 | 0.0696 |
+| CIN -> COUT | ss | 0.4506 (0.4335) | 0.8614 (0.8277) | 0.1467 (0.1390) | 0.1987 (0.1894) | 0.0673 | 0.0518 |
+| A -> SUM | tt | 0.9954 (0.2370) | 0.9946 (0.5844) | 0.1097 (0.0823) | 0.2321 (0.1388) | 0.0895 | 0.0698 |
+| A -> SUM | ss | 1.4479 (0.3904) | 1.4091 (0.8351) | 0.1684 (0.1254) | 0.2835 (0.1797) | 0.0694 | 0.0498 |
+| B -> SUM | tt | 1.0004 (0.2234) | 0.9650 (0.5488) | 0.1096 (0.0808) | 0.2321 (0.1361) | 0.0892 | 0.0693 |
+| B -> SUM | ss | 1.4533 (0.3655) | 1.3649 (0.7855) | 0.1679 (0.1229) | 0.2835 (0.1779) | 0.0691 | 0.0494 |
+| CIN -> SUM | tt | 0.9706 (0.2176) | 0.9445 (0.5024) | 0.1046 (0.0836) | 0.2321 (0.1366) | 0.0902 | 0.0678 |
+| CIN -> SUM | ss | 1.4329 (0.3517) | 1.3329 (0.7258) | 0.1657 (0.1277) | 0.2835 (0.1851) | 0.0701 | 0.0481 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 1.246 | 0.262 | 2.113 |
-| ss (ss_100C_1v60) | 7.485 | 2.554 | 11.730 |
-| ff (ff_n40C_1v95) | 0.317 | 0.099 | 0.522 |
+| tt (tt_025C_1v80) | 1.029 | 0.258 | 1.683 |
+| ss (ss_100C_1v60) | 6.414 | 2.529 | 9.616 |
+| ff (ff_n40C_1v95) | 0.256 | 0.099 | 0.400 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).
@@ -82,7 +82,7 @@ Not available yet: reports/kit_compare.md (`make compare`) has no row for fah_2.
 ## Hardening
 
 A cross-coupled inverter pair (CCP) hangs on cob, sb: the default `-ccp` set of the family,
-the nodes the Qcrit flow finds most error-prone in the plain twin fa_1 at tt (reports/qcrit_fa_1_tt.md: sb 22.8%, cob 18.4%, p5 13.6%, n5 11.7%, p3 6.2%.)
+the nodes the Qcrit flow finds most error-prone in the plain twin fa_1 at tt (reports/qcrit_fa_1_tt.md: sb 23.0%, cob 18.5%, p5 13.5%, n5 11.8%, p3 6.1%.)
 The stage after each protected node pulls down through nfet_01v8_lvt; its pFETs stay pfet_01v8 (pfet_01v8_lvt, drawn at L = 0.35 um, measured slower on the extracted cells and its LVTN must keep lvtn.9 from kit HVTP).
 
 ## Qcrit at tt (reports/qcrit_fah_2_tt.md)
@@ -91,7 +91,7 @@ The stage after each protected node pulls down through nfet_01v8_lvt; its pFETs 
 Regenerate: `make qcrit CELL=fah_2 CORNER=tt` (qcrit/qcrit.tcl; constants and their sources in qcrit/config.tcl).
 
 - netlist: `build/pex/anvil_sc_hd__fah_2.spice` (parasitic C), corner tt (1.80 V, 25 C); every output loaded with 5.0 fF
-- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it
+- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it; ngspice Gear integration, maximum step 5.0 ps
 - fail: any output crosses VDD/2; Qcrit by bisection in 20..120 fC to 1 fC (the smallest charge seen to upset); >120: no upset at 120 fC; n.s.: not sensitive (the polarity pushes the node toward the rail it sits at, and 120 fC does not upset)
 - charge model (paper, section 2): flux fit A exp(-E/t) + f0 over 1..6 MeV to the JESD89A reference spectrum: t = 1.394 MeV, f0/A = 0.04139, R^2 = 0.9997; 20 fC/MeV; normalised over 20..120 fC; nodes weighted equally (keeper nodes X_k of a CCP listed but not counted), both polarities and all input vectors equally likely
 
@@ -99,53 +99,53 @@ Regenerate: `make qcrit CELL=fah_2 CORNER=tt` (qcrit/qcrit.tcl; constants and th
 
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
-| n1 | 38.8 (010) | >120 | 1/16 | 0.0357 | 3.9% | 0.0724 |
-| **cob** (CCP) | 39.5 (010) | 59.1 (101) | 8/16 | 0.1869 | 20.6% | 0.2924 |
-| n2 | 39.5 (001) | >120 | 1/16 | 0.0349 | 3.9% | 0.0581 |
-| p1 | 48.1 (100) | 59.8 (101) | 3/16 | 0.0468 | 5.2% | 0.0922 |
-| p2 | >120 | 60.6 (110) | 1/16 | 0.0189 | 2.1% | 0.0547 |
-| n3 | 31.7 (000) | 95.0 (010) | 4/16 | 0.0606 | 6.7% | 0.0877 |
-| **sb** (CCP) | 31.7 (000) | 46.6 (111) | 8/16 | 0.2440 | 26.9% | 0.3632 |
-| n4 | 36.4 (011) | >120 | 1/16 | 0.0383 | 4.2% | 0.0582 |
-| n5 | 35.6 (101) | 84.1 (111) | 3/16 | 0.0864 | 9.5% | 0.1810 |
-| p3 | 112.2 (101) | 48.1 (111) | 4/16 | 0.0313 | 3.5% | 0.0912 |
+| n1 | 38.0 (010) | >120 | 1/16 | 0.0366 | 4.0% | 0.0728 |
+| **cob** (CCP) | 38.8 (001) | 59.1 (110) | 8/16 | 0.1899 | 20.9% | 0.2924 |
+| n2 | 38.8 (001) | >120 | 1/16 | 0.0357 | 3.9% | 0.0592 |
+| p1 | 47.3 (100) | 59.8 (101) | 3/16 | 0.0478 | 5.3% | 0.0915 |
+| p2 | 119.2 (010) | 60.6 (110) | 2/16 | 0.0190 | 2.1% | 0.0540 |
+| n3 | 30.9 (000) | 97.3 (010) | 4/16 | 0.0594 | 6.5% | 0.0895 |
+| **sb** (CCP) | 31.7 (000) | 46.6 (111) | 8/16 | 0.2427 | 26.7% | 0.3625 |
+| n4 | 35.6 (011) | >120 | 1/16 | 0.0392 | 4.3% | 0.0582 |
+| n5 | 34.8 (101) | 91.9 (111) | 3/16 | 0.0858 | 9.4% | 0.1791 |
+| p3 | 110.6 (101) | 48.1 (111) | 4/16 | 0.0322 | 3.5% | 0.0888 |
 | p4 | >120 | >120 | 0/16 | 0.0000 | 0.0% | 0.0000 |
-| p5 | 42.7 (110) | 61.4 (010) | 6/16 | 0.1218 | 13.4% | 0.2075 |
+| p5 | 42.7 (110) | 62.2 (010) | 6/16 | 0.1202 | 13.2% | 0.2067 |
 | cob_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 | sb_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.0755** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0778 if each node rests 80% of the time in its safer state, 0.1925 if in its weaker one.
+Total P(fail | strike) = **0.0757** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0780 if each node rests 80% of the time in its safer state, 0.1950 if in its weaker one.
 
-Most error-prone nodes (P share): sb 26.9%, cob 20.6%, p5 13.4%, n5 9.5%, n3 6.7%.
+Most error-prone nodes (P share): sb 26.7%, cob 20.9%, p5 13.2%, n5 9.4%, n3 6.5%.
 
 ### Qcrit, node x polarity x vector (fC)
 
 | node \ ABCIN | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| n1 -Q | n.s. | n.s. | 38.8 | n.s. | n.s. | n.s. | n.s. | n.s. |
+| n1 -Q | n.s. | n.s. | 38.0 | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n1 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| cob -Q | 57.5 | 40.3 | 39.5 | n.s. | 40.3 | n.s. | n.s. | n.s. |
-| cob +Q | n.s. | n.s. | n.s. | 60.6 | n.s. | 59.1 | 59.1 | 99.7 |
-| n2 -Q | n.s. | 39.5 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
+| cob -Q | 56.7 | 38.8 | 38.8 | n.s. | 39.5 | n.s. | n.s. | n.s. |
+| cob +Q | n.s. | n.s. | n.s. | 60.6 | n.s. | 59.8 | 59.1 | 100.5 |
+| n2 -Q | n.s. | 38.8 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n2 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p1 -Q | >120 | 118.4 | >120 | >120 | 48.1 | >120 | >120 | >120 |
+| p1 -Q | >120 | 116.9 | >120 | >120 | 47.3 | >120 | >120 | >120 |
 | p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 59.8 | n.s. | n.s. |
-| p2 -Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
+| p2 -Q | >120 | >120 | 119.2 | >120 | >120 | >120 | >120 | >120 |
 | p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 60.6 | n.s. |
-| n3 -Q | 31.7 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
-| n3 +Q | >120 | 96.6 | 95.0 | >120 | 95.0 | >120 | >120 | >120 |
+| n3 -Q | 30.9 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
+| n3 +Q | >120 | 99.7 | 97.3 | >120 | 98.1 | >120 | >120 | >120 |
 | sb -Q | 31.7 | n.s. | n.s. | 36.4 | n.s. | 35.6 | 36.4 | n.s. |
-| sb +Q | n.s. | 62.2 | 60.6 | n.s. | 60.6 | n.s. | n.s. | 46.6 |
-| n4 -Q | n.s. | n.s. | n.s. | 36.4 | n.s. | n.s. | n.s. | n.s. |
+| sb +Q | n.s. | 63.0 | 61.4 | n.s. | 61.4 | n.s. | n.s. | 46.6 |
+| n4 -Q | n.s. | n.s. | n.s. | 35.6 | n.s. | n.s. | n.s. | n.s. |
 | n4 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| n5 -Q | n.s. | n.s. | n.s. | 36.4 | n.s. | 35.6 | n.s. | n.s. |
-| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 84.1 |
-| p3 -Q | >120 | >120 | >120 | 114.5 | >120 | 112.2 | 113.0 | >120 |
+| n5 -Q | n.s. | n.s. | n.s. | 35.6 | n.s. | 34.8 | n.s. | n.s. |
+| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 91.9 |
+| p3 -Q | >120 | >120 | >120 | 113.0 | >120 | 110.6 | 112.2 | >120 |
 | p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 48.1 |
 | p4 -Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
 | p4 +Q | n.s. | n.s. | n.s. | n.s. | >120 | n.s. | n.s. | n.s. |
-| p5 -Q | 55.2 | >120 | >120 | 82.5 | >120 | 55.2 | 42.7 | >120 |
-| p5 +Q | n.s. | n.s. | 61.4 | n.s. | 63.0 | n.s. | n.s. | n.s. |
+| p5 -Q | 55.2 | >120 | >120 | 83.3 | >120 | 55.9 | 42.7 | >120 |
+| p5 +Q | n.s. | n.s. | 62.2 | n.s. | 63.8 | n.s. | n.s. | n.s. |
 | cob_k -Q | n.s. | n.s. | n.s. | >120 | n.s. | >120 | >120 | >120 |
 | cob_k +Q | >120 | >120 | >120 | n.s. | >120 | n.s. | n.s. | n.s. |
 | sb_k -Q | n.s. | >120 | >120 | n.s. | >120 | n.s. | n.s. | >120 |
@@ -153,104 +153,104 @@ Most error-prone nodes (P share): sb 26.9%, cob 20.6%, p5 13.4%, n5 9.5%, n3 6.7
 
 ### Against the plain twin fa_2
 
-Total P(fail | strike): plain 0.1299, hardened 0.0755, ratio **0.581** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.1296, hardened 0.0757, ratio **0.584** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
 | sb | -Q | 000 | <20 | 31.7 | >=+11.3 fC (+57%) |
-| sb | +Q | 001 | 47.3 | 62.2 | +14.8 fC (+32%) |
-| sb | +Q | 010 | 45.8 | 60.6 | +14.8 fC (+33%) |
+| sb | +Q | 001 | 46.6 | 63.0 | +16.4 fC (+36%) |
+| sb | +Q | 010 | 45.8 | 61.4 | +15.6 fC (+34%) |
 | sb | -Q | 011 | 22.3 | 36.4 | +14.1 fC (+64%) |
-| sb | +Q | 100 | 45.8 | 60.6 | +14.8 fC (+33%) |
+| sb | +Q | 100 | 45.8 | 61.4 | +15.6 fC (+34%) |
 | sb | -Q | 101 | 22.3 | 35.6 | +13.3 fC (+60%) |
-| sb | -Q | 110 | 22.3 | 36.4 | +14.1 fC (+64%) |
+| sb | -Q | 110 | 23.1 | 36.4 | +13.3 fC (+58%) |
 | sb | +Q | 111 | 34.8 | 46.6 | +11.7 fC (+34%) |
-| cob | -Q | 000 | 38.0 | 57.5 | +19.5 fC (+52%) |
-| cob | -Q | 001 | 23.9 | 40.3 | +16.4 fC (+70%) |
-| cob | -Q | 010 | 23.9 | 39.5 | +15.6 fC (+66%) |
+| cob | -Q | 000 | 38.0 | 56.7 | +18.8 fC (+50%) |
+| cob | -Q | 001 | 23.9 | 38.8 | +14.8 fC (+63%) |
+| cob | -Q | 010 | 24.7 | 38.8 | +14.1 fC (+58%) |
 | cob | +Q | 011 | 48.1 | 60.6 | +12.5 fC (+26%) |
-| cob | -Q | 100 | 24.7 | 40.3 | +15.6 fC (+64%) |
-| cob | +Q | 101 | 47.3 | 59.1 | +11.7 fC (+25%) |
-| cob | +Q | 110 | 47.3 | 59.1 | +11.7 fC (+25%) |
-| cob | +Q | 111 | 88.0 | 99.7 | +11.7 fC (+13%) |
+| cob | -Q | 100 | 24.7 | 39.5 | +14.8 fC (+61%) |
+| cob | +Q | 101 | 46.6 | 59.8 | +13.3 fC (+29%) |
+| cob | +Q | 110 | 46.6 | 59.1 | +12.5 fC (+27%) |
+| cob | +Q | 111 | 88.0 | 100.5 | +12.5 fC (+14%) |
 
-16 of 16 higher in the hardened cell; smallest margin +13% (target >= +25% at tt: missed).
+16 of 16 higher in the hardened cell; smallest margin +14% (target >= +25% at tt: missed).
 
 #### Delay and energy against the plain twin (input slew 0.1 ns, load 0.005 pF, every output)
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=0 CIN=1 | 199.0 | 281.6 | +41.5% |
-| A fall -> COUT fall, B=0 CIN=1 | 437.7 | 627.9 | +43.4% |
-| A rise -> COUT rise, B=1 CIN=0 | 200.2 | 274.8 | +37.3% |
-| A fall -> COUT fall, B=1 CIN=0 | 435.6 | 601.7 | +38.1% |
-| B rise -> COUT rise, A=0 CIN=1 | 190.7 | 265.8 | +39.4% |
-| B fall -> COUT fall, A=0 CIN=1 | 435.4 | 615.8 | +41.5% |
-| B rise -> COUT rise, A=1 CIN=0 | 202.0 | 277.6 | +37.4% |
-| B fall -> COUT fall, A=1 CIN=0 | 394.6 | 556.0 | +40.9% |
-| CIN rise -> COUT rise, A=0 B=1 | 190.6 | 260.3 | +36.5% |
-| CIN fall -> COUT fall, A=0 B=1 | 417.9 | 578.4 | +38.4% |
-| CIN rise -> COUT rise, A=1 B=0 | 194.6 | 268.1 | +37.8% |
-| CIN fall -> COUT fall, A=1 B=0 | 391.0 | 549.3 | +40.5% |
-| A rise -> SUM rise, B=0 CIN=0 | 185.3 | 226.3 | +22.1% |
-| A fall -> SUM fall, B=0 CIN=0 | 569.0 | 930.8 | +63.6% |
-| A rise -> SUM fall, B=0 CIN=1 | 507.0 | 805.3 | +58.8% |
-| A fall -> SUM rise, B=0 CIN=1 | 640.2 | 1025.6 | +60.2% |
-| A rise -> SUM fall, B=1 CIN=0 | 483.5 | 768.3 | +58.9% |
-| A fall -> SUM rise, B=1 CIN=0 | 647.1 | 1010.4 | +56.1% |
-| A rise -> SUM rise, B=1 CIN=1 | 224.8 | 323.0 | +43.7% |
-| A fall -> SUM fall, B=1 CIN=1 | 400.1 | 553.8 | +38.4% |
-| B rise -> SUM rise, A=0 CIN=0 | 180.6 | 221.0 | +22.3% |
-| B fall -> SUM fall, A=0 CIN=0 | 551.0 | 921.1 | +67.2% |
-| B rise -> SUM fall, A=0 CIN=1 | 525.7 | 822.2 | +56.4% |
-| B fall -> SUM rise, A=0 CIN=1 | 637.3 | 1012.4 | +58.9% |
-| B rise -> SUM fall, A=1 CIN=0 | 485.0 | 770.5 | +58.9% |
-| B fall -> SUM rise, A=1 CIN=0 | 617.7 | 988.4 | +60.0% |
-| B rise -> SUM rise, A=1 CIN=1 | 223.9 | 325.2 | +45.2% |
-| B fall -> SUM fall, A=1 CIN=1 | 376.1 | 533.5 | +41.9% |
-| CIN rise -> SUM rise, A=0 B=0 | 175.3 | 214.1 | +22.1% |
-| CIN fall -> SUM fall, A=0 B=0 | 536.7 | 907.0 | +69.0% |
-| CIN rise -> SUM fall, A=0 B=1 | 526.1 | 816.4 | +55.2% |
-| CIN fall -> SUM rise, A=0 B=1 | 626.7 | 986.2 | +57.4% |
-| CIN rise -> SUM fall, A=1 B=0 | 500.4 | 789.5 | +57.8% |
-| CIN fall -> SUM rise, A=1 B=0 | 609.9 | 982.3 | +61.1% |
-| CIN rise -> SUM rise, A=1 B=1 | 221.7 | 319.8 | +44.3% |
-| CIN fall -> SUM fall, A=1 B=1 | 337.7 | 486.4 | +44.1% |
+| A rise -> COUT rise, B=0 CIN=1 | 197.7 | 272.6 | +37.9% |
+| A fall -> COUT fall, B=0 CIN=1 | 417.4 | 616.0 | +47.6% |
+| A rise -> COUT rise, B=1 CIN=0 | 200.0 | 265.7 | +32.8% |
+| A fall -> COUT fall, B=1 CIN=0 | 419.1 | 590.7 | +41.0% |
+| B rise -> COUT rise, A=0 CIN=1 | 198.4 | 264.0 | +33.0% |
+| B fall -> COUT fall, A=0 CIN=1 | 437.6 | 621.1 | +41.9% |
+| B rise -> COUT rise, A=1 CIN=0 | 209.5 | 275.7 | +31.6% |
+| B fall -> COUT fall, A=1 CIN=0 | 397.1 | 560.3 | +41.1% |
+| CIN rise -> COUT rise, A=0 B=1 | 194.5 | 257.7 | +32.5% |
+| CIN fall -> COUT fall, A=0 B=1 | 410.7 | 581.5 | +41.6% |
+| CIN rise -> COUT rise, A=1 B=0 | 198.0 | 265.2 | +33.9% |
+| CIN fall -> COUT fall, A=1 B=0 | 383.7 | 551.1 | +43.6% |
+| A rise -> SUM rise, B=0 CIN=0 | 190.2 | 234.9 | +23.5% |
+| A fall -> SUM fall, B=0 CIN=0 | 553.5 | 968.2 | +74.9% |
+| A rise -> SUM fall, B=0 CIN=1 | 496.6 | 799.1 | +60.9% |
+| A fall -> SUM rise, B=0 CIN=1 | 627.3 | 988.0 | +57.5% |
+| A rise -> SUM fall, B=1 CIN=0 | 473.9 | 761.6 | +60.7% |
+| A fall -> SUM rise, B=1 CIN=0 | 637.1 | 974.7 | +53.0% |
+| A rise -> SUM rise, B=1 CIN=1 | 231.7 | 330.0 | +42.4% |
+| A fall -> SUM fall, B=1 CIN=1 | 399.9 | 574.2 | +43.6% |
+| B rise -> SUM rise, A=0 CIN=0 | 181.0 | 222.2 | +22.7% |
+| B fall -> SUM fall, A=0 CIN=0 | 534.7 | 940.4 | +75.9% |
+| B rise -> SUM fall, A=0 CIN=1 | 525.4 | 824.6 | +56.9% |
+| B fall -> SUM rise, A=0 CIN=1 | 647.0 | 992.5 | +53.4% |
+| B rise -> SUM fall, A=1 CIN=0 | 483.5 | 772.0 | +59.7% |
+| B fall -> SUM rise, A=1 CIN=0 | 627.8 | 969.3 | +54.4% |
+| B rise -> SUM rise, A=1 CIN=1 | 225.9 | 324.4 | +43.6% |
+| B fall -> SUM fall, A=1 CIN=1 | 364.8 | 539.7 | +47.9% |
+| CIN rise -> SUM rise, A=0 B=0 | 180.6 | 214.7 | +18.9% |
+| CIN fall -> SUM fall, A=0 B=0 | 530.1 | 918.7 | +73.3% |
+| CIN rise -> SUM fall, A=0 B=1 | 520.6 | 818.8 | +57.3% |
+| CIN fall -> SUM rise, A=0 B=1 | 626.2 | 965.1 | +54.1% |
+| CIN rise -> SUM fall, A=1 B=0 | 494.7 | 790.7 | +59.8% |
+| CIN fall -> SUM rise, A=1 B=0 | 609.4 | 960.1 | +57.5% |
+| CIN rise -> SUM rise, A=1 B=1 | 225.7 | 319.4 | +41.5% |
+| CIN fall -> SUM fall, A=1 B=1 | 331.0 | 492.9 | +48.9% |
 
-Worst delay penalty +69.0% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
+Worst delay penalty +75.9% (B fall -> SUM fall, A=0 CIN=0); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 CIN=0 | 34.9 | 117.6 | +236.9% |
-| A rise, B=0 CIN=0 | 28.5 | 81.4 | +185.4% |
-| A fall, B=0 CIN=1 | 72.3 | 198.4 | +174.3% |
-| A rise, B=0 CIN=1 | 50.3 | 165.8 | +229.8% |
-| A fall, B=1 CIN=0 | 73.0 | 196.2 | +168.9% |
-| A rise, B=1 CIN=0 | 50.4 | 166.3 | +230.3% |
-| A fall, B=1 CIN=1 | 32.8 | 89.2 | +172.1% |
-| A rise, B=1 CIN=1 | 28.0 | 84.9 | +203.5% |
-| B fall, A=0 CIN=0 | 34.4 | 118.1 | +243.1% |
-| B rise, A=0 CIN=0 | 28.0 | 79.7 | +184.7% |
-| B fall, A=0 CIN=1 | 73.0 | 199.9 | +174.0% |
-| B rise, A=0 CIN=1 | 50.5 | 165.7 | +228.2% |
-| B fall, A=1 CIN=0 | 72.1 | 197.8 | +174.5% |
-| B rise, A=1 CIN=0 | 51.4 | 166.9 | +225.0% |
-| B fall, A=1 CIN=1 | 30.4 | 87.2 | +186.6% |
-| B rise, A=1 CIN=1 | 28.6 | 84.7 | +196.6% |
-| CIN fall, A=0 B=0 | 33.7 | 113.9 | +237.7% |
-| CIN rise, A=0 B=0 | 28.9 | 83.3 | +188.2% |
-| CIN fall, A=0 B=1 | 71.5 | 193.2 | +170.4% |
-| CIN rise, A=0 B=1 | 52.4 | 170.7 | +225.9% |
-| CIN fall, A=1 B=0 | 71.4 | 195.1 | +173.1% |
-| CIN rise, A=1 B=0 | 51.5 | 169.3 | +228.9% |
-| CIN fall, A=1 B=1 | 27.4 | 81.0 | +195.4% |
-| CIN rise, A=1 B=1 | 30.5 | 89.2 | +192.7% |
+| A fall, B=0 CIN=0 | 33.9 | 110.1 | +225.2% |
+| A rise, B=0 CIN=0 | 28.3 | 80.4 | +183.7% |
+| A fall, B=0 CIN=1 | 71.8 | 188.7 | +162.9% |
+| A rise, B=0 CIN=1 | 47.8 | 161.4 | +237.5% |
+| A fall, B=1 CIN=0 | 72.6 | 187.0 | +157.6% |
+| A rise, B=1 CIN=0 | 47.9 | 161.5 | +237.2% |
+| A fall, B=1 CIN=1 | 33.2 | 86.8 | +161.2% |
+| A rise, B=1 CIN=1 | 27.0 | 82.1 | +203.9% |
+| B fall, A=0 CIN=0 | 33.4 | 111.1 | +232.2% |
+| B rise, A=0 CIN=0 | 27.7 | 77.4 | +179.4% |
+| B fall, A=0 CIN=1 | 71.8 | 189.8 | +164.3% |
+| B rise, A=0 CIN=1 | 49.6 | 161.2 | +224.9% |
+| B fall, A=1 CIN=0 | 71.0 | 188.0 | +164.8% |
+| B rise, A=1 CIN=0 | 50.3 | 162.2 | +222.4% |
+| B fall, A=1 CIN=1 | 28.9 | 83.0 | +187.0% |
+| B rise, A=1 CIN=1 | 28.9 | 83.0 | +186.6% |
+| CIN fall, A=0 B=0 | 32.4 | 106.9 | +230.0% |
+| CIN rise, A=0 B=0 | 29.3 | 81.4 | +177.4% |
+| CIN fall, A=0 B=1 | 70.4 | 184.0 | +161.4% |
+| CIN rise, A=0 B=1 | 51.3 | 165.7 | +223.0% |
+| CIN fall, A=1 B=0 | 70.3 | 185.7 | +164.2% |
+| CIN rise, A=1 B=0 | 50.4 | 164.5 | +226.2% |
+| CIN fall, A=1 B=1 | 26.5 | 77.6 | +192.5% |
+| CIN rise, A=1 B=1 | 30.4 | 86.8 | +185.3% |
 
-Worst energy penalty +243.1% (B fall, A=0 CIN=0).
+Worst energy penalty +237.5% (A rise, B=0 CIN=1).
 
 ### Sweep and benchmark
 
@@ -258,10 +258,10 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (fah_2) | 544 | 25.6 | 2 | 21.2 |
-| full sweep (fah_2) | 2408 | 91.4 | 2 | 26.4 |
-| bisection (plain twin) | 562 | 22.4 | 2 | 25.1 |
-| arc penalty (both cells) | 39 | 46.3 | 1 | 0.8 |
+| bisection (fah_2) | 552 | 14.0 | 3 | 39.5 |
+| full sweep (fah_2) | 2408 | 47.9 | 3 | 50.3 |
+| bisection (plain twin) | 562 | 12.3 | 3 | 45.5 |
+| arc penalty (both cells) | 39 | 19.0 | 1 | 2.1 |
 
-Wall time of the whole target 185.9 s (each session loads the models once, ~4 s); machine load average 1.99 at the start (8 shared cores).
+Wall time of the whole target 93.3 s (each session loads the models once, ~4 s); machine load average 5.87 at the start (8 shared cores).
 

@@ -26,8 +26,8 @@ Layout from `build/gds/anvil_sc_hd__ha_1.gds` rendered by KLayout (checks/render
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00367 | 0.00359 | 0.00372 |
-| B | input | 0.00310 | 0.00303 | 0.00315 |
+| A | input | 0.00380 | 0.00372 | 0.00385 |
+| B | input | 0.00311 | 0.00305 | 0.00316 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -46,22 +46,22 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.1734 | 0.2015 | 0.0922 | 0.0657 | 0.0240 | 0.0011 |
-| A -> COUT | ss | 0.2695 | 0.2883 | 0.1270 | 0.0969 | 0.0192 | 0.0010 |
-| B -> COUT | tt | 0.1666 | 0.1838 | 0.0922 | 0.0642 | 0.0243 | 0.0000 |
-| B -> COUT | ss | 0.2549 | 0.2640 | 0.1270 | 0.0949 | 0.0194 | 0.0002 |
-| A -> SUM | tt | 0.2932 (0.1716) | 0.3227 (0.2485) | 0.0905 (0.0897) | 0.0814 (0.0589) | 0.0264 | -0.0001 |
-| A -> SUM | ss | 0.4376 (0.2672) | 0.4762 (0.4004) | 0.1231 (0.1223) | 0.1193 (0.0889) | 0.0211 | 0.0002 |
-| B -> SUM | tt | 0.2787 (0.1653) | 0.3020 (0.2412) | 0.0907 (0.0895) | 0.0814 (0.0588) | 0.0259 | -0.0003 |
-| B -> SUM | ss | 0.4188 (0.2559) | 0.4453 (0.3849) | 0.1237 (0.1216) | 0.1193 (0.0888) | 0.0208 | -0.0000 |
+| A -> COUT | tt | 0.1850 | 0.2039 | 0.1031 | 0.0657 | 0.0235 | 0.0012 |
+| A -> COUT | ss | 0.2883 | 0.2923 | 0.1423 | 0.0968 | 0.0188 | 0.0011 |
+| B -> COUT | tt | 0.1760 | 0.1837 | 0.1031 | 0.0643 | 0.0237 | 0.0000 |
+| B -> COUT | ss | 0.2695 | 0.2639 | 0.1422 | 0.0949 | 0.0190 | 0.0002 |
+| A -> SUM | tt | 0.3015 (0.1780) | 0.3168 (0.2471) | 0.1007 (0.1003) | 0.0800 (0.0581) | 0.0259 | -0.0001 |
+| A -> SUM | ss | 0.4502 (0.2767) | 0.4681 (0.3989) | 0.1371 (0.1368) | 0.1173 (0.0876) | 0.0207 | 0.0002 |
+| B -> SUM | tt | 0.2854 (0.1696) | 0.2911 (0.2378) | 0.1012 (0.0998) | 0.0800 (0.0580) | 0.0253 | -0.0007 |
+| B -> SUM | ss | 0.4286 (0.2615) | 0.4292 (0.3796) | 0.1382 (0.1358) | 0.1173 (0.0875) | 0.0203 | -0.0003 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 0.683 | 0.565 | 1.029 |
-| ss (ss_100C_1v60) | 3.837 | 3.208 | 5.670 |
-| ff (ff_n40C_1v95) | 0.171 | 0.142 | 0.251 |
+| tt (tt_025C_1v80) | 0.548 | 0.457 | 0.814 |
+| ss (ss_100C_1v60) | 3.175 | 2.679 | 4.612 |
+| ff (ff_n40C_1v95) | 0.133 | 0.111 | 0.190 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).
@@ -83,7 +83,7 @@ Values: ours / kit.
 Regenerate: `make qcrit CELL=ha_1 CORNER=tt` (qcrit/qcrit.tcl; constants and their sources in qcrit/config.tcl).
 
 - netlist: `build/pex/anvil_sc_hd__ha_1.spice` (parasitic C), corner tt (1.80 V, 25 C); every output loaded with 5.0 fF
-- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it
+- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it; ngspice Gear integration, maximum step 5.0 ps
 - fail: any output crosses VDD/2; Qcrit by bisection in 20..120 fC to 1 fC (the smallest charge seen to upset); >120: no upset at 120 fC; n.s.: not sensitive (the polarity pushes the node toward the rail it sits at, and 120 fC does not upset)
 - charge model (paper, section 2): flux fit A exp(-E/t) + f0 over 1..6 MeV to the JESD89A reference spectrum: t = 1.394 MeV, f0/A = 0.04139, R^2 = 0.9997; 20 fC/MeV; normalised over 20..120 fC; nodes weighted equally (keeper nodes X_k of a CCP listed but not counted), both polarities and all input vectors equally likely
 
@@ -91,29 +91,29 @@ Regenerate: `make qcrit CELL=ha_1 CORNER=tt` (qcrit/qcrit.tcl; constants and the
 
 | node | -Q | +Q | upsets/combos | P(fail) | share |
 |---|---|---|---|---|---|
-| nn | 30.9 (01) | 97.3 (11) | 2/8 | 0.1001 | 9.8% |
-| n | 30.9 (10) | 42.7 (11) | 4/8 | 0.2902 | 28.5% |
-| q | <20 (00) | 82.5 (01) | 3/8 | 0.1602 | 15.7% |
-| x | <20 (00) | 41.1 (01) | 4/8 | 0.3535 | 34.7% |
-| r | 59.8 (00) | 41.9 (10) | 3/8 | 0.1149 | 11.3% |
+| nn | 31.7 (01) | 97.3 (11) | 2/8 | 0.0981 | 9.8% |
+| n | 30.9 (10) | 42.7 (11) | 4/8 | 0.2871 | 28.6% |
+| q | <20 (00) | 81.7 (01) | 3/8 | 0.1612 | 16.0% |
+| x | <20 (00) | 41.1 (01) | 4/8 | 0.3527 | 35.1% |
+| r | 61.4 (00) | 41.9 (10) | 3/8 | 0.1057 | 10.5% |
 
-Total P(fail | strike) = **0.2038** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1779 if each node rests 80% of the time in its safer state, 0.3243 if in its weaker one.
+Total P(fail | strike) = **0.2010** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1760 if each node rests 80% of the time in its safer state, 0.3213 if in its weaker one.
 
-Most error-prone nodes (P share): x 34.7%, n 28.5%, q 15.7%, r 11.3%, nn 9.8%.
+Most error-prone nodes (P share): x 35.1%, n 28.6%, q 16.0%, r 10.5%, nn 9.8%.
 
 ### Qcrit, node x polarity x vector (fC)
 
 | node \ AB | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| nn -Q | n.s. | 30.9 | n.s. | n.s. |
+| nn -Q | n.s. | 31.7 | n.s. | n.s. |
 | nn +Q | >120 | >120 | >120 | 97.3 |
-| n -Q | 52.0 | 31.7 | 30.9 | n.s. |
+| n -Q | 52.8 | 32.5 | 30.9 | n.s. |
 | n +Q | n.s. | n.s. | n.s. | 42.7 |
 | q -Q | <20 | n.s. | n.s. | n.s. |
-| q +Q | >120 | 82.5 | 86.4 | >120 |
-| x -Q | <20 | n.s. | n.s. | 28.6 |
-| x +Q | n.s. | 41.1 | 41.9 | n.s. |
-| r -Q | 59.8 | >120 | >120 | 95.8 |
+| q +Q | >120 | 81.7 | 85.6 | >120 |
+| x -Q | <20 | n.s. | n.s. | 29.4 |
+| x +Q | n.s. | 41.1 | 41.1 | n.s. |
+| r -Q | 61.4 | >120 | >120 | 111.4 |
 | r +Q | n.s. | n.s. | 41.9 | n.s. |
 
 ### Sweep and benchmark
@@ -122,8 +122,8 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (ha_1) | 154 | 7.2 | 2 | 21.5 |
-| full sweep (ha_1) | 860 | 17.5 | 2 | 49.0 |
+| bisection (ha_1) | 154 | 9.5 | 3 | 16.1 |
+| full sweep (ha_1) | 860 | 14.3 | 3 | 59.9 |
 
-Wall time of the whole target 24.7 s (each session loads the models once, ~4 s); machine load average 8.10 at the start (8 shared cores).
+Wall time of the whole target 24.0 s (each session loads the models once, ~4 s); machine load average 6.51 at the start (8 shared cores).
 

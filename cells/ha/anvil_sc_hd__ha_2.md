@@ -26,8 +26,8 @@ Layout from `build/gds/anvil_sc_hd__ha_2.gds` rendered by KLayout (checks/render
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00368 | 0.00361 | 0.00374 |
-| B | input | 0.00310 | 0.00304 | 0.00314 |
+| A | input | 0.00385 | 0.00377 | 0.00391 |
+| B | input | 0.00311 | 0.00304 | 0.00316 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -46,22 +46,22 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.1708 | 0.2147 | 0.0631 | 0.0542 | 0.0299 | 0.0070 |
-| A -> COUT | ss | 0.2756 | 0.3100 | 0.0930 | 0.0787 | 0.0239 | 0.0057 |
-| B -> COUT | tt | 0.1642 | 0.1980 | 0.0631 | 0.0528 | 0.0301 | 0.0060 |
-| B -> COUT | ss | 0.2614 | 0.2868 | 0.0930 | 0.0770 | 0.0241 | 0.0050 |
-| A -> SUM | tt | 0.3475 (0.1709) | 0.3695 (0.3024) | 0.0629 (0.0606) | 0.0760 (0.0497) | 0.0324 | 0.0060 |
-| A -> SUM | ss | 0.5273 (0.2764) | 0.5497 (0.4931) | 0.0916 (0.0887) | 0.1097 (0.0736) | 0.0259 | 0.0049 |
-| B -> SUM | tt | 0.3342 (0.1640) | 0.3470 (0.2954) | 0.0631 (0.0603) | 0.0759 (0.0497) | 0.0319 | 0.0058 |
-| B -> SUM | ss | 0.5100 (0.2639) | 0.5160 (0.4782) | 0.0921 (0.0881) | 0.1096 (0.0735) | 0.0256 | 0.0047 |
+| A -> COUT | tt | 0.1788 | 0.2156 | 0.0685 | 0.0542 | 0.0290 | 0.0068 |
+| A -> COUT | ss | 0.2893 | 0.3116 | 0.1008 | 0.0786 | 0.0232 | 0.0056 |
+| B -> COUT | tt | 0.1705 | 0.1969 | 0.0685 | 0.0528 | 0.0294 | 0.0056 |
+| B -> COUT | ss | 0.2719 | 0.2852 | 0.1008 | 0.0770 | 0.0235 | 0.0046 |
+| A -> SUM | tt | 0.3498 (0.1715) | 0.3560 (0.2964) | 0.0672 (0.0650) | 0.0740 (0.0486) | 0.0315 | 0.0054 |
+| A -> SUM | ss | 0.5311 (0.2768) | 0.5290 (0.4843) | 0.0972 (0.0946) | 0.1067 (0.0719) | 0.0253 | 0.0044 |
+| B -> SUM | tt | 0.3350 (0.1648) | 0.3325 (0.2877) | 0.0674 (0.0648) | 0.0740 (0.0485) | 0.0312 | 0.0049 |
+| B -> SUM | ss | 0.5114 (0.2648) | 0.4936 (0.4663) | 0.0977 (0.0940) | 0.1067 (0.0718) | 0.0250 | 0.0040 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 1.320 | 1.076 | 2.045 |
-| ss (ss_100C_1v60) | 7.370 | 6.038 | 11.315 |
-| ff (ff_n40C_1v95) | 0.321 | 0.263 | 0.486 |
+| tt (tt_025C_1v80) | 1.051 | 0.861 | 1.614 |
+| ss (ss_100C_1v60) | 6.048 | 4.980 | 9.198 |
+| ff (ff_n40C_1v95) | 0.245 | 0.202 | 0.364 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).

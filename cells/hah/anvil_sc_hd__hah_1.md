@@ -6,7 +6,7 @@
 
 ![layout of anvil_sc_hd__hah_1](anvil_sc_hd__hah_1.png)
 
-Layout from `build/gds/anvil_sc_hd__hah_1.gds` rendered by KLayout (checks/render.py, 910 px wide).
+Layout from `build/gds/anvil_sc_hd__hah_1.gds` rendered by KLayout (checks/render.py, 961 px wide).
 
 ## Function
 
@@ -26,8 +26,8 @@ Layout from `build/gds/anvil_sc_hd__hah_1.gds` rendered by KLayout (checks/rende
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00331 | 0.00324 | 0.00335 |
-| B | input | 0.00386 | 0.00380 | 0.00390 |
+| A | input | 0.00319 | 0.00312 | 0.00323 |
+| B | input | 0.00393 | 0.00387 | 0.00398 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -35,7 +35,7 @@ Layout from `build/gds/anvil_sc_hd__hah_1.gds` rendered by KLayout (checks/rende
 
 ## Size
 
-Width 16.560 um = 36 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 45.0432 um2.
+Width 17.480 um = 38 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 47.5456 um2.
 
 ## Delay, transition and energy
 
@@ -46,22 +46,22 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.2643 | 0.2298 | 0.1259 | 0.0822 | 0.0714 | 0.0493 |
-| A -> COUT | ss | 0.4299 | 0.3177 | 0.1832 | 0.1149 | 0.0564 | 0.0388 |
-| B -> COUT | tt | 0.2600 | 0.2200 | 0.1258 | 0.0807 | 0.0716 | 0.0499 |
-| B -> COUT | ss | 0.4200 | 0.3053 | 0.1831 | 0.1132 | 0.0566 | 0.0394 |
-| A -> SUM | tt | 0.3980 (0.2255) | 0.3883 (0.3701) | 0.1076 (0.1046) | 0.1146 (0.0729) | 0.0782 | 0.0442 |
-| A -> SUM | ss | 0.5855 (0.3619) | 0.6037 (0.5403) | 0.1543 (0.1501) | 0.1487 (0.1040) | 0.0621 | 0.0342 |
-| B -> SUM | tt | 0.4020 (0.2109) | 0.3718 (0.3657) | 0.1086 (0.1031) | 0.1146 (0.0729) | 0.0772 | 0.0443 |
-| B -> SUM | ss | 0.5966 (0.3341) | 0.5938 (0.5181) | 0.1567 (0.1472) | 0.1487 (0.1040) | 0.0613 | 0.0343 |
+| A -> COUT | tt | 0.2519 | 0.2267 | 0.1221 | 0.0842 | 0.0683 | 0.0466 |
+| A -> COUT | ss | 0.4099 | 0.3155 | 0.1782 | 0.1213 | 0.0540 | 0.0366 |
+| B -> COUT | tt | 0.2495 | 0.2175 | 0.1220 | 0.0831 | 0.0688 | 0.0469 |
+| B -> COUT | ss | 0.4034 | 0.3041 | 0.1782 | 0.1202 | 0.0544 | 0.0370 |
+| A -> SUM | tt | 0.3918 (0.2304) | 0.4020 (0.3680) | 0.1174 (0.1150) | 0.1272 (0.0827) | 0.0763 | 0.0415 |
+| A -> SUM | ss | 0.5783 (0.3696) | 0.5992 (0.5621) | 0.1688 (0.1650) | 0.1715 (0.1221) | 0.0606 | 0.0321 |
+| B -> SUM | tt | 0.3987 (0.2162) | 0.3862 (0.3655) | 0.1187 (0.1135) | 0.1271 (0.0827) | 0.0751 | 0.0420 |
+| B -> SUM | ss | 0.5945 (0.3422) | 0.5925 (0.5410) | 0.1714 (0.1622) | 0.1715 (0.1221) | 0.0596 | 0.0325 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 1.044 | 0.947 | 1.089 |
-| ss (ss_100C_1v60) | 6.226 | 5.904 | 6.464 |
-| ff (ff_n40C_1v95) | 0.252 | 0.223 | 0.276 |
+| tt (tt_025C_1v80) | 0.909 | 0.838 | 0.964 |
+| ss (ss_100C_1v60) | 5.560 | 5.014 | 5.929 |
+| ff (ff_n40C_1v95) | 0.214 | 0.193 | 0.227 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).
@@ -73,7 +73,7 @@ Not available yet: reports/kit_compare.md (`make compare`) has no row for hah_1.
 ## Hardening
 
 A cross-coupled inverter pair (CCP) hangs on n, x: the default `-ccp` set of the family,
-the nodes the Qcrit flow finds most error-prone in the plain twin ha_1 at tt (reports/qcrit_ha_1_tt.md: x 34.7%, n 28.5%, q 15.7%, r 11.3%, nn 9.8%.)
+the nodes the Qcrit flow finds most error-prone in the plain twin ha_1 at tt (reports/qcrit_ha_1_tt.md: x 35.1%, n 28.6%, q 16.0%, r 10.5%, nn 9.8%.)
 The stage after each protected node pulls down through nfet_01v8_lvt; its pFETs stay pfet_01v8 (pfet_01v8_lvt, drawn at L = 0.35 um, measured slower on the extracted cells and its LVTN must keep lvtn.9 from kit HVTP).
 
 ## Qcrit at tt (reports/qcrit_hah_1_tt.md)
@@ -82,7 +82,7 @@ The stage after each protected node pulls down through nfet_01v8_lvt; its pFETs 
 Regenerate: `make qcrit CELL=hah_1 CORNER=tt` (qcrit/qcrit.tcl; constants and their sources in qcrit/config.tcl).
 
 - netlist: `build/pex/anvil_sc_hd__hah_1.spice` (parasitic C), corner tt (1.80 V, 25 C); every output loaded with 5.0 fF
-- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it
+- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it; ngspice Gear integration, maximum step 5.0 ps
 - fail: any output crosses VDD/2; Qcrit by bisection in 20..120 fC to 1 fC (the smallest charge seen to upset); >120: no upset at 120 fC; n.s.: not sensitive (the polarity pushes the node toward the rail it sits at, and 120 fC does not upset)
 - charge model (paper, section 2): flux fit A exp(-E/t) + f0 over 1..6 MeV to the JESD89A reference spectrum: t = 1.394 MeV, f0/A = 0.04139, R^2 = 0.9997; 20 fC/MeV; normalised over 20..120 fC; nodes weighted equally (keeper nodes X_k of a CCP listed but not counted), both polarities and all input vectors equally likely
 
@@ -90,32 +90,32 @@ Regenerate: `make qcrit CELL=hah_1 CORNER=tt` (qcrit/qcrit.tcl; constants and th
 
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
-| nn | 59.8 (01) | >120 | 1/8 | 0.0387 | 7.6% | 0.1001 |
-| **n** (CCP) | 59.1 (10) | 57.5 (11) | 4/8 | 0.1293 | 25.5% | 0.2902 |
-| q | 37.2 (00) | 92.7 (01) | 3/8 | 0.0993 | 19.6% | 0.1602 |
-| **x** (CCP) | 38.0 (00) | 58.3 (01) | 4/8 | 0.1995 | 39.4% | 0.3535 |
-| r | >120 | 59.1 (10) | 1/8 | 0.0396 | 7.8% | 0.1149 |
+| nn | 58.3 (01) | >120 | 1/8 | 0.0405 | 8.0% | 0.0981 |
+| **n** (CCP) | 57.5 (10) | 56.7 (11) | 4/8 | 0.1352 | 26.8% | 0.2871 |
+| q | 37.2 (00) | 98.1 (01) | 3/8 | 0.0939 | 18.6% | 0.1612 |
+| **x** (CCP) | 38.0 (00) | 59.1 (01) | 4/8 | 0.1967 | 39.0% | 0.3527 |
+| r | >120 | 59.8 (10) | 1/8 | 0.0387 | 7.7% | 0.1057 |
 | x_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 | n_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.1013** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0905 if each node rests 80% of the time in its safer state, 0.1748 if in its weaker one.
+Total P(fail | strike) = **0.1010** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0898 if each node rests 80% of the time in its safer state, 0.1758 if in its weaker one.
 
-Most error-prone nodes (P share): x 39.4%, n 25.5%, q 19.6%, r 7.8%, nn 7.6%.
+Most error-prone nodes (P share): x 39.0%, n 26.8%, q 18.6%, nn 8.0%, r 7.7%.
 
 ### Qcrit, node x polarity x vector (fC)
 
 | node \ AB | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| nn -Q | n.s. | 59.8 | n.s. | n.s. |
+| nn -Q | n.s. | 58.3 | n.s. | n.s. |
 | nn +Q | >120 | >120 | >120 | >120 |
-| n -Q | 96.6 | 60.6 | 59.1 | n.s. |
-| n +Q | n.s. | n.s. | n.s. | 57.5 |
+| n -Q | 94.2 | 59.1 | 57.5 | n.s. |
+| n +Q | n.s. | n.s. | n.s. | 56.7 |
 | q -Q | 37.2 | n.s. | n.s. | n.s. |
-| q +Q | >120 | 92.7 | 94.2 | >120 |
+| q +Q | >120 | 98.1 | 98.9 | >120 |
 | x -Q | 38.0 | n.s. | n.s. | 54.4 |
-| x +Q | n.s. | 58.3 | 58.3 | n.s. |
+| x +Q | n.s. | 59.1 | 59.8 | n.s. |
 | r -Q | >120 | >120 | >120 | >120 |
-| r +Q | n.s. | n.s. | 59.1 | n.s. |
+| r +Q | n.s. | n.s. | 59.8 | n.s. |
 | x_k -Q | n.s. | >120 | >120 | n.s. |
 | x_k +Q | >120 | n.s. | n.s. | >120 |
 | n_k -Q | n.s. | n.s. | n.s. | >120 |
@@ -123,56 +123,56 @@ Most error-prone nodes (P share): x 39.4%, n 25.5%, q 19.6%, r 7.8%, nn 7.6%.
 
 ### Against the plain twin ha_1
 
-Total P(fail | strike): plain 0.2038, hardened 0.1013, ratio **0.497** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.2010, hardened 0.1010, ratio **0.503** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
-| n | -Q | 00 | 52.0 | 96.6 | +44.5 fC (+86%) |
 | x | -Q | 00 | <20 | 38.0 | >=+17.6 fC (+88%) |
-| n | -Q | 01 | 31.7 | 60.6 | +28.9 fC (+92%) |
-| x | +Q | 01 | 41.1 | 58.3 | +17.2 fC (+42%) |
-| n | -Q | 10 | 30.9 | 59.1 | +28.1 fC (+92%) |
-| x | +Q | 10 | 41.9 | 58.3 | +16.4 fC (+40%) |
-| n | +Q | 11 | 42.7 | 57.5 | +14.8 fC (+35%) |
-| x | -Q | 11 | 28.6 | 54.4 | +25.8 fC (+91%) |
+| x | +Q | 01 | 41.1 | 59.1 | +18.0 fC (+44%) |
+| x | +Q | 10 | 41.1 | 59.8 | +18.8 fC (+46%) |
+| x | -Q | 11 | 29.4 | 54.4 | +25.0 fC (+86%) |
+| n | -Q | 00 | 52.8 | 94.2 | +41.4 fC (+79%) |
+| n | -Q | 01 | 32.5 | 59.1 | +26.6 fC (+83%) |
+| n | -Q | 10 | 30.9 | 57.5 | +26.6 fC (+87%) |
+| n | +Q | 11 | 42.7 | 56.7 | +14.1 fC (+33%) |
 
-8 of 8 higher in the hardened cell; smallest margin +35% (target >= +25% at tt: met).
+8 of 8 higher in the hardened cell; smallest margin +33% (target >= +25% at tt: met).
 
 #### Delay and energy against the plain twin (input slew 0.1 ns, load 0.005 pF, every output)
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=1 | 163.0 | 249.9 | +53.3% |
-| A fall -> COUT fall, B=1 | 201.5 | 228.6 | +13.5% |
-| B rise -> COUT rise, A=1 | 158.9 | 248.2 | +56.2% |
-| B fall -> COUT fall, A=1 | 183.8 | 218.7 | +19.0% |
-| A rise -> SUM rise, B=0 | 163.2 | 213.9 | +31.1% |
-| A fall -> SUM fall, B=0 | 314.1 | 371.2 | +18.2% |
-| A rise -> SUM fall, B=1 | 245.4 | 364.1 | +48.4% |
-| A fall -> SUM rise, B=1 | 290.6 | 390.9 | +34.5% |
-| B rise -> SUM rise, A=0 | 155.9 | 199.3 | +27.8% |
-| B fall -> SUM fall, A=0 | 294.9 | 355.2 | +20.4% |
-| B rise -> SUM fall, A=1 | 240.8 | 362.3 | +50.4% |
-| B fall -> SUM rise, A=1 | 276.3 | 394.5 | +42.8% |
+| A rise -> COUT rise, B=1 | 171.5 | 233.4 | +36.1% |
+| A fall -> COUT fall, B=1 | 203.4 | 220.0 | +8.1% |
+| B rise -> COUT rise, A=1 | 165.4 | 233.4 | +41.1% |
+| B fall -> COUT fall, A=1 | 183.7 | 211.3 | +15.0% |
+| A rise -> SUM rise, B=0 | 166.7 | 215.6 | +29.3% |
+| A fall -> SUM fall, B=0 | 308.1 | 379.9 | +23.3% |
+| A rise -> SUM fall, B=1 | 243.8 | 357.9 | +46.8% |
+| A fall -> SUM rise, B=1 | 295.8 | 380.1 | +28.5% |
+| B rise -> SUM rise, A=0 | 157.4 | 201.6 | +28.1% |
+| B fall -> SUM fall, A=0 | 284.3 | 364.8 | +28.3% |
+| B rise -> SUM fall, A=1 | 237.5 | 357.9 | +50.7% |
+| B fall -> SUM rise, A=1 | 280.2 | 387.8 | +38.4% |
 
-Worst delay penalty +56.2% (B rise -> COUT rise, A=1); target <= 10%: missed.
+Worst delay penalty +50.7% (B rise -> SUM fall, A=1); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 | 18.6 | 60.6 | +225.8% |
-| A rise, B=0 | 24.7 | 79.8 | +222.8% |
-| A fall, B=1 | 46.7 | 143.6 | +207.5% |
-| A rise, B=1 | 35.0 | 130.1 | +271.9% |
-| B fall, A=0 | 17.9 | 60.6 | +237.9% |
-| B rise, A=0 | 24.8 | 77.2 | +211.3% |
-| B fall, A=1 | 44.5 | 144.8 | +225.3% |
-| B rise, A=1 | 35.5 | 130.6 | +267.4% |
+| A fall, B=0 | 19.0 | 57.9 | +204.3% |
+| A rise, B=0 | 23.5 | 78.8 | +236.1% |
+| A fall, B=1 | 46.9 | 137.1 | +192.3% |
+| A rise, B=1 | 34.0 | 123.6 | +262.9% |
+| B fall, A=0 | 17.8 | 58.4 | +227.9% |
+| B rise, A=0 | 23.6 | 76.1 | +222.1% |
+| B fall, A=1 | 44.5 | 138.7 | +211.5% |
+| B rise, A=1 | 34.5 | 125.0 | +262.3% |
 
-Worst energy penalty +271.9% (A rise, B=1).
+Worst energy penalty +262.9% (A rise, B=1).
 
 ### Sweep and benchmark
 
@@ -180,12 +180,12 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (hah_1) | 160 | 22.8 | 2 | 7.0 |
-| full sweep (hah_1) | 1204 | 77.7 | 2 | 15.5 |
-| bisection (plain twin) | 154 | 12.2 | 2 | 12.6 |
-| arc penalty (both cells) | 10 | 13.6 | 1 | 0.7 |
+| bisection (hah_1) | 160 | 5.2 | 3 | 30.7 |
+| full sweep (hah_1) | 1204 | 16.6 | 3 | 72.7 |
+| bisection (plain twin) | 154 | 4.9 | 3 | 31.7 |
+| arc penalty (both cells) | 9 | 8.2 | 1 | 1.1 |
 
-Wall time of the whole target 126.5 s (each session loads the models once, ~4 s); machine load average 12.38 at the start (8 shared cores).
+Wall time of the whole target 34.9 s (each session loads the models once, ~4 s); machine load average 7.35 at the start (8 shared cores).
 
 ## Qcrit at ss (reports/qcrit_hah_1_ss.md)
 
@@ -193,7 +193,7 @@ Wall time of the whole target 126.5 s (each session loads the models once, ~4 s)
 Regenerate: `make qcrit CELL=hah_1 CORNER=ss` (qcrit/qcrit.tcl; constants and their sources in qcrit/config.tcl).
 
 - netlist: `build/pex/anvil_sc_hd__hah_1.spice` (parasitic C), corner ss (1.60 V, 100 C); every output loaded with 5.0 fF
-- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it
+- strike: double exponential, rise 50.0 ps, decay 200.0 ps (our choice: the paper gives the shape only); -Q removes charge from the node, +Q adds it; ngspice Gear integration, maximum step 5.0 ps
 - fail: any output crosses VDD/2; Qcrit by bisection in 20..120 fC to 1 fC (the smallest charge seen to upset); >120: no upset at 120 fC; n.s.: not sensitive (the polarity pushes the node toward the rail it sits at, and 120 fC does not upset)
 - charge model (paper, section 2): flux fit A exp(-E/t) + f0 over 1..6 MeV to the JESD89A reference spectrum: t = 1.394 MeV, f0/A = 0.04139, R^2 = 0.9997; 20 fC/MeV; normalised over 20..120 fC; nodes weighted equally (keeper nodes X_k of a CCP listed but not counted), both polarities and all input vectors equally likely
 
@@ -201,32 +201,32 @@ Regenerate: `make qcrit CELL=hah_1 CORNER=ss` (qcrit/qcrit.tcl; constants and th
 
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
-| nn | 45.0 (01) | >120 | 1/8 | 0.0596 | 7.7% | 0.1137 |
-| **n** (CCP) | 44.2 (10) | 38.0 (11) | 4/8 | 0.2221 | 28.5% | 0.4101 |
-| q | 27.8 (00) | >120 | 1/8 | 0.0987 | 12.7% | 0.1344 |
-| **x** (CCP) | 28.6 (00) | 37.2 (01) | 4/8 | 0.3143 | 40.4% | 0.4614 |
-| r | 93.4 (00) | 38.8 (10) | 2/8 | 0.0837 | 10.8% | 0.2033 |
+| nn | 43.4 (01) | >120 | 1/8 | 0.0623 | 8.0% | 0.1137 |
+| **n** (CCP) | 42.7 (10) | 37.2 (11) | 4/8 | 0.2308 | 29.5% | 0.4030 |
+| q | 27.8 (00) | >120 | 1/8 | 0.0987 | 12.6% | 0.1402 |
+| **x** (CCP) | 28.6 (00) | 38.0 (01) | 4/8 | 0.3093 | 39.5% | 0.4665 |
+| r | 94.2 (00) | 39.5 (10) | 2/8 | 0.0817 | 10.4% | 0.1908 |
 | x_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 | n_k | >120 | >120 | 0/8 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.1557** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1435 if each node rests 80% of the time in its safer state, 0.2675 if in its weaker one.
+Total P(fail | strike) = **0.1566** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1442 if each node rests 80% of the time in its safer state, 0.2689 if in its weaker one.
 
-Most error-prone nodes (P share): x 40.4%, n 28.5%, q 12.7%, r 10.8%, nn 7.7%.
+Most error-prone nodes (P share): x 39.5%, n 29.5%, q 12.6%, r 10.4%, nn 8.0%.
 
 ### Qcrit, node x polarity x vector (fC)
 
 | node \ AB | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| nn -Q | n.s. | 45.0 | n.s. | n.s. |
+| nn -Q | n.s. | 43.4 | n.s. | n.s. |
 | nn +Q | >120 | >120 | >120 | >120 |
-| n -Q | 70.0 | 45.0 | 44.2 | n.s. |
-| n +Q | n.s. | n.s. | n.s. | 38.0 |
+| n -Q | 68.4 | 43.4 | 42.7 | n.s. |
+| n +Q | n.s. | n.s. | n.s. | 37.2 |
 | q -Q | 27.8 | n.s. | n.s. | n.s. |
 | q +Q | >120 | >120 | >120 | >120 |
-| x -Q | 28.6 | n.s. | n.s. | 39.5 |
-| x +Q | n.s. | 37.2 | 38.0 | n.s. |
-| r -Q | 93.4 | >120 | >120 | >120 |
-| r +Q | n.s. | n.s. | 38.8 | n.s. |
+| x -Q | 28.6 | n.s. | n.s. | 40.3 |
+| x +Q | n.s. | 38.0 | 38.8 | n.s. |
+| r -Q | 94.2 | >120 | >120 | >120 |
+| r +Q | n.s. | n.s. | 39.5 | n.s. |
 | x_k -Q | n.s. | >120 | >120 | n.s. |
 | x_k +Q | >120 | n.s. | n.s. | >120 |
 | n_k -Q | n.s. | n.s. | n.s. | >120 |
@@ -234,20 +234,20 @@ Most error-prone nodes (P share): x 40.4%, n 28.5%, q 12.7%, r 10.8%, nn 7.7%.
 
 ### Against the plain twin ha_1
 
-Total P(fail | strike): plain 0.2646, hardened 0.1557, ratio **0.588** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.2628, hardened 0.1566, ratio **0.596** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
 | node | pol | vector | plain | hardened | margin |
 |---|---|---|---|---|---|
-| n | -Q | 00 | 36.4 | 70.0 | +33.6 fC (+93%) |
 | x | -Q | 00 | <20 | 28.6 | >=+8.2 fC (+41%) |
-| n | -Q | 01 | 23.1 | 45.0 | +21.9 fC (+96%) |
-| x | +Q | 01 | 24.7 | 37.2 | +12.5 fC (+51%) |
-| n | -Q | 10 | 22.3 | 44.2 | +21.9 fC (+100%) |
-| x | +Q | 10 | 25.5 | 38.0 | +12.5 fC (+50%) |
-| n | +Q | 11 | 26.2 | 38.0 | +11.7 fC (+45%) |
-| x | -Q | 11 | 20.8 | 39.5 | +18.7 fC (+92%) |
+| x | +Q | 01 | 23.9 | 38.0 | +14.1 fC (+60%) |
+| x | +Q | 10 | 24.7 | 38.8 | +14.1 fC (+58%) |
+| x | -Q | 11 | 20.8 | 40.3 | +19.5 fC (+96%) |
+| n | -Q | 00 | 37.2 | 68.4 | +31.3 fC (+85%) |
+| n | -Q | 01 | 23.9 | 43.4 | +19.5 fC (+83%) |
+| n | -Q | 10 | 23.1 | 42.7 | +19.5 fC (+86%) |
+| n | +Q | 11 | 26.2 | 37.2 | +10.9 fC (+42%) |
 
 8 of 8 higher in the hardened cell; smallest margin +41% (target >= +25% at tt: met).
 
@@ -255,35 +255,35 @@ Protected nodes, every polarity and vector where the plain node can be upset:
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=1 | 256.3 | 408.8 | +59.5% |
-| A fall -> COUT fall, B=1 | 282.2 | 310.6 | +10.1% |
-| B rise -> COUT rise, A=1 | 241.8 | 398.9 | +64.9% |
-| B fall -> COUT fall, A=1 | 258.0 | 298.3 | +15.6% |
-| A rise -> SUM rise, B=0 | 257.7 | 344.7 | +33.8% |
-| A fall -> SUM fall, B=0 | 462.0 | 520.0 | +12.6% |
-| A rise -> SUM fall, B=1 | 395.7 | 596.0 | +50.6% |
-| A fall -> SUM rise, B=1 | 429.1 | 568.7 | +32.5% |
-| B rise -> SUM rise, A=0 | 246.0 | 317.5 | +29.1% |
-| B fall -> SUM fall, A=0 | 429.7 | 495.7 | +15.3% |
-| B rise -> SUM fall, A=1 | 380.5 | 585.9 | +54.0% |
-| B fall -> SUM rise, A=1 | 410.3 | 579.2 | +41.2% |
+| A rise -> COUT rise, B=1 | 270.6 | 382.9 | +41.5% |
+| A fall -> COUT fall, B=1 | 285.7 | 301.6 | +5.6% |
+| B rise -> COUT rise, A=1 | 252.4 | 376.0 | +49.0% |
+| B fall -> COUT fall, A=1 | 257.8 | 289.9 | +12.5% |
+| A rise -> SUM rise, B=0 | 263.1 | 347.7 | +32.1% |
+| A fall -> SUM fall, B=0 | 453.8 | 534.0 | +17.7% |
+| A rise -> SUM fall, B=1 | 393.8 | 584.3 | +48.4% |
+| A fall -> SUM rise, B=1 | 437.3 | 556.1 | +27.2% |
+| B rise -> SUM rise, A=0 | 247.6 | 321.3 | +29.7% |
+| B fall -> SUM fall, A=0 | 413.8 | 511.1 | +23.5% |
+| B rise -> SUM fall, A=1 | 375.2 | 577.2 | +53.9% |
+| B fall -> SUM rise, A=1 | 416.2 | 572.1 | +37.5% |
 
-Worst delay penalty +64.9% (B rise -> COUT rise, A=1); target <= 10%: missed.
+Worst delay penalty +53.9% (B rise -> SUM fall, A=1); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 | 15.0 | 46.1 | +206.3% |
-| A rise, B=0 | 19.9 | 64.1 | +221.4% |
-| A fall, B=1 | 37.3 | 113.0 | +202.4% |
-| A rise, B=1 | 28.2 | 102.7 | +264.7% |
-| B fall, A=0 | 14.5 | 46.1 | +218.5% |
-| B rise, A=0 | 20.0 | 61.9 | +209.2% |
-| B fall, A=1 | 35.7 | 114.1 | +219.9% |
-| B rise, A=1 | 28.6 | 103.1 | +260.2% |
+| A fall, B=0 | 15.4 | 44.3 | +187.5% |
+| A rise, B=0 | 18.9 | 63.3 | +234.1% |
+| A fall, B=1 | 37.5 | 108.7 | +189.6% |
+| A rise, B=1 | 27.4 | 97.9 | +257.1% |
+| B fall, A=0 | 14.3 | 44.6 | +211.5% |
+| B rise, A=0 | 19.1 | 61.0 | +219.7% |
+| B fall, A=1 | 35.6 | 109.4 | +206.8% |
+| B rise, A=1 | 27.8 | 98.7 | +255.4% |
 
-Worst energy penalty +264.7% (A rise, B=1).
+Worst energy penalty +257.1% (A rise, B=1).
 
 ### Sweep and benchmark
 
@@ -291,10 +291,10 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (hah_1) | 152 | 15.8 | 2 | 9.6 |
-| full sweep (hah_1) | 1204 | 62.7 | 2 | 19.2 |
-| bisection (plain twin) | 146 | 13.5 | 2 | 10.8 |
-| arc penalty (both cells) | 8 | 11.4 | 1 | 0.7 |
+| bisection (hah_1) | 152 | 6.2 | 3 | 24.5 |
+| full sweep (hah_1) | 1204 | 21.7 | 3 | 55.4 |
+| bisection (plain twin) | 146 | 5.8 | 3 | 25.2 |
+| arc penalty (both cells) | 8 | 8.9 | 1 | 0.9 |
 
-Wall time of the whole target 103.6 s (each session loads the models once, ~4 s); machine load average 14.05 at the start (8 shared cores).
+Wall time of the whole target 42.7 s (each session loads the models once, ~4 s); machine load average 5.30 at the start (8 shared cores).
 

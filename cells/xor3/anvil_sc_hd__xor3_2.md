@@ -6,7 +6,7 @@ X = A ^ B ^ C.  Pins as sky130_fd_sc_hd__xor3.
 
 ![layout of anvil_sc_hd__xor3_2](anvil_sc_hd__xor3_2.png)
 
-Layout from `build/gds/anvil_sc_hd__xor3_2.gds` rendered by KLayout (checks/render.py, 455 px wide).
+Layout from `build/gds/anvil_sc_hd__xor3_2.gds` rendered by KLayout (checks/render.py, 480 px wide).
 
 ## Function
 
@@ -29,16 +29,16 @@ Layout from `build/gds/anvil_sc_hd__xor3_2.gds` rendered by KLayout (checks/rend
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00775 | 0.00763 | 0.00783 |
-| B | input | 0.00725 | 0.00714 | 0.00732 |
-| C | input | 0.00509 | 0.00502 | 0.00514 |
+| A | input | 0.00770 | 0.00758 | 0.00780 |
+| B | input | 0.00687 | 0.00675 | 0.00695 |
+| C | input | 0.00527 | 0.00519 | 0.00534 |
 | X | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
 | VPB, VNB | nwell, pwell (body) | | | |
 
 ## Size
 
-Width 8.280 um = 18 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 22.5216 um2.
+Width 8.740 um = 19 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 23.7728 um2.
 
 ## Delay, transition and energy
 
@@ -49,20 +49,20 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> X | tt | 0.3855 (0.1895) | 0.4670 (0.3371) | 0.0753 (0.0652) | 0.0919 (0.0695) | 0.0414 | 0.0129 |
-| A -> X | ss | 0.5919 (0.3109) | 0.6879 (0.4873) | 0.1155 (0.0967) | 0.1310 (0.1004) | 0.0335 | 0.0106 |
-| B -> X | tt | 0.3819 (0.1785) | 0.4417 (0.3077) | 0.0755 (0.0638) | 0.0919 (0.0695) | 0.0407 | 0.0121 |
-| B -> X | ss | 0.5844 (0.2902) | 0.6505 (0.4456) | 0.1159 (0.0947) | 0.1311 (0.1003) | 0.0329 | 0.0097 |
-| C -> X | tt | 0.3603 (0.1791) | 0.4337 (0.2792) | 0.0753 (0.0660) | 0.0919 (0.0695) | 0.0406 | 0.0116 |
-| C -> X | ss | 0.5560 (0.2876) | 0.6385 (0.4092) | 0.1155 (0.0974) | 0.1311 (0.1004) | 0.0327 | 0.0092 |
+| A -> X | tt | 0.3752 (0.1875) | 0.4418 (0.3111) | 0.0776 (0.0684) | 0.0866 (0.0656) | 0.0385 | 0.0116 |
+| A -> X | ss | 0.5723 (0.3064) | 0.6503 (0.4492) | 0.1177 (0.1004) | 0.1235 (0.0947) | 0.0311 | 0.0094 |
+| B -> X | tt | 0.3724 (0.1776) | 0.4163 (0.2871) | 0.0778 (0.0671) | 0.0866 (0.0656) | 0.0380 | 0.0109 |
+| B -> X | ss | 0.5670 (0.2881) | 0.6119 (0.4160) | 0.1180 (0.0985) | 0.1236 (0.0947) | 0.0307 | 0.0088 |
+| C -> X | tt | 0.3556 (0.1740) | 0.4036 (0.2587) | 0.0776 (0.0689) | 0.0866 (0.0656) | 0.0380 | 0.0106 |
+| C -> X | ss | 0.5484 (0.2784) | 0.5933 (0.3788) | 0.1177 (0.1008) | 0.1235 (0.0947) | 0.0307 | 0.0085 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
-| tt (tt_025C_1v80) | 0.691 | 0.196 | 1.252 |
-| ss (ss_100C_1v60) | 4.401 | 1.618 | 7.532 |
-| ff (ff_n40C_1v95) | 0.172 | 0.058 | 0.298 |
+| tt (tt_025C_1v80) | 0.583 | 0.196 | 1.037 |
+| ss (ss_100C_1v60) | 3.872 | 1.618 | 6.473 |
+| ff (ff_n40C_1v95) | 0.141 | 0.058 | 0.237 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
 fa_1 run through this characterizer (reports/char_bench.md); compare like with like (below).
