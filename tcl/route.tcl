@@ -17,10 +17,14 @@ namespace eval anvil {
     variable G
     array set G {}
     # negotiation: growth of the present-congestion cost per pass (and its
-    # cap), history cost added per contested pass, and the cost factor of a
-    # step against a layer's preferred direction
+    # cap), history cost added per contested pass, the cost factor of a
+    # step against a layer's preferred direction, and the pass budget per
+    # placement.  240 passes: with 120 cmp42_1, fah_1 and fah_2 needed
+    # wider placements (48, 51, 58 sites against 39, 49, 54), cmp42_1's X3
+    # kept no landing OpenROAD could reach, and the release build took 45
+    # CPU-minutes against 27; every other cell is the same either way.
     variable RT
-    array set RT {pgrow 1.5 hinc 40 pmax 100 wrong 3 all 1 iters 120}
+    array set RT {pgrow 1.5 hinc 40 pmax 100 wrong 3 all 1 iters 240}
     # occupancy counters beside G(own,n) (see _occ_reset), so that _others
     # needs no dict merge: the array ow.TOK (n) counts the marks of TOK at
     # node n in own and cw, ov.TOK in own and cv; DW(n) and DV(n) count the

@@ -161,8 +161,10 @@ nFET and a pFET on one gate), then the named nets, then the pins. From it:
    changes rows), and spaces them;
 2. `tcl/devices.tcl` places one generator cell per FET and joins shared contacts;
 3. `tcl/route.tcl` routes li1 and met1 by negotiated congestion (PathFinder) on a
-   non-uniform grid (per-net occupancy counters, an array heap; the whole release
-   builds in about 15 CPU-minutes), choosing where each gate takes its poly contact, and gives
+   non-uniform grid (per-net occupancy counters, an array heap; up to 240
+   passes per placement, and the columns spread 0.04 um further for the next
+   placement when they do not converge, 6 placements at most; the whole release
+   builds in about 27 CPU-minutes), choosing where each gate takes its poly contact, and gives
    every pin a landing for the block router: on its tracks or half-tracks
    (li1 x, met1 y; OpenROAD's pin access generates points there first), with
    its met1 pad clear and, checked on the final routing, a planar escape (a
@@ -218,6 +220,16 @@ falvt_2 (`anvil::build fa -drive 2 -vt lvt`), ha_1, ha_2, xor3_2, cmp42_1, cmp42
 hardened fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`), fah_2 and hah_1. Against the kit (`reports/kit_compare.md`) most speed and every area target
 is missed; the report says which. Every pin of every released cell has an access point for
 OpenROAD's detailed router (`make pinaccess`, also in `make test`).
+
+Routed: `block/tiny`, every released cell with kit flops and `y = a + b + c` through the adder
+map, routes with 0 detailed-router violations and signs off clean (Magic and the kit deck 0,
+LVS unique with no property or port errors, 8098 vectors equal). The HVTP strip that made
+its kit-deck DRC clean changed every cell's rows (see The template): output pull-ups 1.0 ->
+0.86 um, low-Vt output pull-downs 0.65 -> 0.52 um. Width in sites before -> after: ccp_1 5 ->
+6, fa_1 19 -> 20, falvt_2 21 -> 22, xor3_2 18 -> 19, hah_1 36 -> 38, cmp42_1 41 -> 39 (the
+router's 240-pass budget); maj3_2 10, fa_2 22, fa_4 26, ha_1 14, ha_2 17, cmp42_2 41, fah_1
+49, fah_2 54 unchanged. Every Liberty, LEF, specify block, datasheet and report was
+regenerated on them.
 
 Threshold choice: `-vt lvt` and the stage after a protected node of a hardened cell use
 nfet_01v8_lvt and keep pfet_01v8. A pfet_01v8_lvt must be drawn at L = 0.35 um, where it

@@ -13,18 +13,18 @@ cmp42 against the fastest of the nine kit fa_A + fa_B compositions (s1 on fa_B's
 
 | cell | kit | area um2 | worst delay ps | energy fJ/tr | leakage nW |
 |---|---|---|---|---|---|
-| maj3_2 | maj3_2 | 12.51 / 11.26 | 264.6 / 352.6 | 34.45 / 34.60 | 0.640 / 0.026 |
-| fa_1 | fa_1 | 23.77 / 20.02 | 515.8 / 632.0 | 29.25 / 28.15 | 0.572 / 0.037 |
-| fa_2 | fa_2 | 27.53 / 22.52 | 647.4 / 597.8 | 36.90 / 34.37 | 1.083 / 0.044 |
-| fa_4 | fa_4 | 32.53 / 27.53 | 893.7 / 824.1 | 55.02 / 46.64 | 2.105 / 0.063 |
-| falvt_2 | fa_2 | 26.28 / 22.52 | 606.1 / 597.8 | 37.45 / 34.37 | 1.089 / 0.044 |
-| ha_1 | ha_1 | 17.52 / 12.51 | 323.7 / 333.6 | 27.23 / 25.66 | 0.683 / 0.028 |
-| ha_2 | ha_2 | 21.27 / 15.01 | 371.5 / 333.9 | 33.20 / 31.43 | 1.320 / 0.037 |
-| xor3_2 | xor3_2 | 22.52 / 25.02 | 469.5 / 441.7 | 41.02 / 54.63 | 0.691 / 0.075 |
-| cmp42_1 | fa_2 + fa_2 (s1 on CIN) | 51.30 / 45.04 | 900.2 / 1027.2 | 39.54 / 43.71 | 1.232 / 0.089 |
-| cmp42_2 | fa_2 + fa_2 (s1 on CIN) | 51.30 / 45.04 | 1091.5 / 1027.2 | 47.04 / 43.71 | 1.998 / 0.089 |
+| maj3_2 | maj3_2 | 12.51 / 11.26 | 256.2 / 352.6 | 33.64 / 34.60 | 0.532 / 0.026 |
+| fa_1 | fa_1 | 25.02 / 20.02 | 513.6 / 632.0 | 28.92 / 28.15 | 0.464 / 0.037 |
+| fa_2 | fa_2 | 27.53 / 22.52 | 651.2 / 597.8 | 36.38 / 34.37 | 0.867 / 0.044 |
+| fa_4 | fa_4 | 32.53 / 27.53 | 854.6 / 824.1 | 51.98 / 46.64 | 1.674 / 0.063 |
+| falvt_2 | fa_2 | 27.53 / 22.52 | 572.5 / 597.8 | 35.11 / 34.37 | 0.872 / 0.044 |
+| ha_1 | ha_1 | 17.52 / 12.51 | 318.0 / 333.6 | 26.91 / 25.66 | 0.548 / 0.028 |
+| ha_2 | ha_2 | 21.27 / 15.01 | 358.0 / 333.9 | 32.52 / 31.43 | 1.051 / 0.037 |
+| xor3_2 | xor3_2 | 23.77 / 25.02 | 444.3 / 441.7 | 39.16 / 54.63 | 0.583 / 0.075 |
+| cmp42_1 | fa_2 + fa_2 (s1 on CIN) | 48.80 / 45.04 | 888.0 / 1027.2 | 38.73 / 43.71 | 1.070 / 0.089 |
+| cmp42_2 | fa_2 + fa_2 (s1 on CIN) | 51.30 / 45.04 | 1013.2 / 1027.2 | 45.61 / 43.71 | 1.675 / 0.089 |
 
-Values: ours / kit. Worst arcs: maj3_2 A->X fall (101->001); fa_1 A->SUM rise (101->001); fa_2 A->SUM rise (110->010); fa_4 B->SUM rise (011->001); falvt_2 A->SUM rise (101->001); ha_1 A->SUM fall (10->00); ha_2 A->SUM fall (10->00); xor3_2 A->X fall (100->000); cmp42_1 X1->SUM rise (10001->00001); cmp42_2 X1->SUM fall (10101->00101).
+Values: ours / kit. Worst arcs: maj3_2 A->X fall (101->001); fa_1 B->SUM rise (011->001); fa_2 B->SUM rise (011->001); fa_4 A->SUM rise (110->010); falvt_2 B->SUM rise (011->001); ha_1 A->SUM fall (10->00); ha_2 A->SUM fall (10->00); xor3_2 A->X fall (100->000); cmp42_1 X1->SUM rise (10001->00001); cmp42_2 X2->SUM fall (01101->00101).
 
 Kit two-fa compositions (tt): fa_1+fa_1 1089.9 ps 40.04 um2; fa_1+fa_2 1081.8 ps 42.54 um2; fa_1+fa_4 1301.3 ps 47.55 um2; fa_2+fa_1 1031.8 ps 42.54 um2; fa_2+fa_2 1027.2 ps 45.04 um2; fa_2+fa_4 1237.1 ps 50.05 um2; fa_4+fa_1 1263.0 ps 47.55 um2; fa_4+fa_2 1257.3 ps 50.05 um2; fa_4+fa_4 1429.2 ps 55.05 um2.
 
@@ -32,30 +32,30 @@ Kit two-fa compositions (tt): fa_1+fa_1 1089.9 ps 40.04 um2; fa_1+fa_2 1081.8 ps
 
 | cell | kit | area um2 | worst delay ps | energy fJ/tr | leakage nW |
 |---|---|---|---|---|---|
-| maj3_2 | maj3_2 | 12.51 / 11.26 | 380.8 / 543.6 | 27.74 / 27.59 | 3.842 / 0.027 |
-| fa_1 | fa_1 | 23.77 / 20.02 | 796.4 / 1086.7 | 23.42 / 22.37 | 3.216 / 0.039 |
-| fa_2 | fa_2 | 27.53 / 22.52 | 1005.8 / 956.8 | 29.42 / 27.30 | 6.046 / 0.049 |
-| fa_4 | fa_4 | 32.53 / 27.53 | 1391.4 / 1316.6 | 42.76 / 36.70 | 11.710 / 0.073 |
-| falvt_2 | fa_2 | 26.28 / 22.52 | 931.1 / 956.8 | 29.29 / 27.30 | 6.080 / 0.049 |
-| ha_1 | ha_1 | 17.52 / 12.51 | 481.2 / 543.9 | 21.81 / 20.42 | 3.837 / 0.031 |
-| ha_2 | ha_2 | 21.27 / 15.01 | 554.4 / 525.3 | 26.54 / 24.98 | 7.370 / 0.038 |
-| xor3_2 | xor3_2 | 22.52 / 25.02 | 694.8 / 738.7 | 32.93 / 43.99 | 4.401 / 0.104 |
-| cmp42_1 | fa_2 + fa_2 (s1 on CIN) | 51.30 / 45.04 | 1384.3 / 1665.6 | 31.67 / 34.66 | 8.124 / 0.098 |
-| cmp42_2 | fa_2 + fa_2 (s1 on CIN) | 51.30 / 45.04 | 1707.9 / 1665.6 | 37.55 / 34.66 | 12.368 / 0.098 |
+| maj3_2 | maj3_2 | 12.51 / 11.26 | 368.4 / 543.6 | 27.07 / 27.59 | 3.313 / 0.027 |
+| fa_1 | fa_1 | 25.02 / 20.02 | 785.4 / 1086.7 | 23.15 / 22.37 | 2.687 / 0.039 |
+| fa_2 | fa_2 | 27.53 / 22.52 | 1022.4 / 956.8 | 28.99 / 27.30 | 4.988 / 0.049 |
+| fa_4 | fa_4 | 32.53 / 27.53 | 1325.1 / 1316.6 | 40.47 / 36.70 | 9.594 / 0.073 |
+| falvt_2 | fa_2 | 27.53 / 22.52 | 880.1 / 956.8 | 27.63 / 27.30 | 5.008 / 0.049 |
+| ha_1 | ha_1 | 17.52 / 12.51 | 473.4 / 543.9 | 21.54 / 20.42 | 3.175 / 0.031 |
+| ha_2 | ha_2 | 21.27 / 15.01 | 533.8 / 525.3 | 25.98 / 24.98 | 6.048 / 0.038 |
+| xor3_2 | xor3_2 | 23.77 / 25.02 | 657.3 / 738.7 | 31.44 / 43.99 | 3.872 / 0.104 |
+| cmp42_1 | fa_2 + fa_2 (s1 on CIN) | 48.80 / 45.04 | 1359.0 / 1665.6 | 30.99 / 34.66 | 7.329 / 0.098 |
+| cmp42_2 | fa_2 + fa_2 (s1 on CIN) | 51.30 / 45.04 | 1595.7 / 1665.6 | 36.41 / 34.66 | 10.781 / 0.098 |
 
-Values: ours / kit. Worst arcs: maj3_2 A->X fall (101->001); fa_1 A->SUM rise (110->010); fa_2 A->SUM rise (110->010); fa_4 B->SUM rise (110->100); falvt_2 A->SUM rise (101->001); ha_1 A->SUM fall (10->00); ha_2 A->SUM fall (10->00); xor3_2 A->X fall (100->000); cmp42_1 X2->SUM fall (11001->10001); cmp42_2 X1->SUM fall (10101->00101).
+Values: ours / kit. Worst arcs: maj3_2 A->X fall (101->001); fa_1 B->SUM rise (011->001); fa_2 B->SUM rise (110->100); fa_4 A->SUM rise (110->010); falvt_2 B->SUM rise (110->100); ha_1 A->SUM fall (10->00); ha_2 A->SUM rise (11->01); xor3_2 A->X fall (100->000); cmp42_1 X1->SUM rise (10010->00010); cmp42_2 X2->SUM fall (11001->10001).
 
 Kit two-fa compositions (ss): fa_1+fa_1 1890.7 ps 40.04 um2; fa_1+fa_2 1814.9 ps 42.54 um2; fa_1+fa_4 2165.5 ps 47.55 um2; fa_2+fa_1 1712.0 ps 42.54 um2; fa_2+fa_2 1665.6 ps 45.04 um2; fa_2+fa_4 1973.2 ps 50.05 um2; fa_4+fa_1 2079.9 ps 47.55 um2; fa_4+fa_2 2032.0 ps 50.05 um2; fa_4+fa_4 2320.7 ps 55.05 um2.
 
 ## Targets (issue 3)
 
-- maj3_2: MISSED -- no slower tt MET (264.6 vs 352.6 ps); no larger tt MISSED (12.51 vs 11.26 um2); no slower ss MET (380.8 vs 543.6 ps); no larger ss MISSED (12.51 vs 11.26 um2)
-- fa_1: MISSED -- delay >=20% below tt MISSED (18.4% below); area no larger tt MISSED (23.77 vs 20.02 um2); energy no larger tt MISSED (29.25 vs 28.15 fJ); delay >=20% below ss MET (26.7% below); area no larger ss MISSED (23.77 vs 20.02 um2); energy no larger ss MISSED (23.42 vs 22.37 fJ)
-- fa_2: MISSED -- delay >=20% below tt MISSED (8.3% slower); area no larger tt MISSED (27.53 vs 22.52 um2); energy no larger tt MISSED (36.90 vs 34.37 fJ); delay >=20% below ss MISSED (5.1% slower); area no larger ss MISSED (27.53 vs 22.52 um2); energy no larger ss MISSED (29.42 vs 27.30 fJ)
-- fa_4: MISSED -- delay >=20% below tt MISSED (8.5% slower); area no larger tt MISSED (32.53 vs 27.53 um2); energy no larger tt MISSED (55.02 vs 46.64 fJ); delay >=20% below ss MISSED (5.7% slower); area no larger ss MISSED (32.53 vs 27.53 um2); energy no larger ss MISSED (42.76 vs 36.70 fJ)
-- falvt_2: MISSED -- delay >=20% below tt MISSED (1.4% slower); area no larger tt MISSED (26.28 vs 22.52 um2); energy no larger tt MISSED (37.45 vs 34.37 fJ); delay >=20% below ss MISSED (2.7% below); area no larger ss MISSED (26.28 vs 22.52 um2); energy no larger ss MISSED (29.29 vs 27.30 fJ)
-- ha_1: MISSED -- no slower tt MET (323.7 vs 333.6 ps); no larger tt MISSED (17.52 vs 12.51 um2); no slower ss MET (481.2 vs 543.9 ps); no larger ss MISSED (17.52 vs 12.51 um2)
-- ha_2: MISSED -- no slower tt MISSED (371.5 vs 333.9 ps); no larger tt MISSED (21.27 vs 15.01 um2); no slower ss MISSED (554.4 vs 525.3 ps); no larger ss MISSED (21.27 vs 15.01 um2)
-- xor3_2: MISSED -- no slower tt MISSED (469.5 vs 441.7 ps); no larger tt MET (22.52 vs 25.02 um2); no slower ss MET (694.8 vs 738.7 ps); no larger ss MET (22.52 vs 25.02 um2)
-- cmp42_1: MISSED -- faster than the fastest 2-fa tt MET (900.2 vs 1027.2 ps); less area tt MISSED (51.30 vs 45.04 um2); faster than the fastest 2-fa ss MET (1384.3 vs 1665.6 ps); less area ss MISSED (51.30 vs 45.04 um2)
-- cmp42_2: MISSED -- faster than the fastest 2-fa tt MISSED (1091.5 vs 1027.2 ps); less area tt MISSED (51.30 vs 45.04 um2); faster than the fastest 2-fa ss MISSED (1707.9 vs 1665.6 ps); less area ss MISSED (51.30 vs 45.04 um2)
+- maj3_2: MISSED -- no slower tt MET (256.2 vs 352.6 ps); no larger tt MISSED (12.51 vs 11.26 um2); no slower ss MET (368.4 vs 543.6 ps); no larger ss MISSED (12.51 vs 11.26 um2)
+- fa_1: MISSED -- delay >=20% below tt MISSED (18.7% below); area no larger tt MISSED (25.02 vs 20.02 um2); energy no larger tt MISSED (28.92 vs 28.15 fJ); delay >=20% below ss MET (27.7% below); area no larger ss MISSED (25.02 vs 20.02 um2); energy no larger ss MISSED (23.15 vs 22.37 fJ)
+- fa_2: MISSED -- delay >=20% below tt MISSED (8.9% slower); area no larger tt MISSED (27.53 vs 22.52 um2); energy no larger tt MISSED (36.38 vs 34.37 fJ); delay >=20% below ss MISSED (6.9% slower); area no larger ss MISSED (27.53 vs 22.52 um2); energy no larger ss MISSED (28.99 vs 27.30 fJ)
+- fa_4: MISSED -- delay >=20% below tt MISSED (3.7% slower); area no larger tt MISSED (32.53 vs 27.53 um2); energy no larger tt MISSED (51.98 vs 46.64 fJ); delay >=20% below ss MISSED (0.6% slower); area no larger ss MISSED (32.53 vs 27.53 um2); energy no larger ss MISSED (40.47 vs 36.70 fJ)
+- falvt_2: MISSED -- delay >=20% below tt MISSED (4.2% below); area no larger tt MISSED (27.53 vs 22.52 um2); energy no larger tt MISSED (35.11 vs 34.37 fJ); delay >=20% below ss MISSED (8.0% below); area no larger ss MISSED (27.53 vs 22.52 um2); energy no larger ss MISSED (27.63 vs 27.30 fJ)
+- ha_1: MISSED -- no slower tt MET (318.0 vs 333.6 ps); no larger tt MISSED (17.52 vs 12.51 um2); no slower ss MET (473.4 vs 543.9 ps); no larger ss MISSED (17.52 vs 12.51 um2)
+- ha_2: MISSED -- no slower tt MISSED (358.0 vs 333.9 ps); no larger tt MISSED (21.27 vs 15.01 um2); no slower ss MISSED (533.8 vs 525.3 ps); no larger ss MISSED (21.27 vs 15.01 um2)
+- xor3_2: MISSED -- no slower tt MISSED (444.3 vs 441.7 ps); no larger tt MET (23.77 vs 25.02 um2); no slower ss MET (657.3 vs 738.7 ps); no larger ss MET (23.77 vs 25.02 um2)
+- cmp42_1: MISSED -- faster than the fastest 2-fa tt MET (888.0 vs 1027.2 ps); less area tt MISSED (48.80 vs 45.04 um2); faster than the fastest 2-fa ss MET (1359.0 vs 1665.6 ps); less area ss MISSED (48.80 vs 45.04 um2)
+- cmp42_2: MISSED -- faster than the fastest 2-fa tt MET (1013.2 vs 1027.2 ps); less area tt MISSED (51.30 vs 45.04 um2); faster than the fastest 2-fa ss MET (1595.7 vs 1665.6 ps); less area ss MISSED (51.30 vs 45.04 um2)

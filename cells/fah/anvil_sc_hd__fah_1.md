@@ -30,9 +30,9 @@ Layout from `build/gds/anvil_sc_hd__fah_1.gds` rendered by KLayout (checks/rende
 
 | pin | direction | capacitance tt (pF) | capacitance ss (pF) | capacitance ff (pF) |
 |---|---|---|---|---|
-| A | input | 0.00852 | 0.00838 | 0.00860 |
-| B | input | 0.00762 | 0.00751 | 0.00770 |
-| CIN | input | 0.00541 | 0.00533 | 0.00546 |
+| A | input | 0.00783 | 0.00769 | 0.00791 |
+| B | input | 0.00718 | 0.00706 | 0.00726 |
+| CIN | input | 0.00552 | 0.00544 | 0.00557 |
 | COUT | output | - | - | - |
 | SUM | output | - | - | - |
 | VPWR, VGND | power, ground (met1 rails) | | | |
@@ -40,7 +40,7 @@ Layout from `build/gds/anvil_sc_hd__fah_1.gds` rendered by KLayout (checks/rende
 
 ## Size
 
-Width 23.460 um = 51 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 63.8112 um2.
+Width 22.540 um = 49 sites of 0.46 um, height 2.720 um (one sky130_fd_sc_hd row), area 61.3088 um2.
 
 ## Delay, transition and energy
 
@@ -51,25 +51,25 @@ sensitize the arc (in brackets: the smallest); energy: internal energy per outpu
 
 | arc | corner | delay rise (ns) | delay fall (ns) | transition rise (ns) | transition fall (ns) | energy rise (pJ) | energy fall (pJ) |
 |---|---|---|---|---|---|---|---|
-| A -> COUT | tt | 0.3001 (0.2972) | 0.6538 (0.6340) | 0.1268 (0.1266) | 0.1844 (0.1815) | 0.0762 | 0.0604 |
-| A -> COUT | ss | 0.4958 (0.4929) | 0.9331 (0.9064) | 0.1876 (0.1874) | 0.2429 (0.2403) | 0.0594 | 0.0459 |
-| B -> COUT | tt | 0.3016 (0.2921) | 0.6540 (0.5997) | 0.1294 (0.1266) | 0.1844 (0.1840) | 0.0768 | 0.0605 |
-| B -> COUT | ss | 0.4983 (0.4767) | 0.9319 (0.8655) | 0.1922 (0.1875) | 0.2486 (0.2430) | 0.0600 | 0.0461 |
-| CIN -> COUT | tt | 0.2862 (0.2812) | 0.6053 (0.5780) | 0.1300 (0.1268) | 0.1854 (0.1815) | 0.0786 | 0.0587 |
-| CIN -> COUT | ss | 0.4691 (0.4561) | 0.8640 (0.8361) | 0.1948 (0.1876) | 0.2507 (0.2403) | 0.0611 | 0.0448 |
-| A -> SUM | tt | 0.9803 (0.2691) | 1.0297 (0.6165) | 0.1462 (0.1228) | 0.2723 (0.1729) | 0.0812 | 0.0586 |
-| A -> SUM | ss | 1.4250 (0.4346) | 1.4516 (0.8767) | 0.2215 (0.1790) | 0.3395 (0.2297) | 0.0637 | 0.0438 |
-| B -> SUM | tt | 0.9798 (0.2564) | 0.9992 (0.5810) | 0.1462 (0.1214) | 0.2722 (0.1705) | 0.0812 | 0.0578 |
-| B -> SUM | ss | 1.4226 (0.4119) | 1.4058 (0.8283) | 0.2219 (0.1768) | 0.3394 (0.2279) | 0.0637 | 0.0433 |
-| CIN -> SUM | tt | 0.9400 (0.2562) | 0.9927 (0.5454) | 0.1450 (0.1244) | 0.2722 (0.1738) | 0.0822 | 0.0566 |
-| CIN -> SUM | ss | 1.3843 (0.4077) | 1.3949 (0.7860) | 0.2216 (0.1822) | 0.3395 (0.2355) | 0.0645 | 0.0422 |
+| A -> COUT | tt | 0.2933 (0.2914) | 0.6392 (0.6226) | 0.1260 (0.1260) | 0.1828 (0.1802) | 0.0765 | 0.0584 |
+| A -> COUT | ss | 0.4838 (0.4824) | 0.9113 (0.8890) | 0.1863 (0.1861) | 0.2410 (0.2386) | 0.0598 | 0.0443 |
+| B -> COUT | tt | 0.2921 (0.2840) | 0.6358 (0.5820) | 0.1286 (0.1260) | 0.1828 (0.1826) | 0.0773 | 0.0584 |
+| B -> COUT | ss | 0.4808 (0.4624) | 0.9048 (0.8388) | 0.1906 (0.1863) | 0.2466 (0.2410) | 0.0604 | 0.0443 |
+| CIN -> COUT | tt | 0.2853 (0.2804) | 0.6050 (0.5785) | 0.1291 (0.1260) | 0.1841 (0.1802) | 0.0788 | 0.0573 |
+| CIN -> COUT | ss | 0.4676 (0.4549) | 0.8636 (0.8366) | 0.1931 (0.1861) | 0.2487 (0.2387) | 0.0613 | 0.0438 |
+| A -> SUM | tt | 0.9612 (0.2664) | 1.0134 (0.6119) | 0.1454 (0.1228) | 0.2714 (0.1728) | 0.0798 | 0.0588 |
+| A -> SUM | ss | 1.3968 (0.4300) | 1.4270 (0.8700) | 0.2213 (0.1790) | 0.3390 (0.2297) | 0.0626 | 0.0440 |
+| B -> SUM | tt | 0.9571 (0.2581) | 0.9944 (0.5835) | 0.1454 (0.1215) | 0.2714 (0.1706) | 0.0800 | 0.0580 |
+| B -> SUM | ss | 1.3889 (0.4149) | 1.3987 (0.8325) | 0.2217 (0.1770) | 0.3390 (0.2280) | 0.0627 | 0.0434 |
+| CIN -> SUM | tt | 0.9361 (0.2515) | 0.9759 (0.5420) | 0.1449 (0.1242) | 0.2714 (0.1740) | 0.0809 | 0.0569 |
+| CIN -> SUM | ss | 1.3786 (0.3996) | 1.3698 (0.7803) | 0.2213 (0.1817) | 0.3390 (0.2366) | 0.0635 | 0.0424 |
 
 ## Leakage
 
 | corner | mean over input states (nW) | smallest (nW) | largest (nW) |
 |---|---|---|---|
 | tt (tt_025C_1v80) | 0.623 | 0.248 | 0.883 |
-| ss (ss_100C_1v60) | 4.099 | 2.487 | 5.027 |
+| ss (ss_100C_1v60) | 4.099 | 2.486 | 5.026 |
 | ff (ff_n40C_1v95) | 0.165 | 0.091 | 0.226 |
 
 Leakage of the combined ngspice models is far from the kit Liberty's figures for the kit's own
@@ -99,52 +99,52 @@ Regenerate: `make qcrit CELL=fah_1 CORNER=tt` (qcrit/qcrit.tcl; constants and th
 
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
-| n1 | 37.2 (010) | >120 | 1/16 | 0.0374 | 4.1% | 0.0821 |
-| **cob** (CCP) | 37.2 (010) | 59.8 (101) | 8/16 | 0.1939 | 21.5% | 0.3130 |
+| n1 | 36.4 (010) | >120 | 1/16 | 0.0383 | 4.2% | 0.0821 |
+| **cob** (CCP) | 37.2 (001) | 59.1 (110) | 8/16 | 0.1953 | 21.5% | 0.3130 |
 | n2 | 37.2 (001) | >120 | 1/16 | 0.0374 | 4.1% | 0.0642 |
-| p1 | 45.8 (100) | 59.8 (101) | 3/16 | 0.0494 | 5.5% | 0.0993 |
-| p2 | 117.7 (010) | 60.6 (110) | 3/16 | 0.0195 | 2.2% | 0.0600 |
-| n3 | 30.9 (000) | 101.2 (010) | 4/16 | 0.0565 | 6.3% | 0.0895 |
-| **sb** (CCP) | 31.7 (000) | 47.3 (111) | 8/16 | 0.2396 | 26.6% | 0.3889 |
-| n4 | 36.4 (011) | >120 | 1/16 | 0.0383 | 4.2% | 0.0625 |
-| n5 | 35.6 (101) | 107.5 (111) | 3/16 | 0.0801 | 8.9% | 0.1992 |
-| p3 | 112.2 (101) | 48.9 (111) | 4/16 | 0.0307 | 3.4% | 0.1037 |
+| p1 | 45.0 (100) | 59.8 (101) | 3/16 | 0.0502 | 5.5% | 0.0993 |
+| p2 | 116.1 (010) | 59.8 (110) | 3/16 | 0.0206 | 2.3% | 0.0600 |
+| n3 | 30.9 (000) | 101.2 (010) | 4/16 | 0.0569 | 6.3% | 0.0895 |
+| **sb** (CCP) | 31.7 (000) | 47.3 (111) | 8/16 | 0.2396 | 26.3% | 0.3889 |
+| n4 | 35.6 (011) | >120 | 1/16 | 0.0392 | 4.3% | 0.0625 |
+| n5 | 35.6 (011) | 107.5 (111) | 3/16 | 0.0810 | 8.9% | 0.1992 |
+| p3 | 111.4 (101) | 48.9 (111) | 4/16 | 0.0312 | 3.4% | 0.1037 |
 | p4 | >120 | >120 | 0/16 | 0.0000 | 0.0% | 0.0000 |
-| p5 | 42.7 (110) | 63.8 (010) | 6/16 | 0.1188 | 13.2% | 0.2288 |
+| p5 | 42.7 (110) | 63.8 (010) | 6/16 | 0.1201 | 13.2% | 0.2288 |
 | cob_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 | sb_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.0751** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0771 if each node rests 80% of the time in its safer state, 0.1950 if in its weaker one.
+Total P(fail | strike) = **0.0758** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.0778 if each node rests 80% of the time in its safer state, 0.1966 if in its weaker one.
 
-Most error-prone nodes (P share): sb 26.6%, cob 21.5%, p5 13.2%, n5 8.9%, n3 6.3%.
+Most error-prone nodes (P share): sb 26.3%, cob 21.5%, p5 13.2%, n5 8.9%, n3 6.3%.
 
 ### Qcrit, node x polarity x vector (fC)
 
 | node \ ABCIN | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 |
 |---|---|---|---|---|---|---|---|---|
-| n1 -Q | n.s. | n.s. | 37.2 | n.s. | n.s. | n.s. | n.s. | n.s. |
+| n1 -Q | n.s. | n.s. | 36.4 | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n1 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| cob -Q | 55.9 | 38.0 | 37.2 | n.s. | 38.0 | n.s. | n.s. | n.s. |
-| cob +Q | n.s. | n.s. | n.s. | 60.6 | n.s. | 59.8 | 59.8 | 101.2 |
+| cob -Q | 55.9 | 37.2 | 37.2 | n.s. | 38.0 | n.s. | n.s. | n.s. |
+| cob +Q | n.s. | n.s. | n.s. | 60.6 | n.s. | 59.8 | 59.1 | 100.5 |
 | n2 -Q | n.s. | 37.2 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n2 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p1 -Q | >120 | 115.3 | >120 | >120 | 45.8 | >120 | >120 | >120 |
+| p1 -Q | >120 | 114.5 | >120 | >120 | 45.0 | >120 | >120 | >120 |
 | p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 59.8 | n.s. | n.s. |
-| p2 -Q | >120 | >120 | 117.7 | >120 | 119.2 | >120 | >120 | >120 |
-| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 60.6 | n.s. |
+| p2 -Q | >120 | >120 | 116.1 | >120 | 117.7 | >120 | >120 | >120 |
+| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 59.8 | n.s. |
 | n3 -Q | 30.9 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
-| n3 +Q | >120 | 103.6 | 101.2 | >120 | 102.0 | >120 | >120 | >120 |
+| n3 +Q | >120 | 102.8 | 101.2 | >120 | 101.2 | >120 | >120 | >120 |
 | sb -Q | 31.7 | n.s. | n.s. | 36.4 | n.s. | 35.6 | 36.4 | n.s. |
 | sb +Q | n.s. | 64.5 | 63.0 | n.s. | 63.0 | n.s. | n.s. | 47.3 |
-| n4 -Q | n.s. | n.s. | n.s. | 36.4 | n.s. | n.s. | n.s. | n.s. |
+| n4 -Q | n.s. | n.s. | n.s. | 35.6 | n.s. | n.s. | n.s. | n.s. |
 | n4 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| n5 -Q | n.s. | n.s. | n.s. | 36.4 | n.s. | 35.6 | n.s. | n.s. |
+| n5 -Q | n.s. | n.s. | n.s. | 35.6 | n.s. | 35.6 | n.s. | n.s. |
 | n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 107.5 |
-| p3 -Q | >120 | >120 | >120 | 114.5 | >120 | 112.2 | 113.0 | >120 |
+| p3 -Q | >120 | >120 | >120 | 113.8 | >120 | 111.4 | 112.2 | >120 |
 | p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 48.9 |
 | p4 -Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
 | p4 +Q | n.s. | n.s. | n.s. | n.s. | >120 | n.s. | n.s. | n.s. |
-| p5 -Q | 55.2 | >120 | >120 | 84.1 | >120 | 55.2 | 42.7 | >120 |
+| p5 -Q | 54.4 | >120 | >120 | 83.3 | >120 | 54.4 | 42.7 | >120 |
 | p5 +Q | n.s. | n.s. | 63.8 | n.s. | 65.3 | n.s. | n.s. | n.s. |
 | cob_k -Q | n.s. | n.s. | n.s. | >120 | n.s. | >120 | >120 | >120 |
 | cob_k +Q | >120 | >120 | >120 | n.s. | >120 | n.s. | n.s. | n.s. |
@@ -153,7 +153,7 @@ Most error-prone nodes (P share): sb 26.6%, cob 21.5%, p5 13.2%, n5 8.9%, n3 6.3
 
 ### Against the plain twin fa_1
 
-Total P(fail | strike): plain 0.1409, hardened 0.0751, ratio **0.533** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.1409, hardened 0.0758, ratio **0.538** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
@@ -168,89 +168,89 @@ Protected nodes, every polarity and vector where the plain node can be upset:
 | sb | -Q | 110 | <20 | 36.4 | >=+16.0 fC (+80%) |
 | sb | +Q | 111 | 31.7 | 47.3 | +15.6 fC (+50%) |
 | cob | -Q | 000 | 35.6 | 55.9 | +20.3 fC (+58%) |
-| cob | -Q | 001 | 22.3 | 38.0 | +15.6 fC (+71%) |
+| cob | -Q | 001 | 22.3 | 37.2 | +14.8 fC (+68%) |
 | cob | -Q | 010 | 21.6 | 37.2 | +15.6 fC (+74%) |
 | cob | +Q | 011 | 45.8 | 60.6 | +14.8 fC (+33%) |
 | cob | -Q | 100 | 22.3 | 38.0 | +15.6 fC (+71%) |
 | cob | +Q | 101 | 45.0 | 59.8 | +14.8 fC (+33%) |
-| cob | +Q | 110 | 44.2 | 59.8 | +15.6 fC (+36%) |
-| cob | +Q | 111 | 85.6 | 101.2 | +15.6 fC (+18%) |
+| cob | +Q | 110 | 44.2 | 59.1 | +14.8 fC (+34%) |
+| cob | +Q | 111 | 85.6 | 100.5 | +14.8 fC (+17%) |
 
-16 of 16 higher in the hardened cell; smallest margin +18% (target >= +25% at tt: missed).
+16 of 16 higher in the hardened cell; smallest margin +17% (target >= +25% at tt: missed).
 
 #### Delay and energy against the plain twin (input slew 0.1 ns, load 0.005 pF, every output)
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=0 CIN=1 | 190.4 | 280.1 | +47.1% |
-| A fall -> COUT fall, B=0 CIN=1 | 368.1 | 616.8 | +67.6% |
-| A rise -> COUT rise, B=1 CIN=0 | 186.3 | 276.8 | +48.6% |
-| A fall -> COUT fall, B=1 CIN=0 | 353.2 | 599.0 | +69.6% |
-| B rise -> COUT rise, A=0 CIN=1 | 188.8 | 270.7 | +43.4% |
-| B fall -> COUT fall, A=0 CIN=1 | 376.8 | 617.0 | +63.7% |
-| B rise -> COUT rise, A=1 CIN=0 | 192.7 | 283.6 | +47.1% |
-| B fall -> COUT fall, A=1 CIN=0 | 325.2 | 564.0 | +73.4% |
-| CIN rise -> COUT rise, A=0 B=1 | 190.2 | 262.7 | +38.1% |
-| CIN fall -> COUT fall, A=0 B=1 | 356.1 | 570.7 | +60.3% |
-| CIN rise -> COUT rise, A=1 B=0 | 191.8 | 268.8 | +40.1% |
-| CIN fall -> COUT fall, A=1 B=0 | 329.8 | 542.0 | +64.3% |
-| A rise -> SUM rise, B=0 CIN=0 | 179.1 | 253.0 | +41.2% |
-| A fall -> SUM fall, B=0 CIN=0 | 464.7 | 976.0 | +110.0% |
-| A rise -> SUM fall, B=0 CIN=1 | 384.5 | 783.2 | +103.7% |
-| A fall -> SUM rise, B=0 CIN=1 | 494.0 | 957.1 | +93.7% |
-| A rise -> SUM fall, B=1 CIN=0 | 357.8 | 751.5 | +110.0% |
-| A fall -> SUM rise, B=1 CIN=0 | 483.6 | 949.3 | +96.3% |
-| A rise -> SUM rise, B=1 CIN=1 | 208.7 | 346.9 | +66.2% |
-| A fall -> SUM fall, B=1 CIN=1 | 334.5 | 587.4 | +75.6% |
-| B rise -> SUM rise, A=0 CIN=0 | 168.6 | 241.1 | +43.0% |
-| B fall -> SUM fall, A=0 CIN=0 | 434.7 | 947.4 | +118.0% |
-| B rise -> SUM fall, A=0 CIN=1 | 407.8 | 807.5 | +98.0% |
-| B fall -> SUM rise, A=0 CIN=1 | 502.2 | 956.5 | +90.5% |
-| B rise -> SUM fall, A=1 CIN=0 | 364.4 | 758.4 | +108.1% |
-| B fall -> SUM rise, A=1 CIN=0 | 465.2 | 938.0 | +101.6% |
-| B rise -> SUM rise, A=1 CIN=1 | 203.0 | 340.7 | +67.9% |
-| B fall -> SUM fall, A=1 CIN=1 | 300.8 | 552.9 | +83.8% |
-| CIN rise -> SUM rise, A=0 B=0 | 164.4 | 238.6 | +45.1% |
-| CIN fall -> SUM fall, A=0 B=0 | 422.2 | 938.8 | +122.4% |
-| CIN rise -> SUM fall, A=0 B=1 | 409.3 | 798.4 | +95.1% |
-| CIN fall -> SUM rise, A=0 B=1 | 484.8 | 920.3 | +89.8% |
-| CIN rise -> SUM fall, A=1 B=0 | 384.5 | 770.2 | +100.3% |
-| CIN fall -> SUM rise, A=1 B=0 | 464.6 | 914.9 | +96.9% |
-| CIN rise -> SUM rise, A=1 B=1 | 200.3 | 340.6 | +70.0% |
-| CIN fall -> SUM fall, A=1 B=1 | 262.9 | 515.6 | +96.1% |
+| A rise -> COUT rise, B=0 CIN=1 | 190.4 | 273.6 | +43.7% |
+| A fall -> COUT fall, B=0 CIN=1 | 368.1 | 603.0 | +63.8% |
+| A rise -> COUT rise, B=1 CIN=0 | 186.3 | 271.4 | +45.7% |
+| A fall -> COUT fall, B=1 CIN=0 | 353.2 | 588.2 | +66.5% |
+| B rise -> COUT rise, A=0 CIN=1 | 188.8 | 263.1 | +39.4% |
+| B fall -> COUT fall, A=0 CIN=1 | 376.8 | 600.0 | +59.2% |
+| B rise -> COUT rise, A=1 CIN=0 | 192.7 | 274.6 | +42.5% |
+| B fall -> COUT fall, A=1 CIN=0 | 325.2 | 546.8 | +68.1% |
+| CIN rise -> COUT rise, A=0 B=1 | 190.2 | 262.0 | +37.8% |
+| CIN fall -> COUT fall, A=0 B=1 | 356.1 | 570.3 | +60.1% |
+| CIN rise -> COUT rise, A=1 B=0 | 191.8 | 268.0 | +39.7% |
+| CIN fall -> COUT fall, A=1 B=0 | 329.8 | 542.3 | +64.4% |
+| A rise -> SUM rise, B=0 CIN=0 | 179.1 | 250.1 | +39.7% |
+| A fall -> SUM fall, B=0 CIN=0 | 464.7 | 960.4 | +106.7% |
+| A rise -> SUM fall, B=0 CIN=1 | 384.5 | 772.6 | +100.9% |
+| A fall -> SUM rise, B=0 CIN=1 | 494.0 | 938.7 | +90.0% |
+| A rise -> SUM fall, B=1 CIN=0 | 357.8 | 744.0 | +107.9% |
+| A fall -> SUM rise, B=1 CIN=0 | 483.6 | 934.6 | +93.3% |
+| A rise -> SUM rise, B=1 CIN=1 | 208.7 | 343.7 | +64.7% |
+| A fall -> SUM fall, B=1 CIN=1 | 334.5 | 582.8 | +74.2% |
+| B rise -> SUM rise, A=0 CIN=0 | 168.6 | 242.2 | +43.7% |
+| B fall -> SUM fall, A=0 CIN=0 | 434.7 | 942.6 | +116.9% |
+| B rise -> SUM fall, A=0 CIN=1 | 407.8 | 792.4 | +94.3% |
+| B fall -> SUM rise, A=0 CIN=1 | 502.2 | 934.8 | +86.2% |
+| B rise -> SUM fall, A=1 CIN=0 | 364.4 | 746.7 | +104.9% |
+| B fall -> SUM rise, A=1 CIN=0 | 465.2 | 916.1 | +96.9% |
+| B rise -> SUM rise, A=1 CIN=1 | 203.0 | 341.6 | +68.3% |
+| B fall -> SUM fall, A=1 CIN=1 | 300.8 | 554.9 | +84.5% |
+| CIN rise -> SUM rise, A=0 B=0 | 164.4 | 234.1 | +42.4% |
+| CIN fall -> SUM fall, A=0 B=0 | 422.2 | 922.7 | +118.6% |
+| CIN rise -> SUM fall, A=0 B=1 | 409.3 | 791.5 | +93.4% |
+| CIN fall -> SUM rise, A=0 B=1 | 484.8 | 916.1 | +89.0% |
+| CIN rise -> SUM fall, A=1 B=0 | 384.5 | 765.4 | +99.1% |
+| CIN fall -> SUM rise, A=1 B=0 | 464.6 | 911.1 | +96.1% |
+| CIN rise -> SUM rise, A=1 B=1 | 200.3 | 338.0 | +68.8% |
+| CIN fall -> SUM fall, A=1 B=1 | 262.9 | 512.2 | +94.8% |
 
-Worst delay penalty +122.4% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
+Worst delay penalty +118.6% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 CIN=0 | 24.6 | 93.0 | +278.6% |
-| A rise, B=0 CIN=0 | 21.3 | 74.3 | +248.9% |
-| A fall, B=0 CIN=1 | 53.4 | 166.7 | +212.3% |
-| A rise, B=0 CIN=1 | 36.6 | 140.7 | +284.6% |
-| A fall, B=1 CIN=0 | 53.1 | 166.2 | +212.8% |
-| A rise, B=1 CIN=0 | 35.9 | 140.3 | +290.5% |
-| A fall, B=1 CIN=1 | 24.8 | 78.0 | +215.1% |
-| A rise, B=1 CIN=1 | 20.3 | 76.3 | +275.7% |
-| B fall, A=0 CIN=0 | 24.5 | 92.4 | +277.3% |
-| B rise, A=0 CIN=0 | 19.9 | 72.7 | +265.6% |
-| B fall, A=0 CIN=1 | 53.9 | 166.8 | +209.6% |
-| B rise, A=0 CIN=1 | 36.7 | 141.2 | +284.9% |
-| B fall, A=1 CIN=0 | 52.0 | 166.1 | +219.4% |
-| B rise, A=1 CIN=0 | 37.0 | 142.0 | +284.0% |
-| B fall, A=1 CIN=1 | 21.9 | 74.0 | +238.8% |
-| B rise, A=1 CIN=1 | 21.0 | 77.5 | +268.4% |
-| CIN fall, A=0 B=0 | 23.3 | 88.1 | +278.3% |
-| CIN rise, A=0 B=0 | 21.3 | 76.8 | +261.3% |
-| CIN fall, A=0 B=1 | 51.7 | 161.7 | +212.8% |
-| CIN rise, A=0 B=1 | 39.5 | 145.7 | +268.6% |
-| CIN fall, A=1 B=0 | 51.3 | 163.4 | +218.4% |
-| CIN rise, A=1 B=0 | 38.8 | 144.4 | +272.3% |
-| CIN fall, A=1 B=1 | 18.2 | 69.6 | +282.3% |
-| CIN rise, A=1 B=1 | 23.4 | 80.9 | +245.7% |
+| A fall, B=0 CIN=0 | 24.6 | 92.4 | +276.3% |
+| A rise, B=0 CIN=0 | 21.3 | 73.7 | +246.1% |
+| A fall, B=0 CIN=1 | 53.4 | 162.8 | +204.9% |
+| A rise, B=0 CIN=1 | 36.6 | 141.3 | +286.3% |
+| A fall, B=1 CIN=0 | 53.1 | 162.3 | +205.4% |
+| A rise, B=1 CIN=0 | 35.9 | 141.4 | +293.6% |
+| A fall, B=1 CIN=1 | 24.8 | 78.4 | +216.6% |
+| A rise, B=1 CIN=1 | 20.3 | 75.2 | +270.6% |
+| B fall, A=0 CIN=0 | 24.5 | 91.5 | +273.5% |
+| B rise, A=0 CIN=0 | 19.9 | 73.0 | +267.0% |
+| B fall, A=0 CIN=1 | 53.9 | 162.8 | +202.0% |
+| B rise, A=0 CIN=1 | 36.7 | 142.1 | +287.1% |
+| B fall, A=1 CIN=0 | 52.0 | 161.9 | +211.3% |
+| B rise, A=1 CIN=0 | 37.0 | 143.1 | +287.0% |
+| B fall, A=1 CIN=1 | 21.9 | 74.6 | +241.5% |
+| B rise, A=1 CIN=1 | 21.0 | 76.7 | +264.8% |
+| CIN fall, A=0 B=0 | 23.3 | 88.3 | +279.3% |
+| CIN rise, A=0 B=0 | 21.3 | 75.3 | +254.1% |
+| CIN fall, A=0 B=1 | 51.7 | 158.9 | +207.4% |
+| CIN rise, A=0 B=1 | 39.5 | 146.1 | +269.7% |
+| CIN fall, A=1 B=0 | 51.3 | 160.6 | +213.0% |
+| CIN rise, A=1 B=0 | 38.8 | 145.0 | +273.9% |
+| CIN fall, A=1 B=1 | 18.2 | 70.1 | +285.2% |
+| CIN rise, A=1 B=1 | 23.4 | 79.8 | +241.1% |
 
-Worst energy penalty +290.5% (A rise, B=1 CIN=0).
+Worst energy penalty +293.6% (A rise, B=1 CIN=0).
 
 ### Sweep and benchmark
 
@@ -258,12 +258,12 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (fah_1) | 560 | 12.8 | 3 | 43.7 |
-| full sweep (fah_1) | 2408 | 59.0 | 3 | 40.8 |
-| bisection (plain twin) | 520 | 9.9 | 3 | 52.7 |
-| arc penalty (both cells) | 36 | 15.0 | 1 | 2.4 |
+| bisection (fah_1) | 560 | 16.9 | 3 | 33.1 |
+| full sweep (fah_1) | 2408 | 55.7 | 3 | 43.2 |
+| bisection (plain twin) | 520 | 14.3 | 3 | 36.3 |
+| arc penalty (both cells) | 36 | 15.2 | 1 | 2.4 |
 
-Wall time of the whole target 96.8 s (each session loads the models once, ~4 s); machine load average 2.43 at the start (8 shared cores).
+Wall time of the whole target 102.3 s (each session loads the models once, ~4 s); machine load average 4.18 at the start (8 shared cores).
 
 ## Qcrit at ss (reports/qcrit_fah_1_ss.md)
 
@@ -280,23 +280,23 @@ Regenerate: `make qcrit CELL=fah_1 CORNER=ss` (qcrit/qcrit.tcl; constants and th
 | node | -Q | +Q | upsets/combos | P(fail) | share | P(fail) plain twin |
 |---|---|---|---|---|---|---|
 | n1 | 27.8 (010) | >120 | 1/16 | 0.0494 | 3.7% | 0.0630 |
-| **cob** (CCP) | 27.8 (010) | 40.3 (101) | 8/16 | 0.2989 | 22.5% | 0.4122 |
-| n2 | 28.6 (001) | >120 | 1/16 | 0.0482 | 3.6% | 0.0625 |
-| p1 | 36.4 (100) | 40.3 (101) | 3/16 | 0.0801 | 6.0% | 0.1491 |
-| p2 | 91.9 (010) | 41.1 (110) | 3/16 | 0.0458 | 3.4% | 0.0980 |
-| n3 | 23.9 (000) | >120 | 1/16 | 0.0555 | 4.2% | 0.0739 |
-| **sb** (CCP) | 23.9 (000) | 32.5 (111) | 8/16 | 0.3446 | 25.9% | 0.4702 |
-| n4 | 27.8 (011) | >120 | 1/16 | 0.0494 | 3.7% | 0.0625 |
-| n5 | 27.0 (101) | 88.8 (111) | 3/16 | 0.1074 | 8.1% | 0.1758 |
-| p3 | 85.6 (101) | 34.1 (111) | 4/16 | 0.0655 | 4.9% | 0.1553 |
-| p4 | >120 | 91.1 (100) | 1/16 | 0.0068 | 0.5% | 0.0341 |
-| p5 | 34.1 (110) | 42.7 (010) | 6/16 | 0.1788 | 13.4% | 0.2964 |
+| **cob** (CCP) | 27.8 (001) | 39.5 (110) | 8/16 | 0.3016 | 22.4% | 0.4122 |
+| n2 | 27.8 (001) | >120 | 1/16 | 0.0494 | 3.7% | 0.0625 |
+| p1 | 35.6 (100) | 40.3 (101) | 3/16 | 0.0815 | 6.1% | 0.1491 |
+| p2 | 91.1 (010) | 40.3 (110) | 3/16 | 0.0472 | 3.5% | 0.0980 |
+| n3 | 23.9 (000) | >120 | 1/16 | 0.0555 | 4.1% | 0.0739 |
+| **sb** (CCP) | 23.9 (000) | 32.5 (111) | 8/16 | 0.3460 | 25.7% | 0.4702 |
+| n4 | 27.0 (011) | >120 | 1/16 | 0.0505 | 3.8% | 0.0625 |
+| n5 | 27.0 (011) | 87.2 (111) | 3/16 | 0.1090 | 8.1% | 0.1758 |
+| p3 | 84.8 (011) | 33.3 (111) | 4/16 | 0.0675 | 5.0% | 0.1553 |
+| p4 | >120 | 89.5 (100) | 1/16 | 0.0072 | 0.5% | 0.0341 |
+| p5 | 34.1 (110) | 42.7 (010) | 6/16 | 0.1812 | 13.5% | 0.2964 |
 | cob_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 | sb_k | >120 | >120 | 0/16 | 0.0000 | 0.0% | - |
 
-Total P(fail | strike) = **0.1109** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1178 if each node rests 80% of the time in its safer state, 0.2771 if in its weaker one.
+Total P(fail | strike) = **0.1122** (inputs uniform); with the paper's 80/20 state skew (3.4) instead of the state mix of uniform inputs: 0.1194 if each node rests 80% of the time in its safer state, 0.2803 if in its weaker one.
 
-Most error-prone nodes (P share): sb 25.9%, cob 22.5%, p5 13.4%, n5 8.1%, p1 6.0%.
+Most error-prone nodes (P share): sb 25.7%, cob 22.4%, p5 13.5%, n5 8.1%, p1 6.1%.
 
 ### Qcrit, node x polarity x vector (fC)
 
@@ -304,28 +304,28 @@ Most error-prone nodes (P share): sb 25.9%, cob 22.5%, p5 13.4%, n5 8.1%, p1 6.0
 |---|---|---|---|---|---|---|---|---|
 | n1 -Q | n.s. | n.s. | 27.8 | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n1 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| cob -Q | 41.1 | 28.6 | 27.8 | n.s. | 28.6 | n.s. | n.s. | n.s. |
-| cob +Q | n.s. | n.s. | n.s. | 41.1 | n.s. | 40.3 | 40.3 | 62.2 |
-| n2 -Q | n.s. | 28.6 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
+| cob -Q | 41.1 | 27.8 | 27.8 | n.s. | 28.6 | n.s. | n.s. | n.s. |
+| cob +Q | n.s. | n.s. | n.s. | 40.3 | n.s. | 40.3 | 39.5 | 62.2 |
+| n2 -Q | n.s. | 27.8 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n2 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p1 -Q | >120 | 88.0 | >120 | >120 | 36.4 | >120 | >120 | >120 |
+| p1 -Q | >120 | 86.4 | >120 | >120 | 35.6 | >120 | >120 | >120 |
 | p1 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | 40.3 | n.s. | n.s. |
-| p2 -Q | >120 | >120 | 91.9 | >120 | 94.2 | >120 | >120 | >120 |
-| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 41.1 | n.s. |
+| p2 -Q | >120 | >120 | 91.1 | >120 | 92.7 | >120 | >120 | >120 |
+| p2 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 40.3 | n.s. |
 | n3 -Q | 23.9 | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. |
 | n3 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
 | sb -Q | 23.9 | n.s. | n.s. | 27.0 | n.s. | 27.0 | 27.8 | n.s. |
-| sb +Q | n.s. | 42.7 | 42.7 | n.s. | 42.7 | n.s. | n.s. | 32.5 |
-| n4 -Q | n.s. | n.s. | n.s. | 27.8 | n.s. | n.s. | n.s. | n.s. |
+| sb +Q | n.s. | 42.7 | 41.9 | n.s. | 41.9 | n.s. | n.s. | 32.5 |
+| n4 -Q | n.s. | n.s. | n.s. | 27.0 | n.s. | n.s. | n.s. | n.s. |
 | n4 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| n5 -Q | n.s. | n.s. | n.s. | 27.8 | n.s. | 27.0 | n.s. | n.s. |
-| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 88.8 |
-| p3 -Q | >120 | >120 | >120 | 86.4 | >120 | 85.6 | 87.2 | >120 |
-| p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 34.1 |
+| n5 -Q | n.s. | n.s. | n.s. | 27.0 | n.s. | 27.0 | n.s. | n.s. |
+| n5 +Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | 87.2 |
+| p3 -Q | >120 | >120 | >120 | 84.8 | >120 | 84.8 | 86.4 | >120 |
+| p3 +Q | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | n.s. | 33.3 |
 | p4 -Q | >120 | >120 | >120 | >120 | >120 | >120 | >120 | >120 |
-| p4 +Q | n.s. | n.s. | n.s. | n.s. | 91.1 | n.s. | n.s. | n.s. |
-| p5 -Q | 42.7 | >120 | >120 | 66.9 | >120 | 47.3 | 34.1 | >120 |
-| p5 +Q | n.s. | n.s. | 42.7 | n.s. | 44.2 | n.s. | n.s. | n.s. |
+| p4 +Q | n.s. | n.s. | n.s. | n.s. | 89.5 | n.s. | n.s. | n.s. |
+| p5 -Q | 41.9 | >120 | >120 | 66.1 | >120 | 46.6 | 34.1 | >120 |
+| p5 +Q | n.s. | n.s. | 42.7 | n.s. | 43.4 | n.s. | n.s. | n.s. |
 | cob_k -Q | n.s. | n.s. | n.s. | >120 | n.s. | >120 | >120 | >120 |
 | cob_k +Q | >120 | >120 | >120 | n.s. | >120 | n.s. | n.s. | n.s. |
 | sb_k -Q | n.s. | >120 | >120 | n.s. | >120 | n.s. | n.s. | >120 |
@@ -333,7 +333,7 @@ Most error-prone nodes (P share): sb 25.9%, cob 22.5%, p5 13.4%, n5 8.1%, p1 6.0
 
 ### Against the plain twin fa_1
 
-Total P(fail | strike): plain 0.1711, hardened 0.1109, ratio **0.648** (target <= 0.7 at tt: met).
+Total P(fail | strike): plain 0.1711, hardened 0.1122, ratio **0.656** (target <= 0.7 at tt: met).
 
 Protected nodes, every polarity and vector where the plain node can be upset:
 
@@ -341,19 +341,19 @@ Protected nodes, every polarity and vector where the plain node can be upset:
 |---|---|---|---|---|---|
 | sb | -Q | 000 | <20 | 23.9 | >=+3.5 fC (+18%) |
 | sb | +Q | 001 | 26.2 | 42.7 | +16.4 fC (+63%) |
-| sb | +Q | 010 | 25.5 | 42.7 | +17.2 fC (+69%) |
+| sb | +Q | 010 | 25.5 | 41.9 | +16.4 fC (+65%) |
 | sb | -Q | 011 | <20 | 27.0 | >=+6.6 fC (+33%) |
-| sb | +Q | 100 | 25.5 | 42.7 | +17.2 fC (+69%) |
+| sb | +Q | 100 | 25.5 | 41.9 | +16.4 fC (+65%) |
 | sb | -Q | 101 | <20 | 27.0 | >=+6.6 fC (+33%) |
 | sb | -Q | 110 | <20 | 27.8 | >=+7.4 fC (+37%) |
 | sb | +Q | 111 | <20 | 32.5 | >=+12.1 fC (+61%) |
 | cob | -Q | 000 | 26.2 | 41.1 | +14.8 fC (+57%) |
-| cob | -Q | 001 | <20 | 28.6 | >=+8.2 fC (+41%) |
+| cob | -Q | 001 | <20 | 27.8 | >=+7.4 fC (+37%) |
 | cob | -Q | 010 | <20 | 27.8 | >=+7.4 fC (+37%) |
-| cob | +Q | 011 | 28.6 | 41.1 | +12.5 fC (+44%) |
+| cob | +Q | 011 | 28.6 | 40.3 | +11.7 fC (+42%) |
 | cob | -Q | 100 | <20 | 28.6 | >=+8.2 fC (+41%) |
 | cob | +Q | 101 | 27.8 | 40.3 | +12.5 fC (+46%) |
-| cob | +Q | 110 | 27.8 | 40.3 | +12.5 fC (+46%) |
+| cob | +Q | 110 | 27.8 | 39.5 | +11.7 fC (+43%) |
 | cob | +Q | 111 | 49.7 | 62.2 | +12.5 fC (+25%) |
 
 16 of 16 higher in the hardened cell; smallest margin +18% (target >= +25% at tt: missed).
@@ -362,75 +362,75 @@ Protected nodes, every polarity and vector where the plain node can be upset:
 
 | arc | plain ps | hardened ps | penalty |
 |---|---|---|---|
-| A rise -> COUT rise, B=0 CIN=1 | 303.7 | 466.9 | +53.7% |
-| A fall -> COUT fall, B=0 CIN=1 | 545.1 | 885.5 | +62.4% |
-| A rise -> COUT rise, B=1 CIN=0 | 297.8 | 462.6 | +55.3% |
-| A fall -> COUT fall, B=1 CIN=0 | 523.3 | 861.1 | +64.6% |
-| B rise -> COUT rise, A=0 CIN=1 | 298.1 | 445.9 | +49.6% |
-| B fall -> COUT fall, A=0 CIN=1 | 556.6 | 882.7 | +58.6% |
-| B rise -> COUT rise, A=1 CIN=0 | 302.8 | 468.4 | +54.7% |
-| B fall -> COUT fall, A=1 CIN=0 | 487.5 | 818.4 | +67.9% |
-| CIN rise -> COUT rise, A=0 B=1 | 295.4 | 425.3 | +44.0% |
-| CIN fall -> COUT fall, A=0 B=1 | 529.4 | 817.1 | +54.4% |
-| CIN rise -> COUT rise, A=1 B=0 | 300.5 | 440.2 | +46.5% |
-| CIN fall -> COUT fall, A=1 B=0 | 497.0 | 786.8 | +58.3% |
-| A rise -> SUM rise, B=0 CIN=0 | 285.4 | 410.7 | +43.9% |
-| A fall -> SUM fall, B=0 CIN=0 | 703.9 | 1385.7 | +96.9% |
-| A rise -> SUM fall, B=0 CIN=1 | 614.7 | 1234.5 | +100.8% |
-| A fall -> SUM rise, B=0 CIN=1 | 754.4 | 1390.5 | +84.3% |
-| A rise -> SUM fall, B=1 CIN=0 | 582.1 | 1200.9 | +106.3% |
-| A fall -> SUM rise, B=1 CIN=0 | 743.1 | 1389.5 | +87.0% |
-| A rise -> SUM rise, B=1 CIN=1 | 352.3 | 613.2 | +74.1% |
-| A fall -> SUM fall, B=1 CIN=1 | 493.6 | 835.5 | +69.2% |
-| B rise -> SUM rise, A=0 CIN=0 | 266.2 | 389.2 | +46.2% |
-| B fall -> SUM fall, A=0 CIN=0 | 652.7 | 1340.1 | +105.3% |
-| B rise -> SUM fall, A=0 CIN=1 | 645.3 | 1260.3 | +95.3% |
-| B fall -> SUM rise, A=0 CIN=1 | 764.6 | 1386.4 | +81.3% |
-| B rise -> SUM fall, A=1 CIN=0 | 586.4 | 1206.6 | +105.8% |
-| B fall -> SUM rise, A=1 CIN=0 | 725.2 | 1387.1 | +91.3% |
-| B rise -> SUM rise, A=1 CIN=1 | 335.7 | 596.6 | +77.7% |
-| B fall -> SUM fall, A=1 CIN=1 | 444.9 | 788.5 | +77.2% |
-| CIN rise -> SUM rise, A=0 B=0 | 256.7 | 382.5 | +49.0% |
-| CIN fall -> SUM fall, A=0 B=0 | 634.4 | 1326.3 | +109.1% |
-| CIN rise -> SUM fall, A=0 B=1 | 642.9 | 1239.5 | +92.8% |
-| CIN fall -> SUM rise, A=0 B=1 | 746.6 | 1344.0 | +80.0% |
-| CIN rise -> SUM fall, A=1 B=0 | 609.9 | 1205.4 | +97.6% |
-| CIN fall -> SUM rise, A=1 B=0 | 726.8 | 1352.6 | +86.1% |
-| CIN rise -> SUM rise, A=1 B=1 | 325.1 | 590.6 | +81.7% |
-| CIN fall -> SUM fall, A=1 B=1 | 392.9 | 743.4 | +89.2% |
+| A rise -> COUT rise, B=0 CIN=1 | 303.7 | 455.4 | +49.9% |
+| A fall -> COUT fall, B=0 CIN=1 | 545.1 | 864.5 | +58.6% |
+| A rise -> COUT rise, B=1 CIN=0 | 297.8 | 452.6 | +52.0% |
+| A fall -> COUT fall, B=1 CIN=0 | 523.3 | 844.4 | +61.4% |
+| B rise -> COUT rise, A=0 CIN=1 | 298.1 | 432.3 | +45.0% |
+| B fall -> COUT fall, A=0 CIN=1 | 556.6 | 856.8 | +54.0% |
+| B rise -> COUT rise, A=1 CIN=0 | 302.8 | 451.9 | +49.2% |
+| B fall -> COUT fall, A=1 CIN=0 | 487.5 | 792.5 | +62.6% |
+| CIN rise -> COUT rise, A=0 B=1 | 295.4 | 424.3 | +43.7% |
+| CIN fall -> COUT fall, A=0 B=1 | 529.4 | 816.5 | +54.2% |
+| CIN rise -> COUT rise, A=1 B=0 | 300.5 | 438.9 | +46.0% |
+| CIN fall -> COUT fall, A=1 B=0 | 497.0 | 787.3 | +58.4% |
+| A rise -> SUM rise, B=0 CIN=0 | 285.4 | 406.0 | +42.2% |
+| A fall -> SUM fall, B=0 CIN=0 | 703.9 | 1361.8 | +93.5% |
+| A rise -> SUM fall, B=0 CIN=1 | 614.7 | 1215.8 | +97.8% |
+| A fall -> SUM rise, B=0 CIN=1 | 754.4 | 1363.2 | +80.7% |
+| A rise -> SUM fall, B=1 CIN=0 | 582.1 | 1186.9 | +103.9% |
+| A fall -> SUM rise, B=1 CIN=0 | 743.1 | 1366.9 | +83.9% |
+| A rise -> SUM rise, B=1 CIN=1 | 352.3 | 607.0 | +72.3% |
+| A fall -> SUM fall, B=1 CIN=1 | 493.6 | 828.9 | +67.9% |
+| B rise -> SUM rise, A=0 CIN=0 | 266.2 | 391.7 | +47.2% |
+| B fall -> SUM fall, A=0 CIN=0 | 652.7 | 1332.9 | +104.2% |
+| B rise -> SUM fall, A=0 CIN=1 | 645.3 | 1234.5 | +91.3% |
+| B fall -> SUM rise, A=0 CIN=1 | 764.6 | 1353.9 | +77.1% |
+| B rise -> SUM fall, A=1 CIN=0 | 586.4 | 1184.7 | +102.1% |
+| B fall -> SUM rise, A=1 CIN=0 | 725.2 | 1353.7 | +86.7% |
+| B rise -> SUM rise, A=1 CIN=1 | 335.7 | 598.0 | +78.1% |
+| B fall -> SUM fall, A=1 CIN=1 | 444.9 | 792.1 | +78.0% |
+| CIN rise -> SUM rise, A=0 B=0 | 256.7 | 374.6 | +45.9% |
+| CIN fall -> SUM fall, A=0 B=0 | 634.4 | 1301.9 | +105.2% |
+| CIN rise -> SUM fall, A=0 B=1 | 642.9 | 1228.3 | +91.1% |
+| CIN fall -> SUM rise, A=0 B=1 | 746.6 | 1337.6 | +79.2% |
+| CIN rise -> SUM fall, A=1 B=0 | 609.9 | 1197.2 | +96.3% |
+| CIN fall -> SUM rise, A=1 B=0 | 726.8 | 1346.6 | +85.3% |
+| CIN rise -> SUM rise, A=1 B=1 | 325.1 | 585.5 | +80.1% |
+| CIN fall -> SUM fall, A=1 B=1 | 392.9 | 738.0 | +87.9% |
 
-Worst delay penalty +109.1% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
+Worst delay penalty +105.2% (CIN fall -> SUM fall, A=0 B=0); target <= 10%: missed.
 
 Supply energy per input edge (load charge included):
 
 | input edge, side inputs | plain fJ | hardened fJ | penalty |
 |---|---|---|---|
-| A fall, B=0 CIN=0 | 19.8 | 66.6 | +236.6% |
-| A rise, B=0 CIN=0 | 17.3 | 59.4 | +243.5% |
-| A fall, B=0 CIN=1 | 42.4 | 127.4 | +200.3% |
-| A rise, B=0 CIN=1 | 29.6 | 109.1 | +269.0% |
-| A fall, B=1 CIN=0 | 42.3 | 127.6 | +201.3% |
-| A rise, B=1 CIN=0 | 29.2 | 108.9 | +273.5% |
-| A fall, B=1 CIN=1 | 19.8 | 58.6 | +196.9% |
-| A rise, B=1 CIN=1 | 16.6 | 61.1 | +267.1% |
-| B fall, A=0 CIN=0 | 19.6 | 66.0 | +237.1% |
-| B rise, A=0 CIN=0 | 16.2 | 58.1 | +259.0% |
-| B fall, A=0 CIN=1 | 42.9 | 127.5 | +197.2% |
-| B rise, A=0 CIN=1 | 29.6 | 109.1 | +268.8% |
-| B fall, A=1 CIN=0 | 41.6 | 127.9 | +207.2% |
-| B rise, A=1 CIN=0 | 30.0 | 110.2 | +268.0% |
-| B fall, A=1 CIN=1 | 17.4 | 55.8 | +220.0% |
-| B rise, A=1 CIN=1 | 17.2 | 62.0 | +260.7% |
-| CIN fall, A=0 B=0 | 18.7 | 62.7 | +235.0% |
-| CIN rise, A=0 B=0 | 17.2 | 61.2 | +256.1% |
-| CIN fall, A=0 B=1 | 41.4 | 123.9 | +199.2% |
-| CIN rise, A=0 B=1 | 31.8 | 112.5 | +253.9% |
-| CIN fall, A=1 B=0 | 41.2 | 125.5 | +204.4% |
-| CIN rise, A=1 B=0 | 31.3 | 111.9 | +257.5% |
-| CIN fall, A=1 B=1 | 14.6 | 52.5 | +258.8% |
-| CIN rise, A=1 B=1 | 19.0 | 64.7 | +240.1% |
+| A fall, B=0 CIN=0 | 19.8 | 66.1 | +234.4% |
+| A rise, B=0 CIN=0 | 17.3 | 58.9 | +240.6% |
+| A fall, B=0 CIN=1 | 42.4 | 124.3 | +193.1% |
+| A rise, B=0 CIN=1 | 29.6 | 109.5 | +270.5% |
+| A fall, B=1 CIN=0 | 42.3 | 124.4 | +194.0% |
+| A rise, B=1 CIN=0 | 29.2 | 109.8 | +276.5% |
+| A fall, B=1 CIN=1 | 19.8 | 58.9 | +198.4% |
+| A rise, B=1 CIN=1 | 16.6 | 60.3 | +262.1% |
+| B fall, A=0 CIN=0 | 19.6 | 65.3 | +233.7% |
+| B rise, A=0 CIN=0 | 16.2 | 58.3 | +260.4% |
+| B fall, A=0 CIN=1 | 42.9 | 124.3 | +189.8% |
+| B rise, A=0 CIN=1 | 29.6 | 109.7 | +270.8% |
+| B fall, A=1 CIN=0 | 41.6 | 124.4 | +199.0% |
+| B rise, A=1 CIN=0 | 30.0 | 111.1 | +270.8% |
+| B fall, A=1 CIN=1 | 17.4 | 56.2 | +222.7% |
+| B rise, A=1 CIN=1 | 17.2 | 61.4 | +257.0% |
+| CIN fall, A=0 B=0 | 18.7 | 62.9 | +236.0% |
+| CIN rise, A=0 B=0 | 17.2 | 59.9 | +249.0% |
+| CIN fall, A=0 B=1 | 41.4 | 121.8 | +194.1% |
+| CIN rise, A=0 B=1 | 31.8 | 112.9 | +255.0% |
+| CIN fall, A=1 B=0 | 41.2 | 123.4 | +199.3% |
+| CIN rise, A=1 B=0 | 31.3 | 112.3 | +259.0% |
+| CIN fall, A=1 B=1 | 14.6 | 52.9 | +261.7% |
+| CIN rise, A=1 B=1 | 19.0 | 63.8 | +235.6% |
 
-Worst energy penalty +273.5% (A rise, B=1 CIN=0).
+Worst energy penalty +276.5% (A rise, B=1 CIN=0).
 
 ### Sweep and benchmark
 
@@ -438,10 +438,10 @@ Peak output deviation from 20 to 120 fC in 1.17 fC steps, every node and polarit
 
 | step | transient runs | wall s | ngspice sessions | runs/s |
 |---|---|---|---|---|
-| bisection (fah_1) | 544 | 19.0 | 3 | 28.7 |
-| full sweep (fah_1) | 2408 | 68.9 | 3 | 34.9 |
-| bisection (plain twin) | 464 | 82.7 | 3 | 5.6 |
-| arc penalty (both cells) | 33 | 14.6 | 1 | 2.3 |
+| bisection (fah_1) | 544 | 22.1 | 3 | 24.6 |
+| full sweep (fah_1) | 2408 | 70.9 | 3 | 33.9 |
+| bisection (plain twin) | 464 | 109.5 | 3 | 4.2 |
+| arc penalty (both cells) | 33 | 13.3 | 1 | 2.5 |
 
-Wall time of the whole target 185.3 s (each session loads the models once, ~4 s); machine load average 2.43 at the start (8 shared cores).
+Wall time of the whole target 215.9 s (each session loads the models once, ~4 s); machine load average 4.18 at the start (8 shared cores).
 

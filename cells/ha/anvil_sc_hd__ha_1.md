@@ -74,8 +74,8 @@ Values: ours / kit.
 
 | corner | kit cell | area (um2) | worst delay (ps) | energy (fJ per output transition) | leakage (nW) |
 |---|---|---|---|---|---|
-| tt | ha_1 | 17.52 / 12.51 | 323.7 / 333.6 | 27.23 / 25.66 | 0.683 / 0.028 |
-| ss | ha_1 | 17.52 / 12.51 | 481.2 / 543.9 | 21.81 / 20.42 | 3.837 / 0.031 |
+| tt | ha_1 | 17.52 / 12.51 | 318.0 / 333.6 | 26.91 / 25.66 | 0.548 / 0.028 |
+| ss | ha_1 | 17.52 / 12.51 | 473.4 / 543.9 | 21.54 / 20.42 | 3.175 / 0.031 |
 
 ## Qcrit at tt (reports/qcrit_ha_1_tt.md)
 
