@@ -11,6 +11,10 @@
 #   make libs         merge the committed per-cell Liberty into build/lib/ (tt ss ff)
 #   make lib-update   re-characterize only cells/corners whose netlist changed
 #   make signoff RESULTS=<ORFS results> TOP=<design>   sign off a routed block
+#   make setup        install what the image lacks, check tools and kit (.ci/run)
+#   make unmet        the unmet list (make test prints it last)
+#   make release      the release folder, refused while the unmet list holds a row
+#   make ci-bench     clean-clone .ci/run on 2 cores and on all: reports/ci.md
 #   make validate / verilog / datasheets / char-report   (char/, issue 4)
 #
 # Generated files live in build/ (ignored).  PDK_ROOT must point at the kit.
@@ -20,6 +24,12 @@ export PDK_ROOT
 # one thread per ngspice: the jobs are already one per core (checks/lib.tcl)
 OMP_NUM_THREADS ?= 1
 export OMP_NUM_THREADS
+# nothing is written to HOME: KLayout's folder and Yosys's history go to
+# build/ (checks/lib.tcl sets the same for scripts run without make)
+KLAYOUT_HOME ?= $(CURDIR)/build/klayout-home
+XDG_STATE_HOME ?= $(CURDIR)/build/state
+export KLAYOUT_HOME XDG_STATE_HOME
+$(shell mkdir -p $(KLAYOUT_HOME) $(XDG_STATE_HOME))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LIB := anvil_sc_hd
@@ -41,10 +51,10 @@ CNAME = $(CORNER_NAME_$(CORNER))
 fam = $(shell echo $(1) | sed -E 's/(lvt)?_[0-9]+$$//')
 reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 
-.PHONY: all cells drc lvs func lefs test clean lib route-tiny char-% compare
+.PHONY: all cells drc lvs func lefs test clean lib route-tiny char-% compare setup unmet release ci-bench print-jobs
 .DELETE_ON_ERROR:
 
-all: cells
+all: setup cells
 
 # one Magic session per cell, JOBS at a time (also when make runs without -j,
 # as .ci/run's plain `make test` does)
@@ -190,6 +200,32 @@ compare: cells
 	@ANVIL_KIT="$$(tclsh char/compare.tcl kits $(CELLS))" $(MAGIC) scripts/kit_extract.tcl > build/kit_extract.log 2>&1 || \
 	  { tail -3 build/kit_extract.log; exit 1; }
 	@tclsh char/compare.tcl -j $(COMPARE_JOBS) -corners "tt ss" $(CELLS)
+
+# the set-up: packages beyond the image (none today), tools and versions,
+# the kit and ORFS (scripts/setup.sh); .ci/run runs it first
+setup:
+	@bash scripts/setup.sh
+
+print-jobs:
+	@echo $(JOBS)
+
+# every target not met, cell and item of the brief not built, test kept out
+# of make test (checks/unmet.tcl, with the results of the last make test)
+unmet:
+	@tclsh checks/unmet.tcl
+
+# the library's views for users in build/release/, refused while the unmet
+# list holds a row
+release: cells libs
+	@tclsh checks/unmet.tcl -refuse 1 || exit 1
+	@rm -rf build/release && mkdir -p build/release && for c in $(CELLS); do f=$(call fam,$$c); \
+	  cp build/gds/$(LIB)__$$c.gds build/lef/$(LIB)__$$c.lef cells/$$f/$(LIB)__$$c.cdl cells/$$f/$(LIB)__$$c.md cells/$$f/$$f.v build/release/ || exit 1; done; \
+	  cp $(MERGED_LIBS) build/release/ && echo "release: build/release"
+
+# a clean clone of HEAD through .ci/run with an empty HOME, on two cores
+# (taskset -c 0,1) and on all: one row each in reports/ci.md
+ci-bench:
+	@bash scripts/ci_bench.sh
 
 clean:
 	rm -rf build

@@ -264,7 +264,9 @@ proc char::ng_open {dir netlist} {
     variable ng
     set here [pwd]
     cd $dir
-    set ng(f) [open "|ngspice -p 2>@1" r+]
+    # ngspice in pipe mode keeps a command history in $HOME/.ngspice_history
+    # and offers no other place for it: HOME is the session's run folder
+    set ng(f) [open "|env HOME=[file normalize $dir] ngspice -p 2>@1" r+]
     cd $here
     fconfigure $ng(f) -buffering line
     set ng(k) 0

@@ -31,7 +31,7 @@ proc ds::picture {cell png} {
     regexp {SIZE\s+([0-9.]+)\s+BY} [chk::readfile [file join $chk::root build lef $cell.lef]] -> w
     set px [expr {max(300, min(1100, int($w * 55)))}]
     while {1} {
-        exec klayout -zz -r [file join $chk::root checks render.py] -rd gds=$gds -rd cell=$cell -rd png=$png -rd width=$px 2>@1
+        exec klayout -b -r [file join $chk::root checks render.py] -rd gds=$gds -rd cell=$cell -rd png=$png -rd width=$px 2>@1
         if {[file size $png] < 100000 || $px <= 200} break
         set px [expr {int($px * 0.7)}]
     }

@@ -41,7 +41,7 @@ proc spot::main {cell args} {
     set info [lib::cell $libfile $cell]
     set arcs [dict get $info arcs]
     if {![llength $arcs]} {
-        puts "LIB [chk::short $cell] $corner spot PASS: no timing arcs (no outputs)"
+        puts "N/A: [chk::short $cell] has no timing arcs (no outputs): no arc to re-simulate at $corner"
         return 0
     }
     if {[dict get $o arc] ne {}} {

@@ -115,7 +115,7 @@ proc vt::main {fam args} {
     foreach cell $cells {
         set cell [chk::full $cell]
         lassign [chk::verilog_ports $cell] ins outs
-        if {![llength $outs]} { puts "VERILOG [chk::short $cell]: no outputs, nothing to time"; continue }
+        if {![llength $outs]} { puts "N/A: [chk::short $cell] has no outputs: no function or path delay to simulate"; continue }
         set libfile [expr {$libover ne {} ? $libover : [file join $chk::root cells $fam ${cell}__$cname.lib]}]
         if {![file exists $libfile]} { puts "VERILOG [chk::short $cell]: no tt Liberty $libfile"; incr fails; continue }
         lassign [vt::cell $fam $cell $libfile $dir] ok msg

@@ -39,9 +39,16 @@ namespace eval block {
     # hardened twins (issue 5)
     variable hardened {fah_1 fah_2 hah_1 cmp42h_1}
     variable activity 0.2
+    # random operand sets the routed netlist must pass (issue 6)
+    variable min_random 10000
+    # make block on two cores (issue 6: 15 minutes); checks/unmet.tcl
+    # reads the report's wall time against it
+    variable limit_s 900
     # merged Liberty of our cells (build/lib; -libdir only with -variant standin)
     variable libdir [file join $root build lib]
     variable results {}
+    # {hardened twin n}: unreleased hardened cells built as their plain twin
+    variable swapped {}
     variable t_start [clock milliseconds]
 }
 
@@ -119,6 +126,10 @@ proc block::netlists {variant} {
         error "block/adder6/adder6.v does not use [join $absent {, }]"
     }
     set net [variant::netlist $variant $text]
+    if {$variant eq "anvil"} {
+        # a hardened cell not released yet is built as its plain twin
+        lassign [variant::released $net [block::release]] net block::swapped
+    }
     set cells [variant::cells $net]
     block::check_views $cells
     foreach v [list $variant kit] {
@@ -145,7 +156,7 @@ proc block::orfs_job {variant cells} {
         ANVIL_BLOCK_LEFS [lmap c $cells {file join $root build lef [chk::full $c].lef}] \
         ANVIL_BLOCK_GDS [lmap c $cells {file join $root build gds [chk::full $c].gds}]]
     set cmd [list make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root block adder6 config.mk] \
-        WORK_HOME=$work NUM_CORES=1 finish]
+        WORK_HOME=$work NUM_CORES=[expr {max(1, [chk::cores] / 2)}] finish]
     return [list orfs-$variant $cmd $env [file join $dir flow.log]]
 }
 
@@ -304,7 +315,12 @@ proc block::report {file variant ours kit times cells} {
         lassign $r label key f
         append t "| $label | [block::fmt $ours $key $f] | [block::fmt $kit $key $f] |\n"
     }
-    append t "\nAnvil cells used ([llength $cells]): [join $cells {, }].\n\n"
+    append t "\nAnvil cells used ([llength $cells]): [join $cells {, }].\n"
+    foreach x $block::swapped {
+        lassign $x h p n
+        append t "Not released yet (cells/release.txt), so built as its plain twin: $h ($n instance[expr {$n > 1 ? "s" : ""}] of the source as $p); a row of the unmet list.\n"
+    }
+    append t "\n"
     append t "Worst paths: ours tt `[block::fmt $ours r2r_path_tt]`, ss `[block::fmt $ours r2r_path_ss]`;\n"
     append t "kit tt `[block::fmt $kit r2r_path_tt]`, ss `[block::fmt $kit r2r_path_ss]`.\n\n"
     append t "## Sign-off of our block (6_final.gds)\n\n| item | result |\n|---|---|\n"
@@ -312,7 +328,7 @@ proc block::report {file variant ours kit times cells} {
         lassign $r item ok msg
         append t "| $item | [expr {$ok ? "PASS" : "FAIL"}]: [string map {| /} $msg] |\n"
     }
-    append t "\nWall time of the whole run: [format %.0f [dict get $times total]] s\n"
+    append t "\nWall time of the whole run: [format %.0f [dict get $times total]] s on [chk::cores] cores (limit $block::limit_s s on 2 cores, issue 6)\n"
     append t "([dict get $times detail]).\n\n!\[routed block\](../docs/block.png)\n"
     chk::writefile $file $t
 }
@@ -358,7 +374,8 @@ proc block::main {argv} {
         block::say views 0 $cells
         return [block::finish]
     }
-    block::say views 1 "[llength $cells] anvil cells in the netlist, every view present (LEF GDS CDL Verilog Liberty tt ss)"
+    set sw [lmap x $block::swapped {apply {{h p k} {format "%s (%d instance%s built as %s: not in cells/release.txt)" $h $k [expr {$k > 1 ? "s" : ""}] $p}} {*}$x}]
+    block::say views 1 "[llength $cells] anvil cells in the netlist, every view present (LEF GDS CDL Verilog Liberty tt ss)[expr {[llength $sw] ? "; unreleased: [join $sw {, }]" : ""}]"
 
     # 2. both ORFS flows at once (-reuse: keep finished runs, development only)
     set todo {}
@@ -436,7 +453,9 @@ proc block::main {argv} {
     set slog [file join [dict get $p dir] func sim.log]
     set st [expr {[file exists $slog] ? [chk::readfile $slog] : ""}]
     if {[regexp {FUNC adder6 (PASS|FAIL): ([^\n]*)} $st -> r m]} {
-        block::say func [expr {$r eq "PASS"}] "Icarus, routed netlist 6_final.v: $m"
+        # issue 6: at least 10,000 random operand sets besides the corners
+        set nr [expr {[regexp {, (\d+) random} $m -> k] ? $k : 0}]
+        block::say func [expr {$r eq "PASS" && $nr >= $block::min_random}] "Icarus, routed netlist 6_final.v: $m[expr {$nr < $block::min_random ? " (fewer than $block::min_random random sets)" : ""}]"
     } else {
         block::say func 0 "no simulation result (see $slog)"
     }
@@ -472,7 +491,7 @@ proc block::main {argv} {
 
     # 5. picture and report
     set gds [file join [dict get $p res] 6_final.gds]
-    if {[catch {exec klayout -zz -r [file join $root checks render.py] -rd gds=$gds -rd cell=anvil_adder6 \
+    if {[catch {exec klayout -b -r [file join $root checks render.py] -rd gds=$gds -rd cell=anvil_adder6 \
             -rd png=$png -rd width=700 2>@1} err] || ![file exists $png]} {
         block::say png 0 "KLayout render failed: $err"
     } else {

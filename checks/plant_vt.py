@@ -2,7 +2,7 @@
 # grid step (5 nm) past its rule unless said otherwise, on a copy of a taps
 # layout (build/drc/taps__<cell>.gds, checks/drc_magic.tcl): the cell's own
 # HVTP strip or LVTN is changed in the copy, so every instance carries it.
-#   klayout -zz -r checks/plant_vt.py -rd cell=fa_1 -rd mode=MODE -rd out=X.gds
+#   klayout -b -r checks/plant_vt.py -rd cell=fa_1 -rd mode=MODE -rd out=X.gds
 # MODE (the check that must then fail):
 #   lvtn9      an LVTN box 0.10 um below the top edge of the cell under the
 #              kit HVT rows (checks/vt.drc: lvtn.9)

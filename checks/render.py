@@ -1,6 +1,6 @@
 # render.py -- a PNG of a cell's GDS through KLayout with the kit's layer
 # properties (used by datasheets and for looking at layouts).
-#   klayout -zz -r checks/render.py -rd gds=X.gds -rd cell=NAME -rd png=out.png [-rd width=800]
+#   klayout -b -r checks/render.py -rd gds=X.gds -rd cell=NAME -rd png=out.png [-rd width=800]
 import os
 import pya
 

@@ -70,9 +70,8 @@ proc route::finish {work} {
 }
 
 proc route::cores {} {
-    # the machine's cores (GNU nproc honours OMP_NUM_THREADS, which make sets to 1)
-    if {![catch {exec getconf _NPROCESSORS_ONLN} n] && [string is integer -strict $n] && $n > 0} { return $n }
-    return 2
+    # the cores this run may use (chk::cores: nproc without OMP_NUM_THREADS)
+    return [chk::cores]
 }
 
 proc route::release {} {

@@ -1,6 +1,6 @@
 # xor.py -- no anvil cell may equal a kit cell.
 #
-#   klayout -zz -r checks/xor.py -rd cells="build/gds/a.gds build/gds/b.gds" -rd out=build/xor/report.txt
+#   klayout -b -r checks/xor.py -rd cells="build/gds/a.gds build/gds/b.gds" -rd out=build/xor/report.txt
 #
 # Each of our cells is XORed, layer by layer (diff 65/20, poly 66/20, li1
 # 67/20, met1 68/20, all flattened and merged), against every cell of

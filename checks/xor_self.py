@@ -1,7 +1,7 @@
 # xor_self.py -- planted damage for the XOR check: a renamed copy of the
 # kit's sky130_fd_sc_hd__inv_1 is fed to checks/xor.py, which must report
 # it equal to a kit cell.
-#   klayout -zz -r checks/xor_self.py
+#   klayout -b -r checks/xor_self.py
 import os
 import pya
 

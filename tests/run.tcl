@@ -24,6 +24,13 @@ set pdk $::env(PDK_ROOT)
 set magic [list magic -dnull -noconsole -rcfile $pdk/sky130A/libs.tech/magic/sky130A.magicrc]
 set logdir [file join $root build test]
 file mkdir $logdir
+# every job runs with HOME set to an empty folder of its own; the test
+# home/untouched fails when anything was written there (ngspice history,
+# ~/.klayout, caches): the suite must run with an empty HOME
+set testhome [file join $logdir home]
+file delete -force $testhome
+file mkdir $testhome
+set ::env(HOME) $testhome
 
 proc release_cells {} {
     global root
@@ -41,6 +48,12 @@ set cells [release_cells]
 set queue {}
 set running 0
 set results {}
+set times {}
+# background jobs (add_bg): the long ones, started first; run_all does not
+# wait for them, only the last one (run_all 1) does
+set bg {}
+set fgrunning 0
+set final 0
 
 proc add {name cmd {check {}} {env {}}} {
     # name: test name; cmd: command list; check: proc taking {rc output}
@@ -48,6 +61,23 @@ proc add {name cmd {check {}} {env {}}} {
     global queue only
     if {![string match $only $name]} return
     lappend queue [list $name $cmd $check $env]
+}
+
+proc add_bg {name cmd {check {}} {env {}}} {
+    # a long job (a routed block) that starts before everything queued and
+    # runs on while run_all barriers pass; the suite's end waits for it
+    global queue bg only
+    if {![string match $only $name]} return
+    set queue [linsert $queue 0 [list $name $cmd $check $env]]
+    lappend bg $name
+}
+
+proc fg_pending {} {
+    # foreground jobs running or queued
+    global queue bg fgrunning
+    set n $fgrunning
+    foreach j $queue { if {[lindex $j 0] ni $bg} { incr n } }
+    return $n
 }
 
 proc launch {} {
@@ -66,7 +96,9 @@ proc launch {} {
         dict for {k v} $env { unset ::env($k) }
         dict for {k v} $saved { set ::env($k) $v }
         fconfigure $fh -blocking 0
+        if {$name ni $::bg} { incr ::fgrunning }
         set ::out($fh) ""
+        set ::t0($name) [clock milliseconds]
         fileevent $fh readable [list collect $fh $name $check $log]
         incr running
     }
@@ -77,6 +109,7 @@ proc collect {fh name check log} {
     append ::out($fh) [read $fh]
     if {![eof $fh]} return
     fconfigure $fh -blocking 1
+    if {$name ni $::bg} { incr ::fgrunning -1 }
     set rc [catch {close $fh} err opts]
     set code 0
     if {$rc} {
@@ -85,25 +118,48 @@ proc collect {fh name check log} {
     }
     set text $::out($fh)
     unset ::out($fh)
+    # wall time of each job, for build/test/times.txt
+    lappend ::times [list $name [expr {([clock milliseconds] - $::t0($name)) / 1000.0}]]
     chk::writefile $log $text
-    if {$check eq {}} {
+    if {$code == 0 && [regexp -line {^N/A: (.*)$} $text -> why]} {
+        # the check has nothing to check here: listed on the unmet list,
+        # counted neither as passed nor as failed
+        set ok na
+        set msg $why
+    } elseif {$check eq {}} {
         set ok [expr {$code == 0}]
         set lines [lsearch -all -inline -regexp [split $text \n] {^(FUNC|LVS|CCP|XOR|DRC|ROUTE|PINACCESS|PLANT|LEF|LIB|RECIPE)}]
         set msg [expr {[llength $lines] ? [lindex $lines end] : ($ok ? "ok" : "exit code $code; see $log")}]
     } else {
-        lassign [{*}$check $code $text] ok msg
+        lassign [{*}$check $code $text] ok msg items
     }
-    lappend results [list $name $ok $msg]
-    puts [format "%-4s %-34s %s" [expr {$ok ? "PASS" : "FAIL"}] $name $msg]
+    if {[info exists items] && [llength $items]} {
+        # a job that reports several tests ({name ok msg} each) in its place
+        foreach it $items {
+            lappend results $it
+            puts [format "%-4s %-34s %s" [status [lindex $it 1]] [lindex $it 0] [lindex $it 2]]
+        }
+    } else {
+        lappend results [list $name $ok $msg]
+        puts [format "%-4s %-34s %s" [status $ok] $name $msg]
+    }
     flush stdout
     incr running -1
     launch
-    if {$running == 0} { set ::done 1 }
+    if {$::final ? $running == 0 : [fg_pending] == 0} { set ::done 1 }
 }
 
-proc run_all {} {
-    global queue
-    if {![llength $queue]} return
+proc status {ok} {
+    if {$ok eq "na"} { return N/A }
+    return [expr {$ok ? "PASS" : "FAIL"}]
+}
+
+proc run_all {{final 0}} {
+    # run what is queued; return when no foreground job is left (final: when
+    # no job at all is left, background ones included)
+    global queue running
+    set ::final $final
+    if {$final ? !$running && ![llength $queue] : ![fg_pending]} return
     set ::done 0
     launch
     vwait ::done
@@ -140,6 +196,32 @@ proc expect_fail {what rc text} {
     return [list [expr {$rc != 0}] "planted $what: [expr {$rc != 0 ? "caught" : "NOT caught"}] -- $line"]
 }
 
+# --- 0. the routed blocks, in the background from the start ---------------------
+
+# every released cell (and y = a + b + c through block/adder_map.v) in a
+# block through ORFS with the README's recipe, signed off like a user's chip
+# (checks/route.tcl): the run's own line (it fails when route.tcl could not
+# finish), then each sign-off item and planted fault as its own test,
+# route/tiny/<item>
+set routeres [file join $root build route tiny results.txt]
+file delete $routeres
+proc route_items {rc text} {
+    global routeres
+    set own [lindex [lsearch -all -inline -regexp [split $text \n] {^ROUTE }] end]
+    set items [list [list route/tiny [expr {$rc == 0}] [expr {$own ne "" ? $own : "exit code $rc"}]]]
+    if {[file exists $routeres]} {
+        foreach line [split [string trim [chk::readfile $routeres]] \n] {
+            if {![regexp {^ROUTE tiny (\S+) (PASS|FAIL): (.*)$} $line -> item r msg]} continue
+            lappend items [list "route/tiny/$item" [expr {$r eq "PASS"}] $msg]
+        }
+    }
+    return [list [expr {$rc == 0}] $own $items]
+}
+add_bg "route/tiny" [list tclsh [file join $root checks route.tcl] tiny] route_items
+# the six-operand adder tree (tests/parts/block.tcl), also in the background
+set early_parts [list [file join $root tests parts block.tcl]]
+foreach part $early_parts { source $part }
+
 # --- 1. Magic DRC of every cell between taps and in abutment arrays ----------
 
 set drcdir [file join $root build drc]
@@ -149,7 +231,7 @@ add "drc-magic-run" [concat $magic [list [file join $root checks drc_magic.tcl]]
 run_all
 if {[string match $only drc-magic-run]} {
 set drclog [chk::readfile [file join $logdir drc-magic-run.log]]
-set results [lrange $results 0 end-1]
+set results [lsearch -all -inline -not -index 0 $results drc-magic-run]
 foreach c $cells {
     foreach kind {taps abut} {
         set layout ${kind}__$c
@@ -225,7 +307,7 @@ foreach {mode pc which want} [list \
     set dk [expr {$which eq "vt" ? [list klayout -b -r $vtdeck] : [list klayout -b -r $deck -rd feol=1 -rd beol=1 -rd offgrid=1]}]
     # plant, run the deck, name the report (one shell job: the copy is made
     # after the taps layouts exist)
-    set sh "rm -f $pgds $prdb && klayout -zz -r [file join $root checks plant_vt.py] -rd cell=$pc -rd mode=$mode -rd out=$pgds && [join $dk { }] -rd input=$pgds -rd top_cell=$top -rd report=$prdb >/dev/null && echo PLANTED $prdb"
+    set sh "rm -f $pgds $prdb && klayout -b -r [file join $root checks plant_vt.py] -rd cell=$pc -rd mode=$mode -rd out=$pgds && [join $dk { }] -rd input=$pgds -rd top_cell=$top -rd report=$prdb >/dev/null && echo PLANTED $prdb"
     add "plant-vt/$mode" [list sh -c $sh] [list plant_rule $want]
 }
 
@@ -245,7 +327,7 @@ foreach c $cells {
 # --- 7. XOR against kit cells -------------------------------------------------
 
 set gdsl [lmap c $cells {file join $root build gds [chk::full $c].gds}]
-add "xor" [list klayout -zz -r [file join $root checks xor.py] -rd cells=[join $gdsl] \
+add "xor" [list klayout -b -r [file join $root checks xor.py] -rd cells=[join $gdsl] \
     -rd out=[file join $root build xor report.txt]] \
     {apply {{rc text} {
         set lines [lsearch -all -inline -regexp [split $text \n] {^XOR}]
@@ -281,7 +363,7 @@ foreach c $cells {
         [list expect_fail "missing poly contact"]
 }
 # the XOR check must notice a copy of a kit cell
-add "plant-xor" [list klayout -zz -r [file join $root checks xor_self.py]] \
+add "plant-xor" [list klayout -b -r [file join $root checks xor_self.py]] \
     {apply {{rc text} {
         set ok [expr {$rc == 0 && [regexp {XOR \S+ FAIL: equal to} $text]}]
         return [list $ok "a kit inv_1 copy fed to xor.py: [expr {$ok ? "reported equal" : "NOT caught"}]"]
@@ -308,14 +390,8 @@ foreach c $cells {
     }
 }
 
-# --- 5. a small block through OpenROAD ------------------------------------------
+# --- 5. pin access ----------------------------------------------------------------
 
-# every released cell (and y = a + b + c through block/adder_map.v) in a
-# block through ORFS with the README's recipe, signed off like a user's chip
-# (checks/route.tcl): each item is reported as its own test, route/tiny/<item>
-set routeres [file join $root build route tiny results.txt]
-file delete $routeres
-add "route/tiny" [list tclsh [file join $root checks route.tcl] tiny]
 # the detailed router finds an access point for every pin of every cell in
 # both orientations (what stops a block's routing with DRT-0073 otherwise)
 foreach c $cells { add "pinaccess/$c" [list tclsh [file join $root checks pinaccess.tcl] $c] }
@@ -326,28 +402,44 @@ proc pa_plant_check {rc text} {
 }
 add "pinaccess-plant/fa_1" [list tclsh [file join $root checks pinaccess.tcl] -plant fa_1] pa_plant_check
 run_all
-if {[string match $only route/tiny] && [file exists $routeres]} {
-    # the run's own line stays (it fails when route.tcl could not finish);
-    # then one line per sign-off item and planted fault
-    foreach line [split [string trim [chk::readfile $routeres]] \n] {
-        if {![regexp {^ROUTE tiny (\S+) (PASS|FAIL): (.*)$} $line -> item r msg]} continue
-        lappend results [list "route/tiny/$item" [expr {$r eq "PASS"}] $msg]
-        puts [format "%-4s %-34s %s" $r "route/tiny/$item" $msg]
-    }
-}
 
 # --- the other areas: one file each in tests/parts/ (char, qcrit, block, ...)
 # Each part queues its tests with `add` (and may run them with run_all) and
 # sees $root, $cells, $magic, $only, $jobs and the chk:: helpers.
 
 foreach part [lsort [glob -nocomplain [file join $root tests parts *.tcl]]] {
-    source $part
+    if {$part ni $early_parts} { source $part }
 }
-run_all
+run_all 1
 
-# --- summary --------------------------------------------------------------------
+# --- nothing written to HOME ------------------------------------------------------
 
-set np 0; set nf 0
-foreach r $results { if {[lindex $r 1]} { incr np } else { incr nf } }
+if {[string match $only home/untouched]} {
+    set left [glob -nocomplain -tails -directory $testhome * .*]
+    set left [lsearch -all -inline -not -regexp $left {^\.\.?$}]
+    set r [list [expr {![llength $left]}] [expr {[llength $left] ? "written to HOME ($testhome): [join $left {, }]" : "the jobs wrote nothing to HOME ($testhome)"}]]
+    lappend results [list home/untouched {*}$r]
+    puts [format "%-4s %-34s %s" [status [lindex $r 0]] home/untouched [lindex $r 1]]
+}
+
+# --- summary: the results file, the unmet list, the counts -------------------------
+
+set np 0; set nf 0; set lines {}
+foreach r $results {
+    lassign $r name ok msg
+    if {$ok eq "na"} {
+    } elseif {$ok} { incr np } else { incr nf }
+    lappend lines "[status $ok] $name [string map {\n { }} $msg]"
+}
+set times [lsort -real -decreasing -index 1 $times]
+chk::writefile [file join $logdir times.txt] "[join [lmap t $times {format "%8.1f s  %s" [lindex $t 1] [lindex $t 0]}] \n]\n"
+set resfile [file join $logdir results.txt]
+chk::writefile $resfile "[join $lines \n]\n"
+if {[catch {exec tclsh [file join $root checks unmet.tcl] -results $resfile 2>@1} unmet]} {
+    puts "the unmet list could not be made: $unmet"
+    incr nf
+} else {
+    puts $unmet
+}
 puts "$np passed, $nf failed"
 exit [expr {$nf ? 1 : 0}]

@@ -2,7 +2,10 @@
 # hand-written source block/adder6/adder6.v (sourced by checks/block.tcl).
 #
 #   anvil    the source as written: every cell of the release, the hardened
-#            fah_1 fah_2 hah_1 cmp42h_1 included (the design of record)
+#            fah_1 fah_2 hah_1 cmp42h_1 included (the design of record); a
+#            hardened cell that is not in cells/release.txt yet is built as
+#            its plain twin (variant::released), and the report and the
+#            unmet list say so
 #   standin  DEVELOPMENT ONLY: each hardened cell replaced by its plain twin
 #            (fah_N -> fa_N, hah_1 -> ha_1, cmp42h_1 -> cmp42_1), for use
 #            while the hardened views do not exist yet
@@ -25,6 +28,19 @@ proc variant::cells {text} {
     set out {}
     foreach {- c} [regexp -all -inline {anvil_sc_hd__(\w+)\s+\w+\s*\(} $text] { lappend out $c }
     return [lsort -unique $out]
+}
+
+proc variant::released {text release} {
+    # {text swapped}: $text with each hardened cell that is not in the list
+    # $release replaced by its plain twin; swapped lists {hardened twin n}
+    variable twins
+    set swapped {}
+    foreach {h p} $twins {
+        if {$h in $release} continue
+        set n [regsub -all "anvil_sc_hd__$h\\M" $text "anvil_sc_hd__$p" text]
+        if {$n} { lappend swapped [list $h $p $n] }
+    }
+    return [list $text $swapped]
 }
 
 proc variant::netlist {name src} {

@@ -11,7 +11,7 @@
 #                        (char/mergetest.tcl, made-up raw results, planted
 #                        faults); char/regen also checks the regenerated
 #                        file's groups against that run's raw results
-#   char/regen/<cell>    tt Liberty regenerated from source byte-equal to the
+#   char/regen/<cell>/tt tt Liberty regenerated from source byte-equal to the
 #                        committed file: every cell of at most $char_regen_small
 #                        timing groups (input x side state; ccp, ha, maj3: about
 #                        20 s of CPU each) and one cell chosen per run among
@@ -75,7 +75,7 @@ set mid {}
 foreach cell $cells {
     set ng [char_groups $cell]
     if {$ng <= $char_regen_small} {
-        add "char/regen/$cell" [list tclsh [file join $chdir regen.tcl] $cell tt]
+        add "char/regen/$cell/tt" [list tclsh [file join $chdir regen.tcl] $cell tt]
     } elseif {$ng <= $char_regen_max} {
         lappend mid $cell
     }
@@ -83,7 +83,7 @@ foreach cell $cells {
 }
 if {[llength $mid]} {
     set cell [lindex $mid [expr {int(rand() * [llength $mid])}]]
-    add "char/regen/$cell" [list tclsh [file join $chdir regen.tcl] $cell tt]
+    add "char/regen/$cell/tt" [list tclsh [file join $chdir regen.tcl] $cell tt]
 }
 # the writer's merging of side-input states on made-up raw results, with
 # three planted faults (char/mergetest.tcl, about a second)

@@ -12,17 +12,21 @@ router; nothing of a kit cell is copied.
 On a fresh machine of this image (tools below, kit in `$PDK_ROOT`):
 
 ```
-make cells      # set up nothing else: build every cell (GDS, .mag, LEF, netlists) into build/
-make test       # everything CI runs; ends with "N passed, N failed"
+make            # set up (make setup) and build every cell (GDS, .mag, LEF, netlists) into build/
+make test       # everything CI runs; ends with the unmet list and "N passed, N failed"
 ```
 
-`make test` builds what `make cells` builds first, so on a clean clone the
-second command alone is enough. `.ci/run` calls exactly `make test`. Measured on a
-clean clone of the 14-cell release under `taskset -c 0,1` (two cores): 311 passed,
-0 failed in 47 min; on 8 cores 19 min (13 cells then). The build is about 15
-CPU-minutes, the tests about 40. Scripts run one single-threaded ngspice per job
-(`OMP_NUM_THREADS=1`): ngspice's own OpenMP threads on top of the jobs stall a small
-machine.
+`make setup` (`scripts/setup.sh`) installs what `scripts/packages.txt` lists
+beyond the image (nothing today; apt-get or pip, only what is missing), checks
+every tool of `scripts/tools.txt` and its version, the kit in `$PDK_ROOT` and
+OpenROAD-flow-scripts in `$FLOW_HOME`, and stops naming whatever is missing or
+too old. `make test` builds what `make cells` builds first, so on a clean clone
+the second command alone is enough. `.ci/run` runs `make setup`, then exactly
+`make test`; it passes with `HOME` an empty folder and writes nothing there
+(test `home/untouched`). Make runs as many jobs as the cores it may use
+(`nproc` without `OMP_NUM_THREADS`, so `taskset` is honoured; test
+`setup/jobs`), each ngspice single-threaded (`set num_threads=1` in every run folder's `.spiceinit`: ngspice picks its own OpenMP thread count whatever `OMP_NUM_THREADS` says, and two sessions of two threads on two cores spin against each other, 20 times slower). The CI time, measured by `make
+ci-bench` on a clean clone of a commit, is in `reports/ci.md`.
 
 Other targets (one per deliverable):
 
@@ -35,7 +39,27 @@ Other targets (one per deliverable):
 | `make verilog`, `make datasheets` | `specify` blocks from the tt Liberty; one datasheet page per cell |
 | `make compare` | our cells beside the kit's, same extraction and bench, tt and ss: `reports/kit_compare.md` |
 | `make qcrit CELL=fa_1 CORNER=tt` | SEU injection, Qcrit bisection and sweep, failure probability: `reports/qcrit_<cell>_<corner>.md` |
-| `make route-tiny`, `make block` | the small routed check; the six-operand adder tree (`reports/block.md`) |
+| `make route-tiny`, `make block` | the small routed check; the six-operand adder tree (`reports/block.md`, `docs/block.png`) |
+| `make libs` | the committed per-cell Liberty merged into `build/lib/` for tt, ss and ff, in seconds |
+| `make setup` | packages beyond the image, tools and versions, kit and ORFS (first step of `.ci/run`) |
+| `make unmet` | the unmet list (below), from the reports and the last `make test` |
+| `make release` | the views for users in `build/release/`; refused while the unmet list holds a row |
+| `make ci-bench` | a clean clone of HEAD through `.ci/run` with an empty HOME, on two cores and on all: `reports/ci.md` |
+
+## The unmet list
+
+`make test` and `.ci/run` print it last, just before `N passed, N failed`; `make unmet`
+prints it from the last run. One row per item, with its figure and source, all read from
+data (`checks/unmet.tcl`): every target missed in `reports/kit_compare.md`, the
+`reports/qcrit_*.md` (Qcrit margin, delay penalty, P(fail)), the kit validation at tt in
+`reports/char_bench.md` and the two-core CI time in `reports/ci.md`; every cell of the
+brief's release list not in `cells/release.txt`; every item of the brief (copied into
+`docs/brief.md`) and every test an issue keeps out of `make test` whose evidence is missing
+(`checks/brief_items.txt`: the brief's words, and the tests, cells or files that build
+each); every test that passed without checking anything (`N/A`, not counted as a pass).
+No release is cut while it holds a row. Its own tests (`unmet/*`) change one input at a
+time on copies: a target made met, a cell added to the release, an N/A result, the CI row
+at 60.0 and 60.1 minutes, the release refused and not refused.
 
 ## Using the cells
 
@@ -192,6 +216,9 @@ written from the intended circuit, never from the layout.
 | LEF views | `checks/lefview.py` (KLayout, `tests/parts/lefview.tcl`): every li1, mcon and met1 shape of the layout lies in a port of its own net or in OBS of the committed LEF, exactly, and nothing more; planted: one mcon removed, an OBS 5 nm past the drawn met1. `reports/lefview.md`: mcon cuts in LEF and layout and in-cell met1 beside the kit twin's |
 | routed block | `checks/route.tcl tiny`: `block/tiny` (every released cell, kit flops, `y = a + b + c` through `block/adder_map.v`) through ORFS sky130hd with the recipe above, signed off as `make signoff` does: the detailed router ends with 0 violations (its first-pass count reported), Magic `drc(full)` on the flattened block and the kit deck 0 errors, netgen LVS a unique match with no property or port errors, Icarus on the routed netlist against arithmetic. Planted: an mcon 0.09 µm from a cell's own (both decks), an internal label in a cell (a port error), COUT/SUM of one fa_1 swapped (LVS, simulation), one fa_1 device 5 nm narrower in its CDL, past netgen's 1 % tolerance (property errors) |
 | Yosys recipe | `checks/recipe.tcl`: the script under "In a block" run as written on an 8-bit a + b + c: fa_1 and ha_1 in the netlist, Icarus against arithmetic; planted: the map's fa_1 COUT/SUM swapped |
+| six-operand block | `checks/block.tcl` (tests/parts/block.tcl, in the background from the start of `make test`): `block/adder6` and its kit-only twin through ORFS; ours signed off as route/tiny is, with 10,000 random operand sets; planted: a_6 COUT/SUM swapped (LVS, simulation) |
+| set-up | `setup/*`: `scripts/setup.sh` passes here; a package list of installed packages installs nothing; a missing tool (`nokit-ngspice`), magic one version under the minimum and `PDK_ROOT` without the kit each stop it with a line naming them; `setup/jobs`: make's JOBS equals the cores the process may use |
+| unmet list | `unmet/*` (see The unmet list); `home/untouched`: every job of `make test` runs with HOME an empty folder of its own, which must stay empty |
 | planted faults | a li1 spacing fault (both DRC decks must flag li.3), an erased poly contact (LVS must fail), a copy of a kit cell (XOR must flag it) |
 
 ## Characterization (`char/`)
@@ -247,8 +274,13 @@ declaration order and spread 0.12, but is 92 sites (42.3 um) wide: four keepers 
 4 um nFET make it wider than the 28 um between two taps of an OpenROAD sky130hd row
 (`tapcell -distance 14`, checkerboard), and Magic reports LU.2/LU.3 in the middle of it.
 A narrower keeper is the open work.
-`make block` (`block/adder6/`) needs every cell, cmp42h_1 too, so it runs end to end only on
-a development netlist and its tests wait in `block/adder6/tests.tcl`, outside `make test`.
+The six-operand 8-bit adder tree (`block/adder6/`, `make block`, `reports/block.md`) is part of
+`make test` (`block/*`, tests/parts/block.tcl): every released cell, kit dfxtp_1 flops, ORFS
+sky130hd beside the same tree from kit cells only, signed off like route/tiny (router 0, Magic
+and the kit deck 0, LVS unique without property or port errors, Icarus on 10,000 random
+operand sets and 12 corner sets, a planted COUT/SUM swap caught by LVS and simulation). Its
+one cmp42h_1 is built as cmp42_1 until cmp42h_1 is released (the report and the unmet list
+say so).
 
 ## Tools (measured on this image)
 
