@@ -189,7 +189,7 @@ lvs: cells
 func: cells
 	tclsh tests/run.tcl -j $(JOBS) -only 'func/*'
 
-test: cells build/lib/$(LIB)__tt_025C_1v80.lib
+test: cells $(MERGED_LIBS)
 	tclsh tests/run.tcl -j $(JOBS)
 
 # the kit's own cells extracted with Magic into build/kit/ (never committed),
