@@ -4,13 +4,15 @@
 # folder, .ci/run, once on two cores (taskset -c 0,1) and once on every
 # core.  Appends one row per run to reports/ci.md, which checks/unmet.tcl
 # reads (the newest two-core row must be green within 60 minutes).
-#   CI_BENCH_CORES="2 all" (default) selects the runs.
+#   CI_BENCH_CORES="2 all" (default) selects the runs; CI_BENCH_COMMIT
+#   another commit than HEAD.
 set -uo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$root/build/ci-bench"
 report="$root/reports/ci.md"
-commit="$(git -C "$root" rev-parse --short HEAD)"
-if [ -n "$(git -C "$root" status --porcelain --untracked-files=no)" ]; then
+# CI_BENCH_COMMIT measures another commit than HEAD
+commit="$(git -C "$root" rev-parse --short "${CI_BENCH_COMMIT:-HEAD}")" || exit 1
+if [ -z "${CI_BENCH_COMMIT:-}" ] && [ -n "$(git -C "$root" status --porcelain --untracked-files=no)" ]; then
   echo "ci-bench: the work tree has uncommitted changes; the bench measures HEAD ($commit)"
 fi
 all="$(env -u OMP_NUM_THREADS nproc)"

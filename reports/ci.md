@@ -1,0 +1,10 @@
+# CI time: clean-clone .ci/run
+
+Rows appended by `make ci-bench` (scripts/ci_bench.sh): a clean clone of the commit, HOME an
+empty folder, `.ci/run` under `taskset` on the cores given. The brief's limit is 60 minutes;
+checks/unmet.tcl reads the newest two-core row.
+
+| date | commit | cores | wall min | result | exit | files in HOME |
+|---|---|---|---|---|---|---|
+| 2026-12-17 | c12911b | 2 | 53.0 | 383 passed, 0 failed | 0 | 0 |
+| 2026-12-17 | c12911b | 8 | 24.4 | 383 passed, 0 failed | 0 | 0 |
