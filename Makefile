@@ -48,6 +48,19 @@ CORNER_NAME_tt := tt_025C_1v80
 CORNER_NAME_ss := ss_100C_1v60
 CORNER_NAME_ff := ff_n40C_1v95
 CNAME = $(CORNER_NAME_$(CORNER))
+# bad input stops make before anything runs, with one line naming it
+ifneq ($(filter lib lib-render char-%,$(MAKECMDGOALS)),)
+ifeq ($(CNAME),)
+$(error make: unknown CORNER '$(CORNER)' (tt, ss, ff))
+endif
+endif
+# every goal but these needs the kit (make and make setup report a missing
+# kit through scripts/setup.sh)
+ifneq ($(filter-out clean setup unmet print-jobs all,$(MAKECMDGOALS)),)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
+$(error make: PDK_ROOT=$(PDK_ROOT): no sky130A kit ($(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc missing; make setup checks the machine))
+endif
+endif
 fam = $(shell echo $(1) | sed -E 's/(lvt)?_[0-9]+$$//')
 reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 
@@ -221,6 +234,13 @@ release: cells libs
 	@rm -rf build/release && mkdir -p build/release && for c in $(CELLS); do f=$(call fam,$$c); \
 	  cp build/gds/$(LIB)__$$c.gds build/lef/$(LIB)__$$c.lef cells/$$f/$(LIB)__$$c.cdl cells/$$f/$(LIB)__$$c.md cells/$$f/$$f.v build/release/ || exit 1; done; \
 	  cp $(MERGED_LIBS) build/release/ && echo "release: build/release"
+
+# reports/gates.md: every layout and circuit gate one step past its limit and
+# just inside it (tests/parts/gates.tcl), from a run of those tests
+GATE_TESTS := gate*,gates/report,lefview/plant-pin-move,lefview/fa_1,lvtpfet/refused,lvs/fa_1
+.PHONY: gates
+gates: cells
+	@ANVIL_GATES_WRITE=1 tclsh tests/run.tcl -j $(JOBS) -only '$(GATE_TESTS)'
 
 # a clean clone of HEAD through .ci/run with an empty HOME, on two cores
 # (taskset -c 0,1) and on all: one row each in reports/ci.md

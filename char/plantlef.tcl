@@ -12,6 +12,8 @@
 #   grow SECT LAYER NM     one RECT of SECT on LAYER grown by NM nm on one
 #                          side, where the grown strip overlaps no RECT of
 #                          that layer anywhere in the LEF
+#   move SECT LAYER NM     that same RECT moved by NM nm toward that side
+#                          (the pin off its shape)
 #   drop SECT LAYER        that same RECT removed
 #   split SECT LAYER       that same RECT written as two RECTs covering
 #                          exactly its area (grown 0 nm: must pass)
@@ -30,7 +32,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 
 proc usage {} {
     puts stderr "usage: tclsh char/plantlef.tcl MODE SRC.lef DST.lef ARGS...
-  modes: drop-cut SECT | cut-to-obs PIN | grow SECT LAYER NM | drop SECT LAYER |
+  modes: drop-cut SECT | cut-to-obs PIN | grow SECT LAYER NM | move SECT LAYER NM | drop SECT LAYER |
          split SECT LAYER | onto PIN LAYER | drop-pin PIN"
     exit 2
 }
@@ -38,7 +40,7 @@ proc die {msg} { puts stderr "plantlef: $msg"; exit 1 }
 
 lassign $argv mode src dst
 set margs [lrange $argv 3 end]
-set nargs {drop-cut 1 cut-to-obs 1 grow 3 drop 2 split 2 onto 2 drop-pin 1}
+set nargs {drop-cut 1 cut-to-obs 1 grow 3 move 3 drop 2 split 2 onto 2 drop-pin 1}
 if {$dst eq {} || ![dict exists $nargs $mode]} { usage }
 if {[llength $margs] != [dict get $nargs $mode]} { usage }
 if {![file isfile $src]} { puts stderr "plantlef: no LEF file $src"; exit 2 }
@@ -161,6 +163,20 @@ switch -- $mode {
         }
         dict set repl [lindex $r 0] [list [rectline [lindex $r 4] [list $x1 $y1 $x2 $y2]]]
         set what "$layer RECT [ums [lindex $r 3]] of [name $sect] grown $d nm $side to [ums [list $x1 $y1 $x2 $y2]], strip [ums $s]"
+    }
+    move {
+        lassign $margs sect layer d
+        if {![string is integer -strict $d] || $d <= 0} { die "move: NM must be a whole number of nm > 0, not $d" }
+        lassign [pick $sect $layer $d] r side s
+        lassign [lindex $r 3] x1 y1 x2 y2
+        switch $side {
+            right { incr x1 $d; incr x2 $d }
+            top { incr y1 $d; incr y2 $d }
+            left { incr x1 -$d; incr x2 -$d }
+            bottom { incr y1 -$d; incr y2 -$d }
+        }
+        dict set repl [lindex $r 0] [list [rectline [lindex $r 4] [list $x1 $y1 $x2 $y2]]]
+        set what "$layer RECT [ums [lindex $r 3]] of [name $sect] moved $d nm $side to [ums [list $x1 $y1 $x2 $y2]]"
     }
     drop {
         lassign $margs sect layer

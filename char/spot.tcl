@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # spot.tcl -- one arc of a cell re-simulated against its Liberty table.
 #
-#   tclsh char/spot.tcl CELL ?-corner tt? ?-lib FILE? ?-seed N?
+#   tclsh char/spot.tcl CELL ?-corner tt? ?-lib FILE? ?-seed N? ?-print-dir 1?
 #                            ?-arc "IN OUT WHEN"? ?-halve KIND?
 #
 # Picks one timing arc of the cell's committed Liberty (random, or -arc) and
@@ -10,7 +10,9 @@
 # point with the characterizer's own bench (char/char.tcl: same netlist,
 # same session code), and compares cell_rise, cell_fall, rise_transition
 # and fall_transition with the bilinear interpolation of the tables: every
-# one within 10 % passes.  The seed is printed; -seed repeats a run.
+# one within 10 % passes.  The seed is fixed per cell and corner (spot::seed)
+# and printed; -seed picks another.  -print-dir 1 prints the run folder only,
+# -print-seed 1 the seed and the point it picks, without simulating.
 # -halve KIND writes a copy of the Liberty with that table of the chosen
 # arc halved (build/char/plant/) and compares against the copy: the check
 # must then fail (the planted damage of the test suite).
@@ -22,8 +24,15 @@ source [file join $here libread.tcl]
 
 namespace eval spot {}
 
+proc spot::seed {cell corner} {
+    # the default seed of a cell and corner: a fixed function of the names
+    set h 1
+    foreach ch [split "$cell/$corner" {}] { set h [expr {($h * 31 + [scan $ch %c]) % 2147483647}] }
+    return $h
+}
+
 proc spot::main {cell args} {
-    set o [dict create corner tt lib {} seed {} arc {} halve {}]
+    set o [dict create corner tt lib {} seed {} arc {} halve {} print-dir 0 print-seed 0]
     foreach {k v} $args {
         set k [string trimleft $k -]
         if {![dict exists $o $k]} { error "unknown option -$k" }
@@ -35,8 +44,13 @@ proc spot::main {cell args} {
     set libfile [dict get $o lib]
     if {$libfile eq {}} { set libfile [file join $chk::root cells [chk::family $cell] ${cell}__[dict get $c name].lib] }
     if {![file exists $libfile]} { error "no Liberty $libfile for $cell" }
+    # one run folder per job: the planted copy's run (-halve) has its own
+    set dir [file join $chk::root build char spot [chk::short $cell]_$corner[expr {[dict get $o halve] ne {} ? "_plant" : ""}]]
+    if {[dict get $o print-dir]} { puts $dir; return 0 }
+    # the seed stays put: by default one fixed per cell and corner (printed;
+    # -seed repeats or changes it), so every run checks the same point
     set seed [dict get $o seed]
-    if {$seed eq {}} { set seed [expr {[clock clicks] & 0x7fffffff}] }
+    if {$seed eq {}} { set seed [spot::seed [chk::short $cell] $corner] }
     expr {srand($seed)}
     set info [lib::cell $libfile $cell]
     set arcs [dict get $info arcs]
@@ -61,6 +75,11 @@ proc spot::main {cell args} {
     set sl [expr {exp(log([lindex $i1 1]) + rand() * (log([lindex $i1 5]) - log([lindex $i1 1])))}]
     set u [expr {rand()}]
     set ld [expr {exp(log([lindex $i2 1]) + $u * (log([lindex $i2 5]) - log([lindex $i2 1])))}]
+    if {[dict get $o print-seed]} {
+        # the point this run would check, without simulating it
+        puts [format "SPOT %s %s seed %d: %s -> %s when '%s' at %.4f ns, %.5f pF" [chk::short $cell] $corner $seed $in $out $when $sl $ld]
+        return 0
+    }
     if {[dict get $o halve] ne {}} {
         set kind [dict get $o halve]
         set libfile [spot::halve $libfile $cell $in $out $when $kind]
@@ -71,7 +90,7 @@ proc spot::main {cell args} {
     }
     # the run: the arc's group (input, side state), one slew, every output
     # loaded at the same position of its own load index as the chosen load
-    set S [char::setup $cell $corner [dict create subckt {} netlist {} kitref {} dir [file join $chk::root build char spot [chk::short $cell]_$corner]]]
+    set S [char::setup $cell $corner [dict create subckt {} netlist {} kitref {} dir $dir]]
     dict with S {}
     set state 0
     set n [llength $ins]

@@ -19,6 +19,13 @@ foreach {var sub} {KLAYOUT_HOME klayout-home XDG_STATE_HOME state} {
     }
 }
 
+# the kit: a PDK_ROOT without sky130A stops every script with one line
+if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+if {![file isdirectory [file join $::env(PDK_ROOT) sky130A libs.tech]]} {
+    puts "PDK_ROOT=$::env(PDK_ROOT): no sky130A kit ([file join $::env(PDK_ROOT) sky130A libs.tech] missing; make setup checks the machine)"
+    exit 2
+}
+
 namespace eval chk {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable lib anvil_sc_hd
@@ -199,12 +206,21 @@ proc chk::ngspice_dir {dir} {
 }
 
 proc chk::run_ngspice {dir deck} {
+    # ngspice -b on a deck in its run folder; its log, or an error naming the
+    # deck and ngspice's own error lines when it exits non-zero (ngspice -b
+    # exits 1 on an error in the netlist or the run, 0 on warnings)
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $deck 2>@1} out]
+    set rc [catch {exec ngspice -b $deck 2>@1} out opts]
     cd $here
-    if {$rc && ![regexp {Simulation interrupted|exited with} $out]} {
-        # ngspice returns non-zero on warnings too; errors show in the log
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "?"}]
+        if {[lindex $ec 0] eq "CHILDSTATUS" || [lindex $ec 0] eq "CHILDKILLED" || [lindex $ec 0] eq "POSIX"} {
+            set errs [lsearch -all -inline -regexp [split $out \n] {(?i)error|interrupted}]
+            if {![llength $errs]} { set errs [lrange [split [string trim $out] \n] end-5 end] }
+            error "ngspice exited $code on [file join $dir $deck]: [join [lrange $errs 0 5] {; }]"
+        }
     }
     return $out
 }

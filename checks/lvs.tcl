@@ -8,7 +8,9 @@
 # (sky130A_setup.tcl).  netgen's exit code is always 0, so the verdict is
 # read from its report: the circuits must match uniquely AND the report may
 # not mention property errors (a wrong W or L still "matches uniquely").
-# Prints "LVS <cell> PASS|FAIL: <reason>" and exits 0/1.
+# Prints "LVS <cell> PASS|FAIL: <reason>" and exits 0 (match), 1 (netgen
+# compared and the circuits differ) or 2 (no comparison: a missing file,
+# netgen wrote no report, bad arguments).
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
@@ -22,11 +24,13 @@ proc lvs_main {cell {lay {}} {cdl {}}} {
     }
     set dir [file join $chk::root build lvs]
     file mkdir $dir
-    set rpt [file join $dir $cell.[file tail [file rootname $lay]].rpt]
+    # one report per run (jobs of make test compare the same netlists at
+    # once): the two netlists' names and this process
+    set rpt [file join $dir $cell.[file tail [file rootname $lay]].[file tail [file rootname $cdl]].[pid].rpt]
     file delete $rpt
     set setup [file join $chk::pdk libs.tech netgen sky130A_setup.tcl]
     catch {exec netgen -batch lvs "$lay $cell" "$cdl $cell" $setup $rpt 2>@1} log
-    if {![file exists $rpt]} { return [list 0 "netgen wrote no report: [string range $log end-500 end]"] }
+    if {![file exists $rpt]} { error "netgen wrote no report: [string range $log end-500 end]" }
     set text [chk::readfile $rpt]
     set match [regexp {Final result: Circuits match uniquely\.} $text]
     set prop [regexp {Property errors were found} $text]
@@ -51,7 +55,7 @@ proc lvs_main {cell {lay {}} {cdl {}}} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 1 || [llength $argv] > 3} { puts stderr "usage: tclsh checks/lvs.tcl CELL ?LAYOUT_NETLIST? ?CDL?"; exit 2 }
-    if {[catch {lvs_main {*}$argv} res]} { puts "LVS [lindex $argv 0] FAIL: $res"; exit 1 }
+    if {[catch {lvs_main {*}$argv} res]} { puts "LVS [lindex $argv 0] ERROR: $res"; exit 2 }
     lassign $res ok why
     puts "LVS [chk::short [chk::full [lindex $argv 0]]] [expr {$ok ? "PASS" : "FAIL"}]: $why"
     exit [expr {$ok ? 0 : 1}]

@@ -2,7 +2,8 @@
 # pinaccess.tcl -- can the block router reach every pin of a cell wherever it
 # is placed?  (OpenROAD detailed router pin access, sky130hd tracks)
 #
-#   tclsh checks/pinaccess.tcl ?-diag? ?-plant? ?CELL...?   (default: cells/release.txt)
+#   tclsh checks/pinaccess.tcl ?-diag? ?-plant? ?-print-dir? ?CELL...?   (default: cells/release.txt)
+#   (-print-dir: print the run folder and stop)
 #
 # -diag: the same with the cell's met1 obstructions removed from the LEF, to
 # tell a landing blocked by the cell's own met1 from an unreachable li1 pin.
@@ -47,7 +48,9 @@ proc pa_pins {lef} {
 proc pa_main {cells} {
     if {![info exists ::env(FLOW_HOME)]} { error "FLOW_HOME is not set" }
     set plat [file join $::env(FLOW_HOME) platforms sky130hd]
-    set dir [file join $chk::root build pinaccess]
+    # one run folder per job: the planted run has its own
+    set dir [file join $chk::root build pinaccess[expr {$::pa_plant ? "/plant" : ""}]]
+    if {$::pa_printdir} { puts $dir; return 0 }
     file mkdir $dir
     set nx 17
     set nrow 2
@@ -158,6 +161,8 @@ proc pa_main {cells} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set ::pa_diag 0
     set ::pa_plant 0
+    set ::pa_printdir [expr {"-print-dir" in $argv}]
+    set argv [lsearch -all -inline -not $argv -print-dir]
     set cells [lsearch -all -inline -not $argv -diag]
     if {[llength $cells] != [llength $argv]} { set ::pa_diag 1 }
     set n [llength $cells]

@@ -10,10 +10,25 @@
 #                  of one gate (its licon) erased -- LVS must fail
 # The originals in build/ are not touched.
 
+# Magic in batch exits 0 after a Tcl error and goes on to its prompt: the
+# script runs once more inside a catch, so any error stops it with exit 1
+if {![info exists ::anvil_guarded]} {
+    set ::anvil_guarded 1
+    if {[catch {source [info script]} err]} {
+        puts "ERROR [file tail [info script]]: [lindex [split $err \n] 0]"
+        exit 1
+    }
+    quit -noprompt
+    return
+}
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 set lib anvil_sc_hd
 set cell $::env(ANVIL_CELL)
 if {![string match ${lib}__* $cell]} { set cell ${lib}__$cell }
+if {![file exists [file join $root build mag $cell.mag]]} {
+    error "no built cell '$cell' (build/mag/$cell.mag; make cells builds the cells of cells/release.txt)"
+}
 set out [file join $root build plant $cell]
 file mkdir $out
 cd $out

@@ -625,6 +625,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     lassign $argv mode cell corner
     set rest [lrange $argv 3 end]
     if {[llength $rest] % 2} { puts stderr $usage; exit 2 }
+    # a cell of the release (or one built from a test case) and a known
+    # corner, before anything is written
+    set rel {}
+    foreach l [split [chk::readfile [file join $chk::root cells release.txt]] \n] {
+        set l [string trim [regsub {#.*} $l {}]]
+        if {$l ne ""} { lappend rel $l }
+    }
+    if {[catch {chk::short [chk::full $cell]} short] || ($short ni $rel && ![file exists [file join $chk::root build pex [chk::full $cell].spice]])} {
+        puts "QCRIT FAIL: unknown cell '$cell' (cells of cells/release.txt: [join $rel {, }])"
+        exit 2
+    }
+    if {[catch {chk::corner $corner} err]} { puts "QCRIT FAIL: $err"; exit 2 }
     switch -- $mode {
         run { set rc [catch {qc::run_main $cell $corner {*}$rest; set ok 1} err] }
         check { set rc [catch {qc::check_main $cell $corner {*}$rest} ok] ; set err $ok }

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # run.tcl -- the test suite (make test).
 #
-#   tclsh tests/run.tcl ?-j JOBS? ?-only PATTERN?
+#   tclsh tests/run.tcl ?-j JOBS? ?-only PATTERN[,PATTERN...]?
 #
 # Expects the cells built (make cells).  Runs every check on every cell of
 # cells/release.txt, JOBS at a time, prints one line per test and ends with
@@ -54,12 +54,20 @@ set times {}
 set bg {}
 set fgrunning 0
 set final 0
+# procs the parts want called once every job has ended (tests/parts/gates.tcl)
+set final_hooks {}
+
+proc wanted {name} {
+    # -only takes glob patterns separated by commas
+    foreach p [split $::only ,] { if {[string match $p $name]} { return 1 } }
+    return 0
+}
 
 proc add {name cmd {check {}} {env {}}} {
     # name: test name; cmd: command list; check: proc taking {rc output}
     # returning {ok message} (default: exit code 0 passes); env: dict
     global queue only
-    if {![string match $only $name]} return
+    if {![wanted $name]} return
     lappend queue [list $name $cmd $check $env]
 }
 
@@ -67,7 +75,7 @@ proc add_bg {name cmd {check {}} {env {}}} {
     # a long job (a routed block) that starts before everything queued and
     # runs on while run_all barriers pass; the suite's end waits for it
     global queue bg only
-    if {![string match $only $name]} return
+    if {![wanted $name]} return
     set queue [linsert $queue 0 [list $name $cmd $check $env]]
     lappend bg $name
 }
@@ -121,14 +129,15 @@ proc collect {fh name check log} {
     # wall time of each job, for build/test/times.txt
     lappend ::times [list $name [expr {([clock milliseconds] - $::t0($name)) / 1000.0}]]
     chk::writefile $log $text
-    if {$code == 0 && [regexp -line {^N/A: (.*)$} $text -> why]} {
+    if {$check eq {} && $code == 0 && [regexp -line {^N/A: (.*)$} $text -> why]} {
         # the check has nothing to check here: listed on the unmet list,
-        # counted neither as passed nor as failed
+        # counted neither as passed nor as failed (a check proc decides
+        # for itself: it may return ok "na")
         set ok na
         set msg $why
     } elseif {$check eq {}} {
         set ok [expr {$code == 0}]
-        set lines [lsearch -all -inline -regexp [split $text \n] {^(FUNC|LVS|CCP|XOR|DRC|ROUTE|PINACCESS|PLANT|LEF|LIB|RECIPE)}]
+        set lines [lsearch -all -inline -regexp [split $text \n] {^(FUNC|LVS|CCP|XOR|DRC|ROUTE|PINACCESS|PLANT|LEF|LIB|RECIPE|GUARD|BADINPUT)}]
         set msg [expr {[llength $lines] ? [lindex $lines end] : ($ok ? "ok" : "exit code $code; see $log")}]
     } else {
         lassign [{*}$check $code $text] ok msg items
@@ -191,9 +200,12 @@ proc klayout_count {rdb want rc text} {
 }
 
 proc expect_fail {what rc text} {
-    # a check run on damaged data must fail
+    # an LVS run on damaged data must fail for the damage: netgen ran and
+    # compared (lvs.tcl exit 1 with netgen's verdict); a script that could
+    # not run (exit 2: a missing file, no report) is not the fault caught
     set line [lindex [lsearch -all -inline -regexp [split $text \n] {^(LVS|FUNC)}] end]
-    return [list [expr {$rc != 0}] "planted $what: [expr {$rc != 0 ? "caught" : "NOT caught"}] -- $line"]
+    set ok [expr {$rc == 1 && [regexp {^LVS \S+ FAIL: (final result|no unique match|property errors)} $line]}]
+    return [list $ok "planted $what: [expr {$ok ? "caught" : "NOT caught (exit $rc)"}] -- $line"]
 }
 
 # --- 0. the routed blocks, in the background from the start ---------------------
@@ -229,7 +241,7 @@ file mkdir $drcdir
 add "drc-magic-run" [concat $magic [list [file join $root checks drc_magic.tcl]]] {} \
     [dict create ANVIL_CELLS $cells ANVIL_OUT $drcdir]
 run_all
-if {[string match $only drc-magic-run]} {
+if {[wanted drc-magic-run]} {
 set drclog [chk::readfile [file join $logdir drc-magic-run.log]]
 set results [lsearch -all -inline -not -index 0 $results drc-magic-run]
 foreach c $cells {
@@ -333,7 +345,9 @@ add "xor" [list klayout -b -r [file join $root checks xor.py] -rd cells=[join $g
         set lines [lsearch -all -inline -regexp [split $text \n] {^XOR}]
         set bad [lsearch -all -inline $lines "* FAIL*"]
         if {$rc || ![llength $lines]} { return [list 0 "xor.py failed (rc $rc)"] }
-        return [list [expr {![llength $bad]}] "[llength $lines] cells XORed against kit cells of their width; [llength $bad] equal to one"]
+        set np 0
+        foreach l $lines { if {[regexp {, (\d+) placements} $l -> k]} { incr np $k } }
+        return [list [expr {![llength $bad] && [llength $lines] == [llength $::cells]}] "[llength $lines] cells XORed against every kit cell with a device at every site offset ($np placements); [llength $bad] equal to one"]
     }}}
 run_all
 
@@ -346,13 +360,18 @@ run_all
 foreach c $cells {
     set d [file join $root build plant [chk::full $c]]
     # Magic: the planted li1 box must add li.3 findings
+    # (queued whether or not plant-make wrote its file: a missing file fails)
     set f [file join $d spacing.drc]
-    if {[string match $only plant-drc-magic/$c] && [file exists $f]} {
-        set t [chk::readfile $f]
-        set hit [regexp {\(li\.3\)} $t]
-        set line [lindex [split $t \n] 0]
-        lappend results [list "plant-drc-magic/$c" $hit "planted spacing fault ($line): Magic [expr {$hit ? "reports li.3" : "MISSED it"}]"]
-        puts [format "%-4s %-34s %s" [expr {$hit ? "PASS" : "FAIL"}] "plant-drc-magic/$c" [lindex $results end 2]]
+    if {[wanted plant-drc-magic/$c]} {
+        if {![file exists $f]} {
+            lappend results [list "plant-drc-magic/$c" 0 "no [file tail $f]: plant-make/$c did not plant the fault (see its log)"]
+        } else {
+            set t [chk::readfile $f]
+            set hit [regexp {\(li\.3\)} $t]
+            set line [lindex [split $t \n] 0]
+            lappend results [list "plant-drc-magic/$c" $hit "planted spacing fault ($line): Magic [expr {$hit ? "reports li.3" : "MISSED it"}]"]
+        }
+        puts [format "%-4s %-34s %s" [status [lindex $results end 1]] "plant-drc-magic/$c" [lindex $results end 2]]
     }
     set rdb [file join $d spacing.lyrdb]
     file delete $rdb
@@ -365,30 +384,12 @@ foreach c $cells {
 # the XOR check must notice a copy of a kit cell
 add "plant-xor" [list klayout -b -r [file join $root checks xor_self.py]] \
     {apply {{rc text} {
-        set ok [expr {$rc == 0 && [regexp {XOR \S+ FAIL: equal to} $text]}]
-        return [list $ok "a kit inv_1 copy fed to xor.py: [expr {$ok ? "reported equal" : "NOT caught"}]"]
+        set want {copy_of_inv_1 fa_1_and_inv_1 piece_of_fa_1 near_inv_1 inv_1_tol09}
+        set got [lmap {- c} [regexp -all -inline -line {^XOR anvil_sc_hd__(\S+) FAIL: equal to} $text] {set c}]
+        set ok [expr {$rc == 0 && [lsort $got] eq [lsort $want] && [regexp -line {^XOR anvil_sc_hd__inv_1_tol11 PASS} $text]}]
+        return [list $ok "copies fed to xor.py (a copy of kit inv_1, fa_1 with kit inv_1 beside it, a 9-site piece of kit fa_1, inv_1 with one li1 shape moved 5 nm, inv_1 + 0.9 % of its area): [llength $got] of 5 reported equal; inv_1 + 1.1 % (past the 1 % tolerance) [expr {[regexp -line {^XOR anvil_sc_hd__inv_1_tol11 PASS} $text] ? "not" : "also"}] reported"]
     }}}
 run_all
-
-# --- committed views equal the ones built from source -------------------------
-
-foreach c $cells {
-    set full [chk::full $c]
-    set built [file join $root build lef $full.lef]
-    set kept [file join $root cells [chk::family $c] $full.lef]
-    set name "lef-committed/$c"
-    if {![file exists $kept]} {
-        set r [list 0 "no committed LEF $kept (make lefs)"]
-    } elseif {[chk::readfile $built] ne [chk::readfile $kept]} {
-        set r [list 0 "cells/[chk::family $c]/$full.lef differs from the LEF built from source (make lefs)"]
-    } else {
-        set r [list 1 "committed LEF equals the one built from source"]
-    }
-    if {[string match $only $name]} {
-        lappend results [list $name {*}$r]
-        puts [format "%-4s %-34s %s" [expr {[lindex $r 0] ? "PASS" : "FAIL"}] $name [lindex $r 1]]
-    }
-}
 
 # --- 5. pin access ----------------------------------------------------------------
 
@@ -411,15 +412,30 @@ foreach part [lsort [glob -nocomplain [file join $root tests parts *.tcl]]] {
     if {$part ni $early_parts} { source $part }
 }
 run_all 1
+foreach hook $final_hooks { $hook }
 
 # --- nothing written to HOME ------------------------------------------------------
 
-if {[string match $only home/untouched]} {
+if {[wanted home/untouched]} {
     set left [glob -nocomplain -tails -directory $testhome * .*]
     set left [lsearch -all -inline -not -regexp $left {^\.\.?$}]
     set r [list [expr {![llength $left]}] [expr {[llength $left] ? "written to HOME ($testhome): [join $left {, }]" : "the jobs wrote nothing to HOME ($testhome)"}]]
     lappend results [list home/untouched {*}$r]
     puts [format "%-4s %-34s %s" [status [lindex $r 0]] home/untouched [lindex $r 1]]
+}
+
+# --- no planted-fault test vanished ------------------------------------------------
+
+if {$only eq "*"} {
+    set missing {}
+    foreach c $cells {
+        foreach t [list plant-drc-magic/$c plant-drc-klayout/$c plant-lvs/$c] {
+            if {[lsearch -exact -index 0 $results $t] < 0} { lappend missing $t }
+        }
+    }
+    set r [list [expr {![llength $missing]}] [expr {[llength $missing] ? "no result for [join $missing {, }]" : "[expr {3 * [llength $cells]}] planted-fault tests, one of each kind per cell"}]]
+    lappend results [list guard/plants-present {*}$r]
+    puts [format "%-4s %-34s %s" [status [lindex $r 0]] guard/plants-present [lindex $r 1]]
 }
 
 # --- summary: the results file, the unmet list, the counts -------------------------

@@ -14,14 +14,15 @@
 #   char/regen/<cell>/tt tt Liberty regenerated from source byte-equal to the
 #                        committed file: every cell of at most $char_regen_small
 #                        timing groups (input x side state; ccp, ha, maj3: about
-#                        20 s of CPU each) and one cell chosen per run among
+#                        20 s of CPU each) and one cell chosen (fixed seed) among
 #                        those of at most $char_regen_max (fa, xor3: 80-130 s).
 #                        All of them at tt take about an hour of CPU (cmp42: 80
 #                        groups, 1500 s each), far over the CI budget; the
 #                        others rely on the netlist digest of char/lib and the
 #                        re-simulated arc of char/spot
 #   char/spot/<cell>     one arc at a random point inside the grid re-simulated
-#                        (seed printed), within 10 % of the interpolated table
+#                        (a fixed seed per cell, printed), within 10 % of the
+#                        interpolated table
 #   char/plant-lib       a copy of fa_1's tt Liberty with one arc's cell_rise
 #                        halved must fail the spot check of that arc
 #   char/sta/<corner>    OpenSTA reads the merged library with the kit's,
@@ -31,6 +32,7 @@
 
 set char_regen_small 6
 set char_regen_max 16
+set char_regen_seed 20261217
 set chdir [file join $root char]
 
 proc char_groups {cell} {
@@ -60,6 +62,10 @@ proc char_expect_fail {what want rc text} {
 proc char_lines {prefix rc text} {
     # passes on exit 0; the message: the lines starting with prefix
     set lines [lsearch -all -inline -regexp [split $text \n] "^$prefix"]
+    if {$rc == 0 && [regexp -line {^N/A: (.*)$} $text -> why] && ![llength [lsearch -all -inline -regexp $lines {^VERILOG \S+_\d+}]]} {
+        # nothing of the family could be checked (ccp_1: no outputs)
+        return [list na $why]
+    }
     set bad [lsearch -all -inline $lines "*FAIL*"]
     set show [expr {[llength $bad] ? [lindex $bad 0] : [join [lmap l $lines {regsub {\(iverilog.*\)} $l {}}] {; }]}]
     if {[string length $show] > 200} { set show "[string range $show 0 196]..." }
@@ -82,7 +88,10 @@ foreach cell $cells {
     add "char/spot/$cell" [list tclsh [file join $chdir spot.tcl] $cell]
 }
 if {[llength $mid]} {
+    # one of them, picked with a fixed seed (printed): the same cell every run
+    expr {srand($char_regen_seed)}
     set cell [lindex $mid [expr {int(rand() * [llength $mid])}]]
+    puts "char/regen: $cell picked among [join $mid {, }] (seed $char_regen_seed)"
     add "char/regen/$cell/tt" [list tclsh [file join $chdir regen.tcl] $cell tt]
 }
 # the writer's merging of side-input states on made-up raw results, with

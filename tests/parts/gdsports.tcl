@@ -25,7 +25,7 @@ set gp_plantdir [file join $root build gdsports plant]
 
 proc gp_wanted {names} {
     global only
-    foreach n $names { if {[string match $only $n]} { return 1 } }
+    foreach n $names { if {[wanted $n]} { return 1 } }
     return 0
 }
 

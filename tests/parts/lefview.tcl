@@ -131,6 +131,11 @@ lv_plant pin-grow grow {A li1 5} [list lv_must_fail [list "li1 RECT $C of PIN (\
 lv_plant pin-drop drop {A li1} [list lv_must_fail [list "li1 RECT $C of PIN (\\S+) removed" \
     "drawn li1 of net {2} at {1} " "is in neither pin {2}'s PORT nor OBS"]]
 lv_plant pin-split split {A li1} lv_must_pass
+# a pin's PORT li1 moved one 5 nm grid step off its shape (the brief's "a LEF
+# pin moved off its shape"; zero tolerance: the unchanged LEF is the case
+# just inside, lefview/<cell>)
+lv_plant pin-move move {A li1 5} [list lv_must_fail [list "li1 RECT $C of PIN (\\S+) moved 5 nm \\S+ to $C" \
+    "PIN {2} PORT li1 RECT {3} is not on pin {2}'s drawn li1"]]
 lv_plant pin-onto onto {A li1} [list lv_must_fail [list "li1 RECT $C of PIN (\\S+) replaced by PIN (\\S+)'s RECT $C" \
     "PIN {2} PORT li1 RECT {4} is not on pin {2}'s drawn li1" "on net {3}"]]
 # the pins

@@ -52,7 +52,7 @@ foreach corner {tt ss} {
     add "qcrit-case-func/ccp_cob/$corner" [concat [list tclsh $qc_tool func fa_1 $corner] $cs] qc_result
 }
 run_all
-if {[string match $only qcrit*]} {
+if {[wanted qcrit*]} {
     puts [format "qcrit part: %.1f s wall (%d hardened cell(s): %s)" \
         [expr {([clock milliseconds] - $qc_t0) / 1000.0}] [llength $qc_hard] [join $qc_hard { }]]
 }

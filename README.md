@@ -45,6 +45,7 @@ Other targets (one per deliverable):
 | `make libs` | the committed per-cell Liberty merged into `build/lib/` for tt, ss and ff, in seconds |
 | `make setup` | packages beyond the image, tools and versions, kit and ORFS (first step of `.ci/run`) |
 | `make unmet` | the unmet list (below), from the reports and the last `make test` |
+| `make gates` | every layout and circuit gate one step past its limit and just inside it: `reports/gates.md` |
 | `make release` | the views for users in `build/release/`; refused while the unmet list holds a row |
 | `make ci-bench` | a clean clone of HEAD through `.ci/run` with an empty HOME, on two cores and on all: `reports/ci.md` |
 
@@ -212,7 +213,7 @@ written from the intended circuit, never from the layout.
 | threshold premise | `char/vtdrive.tcl` at tt and ss: pfet_01v8_lvt at L 0.35 drives less per um than pfet_01v8 at 0.15, nfet_01v8_lvt more than nfet_01v8 |
 | LVS | netgen with the kit's `sky130A_setup.tcl`; a pass needs "Circuits match uniquely" and no property errors |
 | function | ngspice on the extracted netlist at tt (1.80 V, 25 °C) and ss (1.60 V, 100 °C): every input combination and every single-input transition against the Verilog model, outputs within 10 % of a rail; `ccp_1` has its own hold, flip and pulse bench |
-| XOR | diff, poly, li1, met1 of each cell against every kit cell of its width, as drawn and mirrored: none equal |
+| XOR | diff, poly, li1, met1 of each cell against every kit cell that holds a device, as drawn and mirrored, at every site offset where the two overlap (the narrower slides over the wider a site at a time; each placement screened by its layer areas, the equal-area ones XORed): none equal. Planted: a copy of kit inv_1, our fa_1 with kit inv_1 abutted, a 9-site piece of kit fa_1: each reported equal |
 | pin access | OpenROAD's `pin_access` (sky130hd tracks) on each cell placed at the 17 met1 x offsets in R0 and MX: every pin has an access point (what stops a block's routing with DRT-0073); planted: a met1 obstruction over fa_1's first pin must be reported |
 | GDS ports | `checks/gdsports.tcl` (Magic): each cell's GDS in a wrapper cell, extracted hierarchically as a block's sign-off does, read as written and after a KLayout rewrite (as a block's GDS merge hands it on): the cell's .subckt ports must be exactly its CDL pins (extra and missing named; `tests/parts/gdsports.tcl`). Planted on fa_1 and fah_1: an internal label written as Magic writes one (text and box on li1 67/5) must give that extra port, a pin's text removed that missing port; a second label of a pin's own name on its own li1 must change nothing |
 | LEF views | `checks/lefview.py` (KLayout, `tests/parts/lefview.tcl`): every li1, mcon and met1 shape of the layout lies in a port of its own net or in OBS of the committed LEF, exactly, and nothing more; planted: one mcon removed, an OBS 5 nm past the drawn met1. `reports/lefview.md`: mcon cuts in LEF and layout and in-cell met1 beside the kit twin's |
@@ -221,7 +222,10 @@ written from the intended circuit, never from the layout.
 | six-operand block | `checks/block.tcl` (tests/parts/block.tcl, in the background from the start of `make test`): `block/adder6` and its kit-only twin through ORFS; ours signed off as route/tiny is, with 10,000 random operand sets; planted: a_6 COUT/SUM swapped (LVS, simulation) |
 | set-up | `setup/*`: `scripts/setup.sh` passes here; a package list of installed packages installs nothing; a missing tool (`nokit-ngspice`), magic one version under the minimum and `PDK_ROOT` without the kit each stop it with a line naming them; `setup/jobs`: make's JOBS equals the cores the process may use |
 | unmet list | `unmet/*` (see The unmet list); `home/untouched`: every job of `make test` runs with HOME an empty folder of its own, which must stay empty |
-| planted faults | a li1 spacing fault (both DRC decks must flag li.3), an erased poly contact (LVS must fail), a copy of a kit cell (XOR must flag it) |
+| planted faults | a li1 spacing fault (both DRC decks must flag li.3), an erased poly contact (LVS must fail for a netgen mismatch: a crash of the LVS script is not the fault caught), a copy of a kit cell (XOR must flag it); `guard/plants-present`: every cell has each planted-fault test |
+| gates | `gate/*` (tests/parts/gates.tcl, `reports/gates.md`): each limit one step past (must fail) and just inside (must pass). DRC: 22 rules of the kinds the cells rely on (width, spacing, enclosure, area on li1, met1, poly, diff, licon, mcon, npc, nwell; lvtn.9 and its overlap), each structure 5 nm under the rule and exactly at it on a layout of its own (`checks/drc_gates.py`), both decks (Magic has no npc rule: its cifinput ignores NPC; lvtn.9 is checks/vt.drc's). LVS: a 0.42 um device 5 nm narrower (1.19 %, past netgen's 1 %) fails, a 0.86 um one (0.58 %) passes; two devices' gate nets exchanged fail. Function: behavioural fixtures (`tests/cases/fa_swing_*`, `cmp42_glitch_*`): outputs at 0.89 VDD fail and 0.91 pass; cmp42's COUT moving 0.11 VDD while X4 switches fails, 0.09 passes. ccp_1: SNM_MIN 0.001 VDD over the measured margin fails, under passes; FLIP_MAX 0.5 ps under the measured flip fails, over passes; the shortest driver pulse that flips the pair found by bisection, 0.5 ps past it fails "does not flip", 0.5 ps short passes. XOR: a near copy (one shape moved 5 nm, 0.9 % of the area added) is a copy, 1.1 % is not. LEF: a pin RECT moved 5 nm fails |
+| guards | `guard/*` (tests/parts/guards.tcl): an LVS run on a missing netlist is not counted as a planted fault caught; a Magic batch script that hits a Tcl error exits non-zero (Magic alone exits 0); `chk::run_ngspice` raises on an ngspice error; jobs that run at once have their own run folders |
+| bad input | `badinput/*`: `anvil::build nosuch`, `-drive 7`, `-ccp {nonode}`, `make lib CORNER=nokit`, `make qcrit CELL=nosuch`, `PDK_ROOT` without the kit (make and tclsh): each stops non-zero with one line naming the input and what is allowed, and writes nothing in build/ or cells/ |
 
 ## Characterization (`char/`)
 
