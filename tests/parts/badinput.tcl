@@ -4,7 +4,8 @@
 # must stop with exit status non-zero and a line that names the bad input
 # and what is allowed, and leave no new or changed file in build/ or cells/
 # (the folders of the jobs that run beside it excepted: build/route,
-# build/block, build/test, build/klayout-home, build/state).  The calls
+# build/block, build/test, build/klayout-home, build/state; and the logs
+# .ci/run writes while make test runs, build/ci.log and build/setup.log).  The calls
 # run one at a time, each between two listings of the tree.
 #   badinput/build-family   anvil::build nosuch
 #   badinput/build-drive    anvil::build fa -drive 7
@@ -16,7 +17,7 @@
 
 set bi_nokit [file join $root build test badinput nokit]
 file mkdir $bi_nokit
-set bi_skip [lmap d {build/route build/block build/test build/klayout-home build/state} {file join $root $d}]
+set bi_skip [lmap d {build/route build/block build/test build/klayout-home build/state build/ci.log build/setup.log} {file join $root $d}]
 
 proc bi_tree {} {
     # every file of build/ and cells/ (but the skipped folders) with its
@@ -28,7 +29,7 @@ proc bi_tree {} {
         set d [lindex $todo 0]; set todo [lrange $todo 1 end]
         foreach f [glob -nocomplain -directory $d * .*] {
             set t [file tail $f]
-            if {$t eq "." || $t eq ".."} continue
+            if {$t eq "." || $t eq ".." || $f in $bi_skip} continue
             if {[file isdirectory $f]} {
                 if {$f ni $bi_skip} { lappend todo $f }
                 continue
