@@ -432,9 +432,8 @@ proc char::simulate {cell corner pex subckt pins ins outs groups slews loads nl 
     set c [chk::corner $corner]
     set vdd [dict get $c vdd]
     set f [expr {$corner eq "ss" ? 2.0 : 1.0}]
+    # (one ngspice thread per session: chk::ngspice_dir)
     chk::ngspice_dir $dir
-    # one thread per session: cells and corners run in parallel instead
-    set fh [open [file join $dir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
     # the circuit: DUT, PWL inputs (altered per point), output loads
     set d "* characterization $subckt $corner\n"
     append d ".lib \"[file join $chk::pdk libs.tech combined sky130.lib.spice]\" [dict get $c lib]\n"

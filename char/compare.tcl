@@ -201,20 +201,12 @@ proc cmp::inst_for {netlist subckt {name {}} {map {}}} {
 
 proc cmp::func_cell {fam} {
     # the release cell whose Verilog model gives the function of a family
-    foreach c [cmp::release] {
+    foreach c [chk::release] {
         if {[catch {chk::family $c} f] == 0 && $f eq $fam} { return [chk::full $c] }
     }
     error "no release cell of family $fam"
 }
 
-proc cmp::release {} {
-    set out {}
-    foreach l [split [chk::readfile [file join $chk::root cells release.txt]] \n] {
-        set l [string trim [regsub {#.*} $l {}]]
-        if {$l ne ""} { lappend out $l }
-    }
-    return $out
-}
 
 proc cmp::resfile {corner unit} {
     return [file join $chk::root build compare $corner [string map {: _ + -} $unit].res]
@@ -275,7 +267,7 @@ proc cmp::unit {corner unit} {
 
 proc cmp::main {jobs corners cells} {
     variable fas
-    set release [cmp::release]
+    set release [chk::release]
     set cells [lmap c $cells {chk::short $c}]
     foreach c $cells { if {$c ni $release} { error "$c is not in cells/release.txt" } }
     # jobs: {corner unit deps}

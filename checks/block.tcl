@@ -60,15 +60,6 @@ proc block::say {item ok msg} {
     flush stdout
 }
 
-proc block::release {} {
-    variable root
-    set out {}
-    foreach l [split [chk::readfile [file join $root cells release.txt]] \n] {
-        set l [string trim [regsub {#.*} $l {}]]
-        if {$l ne ""} { lappend out $l }
-    }
-    return $out
-}
 
 proc block::libfile {corner} {
     variable libdir
@@ -119,7 +110,7 @@ proc block::netlists {variant} {
     variable root; variable src; variable hardened
     set text [chk::readfile $src]
     set used [variant::cells $text]
-    set want [lsort -unique [concat [block::release] $hardened]]
+    set want [lsort -unique [concat [chk::release] $hardened]]
     set absent {}
     foreach c $want { if {[lsearch $used $c] < 0} { lappend absent $c } }
     if {[llength $absent] && $src eq [file join $root block adder6 adder6.v]} {
@@ -128,7 +119,7 @@ proc block::netlists {variant} {
     set net [variant::netlist $variant $text]
     if {$variant eq "anvil"} {
         # a hardened cell not released yet is built as its plain twin
-        lassign [variant::released $net [block::release]] net block::swapped
+        lassign [variant::released $net [chk::release]] net block::swapped
     }
     set cells [variant::cells $net]
     block::check_views $cells

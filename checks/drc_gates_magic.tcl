@@ -5,16 +5,9 @@
 # structure, "MAGIC <rule> <case> <tag>..." with the rule tags (the text in
 # parentheses of each error, e.g. li.3) Magic reports inside its box.
 
-# Magic in batch exits 0 after a Tcl error: run once more inside a catch
-if {![info exists ::anvil_guarded]} {
-    set ::anvil_guarded 1
-    if {[catch {source [info script]} err]} {
-        puts "ERROR [file tail [info script]]: [lindex [split $err \n] 0]"
-        exit 1
-    }
-    quit -noprompt
-    return
-}
+# any Tcl error stops the script with exit 1 (checks/magic_guard.tcl)
+source [file join [file dirname [file normalize [info script]]] magic_guard.tcl]
+if {[magic_guard]} return
 
 set dir $::env(ANVIL_GATES)
 cd $dir

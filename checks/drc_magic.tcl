@@ -27,17 +27,9 @@
 # $ANVIL_OUT/<layout>.drc, and its GDS to $ANVIL_OUT/<layout>.gds for the
 # KLayout deck.  The last line printed is "DRC <layout> <count>" per layout.
 
-# Magic in batch exits 0 after a Tcl error and goes on to its prompt: the
-# script runs once more inside a catch, so any error stops it with exit 1
-if {![info exists ::anvil_guarded]} {
-    set ::anvil_guarded 1
-    if {[catch {source [info script]} err]} {
-        puts "ERROR [file tail [info script]]: [lindex [split $err \n] 0]"
-        exit 1
-    }
-    quit -noprompt
-    return
-}
+# any Tcl error stops the script with exit 1 (checks/magic_guard.tcl)
+source [file join [file dirname [file normalize [info script]]] magic_guard.tcl]
+if {[magic_guard]} return
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out $::env(ANVIL_OUT)

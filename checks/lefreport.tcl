@@ -29,10 +29,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
 }
 if {![llength $cells]} {
-    foreach l [split [chk::readfile [file join $root cells release.txt]] \n] {
-        set l [string trim [regsub {#.*} $l {}]]
-        if {$l ne ""} { lappend cells $l }
-    }
+    set cells [chk::release]
 }
 
 set pdk $::env(PDK_ROOT)

@@ -75,6 +75,18 @@ proc chk::cores {} {
     return 2
 }
 
+proc chk::release {{file {}}} {
+    # the short names of cells/release.txt (or another list of that form)
+    variable root
+    if {$file eq {}} { set file [file join $root cells release.txt] }
+    set out {}
+    foreach l [split [chk::readfile $file] \n] {
+        set l [string trim [regsub {#.*} $l {}]]
+        if {$l ne ""} { lappend out $l }
+    }
+    return $out
+}
+
 proc chk::readfile {f} {
     set fh [open $f]; set t [read $fh]; close $fh
     return $t

@@ -169,10 +169,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set cells [lsearch -all -inline -not $cells -plant]
     if {[llength $cells] != $n} { set ::pa_plant 1 }
     if {![llength $cells]} {
-        foreach l [split [chk::readfile [file join $chk::root cells release.txt]] \n] {
-            set l [string trim [regsub {#.*} $l {}]]
-            if {$l ne ""} { lappend cells $l }
-        }
+        set cells [chk::release]
     }
     if {[catch {pa_main $cells} n]} { puts "PINACCESS FAIL: $n"; exit 1 }
     exit [expr {$n ? 1 : 0}]

@@ -69,18 +69,9 @@ proc route::finish {work} {
     return [expr {$bad ? 1 : 0}]
 }
 
-proc route::cores {} {
-    # the cores this run may use (chk::cores: nproc without OMP_NUM_THREADS)
-    return [chk::cores]
-}
 
 proc route::release {} {
-    set out {}
-    foreach l [split [chk::readfile [file join $chk::root cells release.txt]] \n] {
-        set l [string trim [regsub {#.*} $l {}]]
-        if {$l ne ""} { lappend out [chk::full $l] }
-    }
-    return $out
+    return [lmap c [chk::release] {chk::full $c}]
 }
 
 proc route::census {text} {
@@ -143,7 +134,7 @@ proc route::main {argv} {
     file mkdir $work
     set ::env(ANVIL_ROOT) $chk::root
     if {$views ne {}} { set ::env(ANVIL_VIEWS) $views }
-    set ncore [route::cores]
+    set ncore [chk::cores]
 
     # 1. the flow
     set t0 [clock seconds]

@@ -45,15 +45,6 @@ proc unmet::rel {f} {
     return $f
 }
 
-proc unmet::release {file} {
-    set out {}
-    foreach l [split [chk::readfile $file] \n] {
-        set l [string trim [regsub {#.*} $l {}]]
-        if {$l ne ""} { lappend out $l }
-    }
-    return $out
-}
-
 # --- targets from the reports ---------------------------------------------------
 
 proc unmet::kit_compare {dir} {
@@ -120,15 +111,20 @@ proc unmet::ci {dir} {
     set f [file join $dir ci.md]
     if {![file exists $f]} { unmet::row target "CI time" "no measurement (make ci-bench)" [unmet::rel $f]; return }
     set last {}
+    set newest {}
     set n 0
     foreach l [split [chk::readfile $f] \n] {
         incr n
-        if {[regexp {^\|\s*(\d{4}-\d\d-\d\d)\s*\|\s*(\w+)\s*\|\s*(\d+)\s*\|\s*([0-9.]+)\s*\|\s*([^|]*?)\s*\|} $l -> d c k w r] && $k == $ci_cores} {
-            set last [list $d $c $w $r $n]
-        }
+        if {![regexp {^\|\s*(\d{4}-\d\d-\d\d)\s*\|\s*(\w+)\s*\|\s*(\d+)\s*\|\s*([0-9.]+)\s*\|\s*([^|]*?)\s*\|} $l -> d c k w r]} continue
+        set newest $c
+        if {$k == $ci_cores} { set last [list $d $c $w $r $n] }
     }
     if {$last eq {}} { unmet::row target "CI time" "no $ci_cores-core run in the report (make ci-bench)" [unmet::rel $f]; return }
     lassign $last d c w r n
+    if {$newest ne $c} {
+        # a later commit was measured on more cores only
+        unmet::row target "CI on $ci_cores cores, clean clone" "not measured since commit $c ($w min); the newest row is of commit $newest" "[unmet::rel $f]"
+    }
     if {$w > $ci_limit_min || ![regexp {^\d+ passed, 0 failed$} $r]} {
         unmet::row target "CI on $ci_cores cores, clean clone" "$w min ($r, commit $c, $d); limit $ci_limit_min min and 0 failed" "[unmet::rel $f]:$n"
     }
@@ -244,7 +240,7 @@ proc unmet::main {argv} {
             default { puts stderr "usage: tclsh checks/unmet.tcl ?-results FILE? ?-release FILE? ?-reports DIR? ?-items FILE? ?-refuse 0|1?"; exit 2 }
         }
     }
-    set release [unmet::release $relfile]
+    set release [chk::release $relfile]
     set res [unmet::results $resfile]
 
     unmet::kit_compare $repdir

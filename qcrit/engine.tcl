@@ -216,9 +216,8 @@ proc qc::sessions {decks} {
     set ::qc::left 0
     foreach dk $decks {
         lassign $dk dir text
+        # (one ngspice thread per session: chk::ngspice_dir)
         chk::ngspice_dir $dir
-        # one thread per session: the sessions run in parallel instead
-        set fh [open [file join $dir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
         file delete [file join $dir res.txt]
         qc::writefile [file join $dir deck.spice] $text
         set here [pwd]

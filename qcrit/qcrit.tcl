@@ -627,11 +627,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[llength $rest] % 2} { puts stderr $usage; exit 2 }
     # a cell of the release (or one built from a test case) and a known
     # corner, before anything is written
-    set rel {}
-    foreach l [split [chk::readfile [file join $chk::root cells release.txt]] \n] {
-        set l [string trim [regsub {#.*} $l {}]]
-        if {$l ne ""} { lappend rel $l }
-    }
+    set rel [chk::release]
     if {[catch {chk::short [chk::full $cell]} short] || ($short ni $rel && ![file exists [file join $chk::root build pex [chk::full $cell].spice]])} {
         puts "QCRIT FAIL: unknown cell '$cell' (cells of cells/release.txt: [join $rel {, }])"
         exit 2

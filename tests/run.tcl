@@ -32,16 +32,7 @@ file delete -force $testhome
 file mkdir $testhome
 set ::env(HOME) $testhome
 
-proc release_cells {} {
-    global root
-    set out {}
-    foreach l [split [chk::readfile [file join $root cells release.txt]] \n] {
-        set l [string trim [regsub {#.*} $l {}]]
-        if {$l ne ""} { lappend out $l }
-    }
-    return $out
-}
-set cells [release_cells]
+set cells [chk::release]
 
 # --- a tiny job runner --------------------------------------------------------
 

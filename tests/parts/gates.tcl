@@ -93,9 +93,10 @@ add "gate/xor/tolerance" [list klayout -b -r [file join $root checks xor_self.py
 
 # --- the table -----------------------------------------------------------------------
 # gate | limit | just-past case (fails) | just-inside case (passes) | tests
-# rows: {gate {tests}}; a row's cells come from its tests' messages in this
-# run ("limit ...; past: ...; inside: ..."), or from two tests (the first
-# the failing case, the second the passing one) whose messages are quoted
+# rows: {gate {tests} ?limit?}; a row's cells come from its test's message
+# in this run ("limit ...; past: ...; inside: ..."), or from two tests (the
+# first the failing case, the second the passing one) whose messages are
+# quoted under the row's limit
 set gt_rows {}
 foreach r {li.1 li.3 li.6 li.5 m1.1 m1.2 m1.6 m1.4 poly.1a poly.2 difftap.1 difftap.3 licon.1 licon.2 ct.1 ct.2 npc.1 npc.2 nwell.1 nwell.2a lvtn.9 lvtn.9-overlap} {
     lappend gt_rows [list "DRC $r" [list gate/drc/$r]]
@@ -104,8 +105,8 @@ lappend gt_rows {"LVS device width" {gate/lvs/width}} {"LVS connections" {gate/l
     {"function: output swing" {gate/func/swing}} {"function: cmp42 COUT independence" {gate/func/independent}} \
     {"ccp_1 static noise margin" {gate/ccp/snm}} {"ccp_1 flip time" {gate/ccp/flip}} \
     {"ccp_1 pulse does not flip" {gate/ccp/pulse}} {"XOR near copy" {gate/xor/tolerance}} \
-    {"LEF pin on its shape (zero tolerance)" {lefview/plant-pin-move lefview/fa_1}} \
-    {"low-Vt pFET" {lvtpfet/refused lvs/fa_1}}
+    {"LEF pin on its shape (zero tolerance)" {lefview/plant-pin-move lefview/fa_1} "zero tolerance: every RECT of a PIN on the pin's drawn shape"} \
+    {"low-Vt pFET" {lvtpfet/refused lvs/fa_1} "pfet_01v8_lvt refused at every width (its LVTN cannot keep lvtn.9 under the HVTP strip; the 0.68 um finger limit of issue D was the rule before the strip); pfet_01v8 accepted"}
 
 proc gt_cell {s} {
     # one table cell: no bars or line breaks, at most 240 characters
@@ -126,7 +127,7 @@ proc gt_render {} {
     append t "| gate | limit | just past (fails) | just inside (passes) | tests |\n|---|---|---|---|---|\n"
     set missing {}
     foreach row $gt_rows {
-        lassign $row gate tests
+        lassign $row gate tests limit
         set msgs {}
         foreach tn $tests {
             set r [lsearch -exact -index 0 -inline $results $tn]
@@ -141,7 +142,7 @@ proc gt_render {} {
         } else {
             lassign [lindex $msgs 0] t1 ok1 m1
             lassign [lindex $msgs 1] t2 ok2 m2
-            set lim [expr {$gate eq "low-Vt pFET" ? "pfet_01v8_lvt refused at every width (its LVTN cannot keep lvtn.9 under the HVTP strip; the 0.68 um finger limit of issue D was the rule before the strip); pfet_01v8 accepted" : "zero tolerance: every RECT of a PIN on the pin's drawn shape"}]
+            set lim $limit
             set past "[expr {$ok1 ? "" : "FAILED: "}]$m1"
             set in "[expr {$ok2 ? "" : "FAILED: "}]$m2"
         }
