@@ -3,6 +3,8 @@
 # is placed?  (OpenROAD detailed router pin access, sky130hd tracks)
 #
 #   tclsh checks/pinaccess.tcl ?-diag? ?-plant? ?-print-dir? ?CELL...?   (default: cells/release.txt)
+#   tclsh checks/pinaccess.tcl -lef FILE      (the one macro of a LEF file,
+#                                              run in FILE's folder: gate fixtures)
 #   (-print-dir: print the run folder and stop)
 #
 # -diag: the same with the cell's met1 obstructions removed from the LEF, to
@@ -18,7 +20,9 @@
 # only by master and orientation: 2 unique instances), every pin on a net,
 # and `pin_access` of OpenROAD run on the result.  A placement where a pin
 # gets no access point is what stops ORFS global routing (DRT-0073).
-# Prints "PINACCESS <cell> PASS|FAIL: ..." per cell; exit 0 when all pass.
+# Prints "PINACCESS <cell> PASS|FAIL: ..." per cell, a PASS with the
+# router's own count of access points (#stdCellValidPlanarAp and
+# #stdCellValidViaAp over its unique instances); exit 0 when all pass.
 
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
@@ -50,6 +54,14 @@ proc pa_main {cells} {
     set plat [file join $::env(FLOW_HOME) platforms sky130hd]
     # one run folder per job: the planted run has its own
     set dir [file join $chk::root build pinaccess[expr {$::pa_plant ? "/plant" : ""}]]
+    if {$::pa_lef ne ""} {
+        # a fixture LEF: its one macro, run beside the file
+        if {![file exists $::pa_lef]} { error "no LEF $::pa_lef" }
+        set macros [regexp -all -inline -line {^MACRO\s+(\S+)} [chk::readfile $::pa_lef]]
+        if {[llength $macros] != 2} { error "$::pa_lef: one MACRO expected, found [expr {[llength $macros] / 2}]" }
+        set cells [list [lindex $macros 1]]
+        set dir [file join [file dirname [file normalize $::pa_lef]] [file rootname [file tail $::pa_lef]].run]
+    }
     if {$::pa_printdir} { puts $dir; return 0 }
     file mkdir $dir
     set nx 17
@@ -58,6 +70,7 @@ proc pa_main {cells} {
     foreach c $cells {
         set full [chk::full $c]
         set lef [file join $chk::root build lef $full.lef]
+        if {$::pa_lef ne ""} { set full $c; set lef [file normalize $::pa_lef] }
         if {![file exists $lef]} { puts "PINACCESS $c FAIL: no LEF $lef"; incr fails; continue }
         if {$::pa_diag} {
             # the same LEF without the cell's met1 obstructions: does the
@@ -151,8 +164,12 @@ proc pa_main {cells} {
         } elseif {[regexp {PA_ERROR (.*)} $log -> e]} {
             puts "PINACCESS $c FAIL: $e"
             incr fails
+        } elseif {![regexp {#unique\s+instances\s+=\s+(\d+)} $log -> nu] || ![regexp {#stdCellValidPlanarAp\s+=\s+(\d+)} $log -> npl] \
+                      || ![regexp {#stdCellValidViaAp\s+=\s+(\d+)} $log -> nvia]} {
+            puts "PINACCESS $c FAIL: no access point counts in [file join $dir $c.log]"
+            incr fails
         } else {
-            puts "PINACCESS $c PASS: every pin ([join $pins { }]) reachable in all $total placements (17 met1 x offsets, R0 and MX)"
+            puts "PINACCESS $c PASS: every pin ([join $pins { }]) reachable in all $total placements (17 met1 x offsets, R0 and MX); [expr {$npl + $nvia}] access points ($npl planar, $nvia via) for [llength $pins] pins in $nu unique instances"
         }
     }
     return $fails
@@ -163,12 +180,22 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set ::pa_plant 0
     set ::pa_printdir [expr {"-print-dir" in $argv}]
     set argv [lsearch -all -inline -not $argv -print-dir]
+    set ::pa_lef ""
+    if {[set i [lsearch -exact $argv -lef]] >= 0} {
+        set ::pa_lef [lindex $argv [expr {$i + 1}]]
+        if {$::pa_lef eq ""} { puts "PINACCESS FAIL: -lef needs a file"; exit 1 }
+        set argv [lreplace $argv $i [expr {$i + 1}]]
+        if {[llength $argv]} { puts "PINACCESS FAIL: -lef checks its file's macro only (also given: $argv)"; exit 1 }
+        set argv {}
+    }
     set cells [lsearch -all -inline -not $argv -diag]
     if {[llength $cells] != [llength $argv]} { set ::pa_diag 1 }
     set n [llength $cells]
     set cells [lsearch -all -inline -not $cells -plant]
     if {[llength $cells] != $n} { set ::pa_plant 1 }
-    if {![llength $cells]} {
+    if {$::pa_lef ne ""} {
+        set cells {}
+    } elseif {![llength $cells]} {
         set cells [chk::release]
     }
     if {[catch {pa_main $cells} n]} { puts "PINACCESS FAIL: $n"; exit 1 }

@@ -19,6 +19,9 @@
 #   gate/lvs/nets         the gate nets of two devices of fa_1's CDL (cob,
 #                         sb) exchanged must fail; the CDL as written passes
 #   gate/xor/tolerance    checks/xor_self.py: a near copy within 1 % is a copy
+#   gate/pinaccess        checks/pa_gate.tcl: a met1 obstruction that leaves
+#                         one via landing on a pin passes checks/pinaccess.tcl
+#                         with exactly one access point; 5 nm less leaves none
 
 set gt_dir [file join $root build gates]
 file mkdir $gt_dir
@@ -34,6 +37,7 @@ proc gt_items {rc text} {
 }
 add "gate-drc" [list tclsh [file join $root checks drc_gates.tcl] -out [file join $gt_dir drc]] gt_items
 add "gate-ccp" [list tclsh [file join $root checks ccp_gate.tcl] tt] gt_items
+add "gate-pinaccess" [list tclsh [file join $root checks pa_gate.tcl] -out [file join $gt_dir pinaccess]] gt_items
 
 # function: two fixture runs in one job, each judged
 proc gt_pair {limit past_re rc text} {
@@ -105,6 +109,7 @@ lappend gt_rows {"LVS device width" {gate/lvs/width}} {"LVS connections" {gate/l
     {"function: output swing" {gate/func/swing}} {"function: cmp42 COUT independence" {gate/func/independent}} \
     {"ccp_1 static noise margin" {gate/ccp/snm}} {"ccp_1 flip time" {gate/ccp/flip}} \
     {"ccp_1 pulse does not flip" {gate/ccp/pulse}} {"XOR near copy" {gate/xor/tolerance}} \
+    {"pin access" {gate/pinaccess}} \
     {"LEF pin on its shape (zero tolerance)" {lefview/plant-pin-move lefview/fa_1} "zero tolerance: every RECT of a PIN on the pin's drawn shape"} \
     {"low-Vt pFET" {lvtpfet/refused lvs/fa_1} "pfet_01v8_lvt refused at every width (its LVTN cannot keep lvtn.9 under the HVTP strip; the 0.68 um finger limit of issue D was the rule before the strip); pfet_01v8 accepted"}
 

@@ -216,7 +216,7 @@ written from the intended circuit, never from the layout.
 | LVS | netgen with the kit's `sky130A_setup.tcl`; a pass needs "Circuits match uniquely" and no property errors |
 | function | ngspice on the extracted netlist at tt (1.80 V, 25 °C) and ss (1.60 V, 100 °C): every input combination and every single-input transition against the Verilog model, outputs within 10 % of a rail; `ccp_1` has its own hold, flip and pulse bench |
 | XOR | diff, poly, li1, met1 of each cell against every kit cell that holds a device, as drawn and mirrored, at every site offset where the two overlap (the narrower slides over the wider a site at a time; each placement screened by its layer areas, the equal-area ones XORed): none equal. Planted: a copy of kit inv_1, our fa_1 with kit inv_1 abutted, a 9-site piece of kit fa_1: each reported equal |
-| pin access | OpenROAD's `pin_access` (sky130hd tracks) on each cell placed at the 17 met1 x offsets in R0 and MX: every pin has an access point (what stops a block's routing with DRT-0073); planted: a met1 obstruction over fa_1's first pin must be reported |
+| pin access | OpenROAD's `pin_access` (sky130hd tracks) on each cell placed at the 17 met1 x offsets in R0 and MX: every pin has an access point (what stops a block's routing with DRT-0073); planted: a met1 obstruction over fa_1's first pin must be reported; the gate (checks/pa_gate.tcl): an obstruction leaving one via landing passes with exactly one access point, 5 nm less fails |
 | GDS ports | `checks/gdsports.tcl` (Magic): each cell's GDS in a wrapper cell, extracted hierarchically as a block's sign-off does, read as written and after a KLayout rewrite (as a block's GDS merge hands it on): the cell's .subckt ports must be exactly its CDL pins (extra and missing named; `tests/parts/gdsports.tcl`). Planted on fa_1 and fah_1: an internal label written as Magic writes one (text and box on li1 67/5) must give that extra port, a pin's text removed that missing port; a second label of a pin's own name on its own li1 must change nothing |
 | LEF views | `checks/lefview.py` (KLayout, `tests/parts/lefview.tcl`): every li1, mcon and met1 shape of the layout lies in a port of its own net or in OBS of the committed LEF, exactly, and nothing more; planted: one mcon removed, an OBS 5 nm past the drawn met1. `reports/lefview.md`: mcon cuts in LEF and layout and in-cell met1 beside the kit twin's |
 | routed block | `checks/route.tcl tiny`: `block/tiny` (every released cell, kit flops, `y = a + b + c` through `block/adder_map.v`) through ORFS sky130hd with the recipe above, signed off as `make signoff` does: the detailed router ends with 0 violations (its first-pass count reported), Magic `drc(full)` on the flattened block and the kit deck 0 errors, netgen LVS a unique match with no property or port errors, Icarus on the routed netlist against arithmetic. Planted: an mcon 0.09 µm from a cell's own (both decks), an internal label in a cell (a port error), COUT/SUM of one fa_1 swapped (LVS, simulation), one fa_1 device 5 nm narrower in its CDL, past netgen's 1 % tolerance (property errors) |

@@ -38,5 +38,6 @@ on the unmet list.
 | ccp_1 flip time | kit inv_1 flips A within FLIP_MAX (100 ps at tt; measured 28.5 ps) | FLIP_MAX 28.0 ps: fails | FLIP_MAX 29.0 ps: passes | gate/ccp/flip |
 | ccp_1 pulse does not flip | a PULSE_W connection of the driver (20 ps) does not flip the pair (the shortest that does: 78.79 .. 79.06 ps, 9 bisection runs) | PULSE_W 79.56 ps: fails | PULSE_W 78.29 ps: passes | gate/ccp/pulse |
 | XOR near copy | a placement whose XOR covers at most 1 % of the kit cell's diff+poly+li1+met1 area is a copy | reported as a copy (the cell fails): kit inv_1 with one li1 shape moved 5 nm (XOR 0.49 %), inv_1 + 0.9 % of its area (XOR 0.90 %) | inv_1 + 1.1 % not reported (passes) | gate/xor/tolerance |
+| pin access | every pin has at least one access point in every placement (checks/pinaccess.tcl) | the hole one 5 nm step smaller at each closed edge in turn leaves no via landing: bottom edge 5 nm in: fails, east edge 5 nm in: fails, top edge 5 nm in: fails | hole 0.000 0.935 0.975 1.445 (L1M1_PR met1 pad + 0.14 um below, above and east, open west): 2 access points in 2 unique instances (R0, MX), one each: passes | gate/pinaccess |
 | LEF pin on its shape (zero tolerance) | zero tolerance: every RECT of a PIN on the pin's drawn shape | li1 RECT 4.495 1.250 4.665 1.335 of PIN A moved 5 nm right to 4.500 1.250 4.670 1.335: caught -- FAIL: PIN A PORT li1 RECT 4.500 1.250 4.670 1.335 is not on pin A's drawn li1: 0.000425 um2 at 4.665 1.250 4.670 1.335 on empty space | committed LEF = built; LEFVIEW anvil_sc_hd__fa_1 PASS: 9 pins (7 with li1/met1 ports); mcon 60 LEF RECTs (45 in pin ports, 15 in OBS) = 60 layout cuts; li1 100 and met1 103 LEF RECTs exactly the drawn shapes of their nets; met1 13.7633 um2 | lefview/plant-pin-move, lefview/fa_1 |
 | low-Vt pFET | pfet_01v8_lvt refused at every width (its LVTN cannot keep lvtn.9 under the HVTP strip; the 0.68 um finger limit of issue D was the rule before the strip); pfet_01v8 accepted | a pfet_01v8_lvt: refused -- CASE lvtpinv_1 ERROR: anvil: anvil_sc_hd__lvtpinv_1: pFET ip is pfet_01v8_lvt, which the row template does not draw: its LVTN would keep lvtn.9 = 0.38 um from th | LVS fa_1 PASS: circuits match uniquely, no property errors | lvtpfet/refused, lvs/fa_1 |
