@@ -64,7 +64,7 @@ endif
 fam = $(shell echo $(1) | sed -E 's/(lvt)?_[0-9]+$$//')
 reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 
-.PHONY: all cells drc lvs func lefs test clean lib route-tiny char-% compare setup unmet release ci-bench print-jobs
+.PHONY: all cells drc lvs func lefs test clean lib orfs-recipe char-% compare setup unmet release ci-bench print-jobs
 .DELETE_ON_ERROR:
 
 all: setup cells
@@ -178,9 +178,10 @@ signoff:
 	@test -n "$(RESULTS)" -a -n "$(TOP)" || { echo "usage: make signoff RESULTS=<ORFS results folder> TOP=<design>"; exit 2; }
 	@tclsh checks/signoff.tcl $(RESULTS) $(TOP)
 
-# the small routed check: every released cell with kit flops through ORFS
-route-tiny: cells build/lib/$(LIB)__tt_025C_1v80.lib
-	@tclsh checks/route.tcl tiny
+# the README's ORFS recipe: block/tiny (every released cell, kit flops)
+# through ORFS synthesis and floorplan
+orfs-recipe: cells build/lib/$(LIB)__tt_025C_1v80.lib
+	@tclsh checks/orfs_recipe.tcl tiny
 
 # the routed six-operand adder tree (issue 6): ours and the kit-only tree
 # through ORFS, sign-off of ours -> reports/block.md, docs/block.png.

@@ -16,7 +16,10 @@
 #   4. sign-off of our build: Magic drc(full) and extraction of 6_final.gds,
 #      the kit KLayout deck (feol beol offgrid), netgen LVS of the extraction
 #      against the routed netlist + our CDL + the kit's spice, Icarus
-#      simulation of the routed netlist against the behavioral sum.
+#      simulation of the routed netlist against the behavioral sum; planted
+#      damage each must catch (a_6 COUT/SUM swapped: LVS, simulation; and
+#      signoff::plants: an mcon beside a cell's own, an internal label, a
+#      CDL device 5 nm narrower).
 #   5. reports/block.md (or -report FILE) and docs/block.png.
 #
 # -variant standin is for development only while the hardened cells do not
@@ -235,21 +238,6 @@ proc block::lvs_run {variant} {
     return [signoff::lvs [file join $out $top.lvs.spice] [file join [dict get $p dir] metrics final_pwr.v] $top $out]
 }
 
-# --- planted faults: the LVS and the simulation must catch a swapped pair ----
-
-proc block::plant_swap {text inst} {
-    # the netlist with the COUT and SUM nets of instance $inst exchanged
-    if {![regexp -indices "anvil_sc_hd__\\w+\\s+$inst\\s*\\(\[^;\]*;" $text r]} {
-        error "no anvil instance $inst to plant a fault in"
-    }
-    set body [string range $text {*}$r]
-    if {![regexp {\.COUT\(([^()]*)\)} $body -> co] || ![regexp {\.SUM\(([^()]*)\)} $body -> su]} {
-        error "instance $inst has no COUT/SUM"
-    }
-    set new [string map [list ".COUT($co)" ".COUT($su)" ".SUM($su)" ".SUM($co)"] $body]
-    return [string replace $text {*}$r $new]
-}
-
 # --- the report -------------------------------------------------------------------
 
 proc block::fmt {m k {f %s}} {
@@ -260,7 +248,7 @@ proc block::fmt {m k {f %s}} {
 }
 
 proc block::report {file variant ours kit times cells} {
-    variable activity; variable results; variable tag
+    variable activity; variable results; variable tag; variable root
     set per 10.0
     regexp {clk_period\s+([0-9.]+)} [chk::readfile [file join $block::root block adder6 constraint.sdc]] -> per
     set mhz [format %.0f [expr {1000.0 / $per}]]
@@ -317,7 +305,8 @@ proc block::report {file variant ours kit times cells} {
     append t "## Sign-off of our block (6_final.gds)\n\n| item | result |\n|---|---|\n"
     foreach r $results {
         lassign $r item ok msg
-        append t "| $item | [expr {$ok ? "PASS" : "FAIL"}]: [string map {| /} $msg] |\n"
+        # paths relative to the project (the report is committed)
+        append t "| $item | [expr {$ok ? "PASS" : "FAIL"}]: [string map [list | / "$root/" ""] $msg] |\n"
     }
     append t "\nWall time of the whole run: [format %.0f [dict get $times total]] s on [chk::cores] cores (limit $block::limit_s s on 2 cores, issue 6)\n"
     append t "([dict get $times detail]).\n\n!\[routed block\](../docs/block.png)\n"
@@ -458,7 +447,7 @@ proc block::main {argv} {
     set ver [file join [dict get $p dir] metrics final_pwr.v]
     if {[file exists $ver]} {
         set good [chk::readfile $ver]
-        chk::writefile $ver.planted [block::plant_swap $good a_6]
+        chk::writefile $ver.planted [signoff::swap_outputs $good a_6]
         file rename -force $ver $ver.good
         file copy -force $ver.planted $ver
         lassign [block::lvs_run $variant] pok pmsg
@@ -471,11 +460,19 @@ proc block::main {argv} {
         block::say plant-lvs 0 "no routed netlist $ver"
     }
     set fin [file join [dict get $p res] 6_final.v]
-    chk::writefile [file join $pdir 6_final_planted.v] [block::plant_swap [chk::readfile $fin] a_6]
+    chk::writefile [file join $pdir 6_final_planted.v] [signoff::swap_outputs [chk::readfile $fin] a_6]
     set pj [block::func_job $variant 200 $seed [file join $pdir 6_final_planted.v] $pdir]
     catch {exec {*}[lindex $pj 1] 2>@1} pout
     set caught [regexp {FUNC adder6 FAIL} $pout]
     block::say plant-func $caught "a_6 SUM/COUT swapped in 6_final.v: simulation [expr {$caught ? "fails (caught)" : "does NOT fail"}]"
+    # planted damage in copies of the GDS and the CDL: an mcon beside a
+    # cell's own (both decks), an internal label (port error), a device 5 nm
+    # narrower (property errors)
+    if {[file exists $ver]} {
+        foreach r [signoff::plants [file join [dict get $p res] 6_final.gds] $block::top $so $ver $pdir] { block::say {*}$r }
+    } else {
+        foreach i {plant-drc plant-port plant-prop} { block::say $i 0 "no routed netlist $ver" }
+    }
     lappend detail "metrics + sign-off [format %.0f [expr {($t2 - $t1) / 1000.0}]] s in parallel" \
         "planted faults [format %.0f [expr {([clock milliseconds] - $t3) / 1000.0}]] s" \
         "LVS [format %.0f [expr {([clock milliseconds] - $t2) / 1000.0}]] s"

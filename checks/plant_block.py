@@ -1,4 +1,4 @@
-# plant_block.py -- a damaged copy of a routed block's GDS (checks/route.tcl).
+# plant_block.py -- a damaged copy of a routed block's GDS (checks/signoff.tcl, for checks/block.tcl).
 #
 #   klayout -b -r checks/plant_block.py -rd gds=6_final.gds -rd top=TOP -rd mode=MODE -rd out=X.gds
 #

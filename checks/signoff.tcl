@@ -1,5 +1,5 @@
 # signoff.tcl -- a routed block's 6_final.gds signed off as a user signs off
-# a chip (sourced by checks/route.tcl and checks/block.tcl):
+# a chip (sourced by checks/block.tcl; checks/orfs_recipe.tcl uses its job runner and swap_outputs):
 #
 #   pwr_job     OpenROAD writes the routed netlist with power pins
 #               (write_verilog -include_pwr_gnd, checks/pwrnet.tcl)
@@ -11,6 +11,9 @@
 #               with our hand-written CDL and the kit's netlist; a pass needs
 #               a unique match, no property errors and no port errors
 #   run_jobs    a small job runner (at most N processes at once)
+#   plants      planted damage the sign-off must catch (checks/block.tcl):
+#               plant-drc, plant-port, plant-prop; swap_outputs for the
+#               COUT/SUM swap of the LVS and simulation plants
 #
 # Every job is {name cmd env logfile}; results are {ok message}.
 
@@ -182,6 +185,88 @@ proc signoff::lvs_verdict {text ncdl dt rpt} {
         lappend why "port errors: $nopin nodes that are pins on one side only, pin lists altered for [llength $cells] cells ([join [lrange $cells 0 5] {, }])"
     }
     return [list 0 "[join $why {; }] (see $rpt)"]
+}
+
+# --- planted damage ---------------------------------------------------------------
+
+proc signoff::swap_outputs {text inst} {
+    # the netlist with the COUT and SUM nets of instance $inst exchanged
+    if {![regexp -indices "anvil_sc_hd__\\w+\\s+$inst\\s*\\(\[^;\]*;" $text r]} {
+        error "no anvil instance $inst to plant a fault in"
+    }
+    set body [string range $text {*}$r]
+    if {![regexp {\.COUT\(([^()]*)\)} $body -> co] || ![regexp {\.SUM\(([^()]*)\)} $body -> su]} {
+        error "instance $inst has no COUT/SUM"
+    }
+    set new [string map [list ".COUT($co)" ".COUT($su)" ".SUM($su)" ".SUM($co)"] $body]
+    return [string replace $text {*}$r $new]
+}
+
+proc signoff::plant_gds {gds top mode out} {
+    # a damaged copy of the block's GDS (checks/plant_block.py)
+    exec klayout -b -r [file join $chk::root checks plant_block.py] -rd gds=$gds -rd top=$top \
+        -rd mode=$mode -rd out=$out 2>@1
+}
+
+proc signoff::plants {gds top so ver pl} {
+    # planted damage in copies of a signed-off block (run folder $pl; $so
+    # holds the sign-off of the block as routed, $ver its netlist with power
+    # pins).  Returns {item ok msg} for
+    #   plant-drc   an mcon 0.09 um from an mcon inside the first fa_1 (the
+    #               via a router drops when the LEF hides the cell's cuts):
+    #               both decks must report it (mcon.2 / ct.2)
+    #   plant-port  one internal node label in fa_1: LVS must report a port
+    #               error
+    #   plant-prop  one device of fa_1's CDL 5 nm narrower, past netgen's
+    #               1 % tolerance: LVS must report property errors
+    file mkdir $pl
+    set out {}
+    set jobs {}
+    set pg [file join $pl drc.gds]
+    if {[catch {signoff::plant_gds $gds $top mcon $pg} msg]} {
+        lappend out [list plant-drc 0 "could not plant: $msg"]
+    } else {
+        lappend jobs [lreplace [signoff::magic_job $pg $top [file join $pl drc]] 0 0 magic-plant] \
+            [lreplace [signoff::klayout_job $pg $top [file join $pl drc]] 0 0 klayout-plant]
+        set where [lindex [split [string trim $msg] \n] end]
+    }
+    set pp [file join $pl port.gds]
+    if {[catch {signoff::plant_gds $gds $top label $pp} pmsg]} {
+        lappend out [list plant-port 0 "could not plant: $pmsg"]
+        set pp {}
+    } else {
+        lappend jobs [lreplace [signoff::magic_job $pp $top [file join $pl port] -nodrc] 0 0 magic-port]
+    }
+    signoff::run_jobs $jobs 3
+    if {[info exists where]} {
+        lassign [signoff::magic_drc [file join $pl drc] "planted copy"] mok mmsg
+        lassign [signoff::klayout_drc [file join $pl drc] "planted copy"] kok kmsg
+        set mhit [expr {!$mok && [regexp {mcon\.2|[Mm]con spacing} $mmsg]}]
+        set khit [expr {!$kok && [regexp {ct\.2} $kmsg]}]
+        lappend out [list plant-drc [expr {$mhit && $khit}] "$where: Magic [expr {$mhit ? "reports it" : "MISSED it"}] ($mmsg); KLayout [expr {$khit ? "reports it" : "MISSED it"}] ($kmsg)"]
+    }
+    if {$pp ne {}} {
+        lassign [signoff::lvs [file join $pl port $top.lvs.spice] $ver $top [file join $pl port]] lok lmsg
+        set hit [expr {!$lok && [regexp {port error} $lmsg]}]
+        lappend out [list plant-port $hit "[lindex [split [string trim $pmsg] \n] end]: LVS [expr {$hit ? "reports a port error" : "does NOT report a port error"}] ($lmsg)"]
+    }
+    set pc [file join $pl prop]
+    file mkdir $pc
+    set cdls [lsort [glob [file join $chk::root cells * anvil_sc_hd__*.cdl]]]
+    set k [lsearch -exact $cdls [file join $chk::root cells fa anvil_sc_hd__fa_1.cdl]]
+    set t [expr {$k < 0 ? "" : [chk::readfile [lindex $cdls $k]]}]
+    if {$k < 0 || ![regexp -indices -line {^XM\S+ .* w=([0-9.]+) } $t -> wi]} {
+        lappend out [list plant-prop 0 "no fa_1 CDL device to change"]
+    } else {
+        set w [string range $t {*}$wi]
+        set w2 [format %.3f [expr {$w - 0.005}]]
+        set bad [file join $pc anvil_sc_hd__fa_1.cdl]
+        chk::writefile $bad [string replace $t {*}$wi $w2]
+        lassign [signoff::lvs [file join $so $top.lvs.spice] $ver $top $pc [lreplace $cdls $k $k $bad]] lok lmsg
+        set hit [expr {!$lok && [regexp {property errors} $lmsg]}]
+        lappend out [list plant-prop $hit "one fa_1 device W $w -> $w2 in its CDL: LVS [expr {$hit ? "reports property errors (caught)" : "NOT caught"}] ($lmsg)"]
+    }
+    return $out
 }
 
 # --- a small job runner -------------------------------------------------------------

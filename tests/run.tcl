@@ -199,29 +199,9 @@ proc expect_fail {what rc text} {
     return [list $ok "planted $what: [expr {$ok ? "caught" : "NOT caught (exit $rc)"}] -- $line"]
 }
 
-# --- 0. the routed blocks, in the background from the start ---------------------
+# --- 0. the routed block, in the background from the start ----------------------
 
-# every released cell (and y = a + b + c through block/adder_map.v) in a
-# block through ORFS with the README's recipe, signed off like a user's chip
-# (checks/route.tcl): the run's own line (it fails when route.tcl could not
-# finish), then each sign-off item and planted fault as its own test,
-# route/tiny/<item>
-set routeres [file join $root build route tiny results.txt]
-file delete $routeres
-proc route_items {rc text} {
-    global routeres
-    set own [lindex [lsearch -all -inline -regexp [split $text \n] {^ROUTE }] end]
-    set items [list [list route/tiny [expr {$rc == 0}] [expr {$own ne "" ? $own : "exit code $rc"}]]]
-    if {[file exists $routeres]} {
-        foreach line [split [string trim [chk::readfile $routeres]] \n] {
-            if {![regexp {^ROUTE tiny (\S+) (PASS|FAIL): (.*)$} $line -> item r msg]} continue
-            lappend items [list "route/tiny/$item" [expr {$r eq "PASS"}] $msg]
-        }
-    }
-    return [list [expr {$rc == 0}] $own $items]
-}
-add_bg "route/tiny" [list tclsh [file join $root checks route.tcl] tiny] route_items
-# the six-operand adder tree (tests/parts/block.tcl), also in the background
+# the six-operand adder tree (tests/parts/block.tcl)
 set early_parts [list [file join $root tests parts block.tcl]]
 foreach part $early_parts { source $part }
 

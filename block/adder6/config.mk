@@ -25,3 +25,8 @@ export PLACE_DENSITY = 0.55
 export SYNTH_HIERARCHICAL = 0
 # keepers drive nothing: keep them through floorplan's dead-logic removal
 export PRE_FLOORPLAN_TCL = $(ANVIL_ROOT)/block/keep.tcl
+# the detailed router takes the access points global routing's pin_access
+# stored in 5_1_grt.odb instead of computing them again (-no_pin_access):
+# pin access is most of the router's time on this block (about 140 of 200 s
+# per flow); the rest are ORFS's own arguments (scripts/detail_route.tcl)
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 -drc_report_iter_step 5

@@ -1,10 +1,8 @@
-# ORFS configuration of the routed check (make route-tiny, make test).
+# ORFS configuration of the README's recipe (make orfs-recipe, make test:
+# checks/orfs_recipe.tcl takes it through synthesis and floorplan).
 # ANVIL is the project folder; the anvil views are added exactly as the
 # README tells a user to (after `make cells` and `make libs`).
-# ANVIL_VIEWS (development only, checks/route.tcl -views) points the flow
-# at another folder holding lef/ and gds/.
 ANVIL ?= $(ANVIL_ROOT)
-ANVIL_VIEWS ?= $(ANVIL)/build
 export DESIGN_NAME = anvil_tiny
 export DESIGN_NICKNAME = anvil_tiny
 export PLATFORM = sky130hd
@@ -12,9 +10,9 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(ANVIL)/block/tiny/tiny.v
 export SDC_FILE = $(ANVIL)/block/tiny/constraint.sdc
 
-export ADDITIONAL_LEFS = $(wildcard $(ANVIL_VIEWS)/lef/anvil_sc_hd__*.lef)
+export ADDITIONAL_LEFS = $(wildcard $(ANVIL)/build/lef/anvil_sc_hd__*.lef)
 export ADDITIONAL_LIBS = $(ANVIL)/build/lib/anvil_sc_hd__tt_025C_1v80.lib
-export ADDITIONAL_GDS  = $(wildcard $(ANVIL_VIEWS)/gds/anvil_sc_hd__*.gds)
+export ADDITIONAL_GDS  = $(wildcard $(ANVIL)/build/gds/anvil_sc_hd__*.gds)
 # y = a + b + c of tiny.v reaches anvil fa_1/ha_1 through this map
 export ADDER_MAP_FILE  = $(ANVIL)/block/adder_map.v
 

@@ -1,4 +1,4 @@
-// tb.v -- function of the routed anvil_tiny netlist (checks/route.tcl)
+// tb.v -- function of the synthesized anvil_tiny netlist (checks/orfs_recipe.tcl)
 // against arithmetic written here, not against the cell models: every
 // input combination of the low bits and the corners first, then +N random
 // vectors ($random with +SEED, printed).  One vector per clock; the outputs

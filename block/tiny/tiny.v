@@ -1,6 +1,6 @@
-// anvil_tiny -- the routed check of make test: every cell of the release,
-// placed and routed between kit flops by OpenROAD-flow-scripts and signed
-// off like a user's block (checks/route.tcl).  Inputs and outputs are
+// anvil_tiny -- the README's ORFS recipe in make test: every cell of the
+// release between kit flops, through OpenROAD-flow-scripts synthesis and
+// floorplan (checks/orfs_recipe.tcl).  Inputs and outputs are
 // registered (two clocks from input pins to output pins).
 //   sa = a + b + ci      ripple of fa_1, fa_2, fa_4, falvt_2
 //   sb = c + d           hah_1, fah_1, fah_2, fah_1 (hardened ripple)

@@ -43,7 +43,7 @@ Other targets (one per deliverable):
 | `make verilog`, `make datasheets` | `specify` blocks from the tt Liberty; one datasheet page per cell |
 | `make compare` | our cells beside the kit's, same extraction and bench, tt and ss: `reports/kit_compare.md` |
 | `make qcrit CELL=fa_1 CORNER=tt` | SEU injection, Qcrit bisection and sweep, failure probability: `reports/qcrit_<cell>_<corner>.md` |
-| `make route-tiny`, `make block` | the small routed check; the six-operand adder tree (`reports/block.md`, `docs/block.png`) |
+| `make orfs-recipe`, `make block` | the README's ORFS recipe through synthesis and floorplan; the routed six-operand adder tree (`reports/block.md`, `docs/block.png`) |
 | `make libs` | the committed per-cell Liberty merged into `build/lib/` for tt, ss and ff, in seconds |
 | `make setup` | packages beyond the image, tools and versions, kit and ORFS (first step of `.ci/run`) |
 | `make unmet` | the unmet list (below), from the reports and the last `make test` |
@@ -125,8 +125,8 @@ write_verilog -noattr my_design_mapped.v
 
 In ORFS the same map is `ADDER_MAP_FILE` (above). Other cells (maj3, xor3,
 cmp42, the hardened twins, ccp_1) are instantiated by hand, as in
-`block/tiny/tiny.v`. `block/tiny/config.mk` is a working ORFS design with every
-released cell.
+`block/tiny/tiny.v`. `block/tiny/config.mk` is an ORFS design with every
+released cell, set up as above (`make test` takes it through synthesis and floorplan).
 
 Simulation models: `cells/<family>/<family>.v`, one module per cell with a
 `specify` block from the tt Liberty; read them with the kit's
@@ -219,9 +219,9 @@ written from the intended circuit, never from the layout.
 | pin access | OpenROAD's `pin_access` (sky130hd tracks) on each cell placed at the 17 met1 x offsets in R0 and MX: every pin has an access point (what stops a block's routing with DRT-0073); planted: a met1 obstruction over fa_1's first pin must be reported; the gate (checks/pa_gate.tcl): an obstruction leaving one via landing passes with exactly one access point, 5 nm less fails |
 | GDS ports | `checks/gdsports.tcl` (Magic): each cell's GDS in a wrapper cell, extracted hierarchically as a block's sign-off does, read as written and after a KLayout rewrite (as a block's GDS merge hands it on): the cell's .subckt ports must be exactly its CDL pins (extra and missing named; `tests/parts/gdsports.tcl`). Planted on fa_1 and fah_1: an internal label written as Magic writes one (text and box on li1 67/5) must give that extra port, a pin's text removed that missing port; a second label of a pin's own name on its own li1 must change nothing |
 | LEF views | `checks/lefview.py` (KLayout, `tests/parts/lefview.tcl`): every li1, mcon and met1 shape of the layout lies in a port of its own net or in OBS of the committed LEF, exactly, and nothing more; planted: one mcon removed, an OBS 5 nm past the drawn met1. `reports/lefview.md`: mcon cuts in LEF and layout and in-cell met1 beside the kit twin's |
-| routed block | `checks/route.tcl tiny`: `block/tiny` (every released cell, kit flops, `y = a + b + c` through `block/adder_map.v`) through ORFS sky130hd with the recipe above, signed off as `make signoff` does: the detailed router ends with 0 violations (its first-pass count reported), Magic `drc(full)` on the flattened block and the kit deck 0 errors, netgen LVS a unique match with no property or port errors, Icarus on the routed netlist against arithmetic. Planted: an mcon 0.09 µm from a cell's own (both decks), an internal label in a cell (a port error), COUT/SUM of one fa_1 swapped (LVS, simulation), one fa_1 device 5 nm narrower in its CDL, past netgen's 1 % tolerance (property errors) |
+| ORFS recipe | `checks/orfs_recipe.tcl tiny` (`recipe/orfs/*`): `block/tiny` (every released cell, kit flops, `y = a + b + c` through `block/adder_map.v`) through ORFS sky130hd synthesis and floorplan with the config above: every released cell and hand-placed instance in the synthesized netlist, fa_1/ha_1 from `ADDER_MAP_FILE`, the floorplan links every LEF, Icarus on the synthesized netlist against arithmetic; planted: COUT/SUM of one fa_1 swapped (simulation). Routing and sign-off are the six-operand block's |
 | Yosys recipe | `checks/recipe.tcl`: the script under "In a block" run as written on an 8-bit a + b + c: fa_1 and ha_1 in the netlist, Icarus against arithmetic; planted: the map's fa_1 COUT/SUM swapped |
-| six-operand block | `checks/block.tcl` (tests/parts/block.tcl, in the background from the start of `make test`): `block/adder6` and its kit-only twin through ORFS; ours signed off as route/tiny is, with 10,000 random operand sets; planted: a_6 COUT/SUM swapped (LVS, simulation) |
+| six-operand block | `checks/block.tcl` (tests/parts/block.tcl, in the background from the start of `make test`): `block/adder6` and its kit-only twin through ORFS (the detailed router reuses global routing's access points: `-no_pin_access`); ours signed off as `make signoff` does: the detailed router ends with 0 violations, Magic `drc(full)` on the flattened block and the kit deck 0 errors, netgen LVS a unique match with no property or port errors, Icarus on the routed netlist with 10,000 random operand sets. Planted: a_6 COUT/SUM swapped (LVS, simulation), an mcon 0.09 µm from a cell's own (both decks), an internal label in a cell (a port error), one fa_1 device 5 nm narrower in its CDL, past netgen's 1 % tolerance (property errors) |
 | set-up | `setup/*`: `scripts/setup.sh` passes here; a package list of installed packages installs nothing; a missing tool (`nokit-ngspice`), magic one version under the minimum and `PDK_ROOT` without the kit each stop it with a line naming them; `setup/jobs`: make's JOBS equals the cores the process may use |
 | unmet list | `unmet/*` (see The unmet list); `home/untouched`: every job of `make test` runs with HOME an empty folder of its own, which must stay empty |
 | planted faults | a li1 spacing fault (both DRC decks must flag li.3), an erased poly contact (LVS must fail for a netgen mismatch: a crash of the LVS script is not the fault caught), a copy of a kit cell (XOR must flag it); `guard/plants-present`: every cell has each planted-fault test |
@@ -256,9 +256,10 @@ hardened fah_1 (`anvil::build fah -drive 1 -ccp {cob sb}`), fah_2 and hah_1. Aga
 is missed; the report says which. Every pin of every released cell has an access point for
 OpenROAD's detailed router (`make pinaccess`, also in `make test`).
 
-Routed: `block/tiny`, every released cell with kit flops and `y = a + b + c` through the adder
-map, routes with 0 detailed-router violations and signs off clean (Magic and the kit deck 0,
-LVS unique with no property or port errors, 8098 vectors equal). The HVTP strip that made
+Routed: the six-operand block below routes every released cell with 0 detailed-router
+violations and signs off clean. `block/tiny` (every released cell with kit flops and
+`y = a + b + c` through the adder map) takes the README's ORFS recipe through synthesis and
+floorplan in `make test` (8098 vectors equal on the synthesized netlist). The HVTP strip that made
 its kit-deck DRC clean changed every cell's rows (see The template): output pull-ups 1.0 ->
 0.86 um, low-Vt output pull-downs 0.65 -> 0.52 um. Width in sites before -> after: ccp_1 5 ->
 6, fa_1 19 -> 20, falvt_2 21 -> 22, xor3_2 18 -> 19, hah_1 36 -> 38, cmp42_1 41 -> 39 (the
@@ -284,9 +285,11 @@ declaration order and spread 0.12, but is 92 sites (42.3 um) wide: four keepers 
 A narrower keeper is the open work.
 The six-operand 8-bit adder tree (`block/adder6/`, `make block`, `reports/block.md`) is part of
 `make test` (`block/*`, tests/parts/block.tcl): every released cell, kit dfxtp_1 flops, ORFS
-sky130hd beside the same tree from kit cells only, signed off like route/tiny (router 0, Magic
-and the kit deck 0, LVS unique without property or port errors, Icarus on 10,000 random
-operand sets and 12 corner sets, a planted COUT/SUM swap caught by LVS and simulation). Its
+sky130hd beside the same tree from kit cells only, signed off (router 0, Magic and the kit
+deck 0, LVS unique without property or port errors, Icarus on 10,000 random operand sets and
+12 corner sets; planted: a COUT/SUM swap caught by LVS and simulation, an mcon beside a cell's
+own by both decks, an internal label as a port error, a CDL device 5 nm narrower as property
+errors). Its
 one cmp42h_1 is built as cmp42_1 until cmp42h_1 is released (the report and the unmet list
 say so).
 

@@ -18,7 +18,7 @@ of the corner. Power: tt, every input toggling with activity 0.2 per clock, prop
 | total power at tt (mW) | 1.150 | 0.840 |
 | routing DRC violations (TritonRoute) | 0 | 0 |
 | wire length (µm) | 2804 | 2816 |
-| ORFS flow runtime (s) | 323 | 226 |
+| ORFS flow runtime (s) | 195 | 147 |
 
 Anvil cells used (14): ccp_1, cmp42_1, cmp42_2, fa_1, fa_2, fa_4, fah_1, fah_2, falvt_2, ha_1, ha_2, hah_1, maj3_2, xor3_2.
 Not released yet (cells/release.txt), so built as its plain twin: cmp42h_1 (1 instance of the source as cmp42_1); a row of the unmet list.
@@ -41,9 +41,12 @@ kit tt `in_reg[2].fa_/Q->out_reg[9].fz_/D`, ss `in_reg[2].fa_/Q->out_reg[9].fz_/
 | func | PASS: Icarus, routed netlist 6_final.v: 10012 vectors (12 corner, 10000 random, seed 1), every sum equal |
 | plant-lvs | PASS: a_6 SUM/COUT swapped in the routed netlist: LVS fails (caught) |
 | plant-func | PASS: a_6 SUM/COUT swapped in 6_final.v: simulation fails (caught) |
+| plant-drc | PASS: PLANT mcon: an mcon at (52.755, 67.405) um, 0.09 um from the mcon of anvil_sc_hd__fa_1 cell_index=31 at (52.495, 67.405): Magic reports it (Magic drc(full) on the flattened planted copy: 48 errors mcon.spacing < 0.19um (mcon.2) (3); Local interconnect spacing < 0.17um (li.3) (18); Metal1 spacing < 0.14um (met1.2) (1); Metal1 overlap of local interconnect contact < 0.03um (met1.4) (6) (see build/block/anvil/plant/drc/magic_drc.txt)); KLayout reports it (KLayout sky130A_mr.drc (feol beol offgrid) on the planted copy: 3 errors ct.2 (1), ct.4 (1), m1.4 (1)) |
+| plant-port | PASS: PLANT label: text cob on an internal li1 island of anvil_sc_hd__fa_1 at (1.520, 0.347) um (cell coordinates): LVS reports a port error (port errors: 1 nodes that are pins on one side only, pin lists altered for 1 cells (anvil_sc_hd__fa_1) (see build/block/anvil/plant/port/lvs.rpt)) |
+| plant-prop | PASS: one fa_1 device W 0.42 -> 0.415 in its CDL: LVS reports property errors (caught) (property errors were found in anvil_sc_hd__fa_1 (see build/block/anvil/plant/prop/lvs.rpt)) |
 | png | PASS: block.png 170 KB |
 
-Wall time of the whole run: 395 s on 2 cores (limit 900 s on 2 cores, issue 6)
-(ORFS anvil 323 s, ORFS kit 226 s, metrics + sign-off 67 s in parallel, planted faults 2 s, LVS 3 s).
+Wall time of the whole run: 364 s on 2 cores (limit 900 s on 2 cores, issue 6)
+(ORFS anvil 195 s, ORFS kit 147 s, metrics + sign-off 78 s in parallel, planted faults 87 s, LVS 88 s).
 
 ![routed block](../docs/block.png)

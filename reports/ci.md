@@ -9,3 +9,4 @@ checks/unmet.tcl reads the newest two-core row.
 | 2026-12-17 | c12911b | 2 | 53.0 | 383 passed, 0 failed | 0 | 0 |
 | 2026-12-17 | c12911b | 8 | 24.4 | 383 passed, 0 failed | 0 | 0 |
 | 2026-12-17 | a7f051b | 8 | 42.2 | 414 passed, 0 failed | 0 | 0 |
+| 2026-12-17 | b8540ac | 2 | 63.3 | 415 passed, 0 failed | 0 | 0 |
