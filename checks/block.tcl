@@ -217,16 +217,11 @@ proc block::klayout_job {variant} {
 }
 
 proc block::func_job {variant n seed {netlist {}} {out {}}} {
-    variable root; variable kitv
+    variable root
     set p [block::paths $variant]
     if {$out eq {}} { set out [file join [dict get $p dir] func] }
     if {$netlist eq {}} { set netlist [file join [dict get $p res] 6_final.v] }
-    file mkdir $out
-    set models [glob [file join $root cells * *.v]]
-    set script [file join $out run.sh]
-    set vvp [file join $out sim.vvp]
-    chk::writefile $script "#!/bin/sh\nset -e\niverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp [file join $root block adder6 tb.v] $netlist [join $models] $kitv/verilog/primitives.v $kitv/verilog/sky130_fd_sc_hd.v\nvvp -n $vvp +N=$n +SEED=$seed\n"
-    return [list func-$variant [list sh $script] {} [file join $out sim.log]]
+    return [signoff::func_job func-$variant [file join $root block adder6 tb.v] $netlist $out $n $seed]
 }
 
 proc block::lvs_run {variant} {
@@ -428,6 +423,7 @@ proc block::main {argv} {
     # LVS (needs the extraction and the power-pin netlist)
     set t2 [clock milliseconds]
     lassign [block::lvs_run $variant] ok msg
+    set t2b [clock milliseconds]
     block::say lvs $ok $msg
     # function
     set slog [file join [dict get $p dir] func sim.log]
@@ -475,7 +471,7 @@ proc block::main {argv} {
     }
     lappend detail "metrics + sign-off [format %.0f [expr {($t2 - $t1) / 1000.0}]] s in parallel" \
         "planted faults [format %.0f [expr {([clock milliseconds] - $t3) / 1000.0}]] s" \
-        "LVS [format %.0f [expr {([clock milliseconds] - $t2) / 1000.0}]] s"
+        "LVS [format %.0f [expr {($t2b - $t2) / 1000.0}]] s"
 
     # 5. picture and report
     set gds [file join [dict get $p res] 6_final.gds]

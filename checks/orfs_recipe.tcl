@@ -27,7 +27,6 @@ source [file join [file dirname [file normalize [info script]]] signoff.tcl]
 
 namespace eval recipe_orfs {
     variable results {}
-    variable block tiny
 }
 
 proc recipe_orfs::say {item ok msg} {
@@ -53,10 +52,6 @@ proc recipe_orfs::finish {work} {
 }
 
 
-proc recipe_orfs::release {} {
-    return [lmap c [chk::release] {chk::full $c}]
-}
-
 proc recipe_orfs::census {text} {
     # dict cell -> instance names, of the anvil cells of a Verilog netlist
     set d {}
@@ -67,7 +62,6 @@ proc recipe_orfs::census {text} {
 # --- main ------------------------------------------------------------------------
 
 proc recipe_orfs::main {argv} {
-    variable block
     set seed 1
     set rest [lassign $argv block]
     foreach {k v} $rest {
@@ -108,7 +102,8 @@ proc recipe_orfs::main {argv} {
     set hand [recipe_orfs::census $src]
     set fin [recipe_orfs::census [chk::readfile $syn]]
     set why {}
-    foreach c [recipe_orfs::release] {
+    set rel [lmap c [chk::release] {chk::full $c}]
+    foreach c $rel {
         if {![dict exists $fin $c]} { lappend why "[chk::short $c] not in the synthesized netlist" }
     }
     dict for {c insts} $hand {
@@ -126,7 +121,7 @@ proc recipe_orfs::main {argv} {
     set n 0
     dict for {c insts} $fin { incr n [llength $insts] }
     recipe_orfs::say netlist [expr {![llength $why]}] [expr {[llength $why] ? [join $why {; }] :
-        "$n anvil instances of [dict size $fin] cells (all [llength [recipe_orfs::release]] released), every hand-placed one kept, $mapped fa_1/ha_1 from ADDER_MAP_FILE"}]
+        "$n anvil instances of [dict size $fin] cells (all [llength $rel] released), every hand-placed one kept, $mapped fa_1/ha_1 from ADDER_MAP_FILE"}]
 
     # 3. function of the synthesized netlist, and the planted swap
     set fdir [file join $work func]
@@ -136,7 +131,8 @@ proc recipe_orfs::main {argv} {
     set fv [file join $pl 1_2_yosys_swapped.v]
     chk::writefile $fv [signoff::swap_outputs [chk::readfile $syn] $inst]
     set pf [file join $pl func]
-    signoff::run_jobs [list [recipe_orfs::func_job $block $syn $fdir 4000 $seed] [recipe_orfs::func_job $block $fv $pf 200 $seed]] 2
+    set tb [file join $chk::root block $block tb.v]
+    signoff::run_jobs [list [signoff::func_job func $tb $syn $fdir 4000 $seed] [signoff::func_job func-plant $tb $fv $pf 200 $seed]] 2
     recipe_orfs::say func {*}[recipe_orfs::func_result $fdir]
     lassign [recipe_orfs::func_result $pf] fok fmsg
     recipe_orfs::say plant-func [expr {!$fok && [regexp {FAIL} $fmsg]}] "$inst COUT/SUM swapped in 1_2_yosys.v: simulation [expr {$fok ? "passes (NOT caught)" : "fails (caught)"}]"
@@ -144,16 +140,6 @@ proc recipe_orfs::main {argv} {
 }
 
 # --- function -----------------------------------------------------------------------
-
-proc recipe_orfs::func_job {block netlist out n seed} {
-    set kitv $chk::pdk/libs.ref/sky130_fd_sc_hd/verilog
-    file mkdir $out
-    set models [lsort [glob [file join $chk::root cells * *.v]]]
-    set vvp [file join $out sim.vvp]
-    set script [file join $out run.sh]
-    chk::writefile $script "#!/bin/sh\nset -e\niverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp [file join $chk::root block $block tb.v] $netlist [join $models] $kitv/primitives.v $kitv/sky130_fd_sc_hd.v\nvvp -n $vvp +N=$n +SEED=$seed\n"
-    return [list func-[file tail $out] [list sh $script] {} [file join $out sim.log]]
-}
 
 proc recipe_orfs::func_result {out} {
     set log [file join $out sim.log]

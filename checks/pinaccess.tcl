@@ -186,18 +186,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {$::pa_lef eq ""} { puts "PINACCESS FAIL: -lef needs a file"; exit 1 }
         set argv [lreplace $argv $i [expr {$i + 1}]]
         if {[llength $argv]} { puts "PINACCESS FAIL: -lef checks its file's macro only (also given: $argv)"; exit 1 }
-        set argv {}
     }
     set cells [lsearch -all -inline -not $argv -diag]
     if {[llength $cells] != [llength $argv]} { set ::pa_diag 1 }
     set n [llength $cells]
     set cells [lsearch -all -inline -not $cells -plant]
     if {[llength $cells] != $n} { set ::pa_plant 1 }
-    if {$::pa_lef ne ""} {
-        set cells {}
-    } elseif {![llength $cells]} {
-        set cells [chk::release]
-    }
+    # (-lef: pa_main takes the cell from the file)
+    if {$::pa_lef eq "" && ![llength $cells]} { set cells [chk::release] }
     if {[catch {pa_main $cells} n]} { puts "PINACCESS FAIL: $n"; exit 1 }
     exit [expr {$n ? 1 : 0}]
 }

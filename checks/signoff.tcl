@@ -1,5 +1,5 @@
 # signoff.tcl -- a routed block's 6_final.gds signed off as a user signs off
-# a chip (sourced by checks/block.tcl; checks/orfs_recipe.tcl uses its job runner and swap_outputs):
+# a chip (sourced by checks/block.tcl and checks/orfs_recipe.tcl):
 #
 #   pwr_job     OpenROAD writes the routed netlist with power pins
 #               (write_verilog -include_pwr_gnd, checks/pwrnet.tcl)
@@ -10,6 +10,8 @@
 #   lvs         netgen: the extraction against the routed netlist, expanded
 #               with our hand-written CDL and the kit's netlist; a pass needs
 #               a unique match, no property errors and no port errors
+#   func_job    Icarus: a testbench on a gate-level netlist with our Verilog
+#               models and the kit's (the testbench prints FUNC ... PASS|FAIL)
 #   run_jobs    a small job runner (at most N processes at once)
 #   plants      planted damage the sign-off must catch (checks/block.tcl):
 #               plant-drc, plant-port, plant-prop; swap_outputs for the
@@ -93,6 +95,17 @@ proc signoff::klayout_job {gds top out} {
     set cmd [list klayout -b -r $deck -rd input=$gds -rd top_cell=$top \
         -rd report=[file join $out klayout.lyrdb] -rd feol=1 -rd beol=1 -rd offgrid=1]
     return [list klayout $cmd {} [file join $out klayout.log]]
+}
+
+proc signoff::func_job {name tb netlist out n seed} {
+    # $out/run.sh simulates $netlist under $tb with N random vectors from seed
+    set kitv $chk::pdk/libs.ref/sky130_fd_sc_hd/verilog
+    file mkdir $out
+    set models [lsort [glob [file join $chk::root cells * *.v]]]
+    set vvp [file join $out sim.vvp]
+    set script [file join $out run.sh]
+    chk::writefile $script "#!/bin/sh\nset -e\niverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp $tb $netlist [join $models] $kitv/primitives.v $kitv/sky130_fd_sc_hd.v\nvvp -n $vvp +N=$n +SEED=$seed\n"
+    return [list $name [list sh $script] {} [file join $out sim.log]]
 }
 
 # --- results ----------------------------------------------------------------------

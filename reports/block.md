@@ -18,7 +18,7 @@ of the corner. Power: tt, every input toggling with activity 0.2 per clock, prop
 | total power at tt (mW) | 1.150 | 0.840 |
 | routing DRC violations (TritonRoute) | 0 | 0 |
 | wire length (µm) | 2804 | 2816 |
-| ORFS flow runtime (s) | 195 | 147 |
+| ORFS flow runtime (s) | 182 | 139 |
 
 Anvil cells used (14): ccp_1, cmp42_1, cmp42_2, fa_1, fa_2, fa_4, fah_1, fah_2, falvt_2, ha_1, ha_2, hah_1, maj3_2, xor3_2.
 Not released yet (cells/release.txt), so built as its plain twin: cmp42h_1 (1 instance of the source as cmp42_1); a row of the unmet list.
@@ -46,7 +46,7 @@ kit tt `in_reg[2].fa_/Q->out_reg[9].fz_/D`, ss `in_reg[2].fa_/Q->out_reg[9].fz_/
 | plant-prop | PASS: one fa_1 device W 0.42 -> 0.415 in its CDL: LVS reports property errors (caught) (property errors were found in anvil_sc_hd__fa_1 (see build/block/anvil/plant/prop/lvs.rpt)) |
 | png | PASS: block.png 170 KB |
 
-Wall time of the whole run: 364 s on 2 cores (limit 900 s on 2 cores, issue 6)
-(ORFS anvil 195 s, ORFS kit 147 s, metrics + sign-off 78 s in parallel, planted faults 87 s, LVS 88 s).
+Wall time of the whole run: 326 s on 2 cores (limit 900 s on 2 cores, issue 6)
+(ORFS anvil 182 s, ORFS kit 139 s, metrics + sign-off 63 s in parallel, planted faults 78 s, LVS 1 s).
 
 ![routed block](../docs/block.png)
