@@ -27,8 +27,9 @@ the second command alone is enough. `.ci/run` runs `make setup`, then exactly
 (`nproc` without `OMP_NUM_THREADS`, so `taskset` is honoured; test
 `setup/jobs`), each ngspice single-threaded (`set num_threads=1` in every run folder's `.spiceinit`: ngspice picks its own OpenMP thread count whatever `OMP_NUM_THREADS` says, and two sessions of two threads on two cores spin against each other, 20 times slower). The CI time, measured by `make
 ci-bench` on a clean clone of a commit with HOME an empty folder, is in `reports/ci.md`:
-on 2026-12-17, commit 65d0b44, 51.0 min on two cores (`taskset -c 0,1`; the build
-23 min of it) and 27.1 min on all 8, each 410 passed, 0 failed, nothing written to HOME.
+on 2026-12-17, commit f015011, 50.4 min on two cores (`taskset -c 0,1`), 410 passed,
+0 failed, nothing written to HOME; commit 65d0b44, 51.0 min on two (the build 23 min of
+it) and 27.1 min on all 8, each 410 passed, 0 failed.
 (Commit b8540ac took 63.3 min on two cores: a second routed design, since reduced to the
 ORFS recipe through floorplan, and the router's pin access done twice per flow.)
 

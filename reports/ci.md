@@ -12,3 +12,4 @@ checks/unmet.tcl reads the newest two-core row.
 | 2026-12-17 | b8540ac | 2 | 63.3 | 415 passed, 0 failed | 0 | 0 |
 | 2026-12-17 | 65d0b44 | 8 | 27.1 | 410 passed, 0 failed | 0 | 0 |
 | 2026-12-17 | 65d0b44 | 2 | 51.0 | 410 passed, 0 failed | 0 | 0 |
+| 2026-12-17 | f015011 | 2 | 50.4 | 410 passed, 0 failed | 0 | 0 |
